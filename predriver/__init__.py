@@ -1,0 +1,1 @@
+"""bulwark-shift: sizes a floating high-side and low-side gate pre-driver on SKY130 from equations."""

@@ -1,0 +1,158 @@
+"""Reads configs/NAME.toml and the locked specification it names into one Config.
+
+Every physical value in a configuration is a string with its unit ("10 pF", "5 V"); a missing key, a wrong
+unit or a value out of its range stops the tool with a ConfigError that names the key.
+"""
+
+import dataclasses
+import re
+import tomllib
+from pathlib import Path
+
+from . import paths
+
+PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3, "M": 1e6, "G": 1e9}
+QUANTITY = re.compile(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*([fpnumkMG]?)([A-Za-z]+)\s*")
+
+
+class ConfigError(Exception):
+    """A configuration that can't be used; the message names the key."""
+
+
+@dataclasses.dataclass(frozen=True)
+class Corner:
+    """One corner of the locked specification: process, temperature and the 1.8 V logic supply."""
+
+    name: str
+    process: str
+    temp: float
+    vdd: float
+    res: str = "typ"
+    cap: str = "typ"
+
+
+@dataclasses.dataclass(frozen=True)
+class Config:
+    name: str
+    cload: float  # F, on HO and on LO
+    freq: float  # Hz
+    vcc: float  # V, low-side supply
+    vboot: float  # V, HB - HS
+    vdd: float  # V, logic supply
+    edge_margin: float  # the edge limit over this is the final stage's target
+    l_um: float  # gate length of every g5v0d10v5 device in the buffer
+    first_wn_um: float  # nfet width of the buffer's first stage (the load the latch output sees)
+    finger_max_um: float  # widest finger drawn
+    input_edge: float  # s, 10-90 % edge of the signal that drives the buffer's input
+    edge_limit: float  # s, the specification's HO rise and fall limit
+    corners: tuple  # of Corner, in the specification's order
+    spec_path: Path
+
+
+def quantity(table, key, unit, low=None, section=""):
+    """The value of table[key], written as 'number unit', in SI units; low is an exclusive lower bound."""
+    where = f"{section}.{key}" if section else key
+    if key not in table:
+        raise ConfigError(f"missing key {where} (a value in {unit})")
+    text = table[key]
+    match = QUANTITY.fullmatch(text) if isinstance(text, str) else None
+    if not match:
+        raise ConfigError(f"{where} = {text!r}: write a number and its unit, such as '10 {unit}'")
+    number, prefix, found = match.groups()
+    if found != unit:
+        raise ConfigError(f"{where} = {text!r}: the unit is {unit}, not {prefix}{found}")
+    value = float(number) * PREFIXES[prefix]
+    if low is not None and not value > low:
+        raise ConfigError(f"{where} = {text!r}: must be more than {low:g} {unit}")
+    return value
+
+
+def ratio(table, key, low, section=""):
+    where = f"{section}.{key}" if section else key
+    if key not in table:
+        raise ConfigError(f"missing key {where} (a plain number)")
+    value = table[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > low:
+        raise ConfigError(f"{where} = {value!r}: must be a plain number more than {low:g}")
+    return float(value)
+
+
+def section(table, name):
+    if not isinstance(table.get(name), dict):
+        raise ConfigError(f"missing section [{name}]")
+    return table[name]
+
+
+def read_toml(path, what):
+    path = Path(path)
+    if not path.is_file():
+        raise ConfigError(f"{what} {path} does not exist")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise ConfigError(f"{what} {path} is not TOML: {error}") from None
+
+
+def corners_of(spec, spec_path):
+    found = []
+    for entry in spec.get("corner", []):
+        try:
+            found.append(Corner(entry["name"], entry["process"], float(entry["temp"]), float(entry["vdd"]),
+                                entry.get("res", "typ"), entry.get("cap", "typ")))
+        except KeyError as error:
+            raise ConfigError(f"{spec_path}: a [[corner]] lacks {error}") from None
+    if not found:
+        raise ConfigError(f"{spec_path} has no [[corner]]")
+    return tuple(found)
+
+
+def limit_of(spec, row, spec_path):
+    """The max of the specification's row, in its printed unit."""
+    for entry in spec.get("spec", []):
+        if entry.get("name") == row and "max" in entry:
+            return float(entry["max"])
+    raise ConfigError(f"{spec_path} has no [[spec]] row {row} with a max")
+
+
+def check_corner_params(spec, values, spec_path):
+    """The locked corners carry the configuration as parameters: they must agree with it."""
+    for entry in spec.get("corner", []):
+        for key, value in values.items():
+            given = entry.get("params", {}).get(key)
+            if given is None or abs(float(given) - value) > 1e-9 * max(abs(value), 1e-30):
+                raise ConfigError(f"{key} = {value:g} differs from corner {entry.get('name')}'s {key} = {given} in {spec_path}")
+
+
+def load(path):
+    """The Config of configs/NAME.toml (path), with the corners and limits of the specification it names."""
+    path = Path(path)
+    table = read_toml(path, "configuration")
+    name = table.get("name")
+    if not isinstance(name, str) or not re.fullmatch(r"[a-z][a-z0-9_]*", name):
+        raise ConfigError(f"{path}: missing key name (lower-case letters, digits and _)")
+    load_, supplies = section(table, "load"), section(table, "supplies")
+    margins, buffer = section(table, "margins"), section(table, "buffer")
+    if "spec" not in table or not isinstance(table["spec"], str):
+        raise ConfigError(f"{path}: missing key spec (the locked limits file)")
+    spec_path = paths.ROOT / table["spec"]
+    spec = read_toml(spec_path, "specification")
+    values = dict(
+        cload=quantity(load_, "cload", "F", 0.0, "load"),
+        freq=quantity(load_, "freq", "Hz", 0.0, "load"),
+        vcc=quantity(supplies, "vcc", "V", 0.0, "supplies"),
+        vboot=quantity(supplies, "vboot", "V", 0.0, "supplies"),
+    )
+    check_corner_params(spec, values, spec_path)
+    return Config(
+        name=name,
+        **values,
+        vdd=quantity(supplies, "vdd", "V", 0.0, "supplies"),
+        edge_margin=ratio(margins, "edge", 1.0, "margins"),
+        l_um=quantity(buffer, "l", "m", 0.0, "buffer") * 1e6,
+        first_wn_um=quantity(buffer, "first_wn", "m", 0.0, "buffer") * 1e6,
+        finger_max_um=quantity(buffer, "finger_max", "m", 0.0, "buffer") * 1e6,
+        input_edge=quantity(buffer, "input_edge", "s", 0.0, "buffer"),
+        edge_limit=limit_of(spec, "ho_rise", spec_path) * 1e-9,
+        corners=corners_of(spec, spec_path),
+        spec_path=spec_path,
+    )

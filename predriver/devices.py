@@ -1,0 +1,154 @@
+"""Device facts of the g5v0d10v5 transistors from ngspice, per corner of the specification, cached as JSON.
+
+For each corner one deck measures, on a 10 um wide device at the buffer's gate length and full gate drive (the
+swing is HB - HS = vboot):
+- the output characteristic I(Vds) of the nfet and I(Vsd) of the pfet, from a DC sweep, and from it the
+  current averaged over the 10-90 % output swing and over the first half of the swing, each as the swing divided
+  by the integral of dV / I (the current that gives the same edge or delay into a fixed capacitance, design
+  review R3: a saturation current alone came out 35 % fast);
+- the gate charge per um over the swing, C_g = dQ_g / dV, from a gate ramp with drain and source held;
+- the drain charge per um over the swing (junction and overlap), C_d, from a drain ramp with the gate off, with
+  the drawn drain diffusion of SD_UM beside the gate.
+"""
+
+import json
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from . import paths, spice
+
+W_UM = 10.0  # width of the measured devices
+SD_UM = 0.5  # drawn source/drain diffusion length beside the gate (contact, its enclosure and spacing)
+STEP_V = 0.05  # DC sweep step
+FACTS = ("i_fall_1090", "i_rise_1090", "i_fall_50", "i_rise_50", "cg_n", "cg_p", "cd_n", "cd_p")
+UNITS = {"i_fall_1090": "A/um", "i_rise_1090": "A/um", "i_fall_50": "A/um", "i_rise_50": "A/um",
+         "cg_n": "F/um", "cg_p": "F/um", "cd_n": "F/um", "cd_p": "F/um"}
+
+
+class DeviceError(Exception):
+    """Device facts that are missing, garbled or unphysical."""
+
+
+def deck(corner, swing, l_um):
+    """The ngspice deck that measures one corner's facts."""
+    w, ad, pd = W_UM, W_UM * SD_UM, W_UM + 2 * SD_UM
+    n = f"sky130_fd_pr__nfet_g5v0d10v5 W={w} L={l_um} ad={ad} as={ad} pd={pd} ps={pd}"
+    p = f"sky130_fd_pr__pfet_g5v0d10v5 W={w} L={l_um} ad={ad} as={ad} pd={pd} ps={pd}"
+    ramp_up = f"pwl(0 0 1n 0 2n {swing} 3n {swing})"
+    ramp_down = f"pwl(0 {swing} 1n {swing} 2n 0 3n 0)"
+    return "\n".join([
+        f"* device facts of the g5v0d10v5 pair at {corner.name}, written by predriver.devices",
+        *spice.model_lines(corner),
+        "* output characteristics at full gate drive",
+        f"Vsup vs 0 {swing}",
+        f"Vgn gn 0 {swing}", "Vdn dn 0 0", f"XN dn gn 0 0 {n}",
+        "Vgp gp 0 0", "Vdp dp 0 0", f"XP dp gp vs vs {p}",
+        "* gate charge over the swing, drain and source held",
+        f"Vqn qn 0 {ramp_up}", f"XQN 0 qn 0 0 {n}",
+        f"Vqp qp 0 {ramp_down}", f"XQP vs qp vs vs {p}",
+        "* drain charge over the swing, gate off",
+        f"Vrn rn 0 {ramp_up}", f"XRN rn 0 0 0 {n}",
+        f"Vrp rp 0 {ramp_down}", f"XRP rp vs vs vs {p}",
+        ".control",
+        f"dc Vdn 0 {swing} {STEP_V}",
+        "wrdata nfet_iv.txt -i(Vdn)",
+        f"dc Vdp 0 {swing} {STEP_V}",
+        "wrdata pfet_iv.txt i(Vdp)",
+        "tran 5p 3n",
+        "meas tran qg_n integ i(Vqn) from=0.5n to=3n",
+        "meas tran qg_p integ i(Vqp) from=0.5n to=3n",
+        "meas tran qd_n integ i(Vrn) from=0.5n to=3n",
+        "meas tran qd_p integ i(Vrp) from=0.5n to=3n",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def averaged_current(volts, amps, low, high):
+    """The swing divided by the integral of dV / I between low and high: the current of the same edge time."""
+    grid = np.linspace(low, high, 201)
+    current = np.interp(grid, volts, amps)
+    if np.any(current <= 0):
+        raise DeviceError(f"the device carries no current between {low:g} V and {high:g} V")
+    return (high - low) / np.trapezoid(1.0 / current, grid)
+
+
+def facts_from(swing, n_rows, p_rows, charges):
+    """The facts per um from the sweeps (rows of volts, amps) and the four charges (coulombs, signed)."""
+    vn, i_n = np.array(n_rows).T[:2]
+    # The pfet sweep runs its drain from 0 to the swing with its source at the swing: Vsd = swing - V.
+    vp, i_p = np.array(p_rows).T[:2]
+    vsd, i_p = (swing - vp)[::-1], i_p[::-1]
+    if np.any(np.diff(vn) <= 0) or np.any(np.diff(vsd) <= 0):
+        raise DeviceError("a DC sweep is not monotonic in voltage")
+    facts = {
+        # The nfet discharges the output from 90 % to 10 %: its Vds runs over 0.1 to 0.9 of the swing.
+        "i_fall_1090": averaged_current(vn, i_n, 0.1 * swing, 0.9 * swing) / W_UM,
+        "i_rise_1090": averaged_current(vsd, i_p, 0.1 * swing, 0.9 * swing) / W_UM,
+        # A 50 % delay: the output moves from the rail to mid-swing, so Vds runs over 0.5 to 1 of the swing.
+        "i_fall_50": averaged_current(vn, i_n, 0.5 * swing, swing) / W_UM,
+        "i_rise_50": averaged_current(vsd, i_p, 0.5 * swing, swing) / W_UM,
+    }
+    for name, charge in charges.items():
+        facts[name] = abs(charge) / swing / W_UM
+    check(facts)
+    return facts
+
+
+def check(facts):
+    """Facts outside any plausible range for this device stop the tool: they mean a broken deck or parse."""
+    bounds = {"i": (1e-6, 2e-3), "c": (0.05e-15, 20e-15)}
+    for name in FACTS:
+        if name not in facts:
+            raise DeviceError(f"device fact {name} is missing")
+        low, high = bounds[name[0]]
+        if not low <= facts[name] <= high:
+            raise DeviceError(f"device fact {name} = {facts[name]:.4g} {UNITS[name]} is outside {low:g} to {high:g}")
+
+
+def measure(corner, swing, l_um, folder):
+    """Run the facts deck at one corner in its own folder and return the facts."""
+    log = spice.run(deck(corner, swing, l_um), folder)
+    charges = spice.measures(log, ["qg_n", "qg_p", "qd_n", "qd_p"], f"device facts at {corner.name}")
+    return facts_from(swing, spice.table(Path(folder) / "nfet_iv.txt", 2), spice.table(Path(folder) / "pfet_iv.txt", 2),
+                      {"cg_n": charges["qg_n"], "cg_p": charges["qg_p"], "cd_n": charges["qd_n"], "cd_p": charges["qd_p"]})
+
+
+def key(swing, l_um):
+    return f"g5v0d10v5_sw{swing:g}V_l{l_um:g}um"
+
+
+def read(path):
+    """Facts of one corner from a cached JSON file."""
+    path = Path(path)
+    try:
+        facts = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise DeviceError(f"device facts {path} are missing") from None
+    except json.JSONDecodeError as error:
+        raise DeviceError(f"device facts {path} are garbled: {error}") from None
+    if not isinstance(facts, dict):
+        raise DeviceError(f"device facts {path} are not a table")
+    check(facts)
+    return {name: float(facts[name]) for name in FACTS}
+
+
+def write(path, facts):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps({name: facts[name] for name in FACTS} | {"units": UNITS}, indent=1) + "\n")
+
+
+def facts(corners, swing, l_um, cache=None, jobs=2):
+    """{corner name: facts} for every corner, measured once and cached under cache/KEY/CORNER.json."""
+    cache = Path(cache or paths.DEVICE_CACHE) / key(swing, l_um)
+    wanted = [corner for corner in corners if not (cache / f"{corner.name}.json").is_file()]
+
+    def one(corner):
+        write(cache / f"{corner.name}.json", measure(corner, swing, l_um, cache / "runs" / corner.name))
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        list(pool.map(one, wanted))
+    return {corner.name: read(cache / f"{corner.name}.json") for corner in corners}

@@ -1,0 +1,251 @@
+"""The HO buffer's layout: the tapered inverter chain in its own deep n-well domain, drawn from a sizing.
+
+Floorplan (x grows to the right, stage 1 first):
+
+    p+ substrate ring (GND)
+      n-well guard ring with its n+ tap ring (HB)
+        HB rail (met1) over the HB n+ tap strip
+        pfets, top-aligned under the rail, in the HB n-well; gate bars below them
+        middle band: the n-well's lower edge
+        nfets, bottom-aligned over the rail, in the isolated p-well; gate bars above them
+        HS rail (met1) over the HS p+ tap strip
+
+Each stage k is one column: its nfet and pfet, left-aligned. Sources run in met1 straight into their
+rail. Drains go up through via1 to a met2 bus over each device; at the column's right a met2 riser
+joins the two buses (net of stage k's output) and drops through via1 onto the met1 riser that feeds
+the gate straps of stage k + 1. IN is the met1 riser left of stage 1, OUT the met2 riser right of the
+last stage. Rails, the OUT riser and each stage's buses are sized for the peak current (the final
+stage's, scaled by device width for the others) at the kit's RMS current density.
+
+    python -m predriver.layout.ho_buffer SIZING.json OUT.gds
+"""
+
+import json
+import math
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+from . import primitives as pr
+from . import tech
+from .tech import nm, snap_up
+
+PEAK_CURRENT_MA = 20.0  # mA: the final stage's peak current on HB, HS and OUT, which the rails carry
+GATE_RISER_UM = 0.6  # um: met1 riser to a stage's gates, two via1 columns wide
+CLEAR_UM = max(tech.M1_WIDE_SPACE, tech.M2_WIDE_SPACE) + 0.02  # um: metal clearance round risers and rails, wide-metal spacing
+MAX_FINGER_W_UM = 10.0  # um: keeps every diffusion well within LU.2.1 and LU.3's 15 um of its row's tap
+PORTS = ("IN", "OUT", "HB", "HS", "GND")
+STAGE_KEYS = ("name", "input", "output", "wf_n_um", "nf_n", "wf_p_um", "nf_p")
+
+
+class SizingError(ValueError):
+    """The sizing can't be drawn; the message names the stage and key."""
+
+
+@dataclass(frozen=True)
+class Stage:
+    name: str
+    input: str
+    output: str
+    wn: float  # um, nfet finger width
+    nfn: int
+    wp: float  # um, pfet finger width
+    nfp: int
+
+    @property
+    def width_um(self):
+        """Total gate width of the stage's two devices, um."""
+        return self.wn * self.nfn + self.wp * self.nfp
+
+
+def _number(where, key, value, low, high=None):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SizingError(f"sizing: {where}: {key} is {value!r}, not a number")
+    if value < low or (high is not None and value > high):
+        bound = f"from {low:g} to {high:g}" if high is not None else f"at least {low:g}"
+        raise SizingError(f"sizing: {where}: {key} = {value:g}, it must be {bound}")
+    try:
+        nm(value)
+    except ValueError:
+        raise SizingError(f"sizing: {where}: {key} = {value:g} um is not on the {tech.GRID} um grid") from None
+    return float(value)
+
+
+def _count(where, key, value):
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise SizingError(f"sizing: {where}: {key} is {value!r}, not a whole number of fingers")
+    if value < 1:
+        raise SizingError(f"sizing: {where}: {key} = {value}, at least 1 finger is needed")
+    return value
+
+
+def read_sizing(sizing):
+    """(top cell name, gate length in um, [Stage]) from a sizing dict; SizingError names what is wrong."""
+    if not isinstance(sizing, dict):
+        raise SizingError(f"sizing: expected a JSON object, got {type(sizing).__name__}")
+    for key in ("l_um", "stages"):
+        if key not in sizing:
+            raise SizingError(f"sizing: the key {key!r} is missing")
+    cell = sizing.get("cell", "ho_buffer")
+    if not isinstance(cell, str) or not re.fullmatch(r"[A-Za-z_]\w*", cell):
+        raise SizingError(f"sizing: cell {cell!r} is no cell name")
+    l_um = _number("l_um", "l_um", sizing["l_um"], tech.GATE_MIN_L_MV)
+    if not isinstance(sizing["stages"], list) or not sizing["stages"]:
+        raise SizingError("sizing: stages must be a list of at least one stage")
+    stages = []
+    for n, raw in enumerate(sizing["stages"], 1):
+        if not isinstance(raw, dict):
+            raise SizingError(f"sizing: stage {n} is {raw!r}, not an object")
+        where = f"stage {n} ({raw.get('name', '?')})"
+        if missing := [key for key in STAGE_KEYS if key not in raw]:
+            raise SizingError(f"sizing: {where}: the key {missing[0]!r} is missing")
+        for key in ("name", "input", "output"):
+            if not isinstance(raw[key], str) or not re.fullmatch(r"[A-Za-z_]\w*", raw[key]):
+                raise SizingError(f"sizing: {where}: {key} {raw[key]!r} is no net or stage name")
+        stages.append(Stage(raw["name"], raw["input"], raw["output"],
+                            _number(where, "wf_n_um", raw["wf_n_um"], tech.GATE_MIN_W, MAX_FINGER_W_UM), _count(where, "nf_n", raw["nf_n"]),
+                            _number(where, "wf_p_um", raw["wf_p_um"], tech.GATE_MIN_W, MAX_FINGER_W_UM), _count(where, "nf_p", raw["nf_p"])))
+    expected = "IN"
+    for n, stage in enumerate(stages, 1):
+        if stage.input != expected:
+            raise SizingError(f"sizing: stage {n} ({stage.name}): input {stage.input!r}, but the chain brings {expected!r}")
+        last = n == len(stages)
+        if last and stage.output != "OUT":
+            raise SizingError(f"sizing: stage {n} ({stage.name}): the last stage's output is {stage.output!r}, not 'OUT'")
+        if not last and (stage.output in PORTS or stage.output in [one.output for one in stages[:n - 1]]):
+            raise SizingError(f"sizing: stage {n} ({stage.name}): output {stage.output!r} is a port or an earlier stage's net")
+        expected = stage.output
+    return cell, l_um, stages
+
+
+def _current_width(current_ma, density_ma_per_um):
+    """Metal width in nm for a current at a current density."""
+    return snap_up(math.ceil(current_ma / density_ma_per_um / tech.DBU))
+
+
+def _box(x0, y0, x1, y1):
+    return db.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+
+
+def draw(sizing, peak_current_ma=PEAK_CURRENT_MA):
+    """Draw the buffer into a new db.Layout: (layout, top cell)."""
+    cell_name, l_um, stages = read_sizing(sizing)
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    top = layout.create_cell(cell_name)
+    clear, riser = nm(CLEAR_UM), nm(GATE_RISER_UM)
+
+    # Rows (y): nfet diffusion from 0, pfet diffusion below y_p, rails outside them.
+    wn_max = max(nm(stage.wn) for stage in stages)
+    wp_max = max(nm(stage.wp) for stage in stages)
+    middle = snap_up(nm(max(2 * pr.bar_reach_um() + tech.NPC_SPACE, tech.HVNWELL_NDIFF_SPACE + tech.HVNWELL_PDIFF_ENC)))
+    p_bottom = wn_max + middle
+    y_p = p_bottom + wp_max
+    rail = max(_current_width(peak_current_ma, tech.MET1_J_RMS), nm(tech.M1_WIDTH))
+    hs_top, hb_bottom = -clear, y_p + clear
+    hs_rail_y, hb_rail_y = (hs_top - rail, hs_top), (hb_bottom, hb_bottom + rail)
+    hs_tap_y = -nm(max(tech.NDIFF_PTAP_MV_SPACE, tech.GATE_TAP_SPACE)) - nm(pr.TAP_STRIP)
+    hb_tap_y = y_p + nm(max(tech.DIFF_MV_TAP_SPACE, tech.GATE_TAP_SPACE))
+
+    # Columns (x): the IN riser, then each stage and the risers of its output.
+    final = stages[-1].width_um
+    risers, v1 = [], db.Box(0, hs_top + clear, riser, hb_bottom - clear)
+    pr.draw_box(top, tech.MET1, v1)
+    pins = {"IN": ("met1", v1)}
+    left = v1.right + clear
+    for n, stage in enumerate(stages):
+        nfet = pr.mos(top, "n", left, 0, l_um, stage.wn, stage.nfn, bar="top")
+        pfet = pr.mos(top, "p", left, y_p - nm(stage.wp), l_um, stage.wp, stage.nfp, bar="bottom")
+        right = max(nfet.diff.right, pfet.diff.right)
+        for index in nfet.sources:
+            strip = nfet.strips[index]
+            pr.rect(top, tech.MET1, strip.left, hs_top, strip.right, strip.top)
+        for index in pfet.sources:
+            strip = pfet.strips[index]
+            pr.rect(top, tech.MET1, strip.left, strip.bottom, strip.right, hb_bottom)
+        for device in (nfet, pfet):  # gate straps to the riser on the left
+            pr.rect(top, tech.MET1, v1.left, device.strap.bottom, device.strap.right, device.strap.top)
+
+        # Output: met2 buses over both devices' drains, joined by a met2 riser right of the column.
+        current = peak_current_ma * stage.width_um / final
+        v2_width = max(riser, _current_width(current, tech.MET2_J_RMS))
+        v2_x = (right + clear, right + clear + v2_width)
+        buses = []
+        for device in (nfet, pfet):
+            height = max(device.diff.height(), _current_width(current, tech.MET2_J_RMS), nm(tech.VIA1_SIZE + 2 * tech.M2_VIA1_ENC_DIR))
+            centre = device.diff.center().y
+            bottom = tech.snap_down(centre - height // 2)
+            bus = pr.rect(top, tech.MET2, device.strips[device.drains[0]].left, bottom, v2_x[1], bottom + snap_up(height))
+            buses.append(bus)
+            for index in device.drains:
+                pr.via1s(top, device.strips[index] & bus)
+        v2 = pr.rect(top, tech.MET2, v2_x[0], buses[0].bottom, v2_x[1], buses[1].top)
+        risers.append(v2)
+        if n + 1 < len(stages):  # the next stage's gate riser, under this riser's right part
+            v1 = pr.rect(top, tech.MET1, v2.right - riser, hs_top + clear, v2.right, hb_bottom - clear)
+            pr.via1s(top, v1 & v2)
+        left = v2.right + clear
+    pins["OUT"] = ("met2", risers[-1])
+    right_edge = risers[-1].right
+
+    # Rails over their tap strips; the HB n-well over the pfet rows.
+    hs_tap, hs_mcons = pr.tap_strip(top, "p", 0, right_edge, hs_tap_y)
+    hb_tap, hb_mcons = pr.tap_strip(top, "n", 0, right_edge, hb_tap_y)
+    hs_rail = pr.rect(top, tech.MET1, 0, hs_rail_y[0], right_edge, hs_rail_y[1])
+    hb_rail = pr.rect(top, tech.MET1, 0, hb_rail_y[0], right_edge, hb_rail_y[1])
+    enclosure = nm(tech.M1_MCON_ENC_DIR)
+    for rail_box, contacts, name in ((hs_rail, hs_mcons, "HS"), (hb_rail, hb_mcons, "HB")):
+        if not rail_box.contains(contacts.enlarged(enclosure, enclosure).p1) or not rail_box.contains(contacts.enlarged(enclosure, enclosure).p2):
+            raise pr.LayoutError(f"the {name} rail does not cover its tap strip's mcons with m1.5's enclosure")
+    pins["HS"], pins["HB"] = ("met1", hs_rail), ("met1", hb_rail)
+    content = _box(0, hs_rail.bottom, right_edge, hb_rail.top)
+    hb_well = _box(0, p_bottom - nm(tech.HVNWELL_PDIFF_ENC), right_edge, hb_rail.top)
+
+    domain = pr.deep_nwell_domain(top, content, [hb_well])
+    if domain.guard_met1:  # tie the guard ring's top side to the HB rail
+        pr.rect(top, tech.MET1, 0, hb_rail.top, right_edge, domain.guard_met1[1].bottom)
+    if domain.substrate_met1:
+        pins["GND"] = ("met1", domain.substrate_met1[0])
+    for name, (metal, box) in pins.items():
+        pr.label(top, name, metal, box)
+    return layout, top
+
+
+def write_gds(sizing, path, peak_current_ma=PEAK_CURRENT_MA):
+    """Draw the top cell from a sizing dict and write it to path. Returns (width um, height um) of the layout."""
+    layout, top = draw(sizing, peak_current_ma)
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(path))
+    box = top.bbox()
+    return box.width() * tech.DBU, box.height() * tech.DBU
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 2:
+        print("usage: python -m predriver.layout.ho_buffer SIZING.json OUT.gds", file=sys.stderr)
+        return 2
+    source, target = Path(argv[0]), Path(argv[1])
+    print(f"== layout: HO buffer from {source}")
+    try:
+        sizing = json.loads(source.read_text())
+        width, height = write_gds(sizing, target)
+    except OSError as error:
+        print(f"layout FAILED: can't read {source} or write {target}: {error}", file=sys.stderr)
+        return 1
+    except json.JSONDecodeError as error:
+        print(f"layout FAILED: {source} is not JSON: {error}", file=sys.stderr)
+        return 1
+    except (SizingError, pr.LayoutError) as error:
+        print(f"layout FAILED: {error}", file=sys.stderr)
+        return 1
+    print(f"== layout: wrote {target}, {width:.2f} x {height:.2f} um")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
