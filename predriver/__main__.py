@@ -62,16 +62,14 @@ def predict(config):
     folder = paths.build_dir(config.name) / "predict"
     schematic = simulate.buffer_runs(config, paths.schematic_file("ho_buffer"), folder / "schematic")
     extracted_path = paths.BUILD / "extracted" / "ho_buffer.spice"
-    extracted = []
-    if extracted_path.is_file():
-        extracted = simulate.buffer_runs(config, extracted_path, folder / "extracted")
-        source = "build/extracted/ho_buffer.spice (signoff extract signoff/lidar_pulse.toml ho_buffer)"
-    else:
-        source = "the extracted netlist, which was not there (run make extract first)"
-        print(f"  {extracted_path} is missing: the extracted columns stay empty")
+    if not extracted_path.is_file():
+        raise FileNotFoundError(f"{extracted_path} is missing: run make extract-{config.name} (signoff extract) first")
+    extracted = simulate.buffer_runs(config, extracted_path, folder / "extracted")
+    source = f"build/extracted/ho_buffer.spice (signoff extract signoff/{config.name}.toml ho_buffer)"
     rows = predictions.rows(table["predicted_s"], schematic, extracted)
     predictions.write_csv(paths.predictions_file(config.name), rows)
     report = paths.ROOT / "docs" / "ho_buffer.md"
+    report.parent.mkdir(parents=True, exist_ok=True)
     report.write_text(predictions.report(config, chain, rows, source))
     print(f"  wrote {paths.predictions_file(config.name)} and {report}")
     for column in ("schematic_error_pct", "extracted_error_pct"):

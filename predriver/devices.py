@@ -105,6 +105,8 @@ def check(facts):
         if name not in facts:
             raise DeviceError(f"device fact {name} is missing")
         low, high = bounds[name[0]]
+        if isinstance(facts[name], bool) or not isinstance(facts[name], (int, float)):
+            raise DeviceError(f"device fact {name} = {facts[name]!r} is not a number")
         if not low <= facts[name] <= high:
             raise DeviceError(f"device fact {name} = {facts[name]:.4g} {UNITS[name]} is outside {low:g} to {high:g}")
 

@@ -6,7 +6,6 @@ bench benches/buffer.sp at the corner's transistor models.
 """
 
 import csv
-import datetime
 from pathlib import Path
 
 FIGURES = (("delay_on", "delay_on_ns"), ("delay_off", "delay_off_ns"), ("rise", "rise_ns"), ("fall", "fall_ns"))
@@ -22,7 +21,8 @@ def error_pct(predicted, simulated):
 
 
 def rows(predicted, schematic, extracted):
-    """predicted: {corner: {figure: s}}; schematic, extracted: [(corner, hs, {figure_ns: ns})] (extracted may be [])."""
+    """predicted: {corner: {figure: s}}; schematic, extracted: [(corner, hs, {figure_ns: ns})]. extracted may be []
+    (columns left empty), but where given it must hold every point of the schematic runs."""
     by_point = {(corner.name, hs): values for corner, hs, values in extracted}
     found = []
     for corner, hs, values in schematic:
@@ -31,6 +31,8 @@ def rows(predicted, schematic, extracted):
             row = {"corner": corner.name, "hs_v": hs, "figure": figure, "predicted_ns": guess,
                    "schematic_ns": values[printed], "schematic_error_pct": error_pct(guess, values[printed]),
                    "extracted_ns": "", "extracted_error_pct": ""}
+            if extracted and (corner.name, hs) not in by_point:
+                raise ValueError(f"the extracted runs hold no point {corner.name}, HS {hs:g} V")
             if (corner.name, hs) in by_point:
                 simulated = by_point[(corner.name, hs)][printed]
                 row |= {"extracted_ns": simulated, "extracted_error_pct": error_pct(guess, simulated)}
@@ -50,6 +52,9 @@ def write_csv(path, table):
 
 def worst(table, column):
     """The row with the largest value in a column, or None where the column is empty."""
+    for row in table:
+        if row[column] != "" and not isinstance(row[column], (int, float)):
+            raise ValueError(f"{column} = {row[column]!r} in the row of {row.get('figure')} at {row.get('corner')} is not a number")
     filled = [row for row in table if row[column] != ""]
     return max(filled, key=lambda row: row[column]) if filled else None
 
@@ -61,7 +66,7 @@ def report(config, chain, table, extracted_from):
         "# HO buffer: predictions beside simulations",
         "",
         f"Configuration {config.name}: cload {config.cload * 1e12:g} pF, HB - HS = {config.vboot:g} V, IN driven with a "
-        f"{config.input_edge * 1e9:g} ns 10-90 % edge (benches/buffer.sp). Written {datetime.date.today().isoformat()}.",
+        f"{config.input_edge * 1e9:g} ns 10-90 % edge (benches/buffer.sp).",
         "",
         "Sizes (predriver.sizing.buffer, build/" + config.name + "/sizing.json), gate length "
         f"{config.l_um:g} um:",
@@ -75,6 +80,10 @@ def report(config, chain, table, extracted_from):
         "Runs: *predicted* is the sizing model at the corner's device facts (predriver.devices); *schematic* is the "
         "tool's own ngspice run of cells/ho_buffer.spice (python -m predriver predict); *extracted* is the same deck on "
         f"{extracted_from}. Errors are |predicted - simulated| / simulated.",
+        "",
+        "HS is held still at 0 V and at 5 V. Every node of the buffer is referred to HS, and the extracted netlist "
+        "holds no deep n-well junction (Magic extracts none), so both HS values give the same figures here; HS "
+        "moving is the slew bench's part, not built yet.",
         "",
         "| corner | HS (V) | figure | predicted (ns) | schematic (ns) | error (%) | extracted (ns) | error (%) |",
         "|---|---|---|---|---|---|---|---|",

@@ -13,7 +13,8 @@ from pathlib import Path
 
 from . import paths
 
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n"
+SEED = 1  # fixed seed of every run (no run of the tool draws mismatch yet)
+SPICEINIT = f"set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\nset rndseed={SEED}\n"
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|^\s*error:|simulation\(s\) aborted|Timestep too small|"
                    r"no such command|Unable to open|Undefined parameter|could not find a valid modelname", re.M)
 FAILED_MEASURE = re.compile(r"\s*Error: measure\s+\S+\s+(when|trig|targ|find|from)\b.*(out of interval|not found|failed)|"

@@ -3,7 +3,9 @@
 Design note (architecture section 4, Buffer; design review R2 and R3), one function per equation:
 
     final stage   W_p >= 0.8 vboot (cload + C_self) / (t_step I_p'),  t_step = t_edge / margin - k_slope t_in
-                  W_n the same from the fall, each at the corner that needs the widest device
+                  W_n the same from the fall, each at the corner that needs the widest device;
+                  t_in is the taper's slowest edge into the final stage, so the chain is sized again
+                  with the t_in of the sizing before (ITERATIONS times, from t_in = 0)
     taper         F = C_final_in / C_first_in,  N the odd integer >= 1 nearest ln F / ln 4,  f = F^(1/N)
                   (N taper stages and the final stage make N + 1 inversions: an even count, so OUT follows IN)
     prediction    each stage's 50 % delay 0.5 vboot C_load / (W I_50') plus half the input's 10-90 % edge
@@ -19,6 +21,7 @@ import math
 MIN_W_UM = 0.42  # least width of a g5v0d10v5 device (the kit's models and difftap rules)
 GRID_UM = 0.01  # finger widths are written on this grid, so that m x W is exact in LVS
 K_SLOPE = 0.25  # share of the input's 10-90 % edge that adds to the output's (input-slope term)
+ITERATIONS = 4  # sizings of the chain, each with the final input edge of the one before
 K_DELAY = 0.5  # share of the input's 10-90 % edge that adds to a stage's 50 % delay
 
 
@@ -108,6 +111,8 @@ def stage_effort(effort, count):
 
 def fingers(width_um, finger_max_um):
     """(finger width, finger count) of a device: the fewest fingers no wider than finger_max_um."""
+    if finger_max_um < MIN_W_UM:
+        raise SizingError(f"finger_max {finger_max_um:g} um is under the least device width {MIN_W_UM:g} um")
     if width_um < MIN_W_UM:
         width_um = MIN_W_UM
     count = math.ceil(width_um / finger_max_um - 1e-9)
@@ -115,14 +120,12 @@ def fingers(width_um, finger_max_um):
     return round(finger, 2), count
 
 
-def stages(config, facts):
-    """The whole chain, first stage to final stage, from the configuration and the facts of every corner."""
+def chain_of(config, facts, t_step):
+    """The whole chain, first stage to final stage, with the final stage sized for a step edge of t_step."""
     beta = width_ratio(facts)
     typical = facts[config.corners[0].name]
     wn1 = config.first_wn_um
     c_first = input_capacitance(wn1, beta * wn1, typical)
-    # The final stage's input edge is a taper stage's edge: a fourth of a stage effort of 4 driving its load.
-    t_step = step_edge_target(config.edge_limit, config.edge_margin, 0.0)
     wp_final = final_pfet_width(config.cload, config.vboot, t_step, beta, facts)
     wn_final = final_nfet_width(config.cload, config.vboot, t_step, wp_final, facts)
     c_final = input_capacitance(wn_final, wp_final, typical)
@@ -136,6 +139,33 @@ def stages(config, facts):
         wf_p, nf_p = fingers(wp, config.finger_max_um)
         chain.append(Stage(f"s{k}", "IN" if k == 1 else f"n{k - 1}", "OUT" if k == total else f"n{k}",
                            round(wf_n * nf_n, 4), round(wf_p * nf_p, 4), wf_n, nf_n, wf_p, nf_p))
+    return chain
+
+
+def final_input_edge(chain, cload, swing, input_edge, facts):
+    """The slower of the two 10-90 % edges at the final stage's input at one corner, in s: the taper's last edge."""
+    edges = []
+    for in_rises in (True, False):
+        t_in, rising = input_edge, in_rises
+        for stage, load in list(zip(chain, loads(chain, cload, facts)))[:-1]:
+            t_in = stage_step(stage, load, swing, facts, output_rises=not rising)[1] + K_SLOPE * t_in
+            rising = not rising
+        edges.append(t_in)
+    return max(edges)
+
+
+def stages(config, facts):
+    """The chain from the configuration and the facts of every corner.
+
+    The final stage's step edge is the edge limit over the margin less the input-slope term of its input edge,
+    which the taper before it sets: the chain is sized again with the slowest final input edge over all corners,
+    a fixed number of times (ITERATIONS), starting from a step input.
+    """
+    t_final_in = 0.0
+    for _ in range(ITERATIONS):
+        chain = chain_of(config, facts, step_edge_target(config.edge_limit, config.edge_margin, t_final_in))
+        t_final_in = max(final_input_edge(chain, config.cload, config.vboot, config.input_edge, one)
+                         for one in facts.values())
     return chain
 
 

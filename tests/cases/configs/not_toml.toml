@@ -1,0 +1,5 @@
+# Test case for tests/test_config.py, written by hand: a configuration that is not TOML (an unclosed string).
+name = "lidar_pulse"
+spec = "signoff/lidar_pulse.limits.toml
+[load]
+cload = "10 pF"

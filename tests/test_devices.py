@@ -1,0 +1,235 @@
+"""Tests of predriver.devices: the committed facts (tests/cases/devices/), their bounds and sense, and garbled input.
+
+The committed facts are predriver.devices output for the seven corners of signoff/lidar_pulse.limits.toml
+(see tests/cases/devices/README.md); the last test reruns one corner with ngspice and compares.
+"""
+
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from predriver import config, devices, paths, spice
+from predriver.devices import DeviceError
+from predriver.sizing import buffer
+
+CASES = Path(__file__).resolve().parent / "cases" / "devices"
+SPICE_CASES = Path(__file__).resolve().parent / "cases" / "spice"
+CORNERS = ["tt_27", "tt_m40", "tt_125", "ss_m40", "ss_125", "ff_m40", "ff_125"]
+CURRENTS = ("i_fall_1090", "i_rise_1090", "i_fall_50", "i_rise_50")
+
+
+def committed():
+    return {name: devices.read(CASES / f"{name}.json") for name in CORNERS}
+
+
+def good(**change):
+    return devices.read(CASES / "tt_27.json") | change
+
+
+# --- the committed facts ---------------------------------------------------------
+
+def test_committed_facts_read_and_lie_inside_the_bounds():
+    facts = committed()
+    assert set(facts) == set(CORNERS)
+    for one in facts.values():
+        assert set(one) == set(devices.FACTS)
+        for name, value in one.items():
+            low, high = (1e-6, 2e-3) if name.startswith("i") else (0.05e-15, 20e-15)  # devices.check's bounds
+            assert low <= value <= high, name
+
+
+def test_committed_facts_are_the_corners_of_the_configuration():
+    c = config.load(paths.config_file("lidar_pulse"))
+    assert [corner.name for corner in c.corners] == CORNERS
+    assert devices.key(c.vboot, c.l_um) == "g5v0d10v5_sw5V_l0.5um"  # the key README.md names
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_nfet_carries_more_current_per_um_than_pfet(corner):
+    one = committed()[corner]
+    assert one["i_fall_1090"] > one["i_rise_1090"]
+    assert one["i_fall_50"] > one["i_rise_50"]
+
+
+@pytest.mark.parametrize("temp", ["m40", "125"])
+@pytest.mark.parametrize("current", CURRENTS)
+def test_ss_slower_than_tt_slower_than_ff(temp, current):
+    facts = committed()
+    assert facts[f"ss_{temp}"][current] < facts[f"tt_{temp}"][current] < facts[f"ff_{temp}"][current]
+
+
+@pytest.mark.parametrize("current", CURRENTS)
+def test_hot_is_slower_than_cold(current):
+    facts = committed()
+    for process in ("tt", "ss", "ff"):
+        assert facts[f"{process}_125"][current] < facts[f"{process}_m40"][current]
+
+
+def test_edge_current_is_below_the_half_swing_current():
+    # The 10-90 % average reaches down into triode (low Vds), the 50 % one stays near saturation.
+    for one in committed().values():
+        assert one["i_fall_1090"] < one["i_fall_50"] and one["i_rise_1090"] < one["i_rise_50"]
+
+
+# --- a weakest corner picked: unequal values in both orders -------------------------
+
+def test_width_ratio_picks_the_weakest_rise_corner_in_both_orders():
+    weak = good(i_rise_1090=1e-4, i_fall_1090=3e-4)  # ratio 3
+    strong = good(i_rise_1090=2e-4, i_fall_1090=5e-4)  # ratio 2.5
+    assert buffer.width_ratio({"a": weak, "b": strong}) == pytest.approx(3.0)
+    assert buffer.width_ratio({"b": strong, "a": weak}) == pytest.approx(3.0)
+    # The other corner the weaker one:
+    weak, strong = good(i_rise_1090=2e-4, i_fall_1090=3e-4), good(i_rise_1090=1e-4, i_fall_1090=5e-4)
+    assert buffer.width_ratio({"a": weak, "b": strong}) == pytest.approx(5.0)
+    assert buffer.width_ratio({"b": strong, "a": weak}) == pytest.approx(5.0)
+
+
+def test_width_ratio_of_the_committed_facts_is_that_of_ss_125():
+    facts = committed()
+    assert min(facts, key=lambda name: facts[name]["i_rise_1090"]) == "ss_125"
+    assert buffer.width_ratio(facts) == pytest.approx(facts["ss_125"]["i_fall_1090"] / facts["ss_125"]["i_rise_1090"])
+
+
+# --- bounds of check(): just inside passes, just past fails ---------------------------
+
+@pytest.mark.parametrize("name, value", [
+    ("i_fall_1090", 2e-3), ("i_rise_50", 1e-6), ("cg_n", 20e-15), ("cd_p", 0.05e-15)])
+def test_fact_at_its_bound_passes(name, value):
+    devices.check(good(**{name: value}))
+
+
+@pytest.mark.parametrize("name, value", [
+    ("i_fall_1090", 2e-3 * 1.0001), ("i_rise_50", 1e-6 * 0.9999), ("cg_n", 20e-15 * 1.0001), ("cd_p", 0.05e-15 * 0.9999),
+    ("i_rise_1090", -2e-4), ("cg_p", math.nan)])
+def test_fact_just_past_its_bound_fails(name, value):
+    with pytest.raises(DeviceError, match=f"device fact {name} = .* is outside"):
+        devices.check(good(**{name: value}))
+
+
+# --- a missing or garbled cache --------------------------------------------------------
+
+def test_missing_cache_file_fails(tmp_path):
+    with pytest.raises(DeviceError, match="none.json are missing"):
+        devices.read(tmp_path / "none.json")
+
+
+@pytest.mark.parametrize("text, words", [
+    ('{"i_fall_1090": 4.5e-4,', "are garbled"),
+    ("[1, 2]", "are not a table"),
+    ("", "are garbled"),
+])
+def test_garbled_cache_file_fails(tmp_path, text, words):
+    path = tmp_path / "tt_27.json"
+    path.write_text(text)
+    with pytest.raises(DeviceError, match=words):
+        devices.read(path)
+
+
+def test_cache_file_without_a_fact_fails(tmp_path):
+    table = json.loads((CASES / "tt_27.json").read_text())
+    del table["cd_p"]
+    path = tmp_path / "tt_27.json"
+    path.write_text(json.dumps(table))
+    with pytest.raises(DeviceError, match="device fact cd_p is missing"):
+        devices.read(path)
+
+
+@pytest.mark.parametrize("value", ["5.3e-4", None], ids=["string", "null"])
+def test_cache_file_with_a_non_number_fact_fails_with_device_error(tmp_path, value):
+    table = json.loads((CASES / "tt_27.json").read_text())
+    table["i_fall_1090"] = value
+    path = tmp_path / "tt_27.json"
+    path.write_text(json.dumps(table))
+    with pytest.raises(DeviceError, match="i_fall_1090"):
+        devices.read(path)
+
+
+# --- the facts from the sweeps: a hand calculation, and garbled sweeps ------------------
+
+SWING = 5.0
+VOLTS = np.arange(0.0, SWING + 1e-9, 0.05)
+CHARGES = {"cg_n": -8e-14, "cg_p": 7e-14, "cd_n": -3e-14, "cd_p": 2.5e-14}
+
+
+def test_facts_from_sweeps_by_hand():
+    """nfet: a constant 5 mA (10 um wide), so every nfet average is 5 mA / 10 um = 5e-4 A/um.
+    pfet: a resistor-like I = 1 mA/V x Vsd, with Vsd = 5 V - V(drain); the average current over Vsd from a to b
+    is (b - a) / integral(dV / (k V)) = k (b - a) / ln(b / a):
+      10-90 %: Vsd 0.5 .. 4.5 V: 1e-3 x 4 / ln 9 = 1.8205e-3 A, / 10 um = 1.8205e-4 A/um
+      50 %:    Vsd 2.5 .. 5 V:   1e-3 x 2.5 / ln 2 = 3.6067e-3 A, / 10 um = 3.6067e-4 A/um
+    (a pfet sweep read without turning V into Vsd would run into zero current at V = 5 V and fail).
+    Charges: |q| / 5 V / 10 um: cg_n = 8e-14 / 50 = 1.6e-15 F/um, cg_p 1.4e-15, cd_n 0.6e-15, cd_p 0.5e-15."""
+    n_rows = [[v, 5e-3] for v in VOLTS]
+    p_rows = [[v, 1e-3 * (SWING - v) + 1e-12] for v in VOLTS]
+    facts = devices.facts_from(SWING, n_rows, p_rows, CHARGES)
+    assert facts["i_fall_1090"] == pytest.approx(5e-4, rel=1e-6)
+    assert facts["i_fall_50"] == pytest.approx(5e-4, rel=1e-6)
+    assert facts["i_rise_1090"] == pytest.approx(1.8205e-4, rel=2e-3)
+    assert facts["i_rise_50"] == pytest.approx(3.6067e-4, rel=2e-3)
+    assert [facts[name] for name in CHARGES] == pytest.approx([1.6e-15, 1.4e-15, 0.6e-15, 0.5e-15], rel=1e-9)
+
+
+def test_sweep_not_monotonic_fails():
+    n_rows = [[v, 5e-3] for v in VOLTS]
+    n_rows[10], n_rows[11] = n_rows[11], n_rows[10]
+    with pytest.raises(DeviceError, match="not monotonic"):
+        devices.facts_from(SWING, n_rows, [[v, 2e-3] for v in VOLTS], CHARGES)
+
+
+def test_pfet_current_of_the_wrong_sign_fails():
+    with pytest.raises(DeviceError, match="carries no current"):
+        devices.facts_from(SWING, [[v, 5e-3] for v in VOLTS], [[v, -2e-3] for v in VOLTS], CHARGES)
+
+
+# --- garbled ngspice output, read the way measure() reads it -------------------------------
+
+def fake_run(log, files):
+    def run(deck, folder):
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        for name, text in files.items():
+            (Path(folder) / name).write_text(text)
+        return log
+    return run
+
+
+def sweep_text(amps):
+    return "".join(f" {v:.10e}  {amps:.10e} \n" for v in VOLTS)
+
+
+def corner():
+    return config.load(paths.config_file("lidar_pulse")).corners[0]
+
+
+GOOD_LOG = "qg_n = -8e-14\nqg_p = 7e-14\nqd_n = -3e-14\nqd_p = 2.5e-14\n"
+
+
+def test_measure_with_good_fake_output_gives_facts(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "run", fake_run(GOOD_LOG, {"nfet_iv.txt": sweep_text(5e-3), "pfet_iv.txt": sweep_text(2e-3)}))
+    facts = devices.measure(corner(), SWING, 0.5, tmp_path)
+    assert facts["i_fall_1090"] == pytest.approx(5e-4) and facts["i_rise_1090"] == pytest.approx(2e-4)
+
+
+@pytest.mark.parametrize("log, files, words", [
+    ((SPICE_CASES / "measures.log").read_text(), None, "device facts at tt_27: no value for qd_p"),
+    (GOOD_LOG, {"nfet_iv.txt": (SPICE_CASES / "iv_garbled.txt").read_text()}, "nfet_iv.txt:4: not a row of numbers"),
+    (GOOD_LOG, {"pfet_iv.txt": (SPICE_CASES / "iv_short.txt").read_text()}, "pfet_iv.txt holds 2 rows"),
+    (GOOD_LOG, {"pfet_iv.txt": None}, "ngspice wrote no .*pfet_iv.txt"),
+], ids=["log-without-qd_p", "garbled-nfet-sweep", "short-pfet-sweep", "no-pfet-sweep"])
+def test_measure_with_garbled_or_missing_output_fails(tmp_path, monkeypatch, log, files, words):
+    written = {"nfet_iv.txt": sweep_text(5e-3), "pfet_iv.txt": sweep_text(2e-3)} | (files or {})
+    monkeypatch.setattr(spice, "run", fake_run(log, {k: v for k, v in written.items() if v is not None}))
+    # predriver.devices lets spice's own error through for unreadable ngspice output (SpiceError names the file).
+    with pytest.raises((DeviceError, spice.SpiceError), match=words):
+        devices.measure(corner(), SWING, 0.5, tmp_path)
+
+
+# --- the committed case is what the module gives now -------------------------------------
+
+@pytest.mark.spice
+def test_committed_case_matches_a_fresh_run_at_tt_27(tmp_path):
+    c = config.load(paths.config_file("lidar_pulse"))
+    fresh = devices.measure(c.corners[0], c.vboot, c.l_um, tmp_path / "tt_27")
+    assert fresh == pytest.approx(committed()["tt_27"], rel=1e-6)

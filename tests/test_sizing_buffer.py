@@ -1,0 +1,196 @@
+"""Tests of predriver.sizing.buffer against hand calculations (written out in the docstrings) and the committed
+device facts of tests/cases/devices/ (predriver.devices output, see its README.md)."""
+
+import dataclasses
+import math
+from pathlib import Path
+
+import pytest
+
+from predriver import config, devices, paths
+from predriver.sizing import buffer
+from predriver.sizing.buffer import SizingError, Stage
+
+CASES = Path(__file__).resolve().parent / "cases" / "devices"
+LIDAR = config.load(paths.config_file("lidar_pulse"))
+FACTS = {corner.name: devices.read(CASES / f"{corner.name}.json") for corner in LIDAR.corners}
+
+# A made-up fact set with round numbers (A/um, F/um).
+MADE_UP = {"i_rise_1090": 2e-4, "i_fall_1090": 5e-4, "i_rise_50": 3e-4, "i_fall_50": 6e-4,
+           "cg_n": 1.5e-15, "cg_p": 1.5e-15, "cd_n": 0.5e-15, "cd_p": 0.5e-15}
+
+
+def stage(name, inp, out, wn, wp):
+    return Stage(name, inp, out, wn, wp, wn, 1, wp, 1)
+
+
+# --- final stage: hand calculation ----------------------------------------------------------
+
+def test_final_widths_by_hand():
+    """cload 10 pF, swing 5 V, t_step 2 ns, beta = W_p / W_n = 2.5, the made-up facts.
+    W_p: per_um = 0.8 x 5 V / (2 ns x 2e-4 A/um) = 1e13 um/F; own = cd_p + cd_n / beta = 0.5 + 0.2 = 0.7 fF/um;
+         W_p = 1e13 x 10 pF / (1 - 1e13 x 0.7e-15) = 100 / 0.993 = 100.705 um
+         (check: 20 mA = 10 pF x 4 V / 2 ns at 0.2 mA/um is 100 um before its own drains).
+    W_n: per_um = 4 V / (2 ns x 5e-4 A/um) = 4e12 um/F; load = 10 pF + 100.705 um x 0.5 fF/um = 10.0504 pF;
+         W_n = 4e12 x 10.0504 pF / (1 - 4e12 x 0.5e-15) = 40.2014 / 0.998 = 40.282 um."""
+    wp = buffer.final_pfet_width(10e-12, 5.0, 2e-9, 2.5, {"x": MADE_UP})
+    assert wp == pytest.approx(100.705, rel=1e-4)
+    assert buffer.final_nfet_width(10e-12, 5.0, 2e-9, wp, {"x": MADE_UP}) == pytest.approx(40.282, rel=1e-4)
+
+
+@pytest.mark.parametrize("which, current", [("p", "i_rise_1090"), ("n", "i_fall_1090")])
+def test_final_width_takes_the_weakest_corner_in_both_orders(which, current):
+    def width(facts):
+        if which == "p":
+            return buffer.final_pfet_width(10e-12, 5.0, 2e-9, 2.5, facts)
+        return buffer.final_nfet_width(10e-12, 5.0, 2e-9, 100.0, facts)
+    low, high = MADE_UP | {current: 1e-4}, MADE_UP | {current: 4e-4}
+    assert width({"a": low}) > width({"b": high})
+    for pair in ({"a": low, "b": high}, {"b": high, "a": low}):
+        assert width(pair) == width({"a": low})
+    low, high = MADE_UP | {current: 4e-4}, MADE_UP | {current: 1e-4}  # the other corner weaker
+    for pair in ({"a": low, "b": high}, {"b": high, "a": low}):
+        assert width(pair) == width({"b": high})
+
+
+def test_final_stage_own_drains_alone_missing_the_target_fails():
+    # per_um x own = 0.8 x 5 V x 0.7 fF/um / (t_step x 2e-4 A/um) = 1 at t_step = 14 ps.
+    with pytest.raises(SizingError, match="own drain charge"):
+        buffer.final_pfet_width(10e-12, 5.0, 14e-12 * 0.999, 2.5, {"x": MADE_UP})
+    assert buffer.final_pfet_width(10e-12, 5.0, 14e-12 * 1.001, 2.5, {"x": MADE_UP}) > 0
+
+
+def test_step_edge_target_by_hand():
+    # 4 ns / 1.5 - 0.25 x 0.4 ns = 2.6667 - 0.1 = 2.5667 ns
+    assert buffer.step_edge_target(4e-9, 1.5, 0.4e-9) == pytest.approx(2.5667e-9, rel=1e-4)
+
+
+def test_step_edge_target_fails_when_the_input_edge_leaves_no_time():
+    no_time = 4e-9 / 1.5 / buffer.K_SLOPE  # 10.667 ns of input edge uses up the whole 2.667 ns
+    assert buffer.step_edge_target(4e-9, 1.5, no_time * (1 - 1e-6)) > 0
+    for edge in (no_time, no_time * (1 + 1e-6)):
+        with pytest.raises(SizingError, match="leaves no time"):
+            buffer.step_edge_target(4e-9, 1.5, edge)
+
+
+# --- taper: stage count, parity, chain --------------------------------------------------------
+
+@pytest.mark.parametrize("effort, count", [
+    (1.99, 1), (0.5, 1), (1.0, 1),  # F below 2 (R2: round(ln F / ln 4) = 0 there): still one taper stage
+    (15.9, 1), (16.0, 1), (16.2, 3),  # ln F / ln 4 = 2 is a tie between 1 and 3: the smaller count
+    (4 ** 2.9, 3), (4 ** 3.1, 3),
+    (255.0, 3), (256.0, 3), (258.0, 5),  # tie at 4: 3
+    (4 ** 4.1, 5), (4 ** 6.2, 7),
+])
+def test_stage_count_is_the_nearest_odd(effort, count):
+    assert buffer.stage_count(effort) == count
+
+
+@pytest.mark.parametrize("effort", [0.0, -1.0, math.nan])
+def test_stage_count_of_no_effort_fails(effort):
+    with pytest.raises(SizingError, match="not positive"):
+        buffer.stage_count(effort)
+
+
+def assert_in_phase_chain(chain):
+    """An even count of inverters, named s1..sN, chained IN -> n1 -> ... -> OUT: OUT follows IN."""
+    assert len(chain) % 2 == 0, f"{len(chain)} inverters: OUT is inverted"
+    assert [s.name for s in chain] == [f"s{k}" for k in range(1, len(chain) + 1)]
+    assert chain[0].input == "IN" and chain[-1].output == "OUT"
+    for before, after in zip(chain, chain[1:]):
+        assert after.input == before.output
+    assert len({s.output for s in chain}) == len(chain)
+
+
+@pytest.mark.parametrize("cload, count", [(1e-12, 2), (10e-12, 4), (50e-12, 4)])
+def test_chain_at_1_10_50_pf_keeps_out_in_phase(cload, count):
+    # ln F / ln 4 = 0.92, 2.58 and 3.74 with these facts (taper N = 1, 3, 3).
+    chain = buffer.stages(dataclasses.replace(LIDAR, cload=cload), FACTS)
+    assert len(chain) == count
+    assert_in_phase_chain(chain)
+    widths = [s.wn_um for s in chain]
+    assert widths == sorted(widths)
+
+
+def test_chain_with_effort_just_below_2_has_two_inverters():
+    beta, typical = buffer.width_ratio(FACTS), FACTS["tt_27"]
+    final = buffer.stages(LIDAR, FACTS)[-1]
+    c_final = buffer.input_capacitance(final.wn_um, final.wp_um, typical)
+    first_wn = c_final / (1.99 * buffer.input_capacitance(1.0, beta, typical))  # F = 1.99
+    chain = buffer.stages(dataclasses.replace(LIDAR, first_wn_um=first_wn), FACTS)
+    assert len(chain) == 2
+    assert_in_phase_chain(chain)
+
+
+# --- fingers ----------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("width, finger_max, expected", [
+    (0.1, 5.0, (0.42, 1)), (0.42, 5.0, (0.42, 1)), (5.0, 5.0, (5.0, 1)),
+    (5.01, 5.0, (2.5, 2)), (78.88, 5.0, (4.93, 16)), (10.0, 5.0, (5.0, 2)), (10.01, 5.0, (3.34, 3)),
+])
+def test_fingers(width, finger_max, expected):
+    finger, count = buffer.fingers(width, finger_max)
+    assert (finger, count) == expected
+    assert buffer.MIN_W_UM <= finger <= finger_max
+    assert abs(finger * count - max(width, buffer.MIN_W_UM)) <= count * buffer.GRID_UM / 2 + 1e-9
+
+
+def test_fingers_with_finger_max_below_least_width_fails():
+    with pytest.raises(SizingError):
+        buffer.fingers(1.0, 0.3)
+
+
+# --- prediction -------------------------------------------------------------------------------
+
+def test_stage_step_by_hand():
+    """W_p 100 um, W_n 40 um into 10 pF, swing 5 V, the made-up facts.
+    rise: 0.8 x 5 V x 10 pF / (100 um x 2e-4 A/um) = 40 pC / 20 mA = 2 ns; 50 %: 0.5 x 5 x 10 pF / (100 x 3e-4) = 0.8333 ns
+    fall: 40 pC / (40 um x 5e-4 A/um) = 2 ns;                              50 %: 25 pC / (40 x 6e-4) = 1.0417 ns"""
+    final = stage("s2", "n1", "OUT", 40.0, 100.0)
+    assert buffer.stage_step(final, 10e-12, 5.0, MADE_UP, True) == pytest.approx((0.8333e-9, 2e-9), rel=1e-4)
+    assert buffer.stage_step(final, 10e-12, 5.0, MADE_UP, False) == pytest.approx((1.0417e-9, 2e-9), rel=1e-4)
+
+
+def test_predict_two_stages_by_hand():
+    """s1 W 1/2 um, s2 W 10/20 um (n/p), cload 1 pF, swing 5 V, IN edge 0.4 ns, the made-up facts.
+    loads: s1 = gates of s2 (10 + 20) x 1.5 fF + own drains (1 + 2) x 0.5 fF = 46.5 fF; s2 = 1 pF + 30 x 0.5 fF = 1.015 pF.
+    IN rising: s1 falls: 50 % 0.5 x 5 x 46.5 fF / (1 x 6e-4) = 0.19375 ns, edge 4 x 46.5 fF / (1 x 5e-4) = 0.372 ns;
+      delay += 0.19375 + 0.5 x 0.5 x 0.4 = 0.29375 ns; edge in to s2 = 0.372 + 0.25 x 0.4 = 0.472 ns.
+      s2 rises: 50 % 2.5 x 1.015 pF / (20 x 3e-4) = 0.42292 ns, edge 4 x 1.015 pF / (20 x 2e-4) = 1.015 ns;
+      delay_on = 0.29375 + 0.42292 + 0.25 x 0.472 = 0.83467 ns; rise = 1.015 + 0.25 x 0.472 = 1.133 ns.
+    IN falling: s1 rises: 50 % 116.25 fC / (2 x 3e-4) = 0.19375 ns, edge 186 fC / (2 x 2e-4) = 0.465 ns;
+      delay += 0.29375 ns; edge in = 0.465 + 0.1 = 0.565 ns.
+      s2 falls: 50 % 2.5375 pC / (10 x 6e-4) = 0.42292 ns, edge 4.06 pC / (10 x 5e-4) = 0.812 ns;
+      delay_off = 0.29375 + 0.42292 + 0.25 x 0.565 = 0.85792 ns; fall = 0.812 + 0.14125 = 0.95325 ns."""
+    chain = [stage("s1", "IN", "n1", 1.0, 2.0), stage("s2", "n1", "OUT", 10.0, 20.0)]
+    found = buffer.predict(chain, 1e-12, 5.0, 0.4e-9, MADE_UP)
+    assert found["delay_on"] == pytest.approx(0.83467e-9, rel=1e-4)
+    assert found["rise"] == pytest.approx(1.133e-9, rel=1e-4)
+    assert found["delay_off"] == pytest.approx(0.85792e-9, rel=1e-4)
+    assert found["fall"] == pytest.approx(0.95325e-9, rel=1e-4)
+
+
+def test_predict_is_positive_and_a_larger_load_is_slower():
+    chain = buffer.stages(LIDAR, FACTS)
+    for one in FACTS.values():
+        small = buffer.predict(chain, 10e-12, 5.0, 0.4e-9, one)
+        large = buffer.predict(chain, 20e-12, 5.0, 0.4e-9, one)
+        assert set(small) == {"delay_on", "delay_off", "rise", "fall"}
+        for figure in small:
+            assert 0 < small[figure] < large[figure], figure
+        assert 1.6 < large["rise"] / small["rise"] < 2.0  # the final stage's edge is mostly cload
+
+
+def test_predict_slower_at_the_slow_corner():
+    chain = buffer.stages(LIDAR, FACTS)
+    slow, fast = (buffer.predict(chain, 10e-12, 5.0, 0.4e-9, FACTS[name]) for name in ("ss_125", "ff_m40"))
+    for figure in slow:
+        assert slow[figure] > fast[figure], figure
+
+
+def test_sized_chain_meets_its_edge_target_at_every_corner():
+    chain = buffer.stages(LIDAR, FACTS)
+    target = LIDAR.edge_limit / LIDAR.edge_margin
+    for name, one in FACTS.items():
+        found = buffer.predict(chain, LIDAR.cload, LIDAR.vboot, LIDAR.input_edge, one)
+        assert max(found["rise"], found["fall"]) <= target * 1.001, name
