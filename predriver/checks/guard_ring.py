@@ -268,6 +268,14 @@ def _tie_message(ring: str, want: str, found: list[set[str]]) -> str | None:
     return f"{ring} not tied to {want} ({what})"
 
 
+def _ring_finding(rings: list[db.Polygon], what: str, tied_name: str, want: str, nets: "_Nets",
+                  conductor: db.Region) -> str | None:
+    """The finding on the closed rings found for one ring: none closed, or not tied to want alone; None if right."""
+    if not rings:
+        return f"{what} missing or open"
+    return _tie_message(tied_name, want, [nets.labels_of(conductor, r) for r in rings])
+
+
 def _check_cell(layout: db.Layout, top: db.Cell, result: Result) -> None:
     dbu = layout.dbu
     dnw_all = _merged(_flat(layout, top, DNWELL))
@@ -310,23 +318,15 @@ def _check_cell(layout: db.Layout, top: db.Cell, result: Result) -> None:
             fail("n-well covers the whole deep n-well: no isolated p-well inside an n-well ring")
             fail("n+ tap ring missing or open (no inner region to ring)")
         else:
-            rings = _closed_rings(_merged(ntap & nwell_ring), inner)
-            if not rings:
-                fail("n+ tap ring missing or open")
-            else:
-                message = _tie_message("n+ tap ring", HB_LABEL,
-                                       [nets.labels_of(nets.ntap, r) for r in rings])
-                if message:
-                    fail(message)
-
-        rings = _closed_rings(p_substrate, dnw + nwell_ring)
-        if not rings:
-            fail("p+ substrate ring missing or open")
-        else:
-            message = _tie_message("p+ ring", GND_LABEL,
-                                   [nets.labels_of(nets.ptap, r) for r in rings])
+            message = _ring_finding(_closed_rings(_merged(ntap & nwell_ring), inner), "n+ tap ring",
+                                    "n+ tap ring", HB_LABEL, nets, nets.ntap)
             if message:
                 fail(message)
+
+        message = _ring_finding(_closed_rings(p_substrate, dnw + nwell_ring), "p+ substrate ring", "p+ ring",
+                                GND_LABEL, nets, nets.ptap)
+        if message:
+            fail(message)
 
         if len(result.failures) == before:
             result.notes.append(f"{name}: n-well ring closed, n+ tap ring tied to {HB_LABEL}, "
