@@ -2,7 +2,7 @@
 
 One inverter, the final stage of the lidar_pulse sizing (from the committed device facts, tests/cases/devices/),
 at one corner, tt_27, driven by a 20 ps step (16 ps from 10 % to 90 %, so the input-slope term, 0.25 x 16 ps,
-is below 0.2 % of the edge and left out), HB - HS = 5 V, into 10 pF. The deck below is written here by hand
+is below 0.2 % of the edge and left out), HB - HS = 5 V, into 10 pF. The deck below is written in this test
 (not with predriver.netlist) and run with predriver.spice.run in one folder under tmp_path, one thread.
 The simulated 10-90 % rise and fall of OUT are compared with buffer.stage_step's prediction (tight enough to
 catch a factor of 2). The final stage is sized for equal edges, so a swapped edge would not show there; the same

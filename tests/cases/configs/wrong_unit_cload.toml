@@ -1,4 +1,4 @@
-# Test case for tests/test_config.py, written by hand: a copy of configs/lidar_pulse.toml with load.cload in volts ("10 pV"); loading it must raise ConfigError naming load.cload.
+# Test case for tests/test_config.py: a copy of configs/lidar_pulse.toml with load.cload in volts ("10 pV"); loading it must raise ConfigError naming load.cload.
 name = "lidar_pulse"
 spec = "signoff/lidar_pulse.limits.toml"
 

@@ -1,7 +1,7 @@
 # Design review table
 
 The project's review table. The findings R1 to R11 come from the design review of the plan
-(../shared/design-review.md, dated 2026-12-22). Each row gives the finding in a line and what covers it
+("Design review of the plan, 2026-12-22", the plan's own review). Each row gives the finding in a line and what covers it
 in the project now: a test in tests/ (file::test name), a row or check of a sign-off configuration, a
 run (the command is named), or "not built yet: carried by" the row of signoff/pending that keeps the
 part open. Where coverage is partial, the row says what is covered and what is not.
@@ -39,7 +39,7 @@ runs every test.
 
 ## Second review
 
-A second reading of the plan found three more cases. They are not in ../shared/design-review.md. None
+A second reading of the plan found three more cases. They are not in the design review of the plan. None
 of the three was simulated: the parts they concern (pulse filter, RS latch, low-side path) are not
 built. Each is written into the reason of its part's unbuilt:cell row on signoff/pending.
 
@@ -69,6 +69,6 @@ built. Each is written into the reason of its part's unbuilt:cell row on signoff
 ## Where this review lives
 
 The issue asked for doc/design_review.rst. The project keeps its review in docs/design-review.md, in
-Markdown, the path that ../shared/design-review.md names for "the project's own review table". Section 5
+Markdown, the path that the design review of the plan names for "the project's own review table". Section 5
 of the architecture lists docs/ as "datasheets (generated), design notes". It names neither this file
 nor its format, and says nothing of a doc/ folder or of reStructuredText.
