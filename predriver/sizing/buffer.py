@@ -144,14 +144,9 @@ def chain_of(config, facts, t_step):
 
 def final_input_edge(chain, cload, swing, input_edge, facts):
     """The slower of the two 10-90 % edges at the final stage's input at one corner, in s: the taper's last edge."""
-    edges = []
-    for in_rises in (True, False):
-        t_in, rising = input_edge, in_rises
-        for stage, load in list(zip(chain, loads(chain, cload, facts)))[:-1]:
-            t_in = stage_step(stage, load, swing, facts, output_rises=not rising)[1] + K_SLOPE * t_in
-            rising = not rising
-        edges.append(t_in)
-    return max(edges)
+    if len(chain) < 2:
+        return input_edge
+    return max(stage_edges(chain, cload, swing, input_edge, facts, in_rises)[-2][1] for in_rises in (True, False))
 
 
 def stages(config, facts):
@@ -187,16 +182,22 @@ def stage_step(stage, load, swing, facts, output_rises):
             0.8 * swing * load / (stage.wn_um * facts["i_fall_1090"]))
 
 
+def stage_edges(chain, cload, swing, input_edge, facts, in_rises):
+    """[(50 % delay, 10-90 % output edge)] of each stage in turn at one corner, in s, for IN rising (in_rises) or
+    falling: each stage's step response plus the input-slope terms of the edge that drives it."""
+    found, t_in, rising = [], input_edge, in_rises
+    for stage, load in zip(chain, loads(chain, cload, facts)):
+        step, t_out = stage_step(stage, load, swing, facts, output_rises=not rising)
+        found.append((step + K_DELAY * 0.5 * t_in, t_out + K_SLOPE * t_in))
+        t_in, rising = found[-1][1], not rising
+    return found
+
+
 def predict(chain, cload, swing, input_edge, facts):
     """Predicted delays (IN rising to OUT rising: delay_on; falling: delay_off) and OUT's 10-90 % rise and
     fall at one corner, in s. input_edge is IN's 10-90 % edge."""
     found = {}
     for in_rises, delay_name, edge_name in ((True, "delay_on", "rise"), (False, "delay_off", "fall")):
-        t_in, total, rising = input_edge, 0.0, in_rises
-        for stage, load in zip(chain, loads(chain, cload, facts)):
-            step, t_out = stage_step(stage, load, swing, facts, output_rises=not rising)
-            total += step + K_DELAY * 0.5 * t_in
-            t_in = t_out + K_SLOPE * t_in
-            rising = not rising
-        found[delay_name], found[edge_name] = total, t_in
+        walk = stage_edges(chain, cload, swing, input_edge, facts, in_rises)
+        found[delay_name], found[edge_name] = sum(delay for delay, _ in walk), walk[-1][1]
     return found
