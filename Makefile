@@ -1,12 +1,6 @@
-# bulwark-shift: sizes, draws and signs off the floating high-side and low-side gate pre-driver.
-#   make          makes .venv, installs the tool and builds every configuration in configs/
-#   make test     unit tests, then signoff run on every configuration, printing signoff/pending
-# Per configuration NAME: make NAME, make layout-NAME, make check-guard-NAME, make extract-NAME,
-# make predict-NAME, make signoff-NAME.
-
 SHELL := /bin/bash
 VENV := .venv
-# A fault's copy of the project may come without the venv: the tool then runs on python3 from the root.
+# a fault's copy of the project may come without the venv; the tool then runs on python3
 PYTHON := $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
 CONFIGS := $(sort $(basename $(notdir $(wildcard configs/*.toml))))
 SIGNOFF_CONFIGS := $(sort $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))))
@@ -24,23 +18,21 @@ $(VENV)/installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet -e '.[test]'
 	touch $@
 
-# configuration -> device facts -> sizing -> netlist -> layout
 $(CONFIGS): %: $(VENV)/installed
 	$(VENV)/bin/python -m predriver all $*
 
-# Redraws the layout from the sizing already in build/NAME/ (the planted layout faults rebuild with this).
+# redraw from the sizing in build/NAME
 $(addprefix layout-,$(CONFIGS)): layout-%:
 	$(PYTHON) -m predriver layout $*
 
-# The own check of the deep n-well guard rings on every layout of the configuration.
 $(addprefix check-guard-,$(CONFIGS)): check-guard-%:
 	$(PYTHON) -m predriver.checks.guard_ring build/$*/*.gds
 
 check-guard: $(addprefix check-guard-,$(CONFIGS))
 
-# The extracted netlist of the HO buffer (signoff's extraction), then predictions beside simulations.
+# own --out, so that a signoff run of the same configuration keeps its folder
 $(addprefix extract-,$(CONFIGS)): extract-%:
-	signoff extract signoff/$*.toml ho_buffer
+	signoff extract signoff/$*.toml ho_buffer_$* --to build/$*/extracted --out build/$*/extract
 
 $(addprefix predict-,$(CONFIGS)): predict-%: extract-%
 	$(PYTHON) -m predriver predict $*
@@ -50,7 +42,7 @@ predict: $(addprefix predict-,$(CONFIGS))
 unit: $(VENV)/installed
 	$(VENV)/bin/python -m pytest -q tests
 
-# signoff run whole; the verdict is its last line. SIGNOFF OPEN exits 0, SIGNOFF FAIL and ERROR do not.
+# SIGNOFF OPEN exits 0; SIGNOFF FAIL and ERROR do not
 $(addprefix signoff-,$(SIGNOFF_CONFIGS)): signoff-%:
 	signoff run signoff/$*.toml
 
@@ -61,5 +53,5 @@ test: unit all check-guard
 	  echo "== signoff run signoff/$$name.toml"; \
 	  signoff run signoff/$$name.toml || status=1; \
 	done; \
-	echo "== signoff/pending: the open list"; cat signoff/pending; \
+	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status

@@ -1,10 +1,10 @@
 """Reads configs/NAME.toml and the locked specification it names into one Config.
 
-Every physical value in a configuration is a string with its unit ("10 pF", "5 V"); a missing key, a wrong
-unit or a value out of its range stops the tool with a ConfigError that names the key.
+Every physical value is a string with its unit, such as "10 pF".
 """
 
 import dataclasses
+import math
 import re
 import tomllib
 from pathlib import Path
@@ -16,12 +16,12 @@ QUANTITY = re.compile(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*([fpnum
 
 
 class ConfigError(Exception):
-    """A configuration that can't be used; the message names the key."""
+    """A configuration that can't be used, named by its key."""
 
 
 @dataclasses.dataclass(frozen=True)
 class Corner:
-    """One corner of the locked specification: process, temperature and the 1.8 V logic supply."""
+    """One corner of the locked specification."""
 
     name: str
     process: str
@@ -34,23 +34,23 @@ class Corner:
 @dataclasses.dataclass(frozen=True)
 class Config:
     name: str
-    cload: float  # F, on HO and on LO
+    cload: float  # F, on HO and LO
     freq: float  # Hz
-    vcc: float  # V, low-side supply
+    vcc: float  # V, low side
     vboot: float  # V, HB - HS
-    vdd: float  # V, logic supply
-    edge_margin: float  # the edge limit over this is the final stage's target
-    l_um: float  # gate length of every g5v0d10v5 device in the buffer
-    first_wn_um: float  # nfet width of the buffer's first stage (the load the latch output sees)
-    finger_max_um: float  # widest finger drawn
-    input_edge: float  # s, 10-90 % edge of the signal that drives the buffer's input
-    edge_limit: float  # s, the specification's HO rise and fall limit
-    corners: tuple  # of Corner, in the specification's order
+    vdd: float  # V, logic
+    edge_margin: float  # edge limit over final-stage target
+    l_um: float  # buffer gate length
+    first_wn_um: float  # first-stage nfet width
+    finger_max_um: float  # widest finger
+    input_edge: float  # s, 10-90 % at IN
+    edge_limit: float  # s, ho_rise max
+    corners: tuple  # Corner, in specification order
     spec_path: Path
 
 
 def quantity(table, key, unit, low=None, section=""):
-    """The value of table[key], written as 'number unit', in SI units; low is an exclusive lower bound."""
+    """Value of table[key], written as 'number unit', in SI units and more than low."""
     where = f"{section}.{key}" if section else key
     if key not in table:
         raise ConfigError(f"missing key {where} (a value in {unit})")
@@ -62,6 +62,8 @@ def quantity(table, key, unit, low=None, section=""):
     if found != unit:
         raise ConfigError(f"{where} = {text!r}: the unit is {unit}, not {prefix}{found}")
     value = float(number) * PREFIXES[prefix]
+    if not math.isfinite(value):
+        raise ConfigError(f"{where} = {text!r}: not a finite number")
     if low is not None and not value > low:
         raise ConfigError(f"{where} = {text!r}: must be more than {low:g} {unit}")
     return value
@@ -72,7 +74,7 @@ def ratio(table, key, low, section=""):
     if key not in table:
         raise ConfigError(f"missing key {where} (a plain number)")
     value = table[key]
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > low:
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or not value > low:
         raise ConfigError(f"{where} = {value!r}: must be a plain number more than {low:g}")
     return float(value)
 
@@ -107,7 +109,7 @@ def corners_of(spec, spec_path):
 
 
 def limit_of(spec, row, spec_path):
-    """The max of the specification's row, in its printed unit."""
+    """Max of a specification row, in its printed unit."""
     for entry in spec.get("spec", []):
         if entry.get("name") == row and "max" in entry:
             return float(entry["max"])
@@ -115,7 +117,7 @@ def limit_of(spec, row, spec_path):
 
 
 def check_corner_params(spec, values, spec_path):
-    """The locked corners carry the configuration as parameters: they must agree with it."""
+    """Stops where a configuration value differs from a parameter of a locked corner."""
     for entry in spec.get("corner", []):
         for key, value in values.items():
             given = entry.get("params", {}).get(key)
@@ -124,7 +126,7 @@ def check_corner_params(spec, values, spec_path):
 
 
 def load(path):
-    """The Config of configs/NAME.toml (path), with the corners and limits of the specification it names."""
+    """Config of configs/NAME.toml with the corners and limits of its specification."""
     path = Path(path)
     table = read_toml(path, "configuration")
     name = table.get("name")
@@ -132,10 +134,13 @@ def load(path):
         raise ConfigError(f"{path}: missing key name (lower-case letters, digits and _)")
     load_, supplies = section(table, "load"), section(table, "supplies")
     margins, buffer = section(table, "margins"), section(table, "buffer")
+
     if "spec" not in table or not isinstance(table["spec"], str):
         raise ConfigError(f"{path}: missing key spec (the locked limits file)")
     spec_path = paths.ROOT / table["spec"]
     spec = read_toml(spec_path, "specification")
+
+    # values that the locked corners repeat
     values = dict(
         cload=quantity(load_, "cload", "F", 0.0, "load"),
         freq=quantity(load_, "freq", "Hz", 0.0, "load"),
@@ -143,6 +148,7 @@ def load(path):
         vboot=quantity(supplies, "vboot", "V", 0.0, "supplies"),
     )
     check_corner_params(spec, values, spec_path)
+
     return Config(
         name=name,
         **values,
@@ -152,7 +158,7 @@ def load(path):
         first_wn_um=quantity(buffer, "first_wn", "m", 0.0, "buffer") * 1e6,
         finger_max_um=quantity(buffer, "finger_max", "m", 0.0, "buffer") * 1e6,
         input_edge=quantity(buffer, "input_edge", "s", 0.0, "buffer"),
-        edge_limit=limit_of(spec, "ho_rise", spec_path) * 1e-9,
+        edge_limit=limit_of(spec, "ho_rise", spec_path) * 1e-9,  # ns
         corners=corners_of(spec, spec_path),
         spec_path=spec_path,
     )

@@ -1,15 +1,4 @@
-"""Device facts of the g5v0d10v5 transistors from ngspice, per corner of the specification, cached as JSON.
-
-For each corner one deck measures, on a 10 um wide device at the buffer's gate length and full gate drive (the
-swing is HB - HS = vboot):
-- the output characteristic I(Vds) of the nfet and I(Vsd) of the pfet, from a DC sweep, and from it the
-  current averaged over the 10-90 % output swing and over the first half of the swing, each as the swing divided
-  by the integral of dV / I (the current that gives the same edge or delay into a fixed capacitance, design
-  review R3: a saturation current alone came out 35 % fast);
-- the gate charge per um over the swing, C_g = dQ_g / dV, from a gate ramp with drain and source held;
-- the drain charge per um over the swing (junction and overlap), C_d, from a drain ramp with the gate off, with
-  the drawn drain diffusion of SD_UM beside the gate.
-"""
+"""Device facts of the g5v0d10v5 pair at each corner, measured with ngspice and cached as JSON."""
 
 import json
 from concurrent.futures import ThreadPoolExecutor
@@ -17,11 +6,11 @@ from pathlib import Path
 
 import numpy as np
 
-from . import paths, spice
+from . import spice
 
-W_UM = 10.0  # width of the measured devices
-SD_UM = 0.5  # drawn source/drain diffusion length beside the gate (contact, its enclosure and spacing)
-STEP_V = 0.05  # DC sweep step
+W_UM = 10.0  # measured device width
+SD_UM = 0.5  # diffusion length beside the gate
+STEP_V = 0.05  # dc sweep step
 FACTS = ("i_fall_1090", "i_rise_1090", "i_fall_50", "i_rise_50", "cg_n", "cg_p", "cd_n", "cd_p")
 UNITS = {"i_fall_1090": "A/um", "i_rise_1090": "A/um", "i_fall_50": "A/um", "i_rise_50": "A/um",
          "cg_n": "F/um", "cg_p": "F/um", "cd_n": "F/um", "cd_p": "F/um"}
@@ -32,7 +21,7 @@ class DeviceError(Exception):
 
 
 def deck(corner, swing, l_um):
-    """The ngspice deck that measures one corner's facts."""
+    """Facts deck of one corner."""
     w, ad, pd = W_UM, W_UM * SD_UM, W_UM + 2 * SD_UM
     n = f"sky130_fd_pr__nfet_g5v0d10v5 W={w} L={l_um} ad={ad} as={ad} pd={pd} ps={pd}"
     p = f"sky130_fd_pr__pfet_g5v0d10v5 W={w} L={l_um} ad={ad} as={ad} pd={pd} ps={pd}"
@@ -68,7 +57,7 @@ def deck(corner, swing, l_um):
 
 
 def averaged_current(volts, amps, low, high):
-    """The swing divided by the integral of dV / I between low and high: the current of the same edge time."""
+    """Current that moves a fixed capacitance from low to high in the same time, (high - low) / integral of dV / I."""
     grid = np.linspace(low, high, 201)
     current = np.interp(grid, volts, amps)
     if np.any(current <= 0):
@@ -77,18 +66,20 @@ def averaged_current(volts, amps, low, high):
 
 
 def facts_from(swing, n_rows, p_rows, charges):
-    """The facts per um from the sweeps (rows of volts, amps) and the four charges (coulombs, signed)."""
+    """Facts per um from the sweeps (rows of volts and amps) and the four signed charges in C."""
     vn, i_n = np.array(n_rows).T[:2]
-    # The pfet sweep runs its drain from 0 to the swing with its source at the swing: Vsd = swing - V.
+
+    # the pfet drain is swept up from 0 with its source at the swing, so Vsd = swing - V
     vp, i_p = np.array(p_rows).T[:2]
     vsd, i_p = (swing - vp)[::-1], i_p[::-1]
     if np.any(np.diff(vn) <= 0) or np.any(np.diff(vsd) <= 0):
         raise DeviceError("a DC sweep is not monotonic in voltage")
+
     facts = {
-        # The nfet discharges the output from 90 % to 10 %: its Vds runs over 0.1 to 0.9 of the swing.
+        # edges, Vds over 10-90 % of the swing
         "i_fall_1090": averaged_current(vn, i_n, 0.1 * swing, 0.9 * swing) / W_UM,
         "i_rise_1090": averaged_current(vsd, i_p, 0.1 * swing, 0.9 * swing) / W_UM,
-        # A 50 % delay: the output moves from the rail to mid-swing, so Vds runs over 0.5 to 1 of the swing.
+        # 50 % delays, Vds from the full swing to half
         "i_fall_50": averaged_current(vn, i_n, 0.5 * swing, swing) / W_UM,
         "i_rise_50": averaged_current(vsd, i_p, 0.5 * swing, swing) / W_UM,
     }
@@ -99,7 +90,7 @@ def facts_from(swing, n_rows, p_rows, charges):
 
 
 def check(facts):
-    """Facts outside any plausible range for this device stop the tool: they mean a broken deck or parse."""
+    """Stops on facts outside a plausible range, which point to a broken deck or parse."""
     bounds = {"i": (1e-6, 2e-3), "c": (0.05e-15, 20e-15)}
     for name in FACTS:
         if name not in facts:
@@ -112,7 +103,7 @@ def check(facts):
 
 
 def measure(corner, swing, l_um, folder):
-    """Run the facts deck at one corner in its own folder and return the facts."""
+    """Facts of one corner, from a run of its deck in its own folder."""
     log = spice.run(deck(corner, swing, l_um), folder)
     charges = spice.measures(log, ["qg_n", "qg_p", "qd_n", "qd_p"], f"device facts at {corner.name}")
     return facts_from(swing, spice.table(Path(folder) / "nfet_iv.txt", 2), spice.table(Path(folder) / "pfet_iv.txt", 2),
@@ -124,7 +115,7 @@ def key(swing, l_um):
 
 
 def read(path):
-    """Facts of one corner from a cached JSON file."""
+    """Facts of one corner from its cached JSON file."""
     path = Path(path)
     try:
         facts = json.loads(path.read_text())
@@ -143,9 +134,9 @@ def write(path, facts):
     path.write_text(json.dumps({name: facts[name] for name in FACTS} | {"units": UNITS}, indent=1) + "\n")
 
 
-def facts(corners, swing, l_um, cache=None, jobs=2):
-    """{corner name: facts} for every corner, measured once and cached under cache/KEY/CORNER.json."""
-    cache = Path(cache or paths.DEVICE_CACHE) / key(swing, l_um)
+def facts(corners, swing, l_um, cache, jobs=2):
+    """Facts of every corner by name, measured once and cached under cache/KEY/CORNER.json."""
+    cache = Path(cache) / key(swing, l_um)
     wanted = [corner for corner in corners if not (cache / f"{corner.name}.json").is_file()]
 
     def one(corner):

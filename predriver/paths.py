@@ -1,13 +1,11 @@
-"""Every path the tool reads or writes, from one place."""
+"""Every path the tool reads or writes."""
 
 import os
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIGS = ROOT / "configs"
-CELLS = ROOT / "cells"
-BUILD = ROOT / "build"
-DEVICE_CACHE = BUILD / "devices"
+BENCHES = ROOT / "benches"
 DEVICE_CASES = ROOT / "tests" / "cases" / "devices"
 
 
@@ -19,7 +17,6 @@ def pdk_root():
 
 
 def model_library():
-    """The combined sky130 model library, read only."""
     path = pdk_root() / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
     if not path.is_file():
         raise RuntimeError(f"the kit's combined model library {path} is missing")
@@ -27,24 +24,67 @@ def model_library():
 
 
 def config_file(name):
+    """configs/NAME.toml, or the path itself where NAME names a .toml file."""
+    if str(name).endswith(".toml"):
+        return Path(name).resolve()
     return CONFIGS / f"{name}.toml"
 
 
-def build_dir(name):
-    return BUILD / name
+def cell_name(part, name):
+    """A cell of one configuration: ho_buffer of lidar_pulse is ho_buffer_lidar_pulse."""
+    return f"{part}_{name}"
 
 
-def sizing_file(name):
-    return build_dir(name) / "sizing.json"
+class Outputs:
+    """Where one configuration's files go, under a root (the project's, or a scratch folder)."""
 
+    def __init__(self, name, root=ROOT):
+        self.name = name
+        self.root = Path(root)
 
-def predictions_file(name):
-    return build_dir(name) / "predictions.csv"
+    @property
+    def build(self):
+        return self.root / "build" / self.name
 
+    @property
+    def cells(self):
+        return self.root / "cells" / self.name
 
-def gds_file(name, cell):
-    return build_dir(name) / f"{cell}.gds"
+    @property
+    def benches(self):
+        return self.root / "benches" / self.name
 
+    @property
+    def doc(self):
+        return self.root / "doc" / self.name
 
-def schematic_file(cell):
-    return CELLS / f"{cell}.spice"
+    @property
+    def devices(self):
+        return self.build / "devices"
+
+    @property
+    def extracted(self):
+        return self.build / "extracted"
+
+    @property
+    def sizing(self):
+        return self.build / "sizing.json"
+
+    @property
+    def predictions(self):
+        return self.build / "predictions.csv"
+
+    def gds(self, part):
+        return self.build / f"{cell_name(part, self.name)}.gds"
+
+    def schematic(self, part):
+        return self.cells / f"{cell_name(part, self.name)}.spice"
+
+    def extracted_netlist(self, part):
+        return self.extracted / f"{cell_name(part, self.name)}.spice"
+
+    def bench(self, bench):
+        return self.benches / f"{bench}.sp"
+
+    def report(self, part):
+        return self.doc / f"{part}_predictions.md"

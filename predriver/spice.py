@@ -1,8 +1,4 @@
-"""Runs ngspice on the tool's own decks: one thread, a folder per run, ng_nomodcheck set as signoff sets it.
-
-A run that can't start, exits non-zero, prints an error or leaves a measure unread raises SpiceError,
-which names the deck and the first lines that went wrong.
-"""
+"""Runs ngspice on the tool's own decks in one thread, one folder per run."""
 
 import math
 import os
@@ -13,14 +9,14 @@ from pathlib import Path
 
 from . import paths
 
-SEED = 1  # fixed seed of every run (no run of the tool draws mismatch yet)
+SEED = 1  # fixed, no run draws mismatch yet
 SPICEINIT = f"set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\nset rndseed={SEED}\n"
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|^\s*error:|simulation\(s\) aborted|Timestep too small|"
                    r"no such command|Unable to open|Undefined parameter|could not find a valid modelname", re.M)
 FAILED_MEASURE = re.compile(r"\s*Error: measure\s+\S+\s+(when|trig|targ|find|from)\b.*(out of interval|not found|failed)|"
                             r"\s*\.?meas(ure)?\s.*failed!", re.I)
 VALUE = re.compile(r"^[ \t]*([A-Za-z_]\w*)[ \t]*=[ \t]*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:[ \t].*)?$", re.M)
-SECONDS = 300  # a safety net for a hung simulator: a run that reaches it fails, it never passes
+SECONDS = 300  # hung simulator guard, reaching it fails the run
 
 
 class SpiceError(Exception):
@@ -28,19 +24,21 @@ class SpiceError(Exception):
 
 
 def model_lines(corner):
-    """The lines that load the transistor models of a corner's process (passive corners are not needed here)."""
+    """Model and temperature lines of a corner, with the passives at typical."""
     return [f".lib {paths.model_library()} {corner.process}", f".temp {corner.temp:g}"]
 
 
 def run(deck, folder):
-    """Write deck (the whole text, title first) into folder, run ngspice there, return the log text."""
+    """Runs deck (the whole text, title line first) in folder and returns the log."""
     if shutil.which("ngspice") is None:
         raise SpiceError("ngspice is not on PATH")
+
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     path = folder / "deck.sp"
     path.write_text(deck if deck.rstrip().endswith(".end") else deck.rstrip() + "\n.end\n")
+
     env = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
     try:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env, capture_output=True, text=True,
@@ -49,7 +47,8 @@ def run(deck, folder):
         raise SpiceError(f"ngspice on {path} did not end within {SECONDS} s") from None
     log = done.stdout + done.stderr
     (folder / "ngspice.log").write_text(log)
-    # A measure whose edge never comes keeps the default the deck gave it, and the deck prints a failing figure.
+
+    # failed measures are let through, because the deck's default then prints a failing figure
     errors = [line.strip() for line in log.splitlines() if ERROR.search(line) and not FAILED_MEASURE.match(line)]
     if done.returncode != 0 or errors:
         raise SpiceError(f"ngspice failed on {path} (exit {done.returncode}): " + "; ".join(errors[:3] or log.splitlines()[-3:]))
@@ -57,7 +56,7 @@ def run(deck, folder):
 
 
 def measures(log, names, where="ngspice"):
-    """{name: value} of the lines 'name = number' in a log; a name missing, failed or not finite raises."""
+    """Values of the named 'name = number' lines in a log, each required and finite."""
     found = {match[1].lower(): float(match[2]) for match in VALUE.finditer(log)}
     missing = [name for name in names if name.lower() not in found or not math.isfinite(found[name.lower()])]
     if missing:
@@ -66,7 +65,7 @@ def measures(log, names, where="ngspice"):
 
 
 def table(path, columns):
-    """The rows of a file that ngspice's wrdata wrote, as lists of floats; a short or garbled file raises."""
+    """Rows of a wrdata file as lists of floats, refusing a short or garbled file."""
     path = Path(path)
     if not path.is_file():
         raise SpiceError(f"ngspice wrote no {path}")

@@ -1,9 +1,4 @@
-"""Tests of the buffer bench, benches/buffer.sp: its measures on netlists broken on purpose (design review R6).
-
-Each broken netlist is a copy of the committed cells/ho_buffer.spice made here under tmp_path. Every measure must
-print a failing figure when its edge never comes (the window length, 30 ns), never nothing, and a buffer that
-inverts must fail its delay rows rather than be timed on the wrong edge. Runs at tt_27, HS = 0 V, one thread each.
-"""
+"""Tests of benches/buffer.sp on broken copies of the HO buffer: a missing edge prints a failing figure."""
 
 import re
 
@@ -15,21 +10,21 @@ pytestmark = pytest.mark.spice
 
 LIDAR = config.load(paths.config_file("lidar_pulse"))
 CORNER = next(corner for corner in LIDAR.corners if corner.name == "tt_27")
-BENCH = paths.ROOT / "benches" / "buffer.sp"
-SCHEMATIC = paths.schematic_file("ho_buffer")
-WINDOW_NS = 30.0  # each measure's window: 10 to 40 ns for the rising edge, 40 to 70 ns for the falling one
-DELAY_FAIL_NS = 29.75  # a delay whose OUT edge never comes: window end less IN's 50 % crossing (10.25, 40.25 ns)
-LIMIT_NS = 4.0  # ho_buffer_rise and ho_buffer_fall
+OUT = paths.Outputs("lidar_pulse")
+BENCH = OUT.bench("buffer")
+SCHEMATIC = OUT.schematic("ho_buffer")
+CELL = "ho_buffer_lidar_pulse"
+WINDOW_NS = 30.0  # 10 to 40 ns rising, 40 to 70 ns falling
+DELAY_FAIL_NS = 29.75  # window end less IN's 50 % crossing at 10.25 or 40.25 ns
+LIMIT_NS = 4.0
 
 
 def run(netlist, folder):
-    params = {"vdd": CORNER.vdd, "vcc": LIDAR.vcc, "vboot": LIDAR.vboot, "cload": LIDAR.cload, "freq": LIDAR.freq,
-              "hs": 0.0}
-    return simulate.run_bench(BENCH, netlist, CORNER, params, folder, simulate.BUFFER_FIGURES)
+    return simulate.run_bench(BENCH, netlist, CORNER, simulate.bench_params(LIDAR, CORNER, 0.0), folder,
+                              simulate.BUFFER_FIGURES)
 
 
 def broken(tmp_path, drop):
-    """A copy of the schematic without the device line whose name is drop."""
     lines = SCHEMATIC.read_text().splitlines()
     kept = [line for line in lines if not line.startswith(drop + " ")]
     assert len(kept) == len(lines) - 1, f"{drop} is not one line of {SCHEMATIC}"
@@ -47,8 +42,7 @@ def test_the_schematic_meets_its_rows(tmp_path):
 
 
 def test_an_output_that_never_rises_prints_failing_figures(tmp_path):
-    """The final pfet removed: OUT never rises, so rise prints the window length and delay_on
-    the window's end less IN's crossing."""
+    """The final pfet removed: OUT never rises."""
     last = max(int(n) for n in re.findall(r"^XMP(\d+)", SCHEMATIC.read_text(), re.M))
     found = run(broken(tmp_path, f"XMP{last}"), tmp_path / "run")
     assert found["rise_ns"] == pytest.approx(WINDOW_NS)
@@ -57,7 +51,7 @@ def test_an_output_that_never_rises_prints_failing_figures(tmp_path):
 
 
 def test_an_output_that_never_falls_prints_failing_figures(tmp_path):
-    """The final nfet removed: OUT, once risen, is never pulled down, so fall and delay_off fail."""
+    """The final nfet removed: OUT never falls."""
     last = max(int(n) for n in re.findall(r"^XMN(\d+)", SCHEMATIC.read_text(), re.M))
     found = run(broken(tmp_path, f"XMN{last}"), tmp_path / "run")
     assert found["fall_ns"] == pytest.approx(WINDOW_NS)
@@ -65,13 +59,13 @@ def test_an_output_that_never_falls_prints_failing_figures(tmp_path):
 
 
 def test_an_inverting_buffer_fails_its_delays(tmp_path):
-    """One more inverter after OUT's old node: OUT falls when IN rises. The delays must not time the wrong edge."""
+    """One more inverter at the end: the delays must not time the wrong edge."""
     text = SCHEMATIC.read_text()
     text = re.sub(r"^(X\S+ )OUT ", r"\1outb ", text, flags=re.M)
     extra = ["XMNX OUT outb HS HS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=5 m=8",
              "XMPX OUT outb HB HB sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=5 m=16"]
     path = tmp_path / "inverting.spice"
-    path.write_text(text.replace(".ends ho_buffer", "\n".join([*extra, ".ends ho_buffer"])))
+    path.write_text(text.replace(f".ends {CELL}", "\n".join([*extra, f".ends {CELL}"])))
     found = run(path, tmp_path / "run")
     assert found["delay_on_ns"] > LIMIT_NS
     assert found["delay_off_ns"] > LIMIT_NS

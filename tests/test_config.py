@@ -1,7 +1,4 @@
-"""Tests of predriver.config: the lidar_pulse configuration, a missing key, a wrong unit, each bound just past.
-
-Case files are in tests/cases/configs/; variants of configs/lidar_pulse.toml are written to tmp_path.
-"""
+"""Tests of predriver.config on configs/lidar_pulse.toml, its variants and the cases in tests/cases/configs/."""
 
 from pathlib import Path
 
@@ -38,7 +35,7 @@ def test_lidar_pulse_loads():
     assert c.freq == pytest.approx(10e6, rel=1e-12)
     assert (c.vcc, c.vboot) == (pytest.approx(5.0), pytest.approx(5.0))
     assert c.vdd == pytest.approx(1.8)
-    assert c.edge_limit == pytest.approx(4e-9)  # ho_rise max = 4 ns in the locked specification
+    assert c.edge_limit == pytest.approx(4e-9)  # ho_rise max
     assert c.l_um == pytest.approx(0.5) and c.first_wn_um == pytest.approx(1.0) and c.finger_max_um == pytest.approx(5.0)
     assert c.input_edge == pytest.approx(0.4e-9)
     assert [corner.name for corner in c.corners] == CORNERS
@@ -71,7 +68,7 @@ def test_missing_file_fails(tmp_path):
     ('first_wn = "1 um"', 'first_wn = "0 um"', "buffer.first_wn"),
     ('finger_max = "5 um"', 'finger_max = "0 um"', "buffer.finger_max"),
     ('input_edge = "0.4 ns"', 'input_edge = "0 ns"', "buffer.input_edge"),
-    ('cload = "10 pF"', "cload = 10e-12", "load.cload"),  # a bare number: no unit
+    ('cload = "10 pF"', "cload = 10e-12", "load.cload"),  # bare number
     ('cload = "10 pF"', 'cload = "10pF pF"', "load.cload"),
     ('vdd = "1.8 V"', 'vdd = "1.8 A"', "supplies.vdd"),
 ])
@@ -91,7 +88,7 @@ def test_each_quantity_just_past_its_bound_loads(tmp_path, old, new, attribute, 
 
 
 def test_quantity_just_past_zero_passes_and_zero_fails():
-    # cload, freq, vcc and vboot must also agree with the locked corners, so their bound is tested here alone.
+    # cload, freq, vcc and vboot must also match the locked corners, so their bound is tried here alone
     assert config.quantity({"cload": "1e-30 F"}, "cload", "F", 0.0) == pytest.approx(1e-30)
     with pytest.raises(ConfigError, match="cload"):
         config.quantity({"cload": "0 F"}, "cload", "F", 0.0)
@@ -122,3 +119,12 @@ def test_disagreement_with_the_locked_corners_fails(tmp_path, old, new, key):
 
 def test_missing_section_fails(tmp_path):
     fails(variant(tmp_path, "[margins]", "[margin]"), "missing section [margins]")
+
+
+@pytest.mark.parametrize("old, new, key", [
+    ('cload = "10 pF"', 'cload = "1e999 pF"', "load.cload"),
+    ("edge = 1.5", "edge = inf", "margins.edge"),
+    ("edge = 1.5", "edge = nan", "margins.edge"),
+])
+def test_a_value_that_is_not_finite_fails(tmp_path, old, new, key):
+    fails(variant(tmp_path, old, new), key)

@@ -1,8 +1,4 @@
-"""Tests of predriver.devices: the committed facts (tests/cases/devices/), their bounds and sense, and garbled input.
-
-The committed facts are predriver.devices output for the seven corners of signoff/lidar_pulse.limits.toml
-(see tests/cases/devices/README.md); the last test reruns one corner with ngspice and compares.
-"""
+"""Tests of predriver.devices on the committed facts of tests/cases/devices/ and on garbled input."""
 
 import json
 import math
@@ -29,7 +25,7 @@ def good(**change):
     return devices.read(CASES / "tt_27.json") | change
 
 
-# --- the committed facts ---------------------------------------------------------
+# committed facts
 
 def test_committed_facts_read_and_lie_inside_the_bounds():
     facts = committed()
@@ -69,19 +65,19 @@ def test_hot_is_slower_than_cold(current):
 
 
 def test_edge_current_is_below_the_half_swing_current():
-    # The 10-90 % average reaches down into triode (low Vds), the 50 % one stays near saturation.
+    # the 10-90 % average reaches into triode, the 50 % one stays near saturation
     for one in committed().values():
         assert one["i_fall_1090"] < one["i_fall_50"] and one["i_rise_1090"] < one["i_rise_50"]
 
 
-# --- a weakest corner picked: unequal values in both orders -------------------------
+# weakest corner, both orders
 
 def test_width_ratio_picks_the_weakest_rise_corner_in_both_orders():
     weak = good(i_rise_1090=1e-4, i_fall_1090=3e-4)  # ratio 3
     strong = good(i_rise_1090=2e-4, i_fall_1090=5e-4)  # ratio 2.5
     assert buffer.width_ratio({"a": weak, "b": strong}) == pytest.approx(3.0)
     assert buffer.width_ratio({"b": strong, "a": weak}) == pytest.approx(3.0)
-    # The other corner the weaker one:
+    # the other corner weaker
     weak, strong = good(i_rise_1090=2e-4, i_fall_1090=3e-4), good(i_rise_1090=1e-4, i_fall_1090=5e-4)
     assert buffer.width_ratio({"a": weak, "b": strong}) == pytest.approx(5.0)
     assert buffer.width_ratio({"b": strong, "a": weak}) == pytest.approx(5.0)
@@ -93,7 +89,7 @@ def test_width_ratio_of_the_committed_facts_is_that_of_ss_125():
     assert buffer.width_ratio(facts) == pytest.approx(facts["ss_125"]["i_fall_1090"] / facts["ss_125"]["i_rise_1090"])
 
 
-# --- bounds of check(): just inside passes, just past fails ---------------------------
+# bounds of check()
 
 @pytest.mark.parametrize("name, value", [
     ("i_fall_1090", 2e-3), ("i_rise_50", 1e-6), ("cg_n", 20e-15), ("cd_p", 0.05e-15)])
@@ -109,7 +105,7 @@ def test_fact_just_past_its_bound_fails(name, value):
         devices.check(good(**{name: value}))
 
 
-# --- a missing or garbled cache --------------------------------------------------------
+# missing or garbled cache
 
 def test_missing_cache_file_fails(tmp_path):
     with pytest.raises(DeviceError, match="none.json are missing"):
@@ -147,7 +143,7 @@ def test_cache_file_with_a_non_number_fact_fails_with_device_error(tmp_path, val
         devices.read(path)
 
 
-# --- the facts from the sweeps: a hand calculation, and garbled sweeps ------------------
+# facts from the sweeps
 
 SWING = 5.0
 VOLTS = np.arange(0.0, SWING + 1e-9, 0.05)
@@ -155,13 +151,12 @@ CHARGES = {"cg_n": -8e-14, "cg_p": 7e-14, "cd_n": -3e-14, "cd_p": 2.5e-14}
 
 
 def test_facts_from_sweeps_by_hand():
-    """nfet: a constant 5 mA (10 um wide), so every nfet average is 5 mA / 10 um = 5e-4 A/um.
-    pfet: a resistor-like I = 1 mA/V x Vsd, with Vsd = 5 V - V(drain); the average current over Vsd from a to b
-    is (b - a) / integral(dV / (k V)) = k (b - a) / ln(b / a):
-      10-90 %: Vsd 0.5 .. 4.5 V: 1e-3 x 4 / ln 9 = 1.8205e-3 A, / 10 um = 1.8205e-4 A/um
-      50 %:    Vsd 2.5 .. 5 V:   1e-3 x 2.5 / ln 2 = 3.6067e-3 A, / 10 um = 3.6067e-4 A/um
-    (a pfet sweep read without turning V into Vsd would run into zero current at V = 5 V and fail).
-    Charges: |q| / 5 V / 10 um: cg_n = 8e-14 / 50 = 1.6e-15 F/um, cg_p 1.4e-15, cd_n 0.6e-15, cd_p 0.5e-15."""
+    # nfet: a constant 5 mA, so 5 mA / 10 um = 5e-4 A/um for every average
+    # pfet: I = k Vsd with k = 1 mA/V, whose average from a to b is k (b - a) / ln(b / a)
+    #   10-90 %, Vsd 0.5 to 4.5 V: 1e-3 x 4 / ln 9 / 10 um = 1.8205e-4 A/um
+    #   50 %, Vsd 2.5 to 5 V: 1e-3 x 2.5 / ln 2 / 10 um = 3.6067e-4 A/um
+    # a pfet sweep read as Vsd = V would meet zero current at 5 V and fail
+    # charges: |q| / 5 V / 10 um = 1.6, 1.4, 0.6 and 0.5 fF/um
     n_rows = [[v, 5e-3] for v in VOLTS]
     p_rows = [[v, 1e-3 * (SWING - v) + 1e-12] for v in VOLTS]
     facts = devices.facts_from(SWING, n_rows, p_rows, CHARGES)
@@ -184,7 +179,7 @@ def test_pfet_current_of_the_wrong_sign_fails():
         devices.facts_from(SWING, [[v, 5e-3] for v in VOLTS], [[v, -2e-3] for v in VOLTS], CHARGES)
 
 
-# --- garbled ngspice output, read the way measure() reads it -------------------------------
+# garbled ngspice output
 
 def fake_run(log, files):
     def run(deck, folder):
@@ -221,12 +216,12 @@ def test_measure_with_good_fake_output_gives_facts(tmp_path, monkeypatch):
 def test_measure_with_garbled_or_missing_output_fails(tmp_path, monkeypatch, log, files, words):
     written = {"nfet_iv.txt": sweep_text(5e-3), "pfet_iv.txt": sweep_text(2e-3)} | (files or {})
     monkeypatch.setattr(spice, "run", fake_run(log, {k: v for k, v in written.items() if v is not None}))
-    # predriver.devices lets spice's own error through for unreadable ngspice output (SpiceError names the file).
+    # unreadable output raises spice's own error, which names the file
     with pytest.raises((DeviceError, spice.SpiceError), match=words):
         devices.measure(corner(), SWING, 0.5, tmp_path)
 
 
-# --- the committed case is what the module gives now -------------------------------------
+# committed case against a fresh run
 
 @pytest.mark.spice
 def test_committed_case_matches_a_fresh_run_at_tt_27(tmp_path):

@@ -1,14 +1,4 @@
-"""The second simulation of design review R3: the edge model that signoff does not re-simulate, at one point.
-
-One inverter, the final stage of the lidar_pulse sizing (from the committed device facts, tests/cases/devices/),
-at one corner, tt_27, driven by a 20 ps step (16 ps from 10 % to 90 %, so the input-slope term, 0.25 x 16 ps,
-is below 0.2 % of the edge and left out), HB - HS = 5 V, into 10 pF. The deck below is written in this test
-(not with predriver.netlist) and run with predriver.spice.run in one folder under tmp_path, one thread.
-The simulated 10-90 % rise and fall of OUT are compared with buffer.stage_step's prediction (tight enough to
-catch a factor of 2). The final stage is sized for equal edges, so a swapped edge would not show there; the same
-deck also runs a skewed copy with half the pfet fingers (rise about twice the fall) and its prediction must put
-the rise on the same side of the fall as the simulation does.
-"""
+"""Second simulation of the edge model: the lidar_pulse final stage alone at tt_27 into 10 pF."""
 
 import pytest
 
@@ -20,7 +10,7 @@ pytestmark = pytest.mark.spice
 
 CORNER = "tt_27"
 CLOAD = 10e-12
-TOLERANCE = 0.30  # the specification's predicted_edges limit
+TOLERANCE = 0.30  # predicted_edges limit
 
 
 def inverter(name, out, wf_n, nf_n, wf_p, nf_p, l_um):
@@ -42,7 +32,7 @@ def edges(name, out):
 
 def deck(corner, final, skewed, l_um):
     return "\n".join([
-        f"* R3 second simulation: the final HO buffer stage alone at {corner.name} into 10 pF (tests/test_edge_model.py)",
+        f"* final HO buffer stage alone at {corner.name} into 10 pF, written by tests/test_edge_model.py",
         *spice.model_lines(corner),
         "VHB HB 0 5",
         "* IN rises at 2 ns (OUT falls) and falls at 15 ns (OUT rises), 20 ps from rail to rail",
@@ -54,7 +44,8 @@ def deck(corner, final, skewed, l_um):
 
 
 def predicted(stage, facts):
-    """(rise, fall) in ns of buffer.stage_step into 10 pF plus the stage's own drains."""
+    """Rise and fall in ns from buffer.stage_step, into 10 pF and the stage's own drains."""
+    # the 16 ps input edge adds 0.25 x 16 ps, under 0.2 % of the edge, so the input-slope term is left out
     load = CLOAD + buffer.self_capacitance(stage.wn_um, stage.wp_um, facts)
     return tuple(buffer.stage_step(stage, load, 5.0, facts, rises)[1] * 1e9 for rises in (True, False))
 
@@ -65,12 +56,14 @@ def test_stage_edges_agree_with_a_second_simulation(tmp_path):
     facts = {c.name: devices.read(cases / f"{c.name}.json") for c in lidar.corners}
     final = buffer.stages(lidar, facts)[-1]
     assert (final.wf_n_um, final.nf_n, final.wf_p_um, final.nf_p) == (4.59, 8, 4.74, 17)
+
+    # the final stage has equal edges, so a copy with half the pfet fingers is needed to show a swapped edge
     skewed = buffer.Stage("skewed", "IN", "OUT", final.wn_um, final.wp_um / 2, final.wf_n_um, final.nf_n,
                           final.wf_p_um, final.nf_p // 2)
     corner = next(c for c in lidar.corners if c.name == CORNER)
 
     log = spice.run(deck(corner, final, skewed, lidar.l_um), tmp_path / "run")
-    sim = spice.measures(log, ["final_rise_ns", "final_fall_ns", "skewed_rise_ns", "skewed_fall_ns"], "R3 deck")
+    sim = spice.measures(log, ["final_rise_ns", "final_fall_ns", "skewed_rise_ns", "skewed_fall_ns"], "edge model deck")
 
     for name, stage in (("final", final), ("skewed", skewed)):
         rise, fall = predicted(stage, facts[CORNER])
@@ -78,8 +71,8 @@ def test_stage_edges_agree_with_a_second_simulation(tmp_path):
         note = f"{name}: predicted rise {rise:.3f} ns, fall {fall:.3f} ns; simulated rise {sim_rise:.3f} ns, fall {sim_fall:.3f} ns"
         assert abs(rise - sim_rise) <= TOLERANCE * sim_rise, note
         assert abs(fall - sim_fall) <= TOLERANCE * sim_fall, note
-        # a swapped edge: where rise and fall differ by more than 10 %, both say which one is slower
+        # swapped edge, where rise and fall differ by more than 10 %
         if abs(sim_rise / sim_fall - 1) > 0.10 or abs(rise / fall - 1) > 0.10:
             assert (sim_rise > sim_fall) == (rise > fall), note
-    # the skewed copy must make that last check bite
+    # skewed copy exercises that check
     assert sim["skewed_rise_ns"] > 1.5 * sim["skewed_fall_ns"]

@@ -1,9 +1,4 @@
-"""Tests of the guard-ring check (predriver.checks.guard_ring).
-
-Own layouts come from tests/cases/guard_ring_cases.py, written to tmp_path.
-The last two tests build the HO buffer layout with the project's generator and
-check it, whole and with the planted fault tests/faults/guard_ring_removed.patch.
-"""
+"""Tests of the guard-ring check on own cases and on the HO buffer layout, whole and with its planted fault."""
 
 from __future__ import annotations
 
@@ -41,7 +36,7 @@ def assert_fails_with(failures, *wanted):
         assert any(text in f for f in failures), f"no failure says {text!r}: {failures}"
 
 
-# --- the good case and removed rings ---------------------------------------
+# good case and removed rings
 
 def test_good_case_passes(tmp_path, capsys):
     path = write(tmp_path, cases.good())
@@ -74,7 +69,7 @@ def test_nwell_over_whole_deep_nwell_fails(tmp_path):
     assert_fails_with(failures, "no isolated p-well")
 
 
-# --- gaps: each ring, at the limit (abutting pieces) and one grid step past it
+# ring gaps, abutting and one grid step
 
 RING_FIELDS = {
     "nwell": ("nwell", None, "n-well ring open at"),
@@ -101,7 +96,7 @@ def test_ring_with_one_grid_step_gap_fails(tmp_path, kind):
 
 def test_nwell_gap_is_located(tmp_path):
     failures = check(write(tmp_path, with_ring("nwell", gap_um=cases.GRID_UM)))
-    # The cut is at x = 10.000..10.005 um across the DNW's top edge (y = 20 um).
+    # cut across the DNW's top edge
     assert_fails_with(failures, "n-well ring open at (10.000, 19.999)-(10.005, 20.001) um")
 
 
@@ -121,9 +116,8 @@ def test_nwell_ending_at_deep_nwell_edge_fails(tmp_path):
 
 
 def test_ntap_ring_one_grid_step_in_nwell_passes(tmp_path):
-    # The n+ ring's outer edge is 0.3 um inside the DNW edge: n-well reaching
-    # 0.305 um inside leaves a closed 0.005 um band of n+ tap in the n-well
-    # (the tap's enclosure rule is the DRC deck's, not this check's).
+    # The n+ ring starts 0.3 um inside the DNW edge, so this n-well holds a closed 0.005 um band of it.
+    # The tap's enclosure is left to DRC.
     assert check(write(tmp_path, cases.good(nwell_in=0.305))) == []
 
 
@@ -132,7 +126,7 @@ def test_ntap_ring_outside_nwell_fails(tmp_path):
     assert_fails_with(failures, "n+ tap ring missing or open")
 
 
-# --- ties to HB and GND ------------------------------------------------------
+# ties to HB and GND
 
 @pytest.mark.parametrize("domain, messages", [
     (cases.good(ntap=cases.Ring(label="HB", contacts=False)), ["n+ tap ring not tied to HB"]),
@@ -175,12 +169,12 @@ def test_domain_in_subcell_with_labels_in_top_passes(tmp_path):
 
 
 def test_labels_only_in_subcell_fail(tmp_path):
-    # Only top-cell labels name the block's nets.
+    # only top-cell labels count
     path = cases.write_hierarchical_case(tmp_path / "h.gds", cases.good(), labels_in_top=False)
     assert_fails_with(check(path), "n+ tap ring not tied to HB", "p+ ring not tied to GND")
 
 
-# --- two deep n-wells, the bad one first and last ------------------------------
+# two deep n-wells, bad one first and last
 
 BAD = {
     "ntap-removed": (dict(ntap=cases.Ring(present=False)), "n+ tap ring missing or open"),
@@ -210,7 +204,7 @@ def test_two_good_deep_nwells_pass(tmp_path):
     assert check(write(tmp_path, cases.good(), cases.good(x0=40.0))) == []
 
 
-# --- inputs that cannot be checked ------------------------------------------
+# inputs that can't be checked
 
 def test_missing_file_fails(tmp_path, capsys):
     path = str(tmp_path / "absent.gds")
@@ -281,7 +275,7 @@ def test_crash_inside_check_is_a_failure(tmp_path, monkeypatch):
     assert_fails_with(check(write(tmp_path, cases.good())), "could not run", "planted in the test")
 
 
-# --- command line --------------------------------------------------------------
+# command line
 
 def test_no_file_given_fails(capsys):
     assert main([]) != 0
@@ -313,7 +307,7 @@ def test_command_line_module_runs(tmp_path):
     assert "Traceback" not in run.stderr
 
 
-# --- the built HO buffer layout and its planted fault ------------------------------
+# built HO buffer and its planted fault
 
 def _require(path: Path, what: str) -> None:
     assert path.is_file(), (f"{what} {path.relative_to(REPO)} does not exist yet: the built-layout "
@@ -354,7 +348,7 @@ def test_guard_ring_removed_fault_fails(tmp_path):
     applied = subprocess.run(["patch", "-p1", "--batch", "--forward", "-d", str(copy), "-i", str(FAULT)],
                              capture_output=True, text=True, timeout=60)
     assert applied.returncode == 0, f"patch -p1 {FAULT.name} failed:\n{applied.stdout}\n{applied.stderr}"
-    # The build must import the patched copy, not the repository's package.
+    # The build must import the patched copy, because the repository's package draws no fault.
     probe = subprocess.run([sys.executable, "-c", f"import {GENERATOR} as m; print(m.__file__)"],
                            cwd=copy, env=dict(os.environ, PYTHONPATH=str(copy)),
                            capture_output=True, text=True, timeout=120)
@@ -365,3 +359,4 @@ def test_guard_ring_removed_fault_fails(tmp_path):
     failures = check(out)
     assert failures, "the guard-ring check passed the layout built with guard_ring_removed.patch"
     assert all(f.startswith("deep n-well") or f.startswith("no deep n-well") for f in failures), failures
+    assert any(f.endswith("no n-well ring over its edge") for f in failures), failures

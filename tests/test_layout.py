@@ -1,8 +1,4 @@
-"""Tests of predriver.layout.ho_buffer: read_sizing's checks, and the pins of a drawn buffer.
-
-The sizing is built from the committed device facts (tests/cases/devices/) the way `python -m predriver size`
-writes build/NAME/sizing.json.
-"""
+"""Tests of the HO buffer layout's sizing checks and pins, on a sizing from the committed device facts."""
 
 import copy
 import dataclasses
@@ -52,7 +48,7 @@ def test_missing_stage_key_fails(key):
 
 @pytest.mark.parametrize("key, value", [("wf_n_um", 0.0), ("wf_p_um", -1.0), ("wf_n_um", 0.415), ("wf_p_um", 10.005)])
 def test_width_out_of_range_fails(key, value):
-    # 0.42 um is the least width (difftap.2); 10 um the widest finger (0.415 and 10.005 um: one grid step past each).
+    # 0.415 and 10.005 um lie one grid step past difftap.2 and the finger limit
     fails(changed(lambda s: s["stages"][0].update({key: value})), f"stage 1 .*{key} = ")
 
 

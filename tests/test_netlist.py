@@ -1,8 +1,4 @@
-"""Tests of predriver.netlist: the HO buffer's netlist, the tool's bench decks and subckt_ports.
-
-The sizing comes from the committed device facts (tests/cases/devices/); the sizing is a function of the
-configuration and those facts only, so the committed cells/ho_buffer.spice must be what it gives.
-"""
+"""Tests of predriver.netlist."""
 
 import re
 from collections import defaultdict
@@ -15,9 +11,11 @@ from predriver.sizing import buffer
 
 CASES = Path(__file__).resolve().parent / "cases" / "devices"
 LIDAR = config.load(paths.config_file("lidar_pulse"))
+OUT = paths.Outputs("lidar_pulse")
+CELL = "ho_buffer_lidar_pulse"
 FACTS = {corner.name: devices.read(CASES / f"{corner.name}.json") for corner in LIDAR.corners}
 CHAIN = buffer.stages(LIDAR, FACTS)
-TEXT = netlist.buffer_netlist(LIDAR, CHAIN)
+TEXT = netlist.buffer_netlist(LIDAR, CHAIN, CELL)
 
 
 def x_lines(text):
@@ -38,8 +36,8 @@ def test_first_line_says_generated_and_by_what():
 
 
 def test_subckt_line():
-    assert [line for line in TEXT.splitlines() if line.lower().startswith(".subckt")] == [".subckt ho_buffer IN OUT HB HS GND"]
-    assert TEXT.rstrip().splitlines()[-1] == ".ends ho_buffer"
+    assert [line for line in TEXT.splitlines() if line.lower().startswith(".subckt")] == [f".subckt {CELL} IN OUT HB HS GND"]
+    assert TEXT.rstrip().splitlines()[-1] == f".ends {CELL}"
 
 
 def test_nfets_on_hs_and_pfets_on_hb():
@@ -71,7 +69,7 @@ def test_w_times_m_sums_equal_the_stage_widths():
 
 
 def test_junctions_are_those_of_one_finger():
-    # ad = W x SD_UM (0.5 um of drain beside the gate), pd = W + 2 x SD_UM: 4.93 um gives 2.465 um2 and 5.93 um.
+    # 4.93 um gives ad = 2.465 um2 and pd = 5.93 um
     for *_, params in x_lines(TEXT):
         w = float(params["W"])
         assert float(params["ad"]) == pytest.approx(w * devices.SD_UM, rel=1e-3)
@@ -79,23 +77,28 @@ def test_junctions_are_those_of_one_finger():
 
 
 def test_committed_netlist_is_what_the_committed_facts_give():
-    committed = paths.schematic_file("ho_buffer").read_text()
-    assert committed == TEXT, ("cells/ho_buffer.spice differs from the netlist of the sizing of the committed device "
-                               "facts: rebuild it with make (python -m predriver all lidar_pulse)")
+    assert OUT.schematic("ho_buffer").read_text() == TEXT, \
+        f"{OUT.schematic('ho_buffer')} differs from the sizing of the committed facts: rebuild it with make lidar_pulse"
+
+
+def test_committed_bench_is_what_the_netlister_writes():
+    assert OUT.bench("buffer").read_text() == netlist.instance_deck("buffer", "lidar_pulse", f"XDUT IN OUT HB HS 0 {CELL}")
 
 
 def test_bench_deck_puts_params_after_the_bench_body(tmp_path):
-    cell = netlist.write_buffer(LIDAR, CHAIN, tmp_path / "ho_buffer.spice")
-    deck = netlist.bench_deck(paths.ROOT / "benches" / "buffer.sp", cell, LIDAR.corners[0],
+    cell = netlist.write(tmp_path / f"{CELL}.spice", TEXT)
+    deck = netlist.bench_deck(OUT.bench("buffer"), cell, LIDAR.corners[0],
                               {"vboot": 5.0, "cload": 10e-12, "hs": 5.0}, "buffer test")
     lines = deck.splitlines()
     assert lines[0] == "* buffer test, written by predriver.netlist"
     include = lines.index(f".include {cell.resolve()}")
-    body_param = lines.index(".param hs = 0")  # the bench's own default
+    instance = lines.index(f"XDUT IN OUT HB HS 0 {CELL}")
+    body_param = lines.index(".param hs = 0")
     control = lines.index(".control")
     ours = [lines.index(".param vboot=5"), lines.index(".param cload=1e-11"), lines.index(".param hs=5")]
-    assert include < body_param < control < min(ours)
+    assert include < instance < body_param < control < min(ours)
     assert lines[-1] == ".end" and sum(line.strip().lower() == ".end" for line in lines) == 1
+    assert not any(line.lower().startswith(".include benches") for line in lines)
 
 
 def test_bench_body_of_a_missing_bench_fails(tmp_path):
@@ -103,12 +106,34 @@ def test_bench_body_of_a_missing_bench_fails(tmp_path):
         netlist.bench_body(tmp_path / "none.sp")
 
 
-def test_subckt_ports(tmp_path):
-    assert netlist.subckt_ports(paths.schematic_file("ho_buffer"), "ho_buffer") == ["IN", "OUT", "HB", "HS", "GND"]
+def test_bench_body_with_a_missing_include_fails(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* title\n.include benches/none.sp\n.end\n")
+    with pytest.raises(FileNotFoundError, match="benches/none.sp"):
+        netlist.bench_body(deck)
+
+
+def test_bench_body_that_includes_itself_fails(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* title\n.include deck.sp\n.end\n")
+    with pytest.raises(ValueError, match="includes itself"):
+        netlist.bench_body(deck)
+
+
+def test_bench_body_prefers_the_file_beside_the_deck(tmp_path):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "buffer.sp").write_text("* local copy\nVLOCAL a 0 1\n")
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* title\n.include benches/buffer.sp\n.end\n")
+    assert "VLOCAL a 0 1" in netlist.bench_body(deck)
+
+
+def test_subckt_ports():
+    assert netlist.subckt_ports(OUT.schematic("ho_buffer"), CELL) == ["IN", "OUT", "HB", "HS", "GND"]
 
 
 def test_subckt_ports_fails_on_a_file_without_the_cell(tmp_path):
     path = tmp_path / "other.spice"
-    path.write_text("* another cell\n.subckt ho_buffer_2 A B\n.ends\n.subckt other IN OUT\n.ends\n")
-    with pytest.raises(ValueError, match="defines no subcircuit ho_buffer"):
-        netlist.subckt_ports(path, "ho_buffer")
+    path.write_text(f"* another cell\n.subckt {CELL}_2 A B\n.ends\n.subckt other IN OUT\n.ends\n")
+    with pytest.raises(ValueError, match=f"defines no subcircuit {CELL}"):
+        netlist.subckt_ports(path, CELL)

@@ -11,7 +11,7 @@ PREDICTED = {"tt_27": {"delay_on": 1.0e-9, "delay_off": 1.2e-9, "rise": 2.0e-9, 
 SIMULATED = {"delay_on_ns": 1.25, "delay_off_ns": 1.0, "rise_ns": 2.0, "fall_ns": 3.0}
 
 
-# --- error_pct ---------------------------------------------------------------------------
+# error_pct
 
 @pytest.mark.parametrize("predicted, simulated, error", [
     (13.0, 10.0, 30.0),  # predicted above
@@ -33,7 +33,7 @@ def test_error_pct_of_an_unusable_simulated_figure_fails(simulated):
         predictions.error_pct(1.0, simulated)
 
 
-# --- worst -------------------------------------------------------------------------------
+# worst
 
 def row(figure, predicted, simulated):
     return {"figure": figure, "schematic_error_pct": predictions.error_pct(predicted, simulated), "extracted_error_pct": ""}
@@ -74,11 +74,10 @@ def test_worst_of_a_none_cell_fails():
         predictions.worst([{"figure": "a", "schematic_error_pct": None}], "schematic_error_pct")
 
 
-# --- rows ----------------------------------------------------------------------------------
+# rows
 
 def test_rows_by_hand():
-    """Predicted in s, simulated in ns: delay_on 1.0 ns against 1.25 ns is 20 %; delay_off 1.2 against 1.0 is 20 %;
-    rise 2.0 against 2.0 is 0 %; fall 2.4 against 3.0 is 20 %. Extracted 1.5 ns of delay_on: 33.3 %."""
+    # 1.0 against 1.25 ns, 1.2 against 1.0, 2.0 against 2.0, 2.4 against 3.0; extracted 1.0 against 1.5 ns
     extracted = [(CORNER, 0.0, SIMULATED | {"delay_on_ns": 1.5})]
     table = predictions.rows(PREDICTED, [(CORNER, 0.0, SIMULATED)], extracted)
     by_figure = {one["figure"]: one for one in table}

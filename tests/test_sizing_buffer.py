@@ -1,5 +1,4 @@
-"""Tests of predriver.sizing.buffer against hand calculations (written out in the docstrings) and the committed
-device facts of tests/cases/devices/ (predriver.devices output, see its README.md)."""
+"""Tests of predriver.sizing.buffer against hand calculations and the committed device facts."""
 
 import dataclasses
 import math
@@ -15,7 +14,7 @@ CASES = Path(__file__).resolve().parent / "cases" / "devices"
 LIDAR = config.load(paths.config_file("lidar_pulse"))
 FACTS = {corner.name: devices.read(CASES / f"{corner.name}.json") for corner in LIDAR.corners}
 
-# A made-up fact set with round numbers (A/um, F/um).
+# made-up facts, A/um and F/um
 MADE_UP = {"i_rise_1090": 2e-4, "i_fall_1090": 5e-4, "i_rise_50": 3e-4, "i_fall_50": 6e-4,
            "cg_n": 1.5e-15, "cg_p": 1.5e-15, "cd_n": 0.5e-15, "cd_p": 0.5e-15}
 
@@ -24,15 +23,14 @@ def stage(name, inp, out, wn, wp):
     return Stage(name, inp, out, wn, wp, wn, 1, wp, 1)
 
 
-# --- final stage: hand calculation ----------------------------------------------------------
+# final stage
 
 def test_final_widths_by_hand():
-    """cload 10 pF, swing 5 V, t_step 2 ns, beta = W_p / W_n = 2.5, the made-up facts.
-    W_p: per_um = 0.8 x 5 V / (2 ns x 2e-4 A/um) = 1e13 um/F; own = cd_p + cd_n / beta = 0.5 + 0.2 = 0.7 fF/um;
-         W_p = 1e13 x 10 pF / (1 - 1e13 x 0.7e-15) = 100 / 0.993 = 100.705 um
-         (check: 20 mA = 10 pF x 4 V / 2 ns at 0.2 mA/um is 100 um before its own drains).
-    W_n: per_um = 4 V / (2 ns x 5e-4 A/um) = 4e12 um/F; load = 10 pF + 100.705 um x 0.5 fF/um = 10.0504 pF;
-         W_n = 4e12 x 10.0504 pF / (1 - 4e12 x 0.5e-15) = 40.2014 / 0.998 = 40.282 um."""
+    # cload 10 pF, swing 5 V, t_step 2 ns, beta 2.5
+    # W_p: per_um = 0.8 x 5 V / (2 ns x 2e-4 A/um) = 1e13 um/F, own = 0.5 + 0.5 / 2.5 = 0.7 fF/um
+    #      W_p = 1e13 x 10 pF / (1 - 1e13 x 0.7 fF) = 100 / 0.993 = 100.705 um
+    # W_n: per_um = 4 V / (2 ns x 5e-4 A/um) = 4e12 um/F, load = 10 pF + 100.705 um x 0.5 fF/um = 10.0504 pF
+    #      W_n = 4e12 x 10.0504 pF / (1 - 4e12 x 0.5 fF) = 40.2014 / 0.998 = 40.282 um
     wp = buffer.final_pfet_width(10e-12, 5.0, 2e-9, 2.5, {"x": MADE_UP})
     assert wp == pytest.approx(100.705, rel=1e-4)
     assert buffer.final_nfet_width(10e-12, 5.0, 2e-9, wp, {"x": MADE_UP}) == pytest.approx(40.282, rel=1e-4)
@@ -54,7 +52,7 @@ def test_final_width_takes_the_weakest_corner_in_both_orders(which, current):
 
 
 def test_final_stage_own_drains_alone_missing_the_target_fails():
-    # per_um x own = 0.8 x 5 V x 0.7 fF/um / (t_step x 2e-4 A/um) = 1 at t_step = 14 ps.
+    # per_um x own = 0.8 x 5 V x 0.7 fF/um / (t_step x 2e-4 A/um) reaches 1 at 14 ps
     with pytest.raises(SizingError, match="own drain charge"):
         buffer.final_pfet_width(10e-12, 5.0, 14e-12 * 0.999, 2.5, {"x": MADE_UP})
     assert buffer.final_pfet_width(10e-12, 5.0, 14e-12 * 1.001, 2.5, {"x": MADE_UP}) > 0
@@ -66,20 +64,20 @@ def test_step_edge_target_by_hand():
 
 
 def test_step_edge_target_fails_when_the_input_edge_leaves_no_time():
-    no_time = 4e-9 / 1.5 / buffer.K_SLOPE  # 10.667 ns of input edge uses up the whole 2.667 ns
+    no_time = 4e-9 / 1.5 / buffer.K_SLOPE  # 10.667 ns uses up all 2.667 ns
     assert buffer.step_edge_target(4e-9, 1.5, no_time * (1 - 1e-6)) > 0
     for edge in (no_time, no_time * (1 + 1e-6)):
         with pytest.raises(SizingError, match="leaves no time"):
             buffer.step_edge_target(4e-9, 1.5, edge)
 
 
-# --- taper: stage count, parity, chain --------------------------------------------------------
+# taper
 
 @pytest.mark.parametrize("effort, count", [
-    (1.99, 1), (0.5, 1), (1.0, 1),  # F below 2 (R2: round(ln F / ln 4) = 0 there): still one taper stage
-    (15.9, 1), (16.0, 1), (16.2, 3),  # ln F / ln 4 = 2 is a tie between 1 and 3: the smaller count
+    (1.99, 1), (0.5, 1), (1.0, 1),  # F below 2, where rounding gives 0
+    (15.9, 1), (16.0, 1), (16.2, 3),  # tie at 2 takes 1
     (4 ** 2.9, 3), (4 ** 3.1, 3),
-    (255.0, 3), (256.0, 3), (258.0, 5),  # tie at 4: 3
+    (255.0, 3), (256.0, 3), (258.0, 5),  # tie at 4 takes 3
     (4 ** 4.1, 5), (4 ** 6.2, 7),
 ])
 def test_stage_count_is_the_nearest_odd(effort, count):
@@ -93,7 +91,7 @@ def test_stage_count_of_no_effort_fails(effort):
 
 
 def assert_in_phase_chain(chain):
-    """An even count of inverters, named s1..sN, chained IN -> n1 -> ... -> OUT: OUT follows IN."""
+    """An even count of inverters s1 to sN, chained from IN to OUT."""
     assert len(chain) % 2 == 0, f"{len(chain)} inverters: OUT is inverted"
     assert [s.name for s in chain] == [f"s{k}" for k in range(1, len(chain) + 1)]
     assert chain[0].input == "IN" and chain[-1].output == "OUT"
@@ -104,7 +102,7 @@ def assert_in_phase_chain(chain):
 
 @pytest.mark.parametrize("cload, count", [(1e-12, 2), (10e-12, 4), (50e-12, 4)])
 def test_chain_at_1_10_50_pf_keeps_out_in_phase(cload, count):
-    # ln F / ln 4 = 0.92, 2.58 and 3.74 with these facts (taper N = 1, 3, 3).
+    # ln F / ln 4 is about 0.94, 2.60 and 3.77, so N = 1, 3 and 3
     chain = buffer.stages(dataclasses.replace(LIDAR, cload=cload), FACTS)
     assert len(chain) == count
     assert_in_phase_chain(chain)
@@ -122,7 +120,7 @@ def test_chain_with_effort_just_below_2_has_two_inverters():
     assert_in_phase_chain(chain)
 
 
-# --- fingers ----------------------------------------------------------------------------------
+# fingers
 
 @pytest.mark.parametrize("width, finger_max, expected", [
     (0.1, 5.0, (0.42, 1)), (0.42, 5.0, (0.42, 1)), (5.0, 5.0, (5.0, 1)),
@@ -140,28 +138,29 @@ def test_fingers_with_finger_max_below_least_width_fails():
         buffer.fingers(1.0, 0.3)
 
 
-# --- prediction -------------------------------------------------------------------------------
+# prediction
 
 def test_stage_step_by_hand():
-    """W_p 100 um, W_n 40 um into 10 pF, swing 5 V, the made-up facts.
-    rise: 0.8 x 5 V x 10 pF / (100 um x 2e-4 A/um) = 40 pC / 20 mA = 2 ns; 50 %: 0.5 x 5 x 10 pF / (100 x 3e-4) = 0.8333 ns
-    fall: 40 pC / (40 um x 5e-4 A/um) = 2 ns;                              50 %: 25 pC / (40 x 6e-4) = 1.0417 ns"""
+    # W_p 100 um, W_n 40 um, 10 pF, 5 V
+    # rise: 40 pC / (100 um x 2e-4 A/um) = 2 ns, 50 %: 25 pC / (100 um x 3e-4 A/um) = 0.8333 ns
+    # fall: 40 pC / (40 um x 5e-4 A/um) = 2 ns, 50 %: 25 pC / (40 um x 6e-4 A/um) = 1.0417 ns
     final = stage("s2", "n1", "OUT", 40.0, 100.0)
     assert buffer.stage_step(final, 10e-12, 5.0, MADE_UP, True) == pytest.approx((0.8333e-9, 2e-9), rel=1e-4)
     assert buffer.stage_step(final, 10e-12, 5.0, MADE_UP, False) == pytest.approx((1.0417e-9, 2e-9), rel=1e-4)
 
 
 def test_predict_two_stages_by_hand():
-    """s1 W 1/2 um, s2 W 10/20 um (n/p), cload 1 pF, swing 5 V, IN edge 0.4 ns, the made-up facts.
-    loads: s1 = gates of s2 (10 + 20) x 1.5 fF + own drains (1 + 2) x 0.5 fF = 46.5 fF; s2 = 1 pF + 30 x 0.5 fF = 1.015 pF.
-    IN rising: s1 falls: 50 % 0.5 x 5 x 46.5 fF / (1 x 6e-4) = 0.19375 ns, edge 4 x 46.5 fF / (1 x 5e-4) = 0.372 ns;
-      delay += 0.19375 + 0.5 x 0.5 x 0.4 = 0.29375 ns; edge in to s2 = 0.372 + 0.25 x 0.4 = 0.472 ns.
-      s2 rises: 50 % 2.5 x 1.015 pF / (20 x 3e-4) = 0.42292 ns, edge 4 x 1.015 pF / (20 x 2e-4) = 1.015 ns;
-      delay_on = 0.29375 + 0.42292 + 0.25 x 0.472 = 0.83467 ns; rise = 1.015 + 0.25 x 0.472 = 1.133 ns.
-    IN falling: s1 rises: 50 % 116.25 fC / (2 x 3e-4) = 0.19375 ns, edge 186 fC / (2 x 2e-4) = 0.465 ns;
-      delay += 0.29375 ns; edge in = 0.465 + 0.1 = 0.565 ns.
-      s2 falls: 50 % 2.5375 pC / (10 x 6e-4) = 0.42292 ns, edge 4.06 pC / (10 x 5e-4) = 0.812 ns;
-      delay_off = 0.29375 + 0.42292 + 0.25 x 0.565 = 0.85792 ns; fall = 0.812 + 0.14125 = 0.95325 ns."""
+    # s1 1/2 um and s2 10/20 um (n/p), cload 1 pF, 5 V, IN edge 0.4 ns
+    # loads: s1 = 30 um x 1.5 fF + 3 um x 0.5 fF = 46.5 fF, s2 = 1 pF + 30 um x 0.5 fF = 1.015 pF
+    # every input-slope term, in delay and in edge, is 0.25 x the input edge
+    # IN rising
+    #   s1 falls: 116.25 fC / 0.6 mA = 0.19375 ns, 186 fC / 0.5 mA = 0.372 ns, so s2 sees 0.372 + 0.1 = 0.472 ns
+    #   s2 rises: 2.5375 pC / 6 mA = 0.42292 ns, 4.06 pC / 4 mA = 1.015 ns
+    #   delay_on = 0.19375 + 0.1 + 0.42292 + 0.118 = 0.83467 ns, rise = 1.015 + 0.118 = 1.133 ns
+    # IN falling
+    #   s1 rises: 116.25 fC / 0.6 mA = 0.19375 ns, 186 fC / 0.4 mA = 0.465 ns, so s2 sees 0.565 ns
+    #   s2 falls: 2.5375 pC / 6 mA = 0.42292 ns, 4.06 pC / 5 mA = 0.812 ns
+    #   delay_off = 0.19375 + 0.1 + 0.42292 + 0.14125 = 0.85792 ns, fall = 0.812 + 0.14125 = 0.95325 ns
     chain = [stage("s1", "IN", "n1", 1.0, 2.0), stage("s2", "n1", "OUT", 10.0, 20.0)]
     found = buffer.predict(chain, 1e-12, 5.0, 0.4e-9, MADE_UP)
     assert found["delay_on"] == pytest.approx(0.83467e-9, rel=1e-4)

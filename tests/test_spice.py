@@ -1,7 +1,4 @@
-"""Tests of predriver.spice: reading measures and wrdata tables, and running ngspice (one thread, own folder).
-
-Hand-written cases are in tests/cases/spice/; the runs use tiny decks without the kit's models.
-"""
+"""Tests of predriver.spice on the logs and tables of tests/cases/spice/ and on small decks without kit models."""
 
 import math
 from pathlib import Path
@@ -14,8 +11,7 @@ from predriver.spice import SpiceError
 CASES = Path(__file__).resolve().parent / "cases" / "spice"
 LOG = (CASES / "measures.log").read_text()
 
-# R = 1 kOhm, C = 1 pF: tau = 1 ns. The step starts at 1 ns (1.005 ns at its middle); v(out) passes 0.5 V at
-# t = 1.005 ns + tau ln 2, so tau_ns = (t50 - 1.005 ns) / ln 2 = 1.000 ns by hand.
+# tau = 1 kOhm x 1 pF = 1 ns, and v(out) passes 0.5 V at 1.005 ns + tau ln 2
 RC_DECK = """* RC step, tau = 1 ns
 V1 in 0 pwl(0 0 1n 0 1.01n 1)
 R1 in out 1k
@@ -29,10 +25,10 @@ echo "tau_ns = $&tau_ns"
 """
 
 
-# --- measures() ----------------------------------------------------------------
+# measures()
 
 def test_measures_reads_consecutive_lines():
-    # Regression: the old regex let the tail of one line run into the next, so only every other line was read.
+    # an earlier pattern ran one line's tail into the next and read every other line
     found = spice.measures("rise_ns = 1.25\nfall_ns = 2.5\ndelay_on_ns = 3e-1\n", ["rise_ns", "fall_ns", "delay_on_ns"])
     assert found == {"rise_ns": 1.25, "fall_ns": 2.5, "delay_on_ns": 0.3}
 
@@ -43,18 +39,18 @@ def test_measures_reads_ngspice_meas_lines_with_their_tail():
 
 
 def test_measures_does_not_take_a_value_from_the_next_line():
-    # 'glitch_v = ' with its number alone on the next line is no value.
+    # a number alone on the next line is no value
     with pytest.raises(SpiceError, match="no value for glitch_v"):
         spice.measures(LOG, ["glitch_v"])
 
 
 @pytest.mark.parametrize("name", [
-    "qd_p",  # its .meas failed: only the 'failed!' line is there
+    "qd_p",  # failed .meas
     "ho_delay_on_ns",  # never printed
     "delay_on_ns",  # nan
     "idle_ua",  # -inf
     "delay_off_ns",  # 1.2.3
-    "skew_ns",  # 4.5ns: number and unit run together
+    "skew_ns",  # 4.5ns, unit run on
 ])
 def test_measures_fails_on_missing_nan_or_garbled(name):
     with pytest.raises(SpiceError, match=f"no value for {name}"):
@@ -66,7 +62,7 @@ def test_measures_names_every_missing_figure():
         spice.measures("c = 1\n", ["a", "b", "c"], "here")
 
 
-# --- table() -------------------------------------------------------------------
+# table()
 
 def test_table_reads_rows(tmp_path):
     path = tmp_path / "ok.txt"
@@ -94,7 +90,7 @@ def test_table_fails_on_wrong_column_count_asked(tmp_path):
         spice.table(CASES / "iv_three_columns.txt", 4)
 
 
-# --- run() ---------------------------------------------------------------------
+# run()
 
 def test_run_fails_without_ngspice_on_path(tmp_path, monkeypatch):
     empty = tmp_path / "bin"
@@ -106,9 +102,9 @@ def test_run_fails_without_ngspice_on_path(tmp_path, monkeypatch):
 
 @pytest.mark.spice
 @pytest.mark.parametrize("deck, words", [
-    # exits 1: an instance of a subcircuit that is nowhere
+    # unknown subcircuit, exit 1
     ("* bad\nX1 a b nomodel\n.control\nop\n.endc\n", "unknown subckt"),
-    # exits 0 with the error only in the log: the log is read, not only the exit code
+    # exit 0, error only in the log
     ("* bad\nR1 a 0 1k\nV1 a 0 1\n.control\nfoobar\nop\nprint v(a)\n.endc\n", "no such command"),
     ("* bad\nR1 a 0 {nowhere}\nV1 a 0 1\n.control\nop\n.endc\n", "Undefined parameter"),
 ], ids=["unknown-subckt", "bad-command-exit-0", "undefined-parameter"])
@@ -124,13 +120,13 @@ def test_rc_deck_gives_its_figure_in_one_thread(tmp_path):
     assert "set num_threads=1" in (folder / ".spiceinit").read_text()
     assert (folder / "deck.sp").read_text().rstrip().endswith(".end")
     tau_ns = spice.measures(log, ["tau_ns"])["tau_ns"]
-    assert tau_ns == pytest.approx(1.0, rel=0.01)  # hand value: R C = 1 kOhm x 1 pF
+    assert tau_ns == pytest.approx(1.0, rel=0.01)  # R C
     assert math.isclose(spice.measures(log, ["t50"])["t50"], 1.005e-9 + 1e-9 * math.log(2), rel_tol=0.01)
 
 
 @pytest.mark.spice
 def test_failed_measure_keeps_the_decks_failing_figure(tmp_path):
-    # The deck's default (the window length) stands when the edge never comes; a figure never printed fails.
+    # the deck's default stands when the edge never comes, and an unprinted figure fails
     deck = RC_DECK.replace("meas tran t50 when v(out)=0.5 rise=1", "let t50 = 10n\nmeas tran t50 when v(out)=2 rise=1")
     log = spice.run(deck, tmp_path / "run")
     assert spice.measures(log, ["tau_ns"])["tau_ns"] == pytest.approx((10 - 1.005) / math.log(2), rel=1e-4)

@@ -1,38 +1,6 @@
-"""Guard-ring check for the floating domain (own check, not made by signoff).
+"""Guard-ring check of the deep n-wells in a GDS layout.
 
-Extraction gives R and C only, so nothing in sign-off notices when the guard
-ring of the deep n-well is gone. This check reads a GDS and passes only when
-every deep n-well (DNW) of the top cell is ringed by:
-
-1. a closed n-well ring over the DNW's edge: n-well covers the whole edge of
-   the DNW (a gap anywhere fails) and leaves an isolated p-well inside;
-2. inside that n-well ring, a closed n+ tap ring (tap under nsdm, within the
-   n-well ring) whose hole holds the DNW's inner region (the DNW less the
-   n-well ring), tied through licon, li1, mcon, met1 (and via1, met2, and any
-   via and metal above that tech.py defines) to a top-cell label HB;
-3. outside it, a closed p+ substrate tap ring (tap under psdm, in no n-well
-   and no DNW) whose hole holds the whole DNW and its n-well ring, tied the
-   same way to a top-cell label GND.
-
-"Closed" means one polygon with a hole that holds the region it must ring; a
-ring with a gap has no hole. Shapes that touch only at a corner do not close a
-ring. Widths, enclosures and spacings are not checked here: those are rules of
-the kit's DRC decks, which signoff runs.
-
-Connections are found with klayout.db.LayoutToNetlist on the flattened top
-cell. A ring counts as tied to HB (GND) when its net carries top-cell labels
-of that one name and no other. Labels are texts in the top cell on the
-label or pin layer (tech.PIN_LAYERS, purposes 5 and 16) or the drawing layer
-of a routing layer (li1, met1, met2 today), attached to the metal under the
-text's origin. Diffusion and
-poly are not conductors here (a source, a drain or a poly resistor does not
-tie a ring).
-
-Usage:
-    python -m predriver.checks.guard_ring [--cell NAME] FILE.gds [FILE.gds ...]
-
-Prints one line per deep n-well or finding, and a last line
-"guard ring: PASS" or "guard ring: FAIL (...)"; exits 0 only on PASS.
+Each must sit in a closed n-well ring, a closed n+ tap ring tied to HB and a closed p+ substrate ring tied to GND.
 """
 
 from __future__ import annotations
@@ -46,22 +14,19 @@ import klayout.db as db
 
 from predriver.layout import tech
 
-# Layers, (GDS layer, datatype), are defined once, in predriver/layout/tech.py.
-DNWELL = tech.DNWELL  # 64/18
-NWELL = tech.NWELL  # 64/20
-TAP = tech.TAP  # 65/44
-NSDM = tech.NSDM  # 93/44
-PSDM = tech.PSDM  # 94/20
+DNWELL = tech.DNWELL
+NWELL = tech.NWELL
+TAP = tech.TAP
+NSDM = tech.NSDM
+PSDM = tech.PSDM
 
 HB_LABEL = "HB"
 GND_LABEL = "GND"
 
-# The conductor stack from a tap upwards, bottom to top; each layer is joined
-# to the next one. The stack goes as high as tech.py defines the layers
-# (today: to met2); a via or metal that tech.py gains later joins it.
+# conductors from a tap up, as far as tech.py defines them
 _STACK_NAMES = ("licon", "li1", "mcon", "met1", "via1", "met2",
                 "via2", "met3", "via3", "met4", "via4", "met5")
-_REQUIRED = 6  # licon to met2 must be in tech.py
+_REQUIRED = 6  # licon to met2
 
 
 def _stack() -> tuple[tuple[str, tuple[int, int]], ...]:
@@ -80,11 +45,7 @@ _STACK = _stack()
 
 
 def _label_layers() -> dict[str, tuple[tuple[int, int], ...]]:
-    """Per routing layer of the stack: the layers whose texts label it.
-
-    Its label and pin layers from tech.PIN_LAYERS (purposes 5 and 16) and its
-    drawing layer.
-    """
+    """Label, pin and drawing layers whose texts name each routing layer of the stack."""
     drawing = dict(_STACK)
     layers = {}
     for metal, purposes in tech.PIN_LAYERS.items():
@@ -95,28 +56,26 @@ def _label_layers() -> dict[str, tuple[tuple[int, int], ...]]:
 
 _LABEL_LAYERS = _label_layers()
 
-GDS_HEADER = b"\x00\x06\x00\x02"  # GDSII stream: first record is HEADER, 6 bytes long
+GDS_HEADER = b"\x00\x06\x00\x02"  # HEADER record, 6 bytes
 MAX_GAPS_LISTED = 3
 
 
 class InputError(Exception):
-    """The input cannot be checked (missing, unreadable or without the cell)."""
+    """Input that can't be checked because it is missing, unreadable or without the cell."""
 
 
 @dataclass
 class Result:
-    """What one file gave: failure messages and lines on what passed."""
+    """Failures and passing notes of one file."""
 
     failures: list[str] = field(default_factory=list)
     notes: list[str] = field(default_factory=list)
 
 
 def check(path, cell: str | None = None) -> list[str]:
-    """Failure messages for the GDS at path (top cell, or the cell named cell).
+    """Failure messages for the GDS at path, an empty list being a pass.
 
-    An empty list means the check passed. A missing or garbled file, a missing
-    top cell, a layout without a deep n-well and an error inside the check all
-    give a message; none of them passes.
+    Input that can't be checked, a layout without a deep n-well and a crash inside the check all fail.
     """
     return _check(path, cell).failures
 
@@ -130,7 +89,7 @@ def _check(path, cell: str | None) -> Result:
         return result
     try:
         _check_cell(layout, top, result)
-    except Exception as error:  # a crash inside the check is a failure, never a pass
+    except Exception as error:  # a crash fails the file
         result.failures.append(f"the check could not run on cell {top.name}: "
                                f"{type(error).__name__}: {_first_line(error)}")
     return result
@@ -175,7 +134,7 @@ def _load(path: str, cell: str | None) -> tuple[db.Layout, db.Cell]:
 
 
 def _flat(layout: db.Layout, top: db.Cell, layer: tuple[int, int]) -> db.Region:
-    """All polygons of one layer in top and below, flat (texts are left out)."""
+    """Flat polygons of one layer in top and below, without texts."""
     index = layout.find_layer(*layer)
     if index is None:
         return db.Region()
@@ -183,7 +142,7 @@ def _flat(layout: db.Layout, top: db.Cell, layer: tuple[int, int]) -> db.Region:
 
 
 def _merged(region: db.Region) -> db.Region:
-    """Merged copy in which shapes touching only at a corner stay apart."""
+    """Merged copy in which shapes that touch only at a corner stay apart."""
     copy = region.dup()
     copy.min_coherence = True
     return copy.merged()
@@ -195,7 +154,7 @@ def _box_um(box: db.Box, dbu: float) -> str:
 
 
 def _holes(polygon: db.Polygon) -> db.Region:
-    """The holes of a polygon, filled (with whatever lies inside them)."""
+    """Holes of a polygon as filled polygons."""
     holes = db.Region()
     for i in range(polygon.holes()):
         holes.insert(db.Polygon(list(polygon.each_point_hole(i))))
@@ -203,7 +162,7 @@ def _holes(polygon: db.Polygon) -> db.Region:
 
 
 class _Nets:
-    """Flat connectivity of taps and metals, with the top-cell labels per net."""
+    """Flat connectivity of taps and metals, with the top-cell labels of each net."""
 
     def __init__(self, layout: db.Layout, top: db.Cell, ntap: db.Region, ptap: db.Region):
         self.l2n = db.LayoutToNetlist(top.name, layout.dbu)
@@ -241,7 +200,7 @@ class _Nets:
                         self.labels.setdefault(net.cluster_id, set()).add(shape.text_string)
 
     def labels_of(self, conductor: db.Region, polygon: db.Polygon) -> set[str]:
-        """Labels on the net of a tap polygon (a part of conductor)."""
+        """Labels on the net of a tap polygon drawn in conductor."""
         net = self.l2n.probe_net(conductor, next(iter(polygon.each_point_hull())))
         if net is None:
             return set()
@@ -260,7 +219,7 @@ def _closed_rings(candidates: db.Region, must_hold: db.Region) -> list[db.Polygo
 
 
 def _tie_message(ring: str, want: str, found: list[set[str]]) -> str | None:
-    """None when one of the rings' nets carries exactly the label want."""
+    """None when one ring's net carries the label want and no other."""
     if any(labels == {want} for labels in found):
         return None
     carried = sorted(set().union(*found)) if found else []
@@ -270,7 +229,7 @@ def _tie_message(ring: str, want: str, found: list[set[str]]) -> str | None:
 
 def _ring_finding(rings: list[db.Polygon], what: str, tied_name: str, want: str, nets: "_Nets",
                   conductor: db.Region) -> str | None:
-    """The finding on the closed rings found for one ring: none closed, or not tied to want alone; None if right."""
+    """Finding on the closed rings found for one ring, or None when one is tied to want alone."""
     if not rings:
         return f"{what} missing or open"
     return _tie_message(tied_name, want, [nets.labels_of(conductor, r) for r in rings])
@@ -299,7 +258,7 @@ def _check_cell(layout: db.Layout, top: db.Cell, result: Result) -> None:
             result.failures.append(f"{name}: {what}")
 
         dnw = db.Region(polygon)
-        edge = dnw.sized(1) - dnw.sized(-1)  # a band one database unit either side of the edge
+        edge = dnw.sized(1) - dnw.sized(-1)  # one database unit either side
         nwell_ring = nwell.interacting(edge)
         if nwell_ring.is_empty():
             fail("no n-well ring over its edge")
@@ -338,12 +297,12 @@ class _ArgumentError(Exception):
 
 
 class _Parser(argparse.ArgumentParser):
-    def error(self, message):  # a usage error is a failure with a message, never a trace
+    def error(self, message):  # a FAIL line, not a trace
         raise _ArgumentError(message)
 
 
 def main(argv: list[str] | None = None) -> int:
-    """Check each GDS given; print findings and a last PASS or FAIL line."""
+    """Checks each GDS given and prints its findings and a last PASS or FAIL line."""
     parser = _Parser(prog="python -m predriver.checks.guard_ring",
                      description="Check the deep n-well guard rings of a GDS layout.")
     parser.add_argument("gds", nargs="*", help="GDS file(s) to check")

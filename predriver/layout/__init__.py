@@ -1,1 +1,1 @@
-"""Layout generators of bulwark-shift, drawn with klayout.db (tech.py holds the layers and rules)."""
+"""SKY130 layout generators, drawn with klayout.db."""

@@ -1,24 +1,4 @@
-"""The HO buffer's layout: the tapered inverter chain in its own deep n-well domain, drawn from a sizing.
-
-Floorplan (x grows to the right, stage 1 first):
-
-    p+ substrate ring (GND)
-      n-well guard ring with its n+ tap ring (HB)
-        HB rail (met1) over the HB n+ tap strip
-        pfets, top-aligned under the rail, in the HB n-well; gate bars below them
-        middle band: the n-well's lower edge
-        nfets, bottom-aligned over the rail, in the isolated p-well; gate bars above them
-        HS rail (met1) over the HS p+ tap strip
-
-Each stage k is one column: its nfet and pfet, left-aligned. Sources run in met1 straight into their
-rail. Drains go up through via1 to a met2 bus over each device; at the column's right a met2 riser
-joins the two buses (net of stage k's output) and drops through via1 onto the met1 riser that feeds
-the gate straps of stage k + 1. IN is the met1 riser left of stage 1, OUT the met2 riser right of the
-last stage. Rails, the OUT riser and each stage's buses are sized for the peak current (the final
-stage's, scaled by device width for the others) at the kit's RMS current density.
-
-    python -m predriver.layout.ho_buffer SIZING.json OUT.gds
-"""
+"""HO buffer layout: the tapered inverter chain in its own deep n-well domain, drawn from a sizing."""
 
 import json
 import math
@@ -33,16 +13,16 @@ from . import primitives as pr
 from . import tech
 from .tech import nm, snap_up
 
-PEAK_CURRENT_MA = 20.0  # mA: the final stage's peak current on HB, HS and OUT, which the rails carry
-GATE_RISER_UM = 0.6  # um: met1 riser to a stage's gates, two via1 columns wide
-CLEAR_UM = max(tech.M1_WIDE_SPACE, tech.M2_WIDE_SPACE) + 0.02  # um: metal clearance round risers and rails, wide-metal spacing
-MAX_FINGER_W_UM = 10.0  # um: keeps every diffusion well within LU.2.1 and LU.3's 15 um of its row's tap
+PEAK_CURRENT_MA = 20.0  # final stage, on HB, HS and OUT
+GATE_RISER_UM = 0.6  # two via1 columns
+CLEAR_UM = max(tech.M1_WIDE_SPACE, tech.M2_WIDE_SPACE) + 0.02  # wide-metal spacing and margin
+MAX_FINGER_W_UM = 10.0  # inside the 15 um tap reach of LU.2.1, LU.3
 PORTS = ("IN", "OUT", "HB", "HS", "GND")
 STAGE_KEYS = ("name", "input", "output", "wf_n_um", "nf_n", "wf_p_um", "nf_p")
 
 
 class SizingError(ValueError):
-    """The sizing can't be drawn; the message names the stage and key."""
+    """A sizing that can't be drawn, with the stage and key named in the message."""
 
 
 @dataclass(frozen=True)
@@ -50,14 +30,14 @@ class Stage:
     name: str
     input: str
     output: str
-    wn: float  # um, nfet finger width
+    wn: float  # um, per finger
     nfn: int
-    wp: float  # um, pfet finger width
+    wp: float  # um, per finger
     nfp: int
 
     @property
     def width_um(self):
-        """Total gate width of the stage's two devices, um."""
+        """Gate width of both devices, um."""
         return self.wn * self.nfn + self.wp * self.nfp
 
 
@@ -83,7 +63,7 @@ def _count(where, key, value):
 
 
 def read_sizing(sizing):
-    """(top cell name, gate length in um, [Stage]) from a sizing dict; SizingError names what is wrong."""
+    """Top cell name, gate length in um and stages of a sizing dict."""
     if not isinstance(sizing, dict):
         raise SizingError(f"sizing: expected a JSON object, got {type(sizing).__name__}")
     for key in ("l_um", "stages"):
@@ -122,7 +102,7 @@ def read_sizing(sizing):
 
 
 def _current_width(current_ma, density_ma_per_um):
-    """Metal width in nm for a current at a current density."""
+    """Metal width in nm that carries a current at a density."""
     return snap_up(math.ceil(current_ma / density_ma_per_um / tech.DBU))
 
 
@@ -131,14 +111,14 @@ def _box(x0, y0, x1, y1):
 
 
 def draw(sizing, peak_current_ma=PEAK_CURRENT_MA):
-    """Draw the buffer into a new db.Layout: (layout, top cell)."""
+    """Buffer drawn into a new db.Layout, returned with its top cell."""
     cell_name, l_um, stages = read_sizing(sizing)
     layout = db.Layout()
     layout.dbu = tech.DBU
     top = layout.create_cell(cell_name)
-    clear, riser = nm(CLEAR_UM), nm(GATE_RISER_UM)
+    clear, gate_width = nm(CLEAR_UM), nm(GATE_RISER_UM)
 
-    # Rows (y): nfet diffusion from 0, pfet diffusion below y_p, rails outside them.
+    # rows in y
     wn_max = max(nm(stage.wn) for stage in stages)
     wp_max = max(nm(stage.wp) for stage in stages)
     middle = snap_up(nm(max(2 * pr.bar_reach_um() + tech.NPC_SPACE, tech.HVNWELL_NDIFF_SPACE + tech.HVNWELL_PDIFF_ENC)))
@@ -150,12 +130,12 @@ def draw(sizing, peak_current_ma=PEAK_CURRENT_MA):
     hs_tap_y = -nm(max(tech.NDIFF_PTAP_MV_SPACE, tech.GATE_TAP_SPACE)) - nm(pr.TAP_STRIP)
     hb_tap_y = y_p + nm(max(tech.DIFF_MV_TAP_SPACE, tech.GATE_TAP_SPACE))
 
-    # Columns (x): the IN riser, then each stage and the risers of its output.
+    # columns in x, IN riser first
     final = stages[-1].width_um
-    risers, v1 = [], db.Box(0, hs_top + clear, riser, hb_bottom - clear)
-    pr.draw_box(top, tech.MET1, v1)
-    pins = {"IN": ("met1", v1)}
-    left = v1.right + clear
+    out_risers, gate_riser = [], db.Box(0, hs_top + clear, gate_width, hb_bottom - clear)
+    pr.draw_box(top, tech.MET1, gate_riser)
+    pins = {"IN": ("met1", gate_riser)}
+    left = gate_riser.right + clear
     for n, stage in enumerate(stages):
         nfet = pr.mos(top, "n", left, 0, l_um, stage.wn, stage.nfn, bar="top")
         pfet = pr.mos(top, "p", left, y_p - nm(stage.wp), l_um, stage.wp, stage.nfp, bar="bottom")
@@ -166,32 +146,32 @@ def draw(sizing, peak_current_ma=PEAK_CURRENT_MA):
         for index in pfet.sources:
             strip = pfet.strips[index]
             pr.rect(top, tech.MET1, strip.left, strip.bottom, strip.right, hb_bottom)
-        for device in (nfet, pfet):  # gate straps to the riser on the left
-            pr.rect(top, tech.MET1, v1.left, device.strap.bottom, device.strap.right, device.strap.top)
+        for device in (nfet, pfet):  # gate straps to the left riser
+            pr.rect(top, tech.MET1, gate_riser.left, device.strap.bottom, device.strap.right, device.strap.top)
 
-        # Output: met2 buses over both devices' drains, joined by a met2 riser right of the column.
+        # drain buses and output riser
         current = peak_current_ma * stage.width_um / final
-        v2_width = max(riser, _current_width(current, tech.MET2_J_RMS))
-        v2_x = (right + clear, right + clear + v2_width)
+        out_width = max(gate_width, _current_width(current, tech.MET2_J_RMS))
+        out_x = (right + clear, right + clear + out_width)
         buses = []
         for device in (nfet, pfet):
             height = max(device.diff.height(), _current_width(current, tech.MET2_J_RMS), nm(tech.VIA1_SIZE + 2 * tech.M2_VIA1_ENC_DIR))
             centre = device.diff.center().y
             bottom = tech.snap_down(centre - height // 2)
-            bus = pr.rect(top, tech.MET2, device.strips[device.drains[0]].left, bottom, v2_x[1], bottom + snap_up(height))
+            bus = pr.rect(top, tech.MET2, device.strips[device.drains[0]].left, bottom, out_x[1], bottom + snap_up(height))
             buses.append(bus)
             for index in device.drains:
                 pr.via1s(top, device.strips[index] & bus)
-        v2 = pr.rect(top, tech.MET2, v2_x[0], buses[0].bottom, v2_x[1], buses[1].top)
-        risers.append(v2)
-        if n + 1 < len(stages):  # the next stage's gate riser, under this riser's right part
-            v1 = pr.rect(top, tech.MET1, v2.right - riser, hs_top + clear, v2.right, hb_bottom - clear)
-            pr.via1s(top, v1 & v2)
-        left = v2.right + clear
-    pins["OUT"] = ("met2", risers[-1])
-    right_edge = risers[-1].right
+        out_riser = pr.rect(top, tech.MET2, out_x[0], buses[0].bottom, out_x[1], buses[1].top)
+        out_risers.append(out_riser)
+        if n + 1 < len(stages):  # next gate riser under its right part
+            gate_riser = pr.rect(top, tech.MET1, out_riser.right - gate_width, hs_top + clear, out_riser.right, hb_bottom - clear)
+            pr.via1s(top, gate_riser & out_riser)
+        left = out_riser.right + clear
+    pins["OUT"] = ("met2", out_risers[-1])
+    right_edge = out_risers[-1].right
 
-    # Rails over their tap strips; the HB n-well over the pfet rows.
+    # rails, taps and domain
     hs_tap, hs_mcons = pr.tap_strip(top, "p", 0, right_edge, hs_tap_y)
     hb_tap, hb_mcons = pr.tap_strip(top, "n", 0, right_edge, hb_tap_y)
     hs_rail = pr.rect(top, tech.MET1, 0, hs_rail_y[0], right_edge, hs_rail_y[1])
@@ -205,7 +185,7 @@ def draw(sizing, peak_current_ma=PEAK_CURRENT_MA):
     hb_well = _box(0, p_bottom - nm(tech.HVNWELL_PDIFF_ENC), right_edge, hb_rail.top)
 
     domain = pr.deep_nwell_domain(top, content, [hb_well])
-    if domain.guard_met1:  # tie the guard ring's top side to the HB rail
+    if domain.guard_met1:  # guard ring to the HB rail
         pr.rect(top, tech.MET1, 0, hb_rail.top, right_edge, domain.guard_met1[1].bottom)
     if domain.substrate_met1:
         pins["GND"] = ("met1", domain.substrate_met1[0])
@@ -215,7 +195,7 @@ def draw(sizing, peak_current_ma=PEAK_CURRENT_MA):
 
 
 def write_gds(sizing, path, peak_current_ma=PEAK_CURRENT_MA):
-    """Draw the top cell from a sizing dict and write it to path. Returns (width um, height um) of the layout."""
+    """Writes the top cell drawn from a sizing to path and returns its width and height in um."""
     layout, top = draw(sizing, peak_current_ma)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)

@@ -1,8 +1,4 @@
-"""Layout primitives for SKY130, each a plain function of its parameters that draws into a db.Cell.
-
-Coordinates are integer database units (nm, on the 0.005 um grid); sizes handed in are in um.
-The rules come from tech.py, where each names its kit rule.
-"""
+"""SKY130 layout primitives that draw into a db.Cell, in nm, from sizes given in um."""
 
 from dataclasses import dataclass, field
 
@@ -13,13 +9,12 @@ from .tech import nm, snap_down, snap_up
 
 
 class LayoutError(ValueError):
-    """A primitive was asked for something that its rules can't draw."""
+    """A primitive was asked for something its rules can't draw."""
 
 
-# ---------------------------------------------------------------- shapes
-
+# shapes
 def rect(cell, layer, x0, y0, x1, y1):
-    """A rectangle in nm on a (layer, datatype) pair. Returns the db.Box."""
+    """Rectangle in nm on a (layer, datatype) pair, returned as a db.Box."""
     box = db.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
     if box.width() <= 0 or box.height() <= 0:
         raise LayoutError(f"empty rectangle on layer {layer[0]}/{layer[1]}: {box}")
@@ -32,7 +27,7 @@ def draw_box(cell, layer, box):
 
 
 def label(cell, text, metal, box):
-    """A port on metal: the label text (purpose 5) at the box's centre and a pin shape (purpose 16) over it."""
+    """Port label (purpose 5) at the box's centre, with a pin shape (purpose 16) over the box."""
     text_layer, pin_layer = tech.PIN_LAYERS[metal]
     centre = box.center()
     cell.shapes(cell.layout().layer(*text_layer)).insert(db.Text(text, db.Trans(centre.x, centre.y)))
@@ -40,7 +35,7 @@ def label(cell, text, metal, box):
 
 
 def _fit(low, high, size, space):
-    """Positions of cuts of a size at least space apart, centred in [low, high] (nm)."""
+    """Cut positions, at least space apart and centred between low and high."""
     count = (high - low - size) // (size + space) + 1 if high - low >= size else 0
     if count <= 0:
         return []
@@ -50,7 +45,7 @@ def _fit(low, high, size, space):
 
 
 def cuts(cell, layer, box, size_um, space_um, what):
-    """Fill box (nm, the room that the enclosure rules leave) with square cuts. Returns their bounding box."""
+    """Fills box, the room left inside the enclosures, with square cuts and returns their extent."""
     size, space = nm(size_um), nm(space_um)
     xs, ys = _fit(box.left, box.right, size, space), _fit(box.bottom, box.top, size, space)
     if not xs or not ys:
@@ -70,32 +65,23 @@ def mcons(cell, box):
 
 
 def via1s(cell, box):
-    """via1 cuts in box, the overlap of met1 and met2, shrunk here by both metals' enclosures."""
+    """via1 cuts in the overlap box of met1 and met2, inside both metals' enclosures."""
     enc = nm(max(tech.M1_VIA1_ENC_DIR, tech.M2_VIA1_ENC_DIR))
     side = nm(max(tech.M1_VIA1_ENC, tech.M2_VIA1_ENC))
-    # The larger enclosure goes along the longer side, the smaller across it (via.4a, via.5a, m2.4, m2.5).
+    # larger enclosure along the length
     dx, dy = (side, enc) if box.height() >= box.width() else (enc, side)
     room = db.Box(box.left + dx, box.bottom + dy, box.right - dx, box.top - dy)
     return cuts(cell, tech.VIA1, room, tech.VIA1_SIZE, tech.VIA1_SPACE, "via1")
 
 
-def via1_count(box):
-    """How many via1 cuts via1s() puts in box (nm)."""
-    enc, side = nm(max(tech.M1_VIA1_ENC_DIR, tech.M2_VIA1_ENC_DIR)), nm(max(tech.M1_VIA1_ENC, tech.M2_VIA1_ENC))
-    dx, dy = (side, enc) if box.height() >= box.width() else (enc, side)
-    size, space = nm(tech.VIA1_SIZE), nm(tech.VIA1_SPACE)
-    return len(_fit(box.left + dx, box.right - dx, size, space)) * len(_fit(box.bottom + dy, box.top - dy, size, space))
-
-
-# ---------------------------------------------------------------- taps
-
-TAP_STRIP = tech.LICON_SIZE + 2 * tech.LICON_TAP_ENC_DIR  # um: a tap one licon high, licon.7 on both sides
+# taps
+TAP_STRIP = tech.LICON_SIZE + 2 * tech.LICON_TAP_ENC_DIR  # um, licon.7 both sides
 
 
 def tap_strip(cell, kind, x0, x1, y0):
-    """A horizontal tap strip (kind 'p': p+ tap under psdm; 'n': n+ tap under nsdm) from x0 to x1, bottom at y0 (nm).
+    """Horizontal p+ or n+ tap strip from x0 to x1 with its bottom at y0, returned as (tap box, mcon box).
 
-    Drawn up to mcon; the caller covers the returned mcon box with met1 (m1.4, m1.5). Returns (tap box, mcon box).
+    The strip stops at mcon, so the caller must cover the mcons with met1.
     """
     height, enc = nm(TAP_STRIP), nm(tech.LICON_TAP_ENC_DIR)
     tap = rect(cell, tech.TAP, x0, y0, x1, y0 + height)
@@ -110,9 +96,9 @@ def tap_strip(cell, kind, x0, x1, y0):
 
 
 def tap_ring(cell, kind, outer, width_um=TAP_STRIP):
-    """A closed tap ring (kind 'p' or 'n') inside the box outer (nm), width_um wide, contacted to li1 and met1 all round.
+    """Closed p+ or n+ tap ring just inside outer, contacted to met1 all round.
 
-    Returns the four met1 sides (bottom, top, left, right) as boxes.
+    Returns its met1 sides as boxes (bottom, top, left, right).
     """
     width = nm(width_um)
     inner = outer.enlarged(-width, -width)
@@ -125,33 +111,32 @@ def tap_ring(cell, kind, outer, width_um=TAP_STRIP):
     for layer, grow in ((tech.TAP, 0), (tech.PSDM if kind == "p" else tech.NSDM, implant), (tech.LI1, 0), (tech.MET1, 0)):
         shape = (db.Region(outer.enlarged(grow, grow)) - db.Region(inner.enlarged(-grow, -grow))) if grow else ring
         cell.shapes(cell.layout().layer(*layer)).insert(shape)
-    across = (width - nm(tech.LICON_SIZE)) // 2  # licon.7: the tap's enclosure across the ring
+    across = (width - nm(tech.LICON_SIZE)) // 2  # licon.7 across the ring
     if across < nm(tech.LICON_TAP_ENC_DIR):
         raise LayoutError(f"a tap ring {width_um} um wide leaves less than licon.7's {tech.LICON_TAP_ENC_DIR} um round its licons")
     for n, side in enumerate(sides):
-        if n < 2:  # bottom and top: the whole length, corners included
+        if n < 2:  # bottom and top, corners included
             room = side.enlarged(-across, -across)
             licons(cell, room)
             mcons(cell, room)
-        else:  # left and right: between the corners, clear of the corner contacts
+        else:  # left and right, clear of the corner cuts
             for cut, space in ((licons, tech.LICON_SPACE), (mcons, tech.MCON_SPACE)):
                 gap = nm(space) - across
                 cut(cell, db.Box(side.left + across, side.bottom + gap, side.right - across, side.top - gap))
     return sides
 
 
-# ---------------------------------------------------------------- MOS transistors
-
+# transistors
 @dataclass
 class Mos:
-    """Where a drawn transistor's terminals are (nm)."""
+    """Terminal boxes of a drawn transistor, in nm."""
     kind: str
     diff: db.Box
-    strips: list  # met1 strip over each source/drain, left to right (region 0 is a source)
-    strap: db.Box  # met1 strap over the gate bar
-    bar: db.Box  # poly gate bar
-    extent: db.Box  # everything drawn
-    drains: list = field(default_factory=list)  # indices of the drain strips
+    strips: list  # met1 per source or drain, left to right
+    strap: db.Box  # met1 over the gate bar
+    bar: db.Box  # poly
+    extent: db.Box
+    drains: list = field(default_factory=list)  # strip indices
 
     @property
     def sources(self):
@@ -159,22 +144,22 @@ class Mos:
 
 
 def sd_end_um():
-    """Diffusion past the outer gate: licon.11 + licon + licon.5c, and at least poly.7."""
+    """Diffusion past an outer gate (licon.11, licon, licon.5c), at least poly.7."""
     return max(tech.LICON_GATE_SPACE + tech.LICON_SIZE + tech.LICON_DIFF_ENC_DIR, tech.SD_LENGTH)
 
 
 def sd_inner_um():
-    """Diffusion between two gates: a licon with licon.11 to each, and at least poly.2's poly spacing."""
+    """Diffusion between two gates (a licon with licon.11 to each), at least poly.2."""
     return max(2 * tech.LICON_GATE_SPACE + tech.LICON_SIZE, tech.POLY_SPACE)
 
 
-STRIP_WIDTH = tech.VIA1_SIZE + 2 * 0.07  # um: met1 over a source/drain, room for via1 (via.4a) and mcon (m1.5)
-SD_LI_WIDTH = tech.LICON_SIZE + 2 * 0.01  # um: li1 over a source/drain column of licons, with area to spare (li.6)
+STRIP_WIDTH = tech.VIA1_SIZE + 2 * 0.07  # um, room for via.4a and m1.5
+SD_LI_WIDTH = tech.LICON_SIZE + 2 * 0.01  # um, margin on li.6
 
 
 def bar_offset_um():
-    """Distance from the diffusion's edge to the gate-bar licons: the largest that any rule asks."""
-    sd_li_past = tech.LI_LICON_ENC_DIR - tech.LICON_DIFF_ENC_DIR  # source/drain li1 past the diffusion edge
+    """Diffusion edge to the gate-bar licons, the largest distance any rule asks."""
+    sd_li_past = tech.LI_LICON_ENC_DIR - tech.LICON_DIFF_ENC_DIR  # li1 past the diffusion
     return max(tech.POLY_LICON_PDIFF_SPACE, tech.POLY_LICON_DIFF_SPACE,
                tech.NPC_GATE_SPACE + tech.NPC_LICON_ENC,
                sd_li_past + tech.LI_SPACE + tech.LI_LICON_ENC_DIR,
@@ -183,23 +168,16 @@ def bar_offset_um():
 
 
 def bar_reach_um():
-    """How far the gate bar's shapes (npc the farthest) reach beyond the diffusion's edge."""
+    """Reach of the gate bar's shapes (npc the farthest) past the diffusion edge."""
     return bar_offset_um() + tech.LICON_SIZE + max(tech.NPC_LICON_ENC, tech.LICON_POLY_ENC_DIR, tech.LI_LICON_ENC_DIR, tech.M1_MCON_ENC_DIR)
 
 
 def mos_length_um(l_um, nf):
-    """Length of a transistor's diffusion along its fingers, um."""
     return 2 * sd_end_um() + nf * l_um + (nf - 1) * sd_inner_um()
 
 
 def mos(cell, kind, x0, y0, l_um, w_um, nf, bar="top"):
-    """A thick-oxide (g5v0d10v5) nfet (kind 'n') or pfet ('p'): nf fingers of w_um by l_um, with shared diffusion.
-
-    The diffusion runs from (x0, y0) along x; gates are vertical poly fingers joined by a contacted poly bar
-    above (bar 'top') or below ('bottom') the diffusion, strapped with li1 and met1. Each source and drain has
-    a licon column, li1, mcons and a met1 strip over the diffusion's height; region 0 and every second one
-    after it are sources. Drawn with its implant, hvi over it, hvntm (nfet) or its n-well (pfet).
-    """
+    """Thick-oxide (g5v0d10v5) nfet or pfet of nf fingers along x from (x0, y0), gate bar on top or bottom."""
     if kind not in ("n", "p"):
         raise LayoutError(f"transistor kind {kind!r}: use 'n' or 'p'")
     if bar not in ("top", "bottom"):
@@ -214,15 +192,15 @@ def mos(cell, kind, x0, y0, l_um, w_um, nf, bar="top"):
     end, inner = nm(sd_end_um()), nm(sd_inner_um())
     length = nm(mos_length_um(l_um, nf))
 
-    def Y(y0_local, y1_local):
-        """Local y (diffusion from 0 to W, bar above) to the drawing's y."""
+    # local y has the diffusion from 0 to W and the bar above, mirrored for a bar below
+    def drawn_y(low_local, high_local):
         if bar == "top":
-            return y0 + y0_local, y0 + y1_local
-        return y0 + W - y1_local, y0 + W - y0_local
+            return y0 + low_local, y0 + high_local
+        return y0 + W - high_local, y0 + W - low_local
 
-    def R(layer, xa, ya, xb, yb):
-        lo, hi = Y(ya, yb)
-        return rect(cell, layer, x0 + xa, lo, x0 + xb, hi)
+    def local_rect(layer, xa, ya, xb, yb):
+        low, high = drawn_y(ya, yb)
+        return rect(cell, layer, x0 + xa, low, x0 + xb, high)
 
     drawn = []
 
@@ -230,7 +208,7 @@ def mos(cell, kind, x0, y0, l_um, w_um, nf, bar="top"):
         drawn.append(box)
         return box
 
-    diff = R(tech.DIFF, 0, 0, length, W)
+    diff = local_rect(tech.DIFF, 0, 0, length, W)
     implant, hvi = nm(tech.IMPLANT_DIFF_ENC), nm(tech.HVI_DIFF_ENC)
     keep(draw_box(cell, tech.NSDM if kind == "n" else tech.PSDM, diff.enlarged(implant, implant)))
     keep(draw_box(cell, tech.HVI, diff.enlarged(hvi, hvi)))
@@ -241,7 +219,7 @@ def mos(cell, kind, x0, y0, l_um, w_um, nf, bar="top"):
         well = nm(tech.HVNWELL_PDIFF_ENC)
         keep(draw_box(cell, tech.NWELL, diff.enlarged(well, well)))
 
-    # Sources and drains: a licon column, li1, mcons, a met1 strip.
+    # sources and drains
     licon, gate_space, cut_enc = nm(tech.LICON_SIZE), nm(tech.LICON_GATE_SPACE), nm(tech.LICON_DIFF_ENC_DIR)
     li_enc, m1_enc = nm(tech.LI_LICON_ENC_DIR), nm(tech.M1_MCON_ENC_DIR)
     strip_half, li_half = nm(STRIP_WIDTH) // 2, nm(SD_LI_WIDTH) // 2
@@ -249,28 +227,28 @@ def mos(cell, kind, x0, y0, l_um, w_um, nf, bar="top"):
     for region in range(nf + 1):
         left = end - gate_space - licon if region == 0 else end + region * L + (region - 1) * inner + gate_space
         centre = left + licon // 2
-        column = licons(cell, db.Box(x0 + left, Y(cut_enc, W - cut_enc)[0], x0 + left + licon, Y(cut_enc, W - cut_enc)[1]))
+        column = licons(cell, db.Box(x0 + left, drawn_y(cut_enc, W - cut_enc)[0], x0 + left + licon, drawn_y(cut_enc, W - cut_enc)[1]))
         li_box = rect(cell, tech.LI1, x0 + centre - li_half, column.bottom - li_enc, x0 + centre + li_half, column.top + li_enc)
         if li_box.area() < round(tech.LI_MIN_AREA * 1e6):
             raise LayoutError(f"li1 over a source/drain of a {w_um} um finger is under li.6's area")
         mcons(cell, db.Box(x0 + left, max(li_box.bottom, y0 + m1_enc), x0 + left + licon, min(li_box.top, y0 + W - m1_enc)))
         strips.append(rect(cell, tech.MET1, x0 + centre - strip_half, y0, x0 + centre + strip_half, y0 + W))
 
-    # Gates and the bar that joins them.
+    # gates and bar
     offset = snap_up(nm(bar_offset_um()))
     poly_enc, poly_enc_dir = nm(tech.LICON_POLY_ENC), nm(tech.LICON_POLY_ENC_DIR)
-    bar_lo, bar_hi = W + offset - poly_enc_dir, W + offset + licon + poly_enc_dir
+    bar_low, bar_high = W + offset - poly_enc_dir, W + offset + licon + poly_enc_dir
     first, last = end, end + nf * L + (nf - 1) * inner
     for finger in range(nf):
-        gx = end + finger * (L + inner)
-        keep(R(tech.POLY, gx, -nm(tech.POLY_ENDCAP), gx + L, bar_lo))
-    bar_box = R(tech.POLY, first, bar_lo, last, bar_hi)
-    row = licons(cell, db.Box(x0 + first + poly_enc, Y(W + offset, W + offset + licon)[0], x0 + last - poly_enc, Y(W + offset, W + offset + licon)[1]))
+        gate_x = end + finger * (L + inner)
+        keep(local_rect(tech.POLY, gate_x, -nm(tech.POLY_ENDCAP), gate_x + L, bar_low))
+    bar_box = local_rect(tech.POLY, first, bar_low, last, bar_high)
+    row = licons(cell, db.Box(x0 + first + poly_enc, drawn_y(W + offset, W + offset + licon)[0], x0 + last - poly_enc, drawn_y(W + offset, W + offset + licon)[1]))
     npc = nm(tech.NPC_LICON_ENC)
     keep(draw_box(cell, tech.NPC, row.enlarged(npc, npc)))
-    R(tech.LI1, first, W + offset - li_enc, last, W + offset + licon + li_enc)
+    local_rect(tech.LI1, first, W + offset - li_enc, last, W + offset + licon + li_enc)
     mcons(cell, db.Box(x0 + first + m1_enc, row.bottom, x0 + last - m1_enc, row.top))
-    strap = R(tech.MET1, first, W + offset - m1_enc, last, W + offset + licon + m1_enc)
+    strap = local_rect(tech.MET1, first, W + offset - m1_enc, last, W + offset + licon + m1_enc)
 
     extent = db.Box()
     for box in drawn + strips + [bar_box, strap]:
@@ -278,26 +256,25 @@ def mos(cell, kind, x0, y0, l_um, w_um, nf, bar="top"):
     return Mos(kind, diff, strips, strap, bar_box, extent, drains=list(range(1, nf + 1, 2)))
 
 
-# ---------------------------------------------------------------- the floating domain
-
+# floating domain
 @dataclass
 class Domain:
-    """The rings of a deep n-well domain (nm). The guard ring's met1 is tied to HB, the substrate ring's to GND."""
+    """Deep n-well and rings of a domain in nm, the guard ring's met1 for HB and the substrate ring's for GND."""
     dnwell: db.Box
-    outer: db.Box  # everything drawn, substrate ring included
-    guard_met1: list = field(default_factory=list)  # n+ tap ring's met1 sides: bottom, top, left, right
-    substrate_met1: list = field(default_factory=list)  # p+ substrate ring's met1 sides
+    outer: db.Box  # substrate ring included
+    guard_met1: list = field(default_factory=list)  # bottom, top, left, right
+    substrate_met1: list = field(default_factory=list)
 
 
 def content_gap_um():
-    """Clearance from the domain's content (diffusion, taps, met1) to the n-well ring's inner edge."""
+    """Content (diffusion, taps, met1) to the n-well ring's inner edge."""
     return max(tech.HVNWELL_NDIFF_SPACE, tech.HVNWELL_PTAP_SPACE,
-               tech.NWELL_MV_TO_PTAP_SPACE - tech.HVNWELL_NTAP_ENC,  # p+ tap inside to the n+ tap ring
-               tech.M1_WIDE_SPACE - tech.HVNWELL_NTAP_ENC)  # content met1 to the ring's met1
+               tech.NWELL_MV_TO_PTAP_SPACE - tech.HVNWELL_NTAP_ENC,  # p+ tap to n+ ring
+               tech.M1_WIDE_SPACE - tech.HVNWELL_NTAP_ENC)  # met1 to ring met1
 
 
 def guard_tap_inset_um():
-    """Where the n+ tap ring lies inside the DNW edge: (its inner edge, its outer edge), um."""
+    """Inner and outer edges of the n+ tap ring, in um inside the DNW edge."""
     inner = tech.NWELL_DNW_IN - tech.HVNWELL_NTAP_ENC
     outer = inner - TAP_STRIP
     if outer + tech.HVNWELL_NTAP_ENC > tech.NWELL_DNW_IN + tech.NWELL_DNW_OUT:
@@ -306,13 +283,13 @@ def guard_tap_inset_um():
 
 
 def substrate_ring_gap_um():
-    """From the n-well ring's outer edge to the p+ substrate ring."""
+    """N-well ring's outer edge to the p+ substrate ring."""
     ntap_to_nwell_edge = tech.NWELL_DNW_OUT + guard_tap_inset_um()[1]
     return max(tech.HVNWELL_PTAP_SPACE, tech.HVI_DIFF_SPACE, tech.NWELL_MV_TO_PTAP_SPACE - ntap_to_nwell_edge)
 
 
 def _nwell_ring(cell, dnwell):
-    """The n-well ring over the DNW's edge (nwell.5a, nwell.6) and the closed n+ tap ring in it, tied to met1."""
+    """N-well ring over the DNW edge (nwell.5a, nwell.6) with its closed n+ tap ring."""
     inside, outside = nm(tech.NWELL_DNW_IN), nm(tech.NWELL_DNW_OUT)
     outer, hole = dnwell.enlarged(outside, outside), dnwell.enlarged(-inside, -inside)
     cell.shapes(cell.layout().layer(*tech.NWELL)).insert(db.Region(outer) - db.Region(hole))
@@ -321,7 +298,7 @@ def _nwell_ring(cell, dnwell):
 
 
 def _substrate_ring(cell, dnwell):
-    """The closed p+ substrate tap ring outside the n-well ring, tied to met1."""
+    """Closed p+ substrate ring outside the n-well ring."""
     inner = dnwell.enlarged(nm(tech.NWELL_DNW_OUT) + snap_up(nm(substrate_ring_gap_um())),
                             nm(tech.NWELL_DNW_OUT) + snap_up(nm(substrate_ring_gap_um())))
     width = nm(TAP_STRIP)
@@ -329,13 +306,9 @@ def _substrate_ring(cell, dnwell):
 
 
 def deep_nwell_domain(cell, content, hb_nwells=()):
-    """The floating domain around content (a db.Box in nm that holds its devices, taps and met1).
+    """Deep n-well, pfet n-wells, guard ring, hvi and substrate ring around content, returned as a Domain.
 
-    Draws the deep n-well (DNW 64/18) over content, leaving an isolated p-well inside for the nfets (whose
-    p+ taps the caller draws and ties to HS); the n-wells hb_nwells for the pfets, each stretched to merge
-    with the guard ring where it comes within nwell.8's 2 um of it; the n-well guard ring over the DNW's
-    edge carrying a closed n+ tap ring (to be tied to HB); hvi over all of it; and outside, a closed p+
-    substrate tap ring (to be tied to GND). Returns a Domain.
+    The caller draws the p-well taps inside and ties the rings' met1.
     """
     gap = snap_up(nm(content_gap_um()))
     dnwell = content.enlarged(gap + nm(tech.NWELL_DNW_IN), gap + nm(tech.NWELL_DNW_IN))
@@ -344,12 +317,15 @@ def deep_nwell_domain(cell, content, hb_nwells=()):
     draw_box(cell, tech.DNWELL, dnwell)
     well_edge = dnwell.enlarged(-nm(tech.NWELL_DNW_IN), -nm(tech.NWELL_DNW_IN))
     reach = nm(tech.HV_NWELL_SPACE)
+
+    # A pfet well side within nwell.8's 2 um of the ring is stretched to merge with it.
     for well in hb_nwells:
         well = db.Box(well_edge.left if well.left - well_edge.left < reach else well.left,
                       well_edge.bottom if well.bottom - well_edge.bottom < reach else well.bottom,
                       well_edge.right if well_edge.right - well.right < reach else well.right,
                       well_edge.top if well_edge.top - well.top < reach else well.top)
         draw_box(cell, tech.NWELL, well)
+
     hvi = dnwell.enlarged(nm(tech.NWELL_DNW_OUT), nm(tech.NWELL_DNW_OUT))
     draw_box(cell, tech.HVI, hvi)
     domain = Domain(dnwell, hvi)

@@ -1,1 +1,1 @@
-"""Sizing from equations: each module gives one block's sizes and the figures it predicts."""
+"""Sizing from equations. Each module sizes one block and predicts its figures."""

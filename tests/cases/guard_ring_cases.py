@@ -1,17 +1,6 @@
-"""Own test layouts for the guard-ring check: a deep n-well with its three rings.
+"""Own guard-ring test layouts, each a deep n-well with its three rings drawn with klayout.db.
 
-Each case is drawn here with klayout.db from a plain description (Domain) and
-written to a GDS file; it is no copy of a kit cell. Sizes are in um on the
-0.005 um grid and follow sky130 numbers loosely (they are not held to DRC,
-which the guard-ring check does not judge).
-
-A domain, from the deep n-well outwards:
-  deep n-well        box of size x size um at (x0, y0)
-  n-well ring        from NW_IN um inside to NW_OUT um outside the DNW edge
-  n+ tap ring        under nsdm, in the n-well ring, inside the DNW edge,
-                     with licon, li1, mcon and met1 rings over it, labelled HB
-  p+ tap ring        under psdm, outside the n-well, with the same contact
-                     stack, labelled GND
+Sizes follow SKY130 loosely and are not held to DRC, which the guard-ring check does not judge.
 """
 
 from __future__ import annotations
@@ -20,8 +9,8 @@ from dataclasses import dataclass, field, replace
 
 import klayout.db as db
 
-DBU_UM = 0.001  # database unit, um (the sky130 GDS unit)
-GRID_UM = 0.005  # manufacturing grid, um
+DBU_UM = 0.001
+GRID_UM = 0.005
 
 DNWELL = (64, 18)
 NWELL = (64, 20)
@@ -35,13 +24,15 @@ MET1 = (68, 20)
 LI1_LABEL = (67, 5)
 MET1_LABEL = (68, 5)
 
-NW_IN = 1.5  # n-well ring reaches this far inside the DNW edge, um
-NW_OUT = 1.0  # and this far outside it, um
-NTAP_IN = (0.3, 0.8)  # n+ tap ring, from..to um inside the DNW edge
-PTAP_OUT = (3.0, 3.5)  # p+ tap ring, from..to um outside the DNW edge
-IMPLANT_ENCLOSURE = 0.125  # nsdm / psdm around the tap, um
-CONTACT = 0.17  # licon and mcon square, um
-CONTACT_PITCH = 1.0  # um
+# ring edges, um from the DNW edge
+NW_IN = 1.5
+NW_OUT = 1.0
+NTAP_IN = (0.3, 0.8)
+PTAP_OUT = (3.0, 3.5)
+
+IMPLANT_ENCLOSURE = 0.125
+CONTACT = 0.17
+CONTACT_PITCH = 1.0
 
 
 @dataclass(frozen=True)
@@ -49,12 +40,12 @@ class Ring:
     """One ring of a domain and what is done to it."""
 
     present: bool = True
-    gap_um: float | None = None  # cut across the ring's top side, this wide (0 = abutting pieces)
-    corner_only: bool = False  # top side's right piece meets the right side only at a corner
-    contacts: bool = True  # licon / mcon stack down to the tap
-    label: str | None = None  # text over the ring's metal (None: no label)
+    gap_um: float | None = None  # cut in the top side, 0 for abutting pieces
+    corner_only: bool = False  # top side meets the right side at a point
+    contacts: bool = True
+    label: str | None = None
     label_layer: tuple[int, int] = MET1_LABEL
-    label_detached: bool = False  # the label sits on a separate met1 pad, not on the ring
+    label_detached: bool = False  # on a separate met1 pad
 
 
 @dataclass(frozen=True)
@@ -68,10 +59,10 @@ class Domain:
     nwell: Ring = field(default_factory=Ring)
     ntap: Ring = field(default_factory=lambda: Ring(label="HB"))
     ptap: Ring = field(default_factory=lambda: Ring(label="GND"))
-    nwell_in: float = NW_IN  # um inside the DNW edge
-    nwell_out: float = NW_OUT  # um outside the DNW edge
-    nwell_fill: bool = False  # n-well over the whole DNW (no isolated p-well)
-    short_rings: bool = False  # a met1 strap joins the n+ and p+ rings
+    nwell_in: float = NW_IN
+    nwell_out: float = NW_OUT
+    nwell_fill: bool = False  # no isolated p-well
+    short_rings: bool = False  # met1 from the n+ to the p+ ring
 
 
 def good(**changes) -> Domain:
@@ -84,10 +75,7 @@ def _box(x1: float, y1: float, x2: float, y2: float) -> db.DBox:
 
 
 def _ring_boxes(outer: db.DBox, width: float, ring: Ring) -> list[db.DBox]:
-    """A ring of the given width just inside outer, as four sides.
-
-    A gap cuts the top side at its middle; gap 0 leaves two abutting pieces.
-    """
+    """Sides of a ring of the given width just inside outer, with any gap cut at the top side's middle."""
     left, bottom, right, top = outer.left, outer.bottom, outer.right, outer.top
     sides = [
         _box(left, bottom, right, bottom + width),  # bottom
@@ -95,8 +83,6 @@ def _ring_boxes(outer: db.DBox, width: float, ring: Ring) -> list[db.DBox]:
         _box(right - width, bottom + width, right, top - width),  # right
     ]
     if ring.corner_only:
-        # The top side stops where the right side begins, so the two meet at
-        # the point (right - width, top - width) only.
         sides.append(_box(left, top - width, right - width, top))
         return sides
     if ring.gap_um is None:
@@ -109,7 +95,7 @@ def _ring_boxes(outer: db.DBox, width: float, ring: Ring) -> list[db.DBox]:
 
 
 def _contacts_along(outer: db.DBox, width: float) -> list[db.DBox]:
-    """Contact squares along the middle of a ring of the given width."""
+    """Contact squares along the middle of a ring."""
     squares = []
     half = CONTACT / 2
     inset = width / 2
@@ -134,7 +120,7 @@ def _grow(box: db.DBox, d: float) -> db.DBox:
 
 def _tap_ring(cell: db.Cell, layout: db.Layout, outer: db.DBox, width: float, ring: Ring,
               implant: tuple[int, int], pad_at: db.DPoint) -> db.DBox:
-    """A tap ring with its implant, contact stack and label; returns the met1 ring's outer box."""
+    """Tap ring with its implant, contacts, li1, met1 and label, returning its outer box."""
     shapes = lambda layer: cell.shapes(layout.layer(*layer))  # noqa: E731
     for side in _ring_boxes(outer, width, ring):
         shapes(TAP).insert(side)
@@ -142,7 +128,7 @@ def _tap_ring(cell: db.Cell, layout: db.Layout, outer: db.DBox, width: float, ri
     implant_ring = Ring()
     for side in _ring_boxes(implant_outer, width + 2 * IMPLANT_ENCLOSURE, implant_ring):
         shapes(implant).insert(side)
-    # li1 and met1 rings over the tap, always closed: a gap is in the tap only.
+    # li1 and met1 stay closed, so a gap is cut in the tap only.
     for layer in (LI1, MET1):
         for side in _ring_boxes(outer, width, Ring()):
             shapes(layer).insert(side)
@@ -192,7 +178,7 @@ def draw_domain(layout: db.Layout, cell: db.Cell, domain: Domain) -> None:
 
 def write_case(path, domains: list[Domain], top: str = "guard_ring_case",
                extra_cells: tuple[str, ...] = ()) -> str:
-    """Write a GDS with the given domains in one top cell; returns the path as text."""
+    """Writes the domains into one top cell of a GDS and returns its path as text."""
     layout = db.Layout()
     layout.dbu = DBU_UM
     cell = layout.create_cell(top)
@@ -205,7 +191,7 @@ def write_case(path, domains: list[Domain], top: str = "guard_ring_case",
 
 
 def write_empty(path) -> str:
-    """A GDS library with no cells at all."""
+    """GDS library without cells."""
     layout = db.Layout()
     layout.dbu = DBU_UM
     layout.write(str(path))
@@ -214,11 +200,7 @@ def write_empty(path) -> str:
 
 def write_hierarchical_case(path, domain: Domain, labels_in_top: bool,
                             offset_um: tuple[float, float] = (7.0, 3.0)) -> str:
-    """The domain drawn in a subcell, placed once in the top cell at offset_um.
-
-    With labels_in_top the label texts are moved up into the top cell (at the
-    same place on the chip); otherwise they stay in the subcell.
-    """
+    """Domain drawn in a subcell placed once in the top cell, its labels moved up into the top cell on request."""
     layout = db.Layout()
     layout.dbu = DBU_UM
     top = layout.create_cell("guard_ring_top")
@@ -236,9 +218,7 @@ def write_hierarchical_case(path, domain: Domain, labels_in_top: bool,
     return str(path)
 
 
-# A sizing sample for the HO buffer generator (predriver.layout.ho_buffer), in
-# the form of the lead's sample /work/scratch/sizing_sample.json and with its
-# numbers, copied here so that the test needs no file outside the repository.
+# HO buffer sizing sample
 HO_BUFFER_SIZING = {
     "cell": "ho_buffer",
     "l_um": 0.5,

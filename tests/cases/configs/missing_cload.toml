@@ -1,4 +1,4 @@
-# Test case for tests/test_config.py: a copy of configs/lidar_pulse.toml without load.cload; loading it must raise ConfigError naming load.cload.
+# configs/lidar_pulse.toml without load.cload, which must fail naming the key
 name = "lidar_pulse"
 spec = "signoff/lidar_pulse.limits.toml"
 
@@ -11,11 +11,11 @@ vboot = "5 V"
 vdd = "1.8 V"
 
 [margins]
-# The final stage is sized for an edge of (edge limit) / edge at the weakest corner.
+# final stage sized for the edge limit over this
 edge = 1.5
 
 [buffer]
-l = "0.5 um"          # gate length of the g5v0d10v5 devices (the kit's least)
-first_wn = "1 um"     # nfet width of the first stage: the load that the latch output drives
-finger_max = "5 um"   # widest finger drawn
-input_edge = "0.4 ns" # 10-90 % edge of the latch output into IN (benches/buffer.sp drives IN so)
+l = "0.5 um"          # least g5v0d10v5 length
+first_wn = "1 um"     # first-stage nfet, the latch's load
+finger_max = "5 um"   # widest finger
+input_edge = "0.4 ns" # 10-90 % at IN, as benches/buffer.sp drives it

@@ -1,4 +1,4 @@
-# Test case for tests/test_config.py: a configuration that is not TOML (an unclosed string).
+# unclosed string, not TOML
 name = "lidar_pulse"
 spec = "signoff/lidar_pulse.limits.toml
 [load]

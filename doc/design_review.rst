@@ -1,0 +1,154 @@
+Design review
+=============
+
+Each row is a finding of the design review of the plan (R1 to R11), of the review of the changed plan
+(C1 to C4) or of the second review (S1 to S3), with its failing case, the fix that the plan now carries and
+what covers it. Where the part is not built yet, the last column names the row of ``signoff/pending`` that
+keeps it open. Severity is high where the block would ship broken or sign-off could not catch the fault,
+medium where a figure or budget would be missed, and low for the way of working.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R1
+     - At 1.24 mA into about 3 kOhm a 5 V/ns HS ramp moves each D node by only 0.36 to 0.46 V, far from the
+       filter's 2.5 V threshold, so removing C_f changes nothing and the planted fault can't fail.
+     - high
+     - The pair runs at the least switching energy that the delay budget allows, so a ramp drives both D
+       nodes past the threshold and the filter carries the row. The slew bench runs without C_f before the
+       fault is written. If nothing fails, the fault is listed as a miss.
+     - Not built: ``unbuilt:cell:level_shifter``, ``unbuilt:cell:pulse_filter``,
+       ``unbuilt:faults:filter_cap_removed``, ``lidar_pulse:spec:slew_immunity``.
+   * - R2
+     - N = round(ln F / ln 4) takes both parities over 1, 10 and 50 pF, so one configuration's HO is
+       inverted. F under 2 gives N = 0 and a division by zero.
+     - high
+     - N is the odd integer of at least 1 nearest ln F / ln 4, so the chain always inverts an even number of
+       times.
+     - ``tests/test_sizing_buffer.py`` (stage count over efforts from 0.5 to 4^6.2, the chain at 1, 10 and
+       50 pF, F just under 2). ``tests/test_buffer_bench.py::test_an_inverting_buffer_fails_its_delays``.
+       Through the latch: ``lidar_pulse:spec:ho_delay_on``.
+   * - R3
+     - The edge model 0.8 V C / (W Idsat) gave 0.24 ns where ngspice gave 0.36 ns (tt) and 0.29 against
+       0.45 ns (ss, 125 C). The prediction fails and the final stage comes out 1.5 times too small.
+     - medium
+     - Sizing and prediction use the current averaged over the 10-90 % swing from the DC sweep, plus an
+       input-slope term.
+     - ``tests/test_edge_model.py`` (one stage against a second simulation). The prediction table
+       ``doc/lidar_pulse/ho_buffer_predictions.md`` from ``python -m predriver predict lidar_pulse``.
+       Block rows: ``lidar_pulse:spec:predicted_delay``, ``lidar_pulse:spec:predicted_edges``.
+   * - R4
+     - Tp / t_f fell from 0.65 to 0.41 between ss at -40 C and at 125 C in stand-in runs. A HI pulse shorter
+       than Tp gives a set and a reset only as wide as itself, so the set can pass, the reset be lost and HO
+       stay high.
+     - high
+     - Tp meets its margin over t_LS + t_f + t_latch at every corner. An input stage swallows or stretches
+       short pulses, so set and reset always come as a pair.
+     - Not built: ``unbuilt:cell:pulse_generator``, ``lidar_pulse:spec:ho_short_pulse_state``,
+       ``lidar_pulse:spec:lo_short_pulse_state``.
+   * - R5
+     - An R-C power-on reset needs a time constant above the slowest ramp, so the startup bench outgrows its
+       run budget, and a ramp slower than the time constant leaves the latch in a random state.
+     - high
+     - A level-sensing under-voltage reset on HB - HS holds the latch reset and blocks set. It draws at most
+       5 uA, counted in the idle row. The startup bench gets 40 us at a 10 ns step.
+     - Not built: ``unbuilt:cell:rs_latch``, ``lidar_pulse:spec:startup_state``,
+       ``lidar_pulse:spec:idle_current``.
+   * - R6
+     - When the narrowed level shifter misses a set, the delay measure fails and voids the run, which is no
+       catch. A patch to the netlist alone leaves the layout wide.
+     - medium
+     - Every measure prints a failing figure when its edge never comes. Each fault names one row, and a sizing
+       fault patches the sizing or the configuration and rebuilds with make.
+     - ``benches/buffer.sp`` and its ``may_fail`` list. ``tests/test_buffer_bench.py`` (outputs that never rise
+       or fall). Not built: ``unbuilt:faults:ls_narrowed``.
+   * - R7
+     - About 109 runs a configuration at 30 s each is 82 min of rows alone on 2 cores, past the 60-minute bar.
+     - high
+     - Bench runs of at most 12 s of one core at a 100 ps maximum step. The three signoff runs go side by
+       side.
+     - ``.ci/run`` prints its wall time. Today ``make test`` runs one configuration. Not built:
+       ``unbuilt:cell:top_block`` and the block's benches.
+   * - R8
+     - Each fault reruns its row after the rows, so ``ls_narrowed`` adds about 10 minutes of tail to each
+       configuration.
+     - medium
+     - Faults stay on every configuration. The side-by-side runs overlap their tails.
+     - The faults of the HO buffer run in ``signoff run signoff/lidar_pulse.toml``. Not built:
+       ``unbuilt:faults:ls_narrowed`` and the other configurations (``motor_predriver:spec:*``,
+       ``bias_switch:spec:*``).
+   * - R9
+     - A 430-device stand-in took 116 s at a 10 ps step and 29 s at 100 ps, plus about 5 s to read the
+       combined library.
+     - medium
+     - The budget is counted in CPU seconds with the time step named.
+     - The buffer bench on the extracted buffer at ss_125 took 8.45 s wall and 8.33 s of one core (the run
+       recorded when the buffer landed). Not built: the block's benches.
+   * - R10
+     - ``make mc`` with 300 samples on two benches is about 620 runs, 39 min on 8 cores a configuration.
+     - low
+     - One configuration per call, at tt_27.
+     - Not built: ``unbuilt:study:monte_carlo_300``.
+   * - R11
+     - A whole CI run on a clean clone takes a third of a working session.
+     - low
+     - Partial sign-off while working, one whole ``.ci/run`` at the end.
+     - The closing note of each change gives the CI time.
+   * - C1
+     - A falling HS ramp shrinks a pulse's own drop to dV - SR R_L C_D. At dV = 3.75 V, V_sw = 2.5 V,
+       R_L C_D = 1.82 ns and Tp = 8 ns, a 0.7 V/ns fall that starts with the set leaves D_set past V_sw for
+       1.05 ns, less than t_f, so the set is lost.
+     - high
+     - Tp covers the longer blanking of the two ramp directions from the worst start time, plus t_f + t_latch.
+       Own rows ramp both ways at several rates from several points inside set and reset pulses.
+     - Not built: ``unbuilt:row:slew_in_pulse``, ``unbuilt:cell:pulse_generator``.
+   * - C2
+     - The ss pair is weaker hot than cold at 1.8 V gate drive (1.24 against 1.00 mA). At ss, 125 C with low
+       passives the swing is 0.78 of its ss, -40 C value, and 0.61 at low supply, so a margin chosen at
+       ss, -40 C misses the set. No locked corner has ss hot with low passives.
+     - high
+     - dV_min is taken over process, temperature, passives and low supply at the D node's final bias. The
+       project adds the corner ss_125 with low res and cap, and the crossings run the switching bench.
+     - Not built: ``unbuilt:cell:level_shifter``, ``unbuilt:study:crossings``.
+   * - C3
+     - At HS = 5 V each pulse starts at Vds = 10 V, where body current is about ten times the channel
+       current. D crosses HB - 2.5 V after 2.17 ns at HS = 0 and 0.35 ns at HS = 5 V (tt, 27 C), about 2 ns of
+       the 3 ns mismatch budget that a delay line can't copy.
+     - high
+     - t_LS is computed at both HS values with body current. Their difference is a named share of the
+       mismatch budget and caps R_L C_D.
+     - Not built: ``unbuilt:cell:level_shifter``, ``lidar_pulse:spec:delay_mismatch``.
+   * - C4
+     - The least-energy pair needs about 54 uA, which a nfet_g5v0d10v5 at the least width gives, so the fault
+       "level-shift device narrowed" has no width left to remove.
+     - medium
+     - R_L C_D sits in a window. The pair's current is set by channel length, with the width several times
+       the least.
+     - Not built: ``unbuilt:faults:ls_narrowed``.
+   * - S1
+     - An HS ramp inside a reset pulse blanks both filter inputs, the reset is lost and HO stays high while
+       HI is low.
+     - high
+     - Tp covers the blanking plus a fresh t_f + t_latch, so a blanked set or reset passes again within its
+       pulse.
+     - Not built: ``unbuilt:row:slew_in_pulse``, ``unbuilt:cell:rs_latch``.
+   * - S2
+     - A low side that copies the receiver's latch has no reset of its own, so LO can start high after VCC
+       comes up with LI low.
+     - high
+     - The low side is a delay line that holds no state, and the level-up holds its output low while VDD is
+       absent. A row of the project's own holds LO low after a VCC ramp.
+     - Not built: ``unbuilt:cell:low_side_path``, ``unbuilt:row:lo_startup_state``.
+   * - S3
+     - A slower ramp (0.7 V/ns) can hold both D nodes longer than t_f between the blocking and the accepting
+       threshold, so both set and reset pass.
+     - high
+     - The blocking threshold is shallower than the accepting one at every corner and sample, and rejection
+       is held from 0.3 to 5 V/ns.
+     - Not built: ``unbuilt:row:slew_slow_ramps``, ``unbuilt:cell:pulse_filter``.

@@ -1,0 +1,55 @@
+"""Two configurations built side by side into one scratch root keep apart."""
+
+import shutil
+import subprocess
+import sys
+
+import klayout.db as db
+
+from predriver import config, devices, paths
+
+CONFIGS = {"lidar_pulse": paths.config_file("lidar_pulse"),
+           "heavy_load": paths.ROOT / "tests" / "cases" / "configs" / "heavy_load.toml"}
+
+
+def seed_facts(root, name):
+    loaded = config.load(CONFIGS[name])
+    cache = paths.Outputs(name, root).devices / devices.key(loaded.vboot, loaded.l_um)
+    cache.mkdir(parents=True)
+    for corner in loaded.corners:
+        shutil.copy(paths.DEVICE_CASES / f"{corner.name}.json", cache / f"{corner.name}.json")
+
+
+def top_cell(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    return [cell.name for cell in layout.top_cells()]
+
+
+def test_two_configurations_side_by_side(tmp_path):
+    for name in CONFIGS:
+        seed_facts(tmp_path, name)
+    runs = [subprocess.Popen([sys.executable, "-m", "predriver", "all", str(path), "--out", str(tmp_path)],
+                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+            for path in CONFIGS.values()]
+    for run in runs:
+        output, _ = run.communicate(timeout=120)
+        assert run.returncode == 0, output
+
+    lidar, heavy = paths.Outputs("lidar_pulse", tmp_path), paths.Outputs("heavy_load", tmp_path)
+    assert lidar.schematic("ho_buffer").read_text() == paths.Outputs("lidar_pulse").schematic("ho_buffer").read_text()
+    assert ".subckt ho_buffer_heavy_load IN OUT HB HS GND" in heavy.schematic("ho_buffer").read_text()
+    assert lidar.sizing.read_text() != heavy.sizing.read_text()
+    assert top_cell(lidar.gds("ho_buffer")) == ["ho_buffer_lidar_pulse"]
+    assert top_cell(heavy.gds("ho_buffer")) == ["ho_buffer_heavy_load"]
+    assert "ho_buffer_heavy_load" in heavy.bench("buffer").read_text()
+
+    written = [path.relative_to(tmp_path) for path in tmp_path.rglob("*") if path.is_file()]
+    for path in written:
+        assert path.parts[1] in CONFIGS, f"{path} belongs to no configuration's folder"
+
+
+def test_a_configuration_file_that_is_missing_fails(tmp_path):
+    run = subprocess.run([sys.executable, "-m", "predriver", "size", str(tmp_path / "none.toml"), "--out", str(tmp_path)],
+                         capture_output=True, text=True)
+    assert run.returncode == 1 and "does not exist" in run.stderr
