@@ -7,6 +7,7 @@ SIGNOFF_CONFIGS := $(sort $(basename $(notdir $(filter-out %.limits.toml,$(wildc
 
 .PHONY: all test unit check-guard signoff predict venv
 .PHONY: $(CONFIGS) $(addprefix layout-,$(CONFIGS)) $(addprefix check-guard-,$(CONFIGS))
+.PHONY: $(addprefix netlist-,$(CONFIGS))
 .PHONY: $(addprefix extract-,$(CONFIGS)) $(addprefix predict-,$(CONFIGS)) $(addprefix signoff-,$(SIGNOFF_CONFIGS))
 
 all: $(CONFIGS)
@@ -20,6 +21,11 @@ $(VENV)/installed: pyproject.toml
 
 $(CONFIGS): %: $(VENV)/installed
 	$(VENV)/bin/python -m predriver all $*
+
+# size and netlist again from the device facts in build/NAME (the planted sizing faults rebuild with this)
+$(addprefix netlist-,$(CONFIGS)): netlist-%:
+	$(PYTHON) -m predriver size $*
+	$(PYTHON) -m predriver netlist $*
 
 # redraw from the sizing in build/NAME
 $(addprefix layout-,$(CONFIGS)): layout-%:

@@ -2,7 +2,7 @@ Design review
 =============
 
 Each row is a finding of the design review of the plan (R1 to R11), of the review of the changed plan
-(C1 to C4) or of the second review (S1 to S3), with its failing case, the fix that the plan now carries and
+(C1 to C4), of the second review (S1 to S3) or found while building the receiver (P1), with its failing case, the fix that the plan now carries and
 what covers it. Where the part is not built yet, the last column names the row of ``signoff/pending`` that
 keeps it open. Severity is high where the block would ship broken or sign-off could not catch the fault,
 medium where a figure or budget would be missed, and low for the way of working.
@@ -23,8 +23,9 @@ medium where a figure or budget would be missed, and low for the way of working.
      - The pair runs at the least switching energy that the delay budget allows, so a ramp drives both D
        nodes past the threshold and the filter carries the row. The slew bench runs without C_f before the
        fault is written. If nothing fails, the fault is listed as a miss.
-     - Not built: ``unbuilt:cell:level_shifter``, ``unbuilt:cell:pulse_filter``,
-       ``unbuilt:faults:filter_cap_removed``, ``lidar_pulse:spec:slew_immunity``.
+     - Run: ``python -m predriver.slew_study lidar_pulse`` (doc/lidar_pulse/slew_study.md) at every corner, 5
+       and 1 V/ns, with and without C_f. No run toggles HO, so the fault is not written (see P1).
+       Open: ``unbuilt:faults:filter_cap_removed``, ``lidar_pulse:spec:slew_immunity``.
    * - R2
      - N = round(ln F / ln 4) takes both parities over 1, 10 and 50 pF, so one configuration's HO is
        inverted. F under 2 gives N = 0 and a division by zero.
@@ -66,8 +67,10 @@ medium where a figure or budget would be missed, and low for the way of working.
      - medium
      - Every measure prints a failing figure when its edge never comes. Each fault names one row, and a sizing
        fault patches the sizing or the configuration and rebuilds with make.
-     - ``benches/buffer.sp`` and its ``may_fail`` list. ``tests/test_buffer_bench.py`` (outputs that never rise
-       or fall). Not built: ``unbuilt:faults:ls_narrowed``.
+     - ``benches/buffer.sp``, ``benches/receiver.sp``, ``benches/receiver_slew.sp`` and their ``may_fail``
+       lists. ``tests/test_buffer_bench.py`` and ``tests/test_receiver_bench.py`` (outputs that never rise or
+       fall, the set or reset device cut). The fault ``ls_narrowed`` rebuilds with ``make netlist-lidar_pulse``
+       and fails ``spec:receiver_delay_on/schematic``.
    * - R7
      - About 109 runs a configuration at 30 s each is 82 min of rows alone on 2 cores, past the 60-minute bar.
      - high
@@ -115,7 +118,9 @@ medium where a figure or budget would be missed, and low for the way of working.
      - high
      - dV_min is taken over process, temperature, passives and low supply at the D node's final bias. The
        project adds the corner ss_125 with low res and cap, and the crossings run the switching bench.
-     - Not built: ``unbuilt:cell:level_shifter``, ``unbuilt:study:crossings``.
+     - ``predriver/sizing/level_shift.py`` takes dV_min and the settled swing at every corner with the
+       project's corner ss_125_low (low res and cap), which is the weakest (3.40 V of swing). The receiver rows
+       run at the eight corners. The low supply is not in the device facts yet: ``unbuilt:study:crossings``.
    * - C3
      - At HS = 5 V each pulse starts at Vds = 10 V, where body current is about ten times the channel
        current. D crosses HB - 2.5 V after 2.17 ns at HS = 0 and 0.35 ns at HS = 5 V (tt, 27 C), about 2 ns of
@@ -123,14 +128,17 @@ medium where a figure or budget would be missed, and low for the way of working.
      - high
      - t_LS is computed at both HS values with body current. Their difference is a named share of the
        mismatch budget and caps R_L C_D.
-     - Not built: ``unbuilt:cell:level_shifter``, ``lidar_pulse:spec:delay_mismatch``.
+     - t_LS at HS = 0 and 5 V from an integration with the measured drain current, body current included
+       (doc/lidar_pulse/receiver_predictions.md). The receiver's delay at ss_125 is 6.57 ns at HS = 0 V and
+       6.09 ns at HS = 5 V (signoff run of receiver_delay_on/schematic). Open: ``lidar_pulse:spec:delay_mismatch``.
    * - C4
      - The least-energy pair needs about 54 uA, which a nfet_g5v0d10v5 at the least width gives, so the fault
        "level-shift device narrowed" has no width left to remove.
      - medium
      - R_L C_D sits in a window. The pair's current is set by channel length, with the width several times
        the least.
-     - Not built: ``unbuilt:faults:ls_narrowed``.
+     - The pair is 2.1 um wide, and a width sweep first missed the set between 1.3 and 1.4 um at ss_125_low.
+       The fault ``ls_narrowed`` (1 um) fails ``spec:receiver_delay_on/schematic``.
    * - S1
      - An HS ramp inside a reset pulse blanks both filter inputs, the reset is lost and HO stays high while
        HI is low.
@@ -152,3 +160,13 @@ medium where a figure or budget would be missed, and low for the way of working.
      - The blocking threshold is shallower than the accepting one at every corner and sample, and rejection
        is held from 0.3 to 5 V/ns.
      - Not built: ``unbuilt:row:slew_slow_ramps``, ``unbuilt:cell:pulse_filter``.
+   * - P1
+     - The window's lower bound V_b / SR is put on R_L C_D, but only C_g, the part of C_D tied to GND, is dragged
+       by an HS ramp. Here C_g is 14 % of C_D, so the drop of a 5 V/ns ramp is 0.31 to 0.42 V against blocking
+       depths of 1.02 to 1.38 V, and meeting R_L C_g >= 0.42 ns would take R_L C_D near 3 ns against its 0.8 ns bound.
+     - medium
+     - The sizing applies the lower bound to R_L C_g, finds the window empty and keeps the upper bound. The
+       filter rejects nothing and removing C_f fails no row. Capacitance from D to GND is not added, because it
+       weakens the design.
+     - The slew study (doc/lidar_pulse/slew_study.md). ``tests/test_sizing_receiver.py`` lists the unapplied bound
+       as a miss. Open: ``unbuilt:faults:filter_cap_removed``.

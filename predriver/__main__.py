@@ -7,11 +7,12 @@ import sys
 import time
 
 from . import config as configuration
-from . import devices, netlist, paths, predictions, simulate, spice
-from .sizing import buffer
+from . import devices, netlist, paths, predictions, receiver_facts, simulate, spice
+from .sizing import buffer, filter as pulse_filter, latch, level_shift
 
 STEPS = ("size", "netlist", "layout", "predict", "all")
 BUFFER = "ho_buffer"
+PARTS = ("level_shifter", "pulse_filter", "rs_latch", "receiver")
 
 
 def banner(text):
@@ -23,12 +24,29 @@ def size(config, out):
     chain = buffer.stages(config, facts)
     predicted = {name: buffer.predict(chain, config.cload, config.vboot, config.input_edge, one)
                  for name, one in facts.items()}
+    received = receiver_facts.facts(config, out.devices)
+    shifter = level_shift.size(config, facts, received, receiver_facts.PAIR_LENGTHS_UM)
+    filter_ = pulse_filter.size(config, received)
+    latch_ = latch.size(config)
+    receiver_predicted = {}
+    for name, one in facts.items():
+        figures = level_shift.predict(config, shifter, one, received[name])
+        figures |= pulse_filter.predict(config, filter_, received[name])
+        figures |= latch.predict(config, latch_, chain[0], one)
+        receiver_predicted[name] = figures
     out.sizing.parent.mkdir(parents=True, exist_ok=True)
     out.sizing.write_text(json.dumps({
         "generated_by": "predriver size", "config": config.name, "cell": paths.cell_name(BUFFER, config.name),
         "l_um": config.l_um, "stages": [dataclasses.asdict(stage) for stage in chain], "predicted_s": predicted,
+        "level_shift": dataclasses.asdict(shifter), "filter": dataclasses.asdict(filter_),
+        "latch": dataclasses.asdict(latch_), "receiver_predicted": receiver_predicted,
     }, indent=1) + "\n")
-    print(f"  {len(chain)} stages; final nfet {chain[-1].wn_um:g} um, pfet {chain[-1].wp_um:g} um; wrote {out.sizing}")
+    print(f"  {len(chain)} stages; final nfet {chain[-1].wn_um:g} um, pfet {chain[-1].wp_um:g} um")
+    print(f"  pair {shifter.pair_w_um:g}/{shifter.pair_l_um:g} um, R_L {shifter.res_l_um:g} um, "
+          f"R_f {filter_.res_l_um:g} um, C_f {filter_.cf_side_um:g} um square; wrote {out.sizing}")
+    if not shifter.common_mode_blocks:
+        print(f"  note: R_L C_g {shifter.common_mode_constant * 1e9:.3g} ns is under the window's least "
+              f"{shifter.window[0] * 1e9:.3g} ns, so an HS ramp does not block the filter")
 
 
 def read_sizing(out):
@@ -41,9 +59,22 @@ def read_sizing(out):
 def write_netlist(config, out):
     table, chain = read_sizing(out)
     cell = table["cell"]
-    written = [netlist.write(out.schematic(BUFFER), netlist.buffer_netlist(config, chain, cell)),
-               netlist.write(out.bench("buffer"), netlist.instance_deck("buffer", config.name,
-                                                                        f"XDUT IN OUT HB HS 0 {cell}"))]
+    cells = {part: paths.cell_name(part, config.name) for part in (BUFFER, *PARTS)}
+    shifter = level_shift.LevelShift(**{key: tuple(value) if key == "window" else value
+                                        for key, value in table["level_shift"].items()})
+    filter_ = pulse_filter.Filter(**table["filter"])
+    latch_ = latch.Latch(**table["latch"])
+    texts = {BUFFER: netlist.buffer_netlist(config, chain, cell),
+             "level_shifter": netlist.level_shifter_netlist(config, shifter, cells["level_shifter"]),
+             "pulse_filter": netlist.pulse_filter_netlist(config, filter_, cells["pulse_filter"]),
+             "rs_latch": netlist.rs_latch_netlist(config, latch_, cells["rs_latch"]),
+             "receiver": netlist.receiver_netlist(config, cells)}
+    written = [netlist.write(out.schematic(part), text) for part, text in texts.items()]
+    written.append(netlist.write(out.bench("buffer"), netlist.instance_deck("buffer", config.name,
+                                                                          f"XDUT IN OUT HB HS 0 {cell}")))
+    for bench in ("receiver", "receiver_stages", "receiver_slew"):
+        written.append(netlist.write(out.bench(bench), netlist.instance_deck(
+            bench, config.name, f"XDUT SET RST HO HB HS 0 {cells['receiver']}")))
     print("  wrote " + ", ".join(map(str, written)))
 
 
@@ -65,11 +96,16 @@ def predict(config, out):
         raise FileNotFoundError(f"{extracted_path} is missing: run make extract-{config.name} (signoff extract) first")
     extracted = simulate.buffer_runs(config, bench, extracted_path, folder / "extracted")
     rows = predictions.rows(table["predicted_s"], schematic, extracted)
-    predictions.write_csv(out.predictions, rows)
     report = out.report(BUFFER)
     report.parent.mkdir(parents=True, exist_ok=True)
     report.write_text(predictions.report(config, chain, rows, paths.cell_name(BUFFER, config.name)))
-    print(f"  wrote {out.predictions} and {report}")
+
+    cells = simulate.joined_netlist(out, folder / "receiver_cells.spice")
+    received = simulate.runs(config, out.bench("receiver_stages"), cells, folder / "receiver", simulate.RECEIVER_FIGURES)
+    receiver_rows = predictions.receiver_rows(table, received)
+    out.report("receiver").write_text(predictions.receiver_report(config, table, receiver_rows))
+    predictions.write_csv(out.predictions, rows + receiver_rows)
+    print(f"  wrote {out.predictions}, {report} and {out.report('receiver')}")
     for column in ("schematic_error_pct", "extracted_error_pct"):
         worst = predictions.worst(rows, column)
         if worst:
@@ -94,7 +130,7 @@ def main(argv=None):
             started = time.monotonic()
             action(config, out)
             banner(f"{action.__name__} {config.name}: done in {time.monotonic() - started:.1f} s")
-    except (configuration.ConfigError, devices.DeviceError, spice.SpiceError, buffer.SizingError,
+    except (configuration.ConfigError, devices.DeviceError, receiver_facts.FactError, spice.SpiceError, buffer.SizingError,
             FileNotFoundError, ValueError, RuntimeError) as error:
         print(f"predriver {args.step} {args.config}: FAILED: {error}", file=sys.stderr)
         return 1

@@ -32,6 +32,28 @@ class Corner:
 
 
 @dataclasses.dataclass(frozen=True)
+class Receiver:
+    pair_w_um: float  # level-shift pair, several times the least width
+    res_w_um: float  # res_high_po width of R_L and R_f
+    clamp_w_um: float
+    block_wn_um: float  # blocking inverter: weak long nfet, strong pfet
+    block_ln_um: float
+    block_wp_um: float
+    accept_wn_um: float  # accepting NOR
+    accept_wp_um: float
+    latch_wn_um: float
+    latch_wp_um: float
+    cf_side_um: float  # square MIM filter capacitor
+    wire_c: float  # F, routing on each D node
+    slew: float  # V/s, fastest HS ramp
+    swing_margin: float
+    window_margin: float
+    filter_margin: float
+    delay_share: float  # s, SET to HO
+    hs_share: float  # s, t_LS at HS = 0 less t_LS at HS = 5 V
+
+
+@dataclasses.dataclass(frozen=True)
 class Config:
     name: str
     cload: float  # F, on HO and LO
@@ -45,6 +67,7 @@ class Config:
     finger_max_um: float  # widest finger
     input_edge: float  # s, 10-90 % at IN
     edge_limit: float  # s, ho_rise max
+    receiver: Receiver
     corners: tuple  # Corner, in specification order
     spec_path: Path
 
@@ -95,17 +118,43 @@ def read_toml(path, what):
         raise ConfigError(f"{what} {path} is not TOML: {error}") from None
 
 
+def corner_of(entry, path):
+    try:
+        return Corner(entry["name"], entry["process"], float(entry["temp"]), float(entry["vdd"]),
+                      entry.get("res", "typ"), entry.get("cap", "typ"))
+    except (KeyError, TypeError, ValueError) as error:
+        raise ConfigError(f"{path}: a [[corner]] is incomplete or garbled ({error})") from None
+
+
 def corners_of(spec, spec_path):
-    found = []
-    for entry in spec.get("corner", []):
-        try:
-            found.append(Corner(entry["name"], entry["process"], float(entry["temp"]), float(entry["vdd"]),
-                                entry.get("res", "typ"), entry.get("cap", "typ")))
-        except KeyError as error:
-            raise ConfigError(f"{spec_path}: a [[corner]] lacks {error}") from None
+    found = [corner_of(entry, spec_path) for entry in spec.get("corner", [])]
     if not found:
         raise ConfigError(f"{spec_path} has no [[corner]]")
     return tuple(found)
+
+
+def own_corners(table, path):
+    """The configuration's own [[corner]] entries, added to the specification's."""
+    return tuple(corner_of(entry, path) for entry in table.get("corner", []))
+
+
+def receiver_of(table):
+    def um(key):
+        return round(quantity(table, key, "m", 0.0, "receiver") * 1e6, 4)
+
+    return Receiver(
+        pair_w_um=um("pair_w"), res_w_um=um("res_w"), clamp_w_um=um("clamp_w"),
+        block_wn_um=um("block_wn"), block_ln_um=um("block_ln"), block_wp_um=um("block_wp"),
+        accept_wn_um=um("accept_wn"), accept_wp_um=um("accept_wp"),
+        latch_wn_um=um("latch_wn"), latch_wp_um=um("latch_wp"), cf_side_um=um("cf_side"),
+        wire_c=quantity(table, "wire_c", "F", 0.0, "receiver"),
+        slew=ratio(table, "slew_v_per_ns", 0.0, "receiver") * 1e9,
+        swing_margin=ratio(table, "swing_margin", 1.0, "receiver"),
+        window_margin=ratio(table, "window_margin", 1.0, "receiver"),
+        filter_margin=ratio(table, "filter_margin", 1.0, "receiver"),
+        delay_share=quantity(table, "delay_share", "s", 0.0, "receiver"),
+        hs_share=quantity(table, "hs_share", "s", 0.0, "receiver"),
+    )
 
 
 def limit_of(spec, row, spec_path):
@@ -159,6 +208,7 @@ def load(path):
         finger_max_um=quantity(buffer, "finger_max", "m", 0.0, "buffer") * 1e6,
         input_edge=quantity(buffer, "input_edge", "s", 0.0, "buffer"),
         edge_limit=limit_of(spec, "ho_rise", spec_path) * 1e-9,  # ns
-        corners=corners_of(spec, spec_path),
+        receiver=receiver_of(section(table, "receiver")),
+        corners=corners_of(spec, spec_path) + own_corners(table, path),
         spec_path=spec_path,
     )

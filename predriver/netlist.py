@@ -97,3 +97,89 @@ def subckt_ports(path, cell):
     if not match:
         raise ValueError(f"{path} defines no subcircuit {cell}")
     return match[1].split()
+
+
+RES = "sky130_fd_pr__res_high_po"
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+
+
+def mos(name, kind, drain, gate, source, body, w_um, l_um):
+    return device(name, kind, drain, gate, source, body, w_um, 1, l_um)
+
+
+def cell_lines(cell, ports, body, config_name):
+    return [header(cell, config_name).rstrip(), f".subckt {cell} {ports}", *body, f".ends {cell}", ""]
+
+
+def level_shifter_netlist(config, shifter, cell):
+    """The pair and its loads; the loads lie over the substrate, so their bodies are at GND."""
+    res = f"w={config.receiver.res_w_um:g} l={shifter.res_l_um:g}"
+    body = [mos("MS", NFET, "DS", "SET", "GND", "GND", shifter.pair_w_um, shifter.pair_l_um),
+            mos("MR", NFET, "DR", "RST", "GND", "GND", shifter.pair_w_um, shifter.pair_l_um),
+            f"XRS HB DS GND {RES} {res}",
+            f"XRR HB DR GND {RES} {res}"]
+    return "\n".join(cell_lines(cell, "SET RST DS DR HB GND", body, config.name))
+
+
+def nor(name, inputs, output, hb, hs, wn, wp, l_um=0.5):
+    """A NOR of own 5 V devices: parallel nfets to HS, series pfets from HB."""
+    lines = [mos(f"{name}N{k}", NFET, output, node, hs, hs, wn, l_um) for k, node in enumerate(inputs)]
+    upper = hb
+    for k, node in enumerate(reversed(inputs)):
+        lower = output if k == len(inputs) - 1 else f"{name.lower()}_p{k}"
+        lines.append(mos(f"{name}P{k}", PFET, lower, node, upper, hb, wp, l_um))
+        upper = lower
+    return lines
+
+
+def inverter(name, source, output, hb, hs, wn, wp, ln_um=0.5, lp_um=0.5):
+    return [mos(f"{name}N", NFET, output, source, hs, hs, wn, ln_um),
+            mos(f"{name}P", PFET, output, source, hb, hb, wp, lp_um)]
+
+
+def pulse_filter_netlist(config, filter_, cell):
+    """Clamps, blocking inverters, accepting NORs and the R_f C_f stages; everything sits in the deep n-well."""
+    sizes = config.receiver
+    body = []
+    for side, other in (("S", "R"), ("R", "S")):
+        node, other_block = f"D{side}", f"B{other}"
+        body += [mos(f"MCL{side}", NFET, node, "HS", "HS", "HS", sizes.clamp_w_um, 0.5),
+                 mos(f"MCH{side}", PFET, node, "HB", "HB", "HB", sizes.clamp_w_um, 0.5),
+                 *inverter(f"MB{side}", node, f"B{side}", "HB", "HS", sizes.block_wn_um, sizes.block_wp_um,
+                           ln_um=sizes.block_ln_um),
+                 *nor(f"MA{side}", [node, other_block], f"OK{side}", "HB", "HS", sizes.accept_wn_um, sizes.accept_wp_um),
+                 f"XRF{side} OK{side} {side} HS {RES} w={sizes.res_w_um:g} l={filter_.res_l_um:g}",
+                 f"XCF{side} {side} HS {MIM} w={filter_.cf_side_um:g} l={filter_.cf_side_um:g}"]
+    return "\n".join(cell_lines(cell, "DS DR S R HB HS", body, config.name))
+
+
+def rs_latch_netlist(config, latch_, cell):
+    """NOR latch with the under-voltage detector: UV high holds Q low."""
+    from .sizing import latch as latch_sizing
+
+    d_w, d_l = latch_sizing.UV_DIODE
+    s_w, s_l, s_n = latch_sizing.UV_SINK
+    m_w, m_l = latch_sizing.UV_SENSE
+    p_w, p_l, p_n = latch_sizing.UV_LOAD
+    i_n, i_p = latch_sizing.UV_INVERTER
+    body = [mos("MUD", PFET, "uv_g", "uv_g", "HB", "HB", d_w, d_l)]
+    nodes = ["uv_g"] + [f"uv_k{k}" for k in range(1, s_n)] + ["HS"]
+    body += [mos(f"MUS{k}", NFET, nodes[k], "HB", nodes[k + 1], "HS", s_w, s_l) for k in range(s_n)]
+    body += [mos("MUX", NFET, "uv_x", "uv_g", "HS", "HS", m_w, m_l),
+             mos("MUH", NFET, "uv_x", "uv_g", "uv_h", "HS", m_w, m_l),
+             mos("MUE", NFET, "uv_h", "uv_b", "HS", "HS", i_n, 0.5)]
+    nodes = ["uv_x"] + [f"uv_j{k}" for k in range(1, p_n)] + ["HB"]
+    body += [mos(f"MUL{k}", PFET, nodes[k], "HS", nodes[k + 1], "HB", p_w, p_l) for k in range(p_n)]
+    body += [*inverter("MUI1", "uv_x", "uv_b", "HB", "HS", i_n, i_p), *inverter("MUI2", "uv_b", "UV", "HB", "HS", i_n, i_p)]
+    body += [*nor("ML2", ["S", "Q"], "QB", "HB", "HS", latch_.wn_um, latch_.wp_um),
+             *nor("ML3", ["R", "UV", "QB"], "Q", "HB", "HS", latch_.wn_um, latch_sizing.nor3_pfet_width(latch_.wp_um))]
+    return "\n".join(cell_lines(cell, "S R Q HB HS", body, config.name))
+
+
+def receiver_netlist(config, cells):
+    """The floating receiver: level shifter, filter, latch and HO buffer, joined by instance."""
+    body = [f"XLS SET RST DS DR HB GND {cells['level_shifter']}",
+            f"XPF DS DR S R HB HS {cells['pulse_filter']}",
+            f"XRS S R Q HB HS {cells['rs_latch']}",
+            f"XHO Q HO HB HS GND {cells['ho_buffer']}"]
+    return "\n".join(cell_lines(cells["receiver"], "SET RST HO HB HS GND", body, config.name))

@@ -6,6 +6,21 @@ from pathlib import Path
 from . import netlist, spice
 
 BUFFER_FIGURES = ("rise_ns", "fall_ns", "delay_on_ns", "delay_off_ns")
+RECEIVER_FIGURES = BUFFER_FIGURES + ("t_accept_ns", "t_filter_ns", "t_latch_ns")
+RECEIVER_PARTS = ("ho_buffer", "level_shifter", "pulse_filter", "rs_latch", "receiver")
+
+
+def joined_netlist(out, path, parts=RECEIVER_PARTS):
+    """One file with the cells of a configuration, for the tool's own runs."""
+    texts = []
+    for part in parts:
+        source = out.schematic(part)
+        if not source.is_file():
+            raise FileNotFoundError(f"{source} is missing: run make {out.name} first")
+        texts.append(source.read_text())
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(texts))
+    return path
 
 
 def run_bench(bench_path, netlist_path, corner, params, folder, figures):
@@ -20,13 +35,17 @@ def bench_params(config, corner, hs):
 
 
 def buffer_runs(config, bench_path, netlist_path, folder, hs_values=(0.0, 5.0), jobs=2):
-    """[(corner, hs, figures)] of the buffer bench at every corner and HS."""
+    return runs(config, bench_path, netlist_path, folder, BUFFER_FIGURES, hs_values, jobs)
+
+
+def runs(config, bench_path, netlist_path, folder, figures, hs_values=(0.0, 5.0), jobs=2):
+    """[(corner, hs, figures)] of a bench at every corner and HS."""
     points = [(corner, hs) for corner in config.corners for hs in hs_values]
 
     def one(point):
         corner, hs = point
         return corner, hs, run_bench(bench_path, netlist_path, corner, bench_params(config, corner, hs),
-                                     Path(folder) / f"{corner.name}_hs{hs:g}", BUFFER_FIGURES)
+                                     Path(folder) / f"{corner.name}_hs{hs:g}", figures)
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         return list(pool.map(one, points))

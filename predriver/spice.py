@@ -23,9 +23,40 @@ class SpiceError(Exception):
     """An ngspice run that gave no usable result."""
 
 
+def library_section(path, name):
+    """The cards of one .lib section, with whole include paths."""
+    text = Path(path).read_text()
+    match = re.search(rf"^\.lib {re.escape(name)}[ \t]*$(.*?)^\.endl", text, re.S | re.M)
+    if not match:
+        raise SpiceError(f"{path} has no section {name}")
+    lines = []
+    for line in match[1].splitlines():
+        words = [word.strip("\"'") for word in line.split()]
+        if line.startswith(".include "):
+            lines.append(f".include {Path(path).parent / words[1]}")
+        elif line.startswith("."):
+            lines.append(line)
+    return lines
+
+
 def model_lines(corner):
-    """Model and temperature lines of a corner, with the passives at typical."""
-    return [f".lib {paths.model_library()} {corner.process}", f".temp {corner.temp:g}"]
+    """Model and temperature lines of a corner.
+
+    The kit's process sections load typical passives, so the corner's res and cap sections are swapped in.
+    """
+    if corner.res == "typ" and corner.cap == "typ":
+        return [f".lib {paths.model_library()} {corner.process}", f".temp {corner.temp:g}"]
+    if "typ" in (corner.res, corner.cap):
+        raise SpiceError(f"corner {corner.name}: the kit pairs res and cap corners, so both or neither must be typical")
+    res = {"typ": "nom"}.get(corner.res, corner.res)
+    cap = {"typ": "nom"}.get(corner.cap, corner.cap)
+    text = "\n".join(library_section(paths.model_library(), corner.process))
+    if "res_nom" not in text or "cap_nom" not in text:
+        raise SpiceError(f"section {corner.process} of the model library names no typical passives to replace")
+    text = text.replace("res_nom", f"res_{res}").replace("cap_nom", f"cap_{cap}")
+    rescap = f"res_{'typical' if res == 'nom' else res}__cap_{'typical' if cap == 'nom' else cap}"
+    text = text.replace("res_typical__cap_typical", rescap)
+    return [*text.splitlines(), f".temp {corner.temp:g}"]
 
 
 def run(deck, folder):

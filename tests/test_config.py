@@ -9,7 +9,7 @@ from predriver.config import ConfigError
 
 CASES = Path(__file__).resolve().parent / "cases" / "configs"
 LIDAR = paths.config_file("lidar_pulse")
-CORNERS = ["tt_27", "tt_m40", "tt_125", "ss_m40", "ss_125", "ff_m40", "ff_125"]
+CORNERS = ["tt_27", "tt_m40", "tt_125", "ss_m40", "ss_125", "ff_m40", "ff_125", "ss_125_low"]
 
 
 def variant(tmp_path, old, new):
@@ -128,3 +128,16 @@ def test_missing_section_fails(tmp_path):
 ])
 def test_a_value_that_is_not_finite_fails(tmp_path, old, new, key):
     fails(variant(tmp_path, old, new), key)
+
+
+def test_own_corners_agree_with_the_signoff_configuration():
+    signoff = config.read_toml(paths.ROOT / "signoff" / "lidar_pulse.toml", "signoff configuration")
+    locked = {entry["name"] for entry in config.read_toml(paths.ROOT / "signoff" / "lidar_pulse.limits.toml", "spec")["corner"]}
+    own = [entry for entry in signoff.get("corner", []) if entry["name"] not in locked]
+    loaded = config.load(LIDAR)
+    assert [(c.name, c.process, c.temp, c.vdd, c.res, c.cap) for c in loaded.corners if c.name not in locked] == \
+        [(e["name"], e["process"], float(e["temp"]), float(e["vdd"]), e["res"], e["cap"]) for e in own]
+
+
+def test_an_own_corner_without_its_temperature_fails(tmp_path):
+    fails(variant(tmp_path, "temp = 125\n", ""), "a [[corner]] is incomplete")

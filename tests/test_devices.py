@@ -13,7 +13,7 @@ from predriver.sizing import buffer
 
 CASES = Path(__file__).resolve().parent / "cases" / "devices"
 SPICE_CASES = Path(__file__).resolve().parent / "cases" / "spice"
-CORNERS = ["tt_27", "tt_m40", "tt_125", "ss_m40", "ss_125", "ff_m40", "ff_125"]
+CORNERS = ["tt_27", "tt_m40", "tt_125", "ss_m40", "ss_125", "ff_m40", "ff_125", "ss_125_low"]
 CURRENTS = ("i_fall_1090", "i_rise_1090", "i_fall_50", "i_rise_50")
 
 

@@ -137,3 +137,56 @@ def test_subckt_ports_fails_on_a_file_without_the_cell(tmp_path):
     path.write_text(f"* another cell\n.subckt {CELL}_2 A B\n.ends\n.subckt other IN OUT\n.ends\n")
     with pytest.raises(ValueError, match=f"defines no subcircuit {CELL}"):
         netlist.subckt_ports(path, CELL)
+
+
+def test_joined_netlist_holds_every_receiver_cell(tmp_path):
+    from predriver import simulate
+
+    joined = simulate.joined_netlist(OUT, tmp_path / "cells.spice").read_text()
+    for part in simulate.RECEIVER_PARTS:
+        assert f".subckt {part}_lidar_pulse " in joined
+
+
+def test_joined_netlist_with_a_cell_missing_fails(tmp_path):
+    from predriver import simulate
+
+    (tmp_path / "cells" / "x").mkdir(parents=True)
+    (tmp_path / "cells" / "x" / "ho_buffer_x.spice").write_text("* a\n")
+    with pytest.raises(FileNotFoundError, match="level_shifter_x"):
+        simulate.joined_netlist(paths.Outputs("x", tmp_path), tmp_path / "joined.spice")
+
+
+def receiver_texts():
+    from predriver import receiver_facts
+    from predriver.sizing import filter as pulse_filter, latch, level_shift
+
+    received = {name: receiver_facts.read(paths.ROOT / "tests" / "cases" / "receiver_facts" / f"{name}.json",
+                                          LIDAR.vboot) for name in FACTS}
+    shifter = level_shift.size(LIDAR, FACTS, received, receiver_facts.PAIR_LENGTHS_UM)
+    cells = {part: f"{part}_lidar_pulse" for part in ("ho_buffer", "level_shifter", "pulse_filter", "rs_latch",
+                                                      "receiver")}
+    return {"level_shifter": netlist.level_shifter_netlist(LIDAR, shifter, cells["level_shifter"]),
+            "pulse_filter": netlist.pulse_filter_netlist(LIDAR, pulse_filter.size(LIDAR, received), cells["pulse_filter"]),
+            "rs_latch": netlist.rs_latch_netlist(LIDAR, latch.size(LIDAR), cells["rs_latch"]),
+            "receiver": netlist.receiver_netlist(LIDAR, cells)}
+
+
+def test_committed_receiver_cells_are_what_the_committed_facts_give():
+    for part, text in receiver_texts().items():
+        assert OUT.schematic(part).read_text() == text, f"{OUT.schematic(part)} differs: rebuild with make lidar_pulse"
+
+
+def test_receiver_cells_carry_no_m_on_an_own_subcircuit():
+    for text in receiver_texts().values():
+        for line in text.splitlines():
+            if line.startswith("X") and "sky130_fd_pr__" not in line:
+                assert " m=" not in line, line
+
+
+def test_nor_stacks_its_pfets_from_hb_to_the_output():
+    lines = netlist.nor("MX", ["A", "B", "C"], "Y", "HB", "HS", 1, 2)
+    pfets = [line.split() for line in lines if netlist.PFET in line]
+    # drain gate source: HB -> C -> mx_p0 -> B -> mx_p1 -> A -> Y
+    assert [(p[1], p[2], p[3]) for p in pfets] == [("mx_p0", "C", "HB"), ("mx_p1", "B", "mx_p0"), ("Y", "A", "mx_p1")]
+    nfets = [line.split() for line in lines if netlist.NFET in line]
+    assert [(n[1], n[2], n[3]) for n in nfets] == [("Y", "A", "HS"), ("Y", "B", "HS"), ("Y", "C", "HS")]

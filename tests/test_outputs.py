@@ -8,6 +8,7 @@ import klayout.db as db
 
 from predriver import config, devices, paths
 
+RECEIVER_CASES = paths.ROOT / "tests" / "cases" / "receiver_facts"
 CONFIGS = {"lidar_pulse": paths.config_file("lidar_pulse"),
            "heavy_load": paths.ROOT / "tests" / "cases" / "configs" / "heavy_load.toml"}
 
@@ -16,8 +17,11 @@ def seed_facts(root, name):
     loaded = config.load(CONFIGS[name])
     cache = paths.Outputs(name, root).devices / devices.key(loaded.vboot, loaded.l_um)
     cache.mkdir(parents=True)
+    received = paths.Outputs(name, root).devices / "receiver"
+    received.mkdir(parents=True)
     for corner in loaded.corners:
         shutil.copy(paths.DEVICE_CASES / f"{corner.name}.json", cache / f"{corner.name}.json")
+        shutil.copy(RECEIVER_CASES / f"{corner.name}.json", received / f"{corner.name}.json")
 
 
 def top_cell(path):

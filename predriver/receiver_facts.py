@@ -1,0 +1,202 @@
+"""Device facts of the floating receiver at each corner: level-shift pair, passives and gate thresholds."""
+
+import json
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from . import spice
+
+W_UM = 10.0
+SD_UM = 0.5
+PAIR_LENGTHS_UM = (0.5, 0.6, 0.8, 1.0, 1.2, 1.5, 2.0)
+VDS_MAX = 10.5
+VDS_STEP = 0.1
+RES_W_UM = 0.35
+RES_LENGTHS_UM = (10.0, 20.0)
+MIM_SIDES_UM = (5.0, 10.0)
+SCALARS = ("rsh_per_um", "r_heads", "c_res_per_um", "c_mim_area", "c_mim_perimeter", "v_block", "v_accept",
+           "v_latch")
+
+
+class FactError(Exception):
+    """Receiver facts that are missing, garbled or unphysical."""
+
+
+def nfet(l_um, w_um=W_UM):
+    area, perimeter = w_um * SD_UM, w_um + 2 * SD_UM
+    return (f"sky130_fd_pr__nfet_g5v0d10v5 W={w_um:g} L={l_um:g} ad={area:g} as={area:g} pd={perimeter:g} "
+            f"ps={perimeter:g}")
+
+
+def pfet(l_um, w_um):
+    area, perimeter = w_um * SD_UM, w_um + 2 * SD_UM
+    return (f"sky130_fd_pr__pfet_g5v0d10v5 W={w_um:g} L={l_um:g} ad={area:g} as={area:g} pd={perimeter:g} "
+            f"ps={perimeter:g}")
+
+
+def gate_lines(name, gate, inputs, output, top, config):
+    """An inverter or NOR of the receiver with its other inputs held low, between top and 0."""
+    sizes = config.receiver
+    if gate == "block":
+        return [f"X{name}n {output} {inputs} 0 0 {nfet(sizes.block_ln_um, sizes.block_wn_um)}",
+                f"X{name}p {output} {inputs} {top} {top} {pfet(0.5, sizes.block_wp_um)}"]
+    wn, wp = (sizes.accept_wn_um, sizes.accept_wp_um) if gate == "accept" else (sizes.latch_wn_um, sizes.latch_wp_um)
+    return [f"X{name}na {output} {inputs} 0 0 {nfet(0.5, wn)}",
+            f"X{name}nb {output} 0 0 0 {nfet(0.5, wn)}",
+            f"X{name}pa {output} {inputs} {name}m {top} {pfet(0.5, wp)}",
+            f"X{name}pb {name}m 0 {top} {top} {pfet(0.5, wp)}"]
+
+
+def deck(corner, config):
+    swing = config.vboot
+    lines = [f"* receiver facts at {corner.name}, written by predriver.receiver_facts", *spice.model_lines(corner),
+             f"Vtop top 0 {swing}", f"Vg g 0 {corner.vdd}", "Vd d 0 0"]
+    for k, length in enumerate(PAIR_LENGTHS_UM):
+        lines += [f"Vm{k} d d{k} 0", f"XP{k} d{k} g 0 0 {nfet(length)}"]
+    ramp = f"pwl(0 0 1n 0 2n {swing} 3n {swing})"
+    for k, length in enumerate(RES_LENGTHS_UM):
+        lines += [f"Vr{k} r{k} 0 1", f"XR{k} r{k} 0 0 sky130_fd_pr__res_high_po w={RES_W_UM:g} l={length:g}",
+                  f"Vc{k} c{k} 0 {ramp}", f"XRC{k} c{k} c{k} 0 sky130_fd_pr__res_high_po w={RES_W_UM:g} l={length:g}"]
+    for k, side in enumerate(MIM_SIDES_UM):
+        lines += [f"Vmim{k} m{k} 0 {ramp}", f"XC{k} m{k} 0 sky130_fd_pr__cap_mim_m3_1 w={side:g} l={side:g}"]
+    lines += ["Vin in 0 0", *gate_lines("B", "block", "in", "yb", "top", config),
+              *gate_lines("A", "accept", "in", "ya", "top", config), *gate_lines("L", "latch", "in", "yl", "top", config)]
+    currents = " ".join(f"i(Vm{k})" for k in range(len(PAIR_LENGTHS_UM)))
+    lines += [
+        ".control",
+        "op",
+        *[f"let ir{k} = i(Vr{k})" for k in range(len(RES_LENGTHS_UM))],
+        *[f"print ir{k}" for k in range(len(RES_LENGTHS_UM))],
+        f"dc Vd 0 {VDS_MAX} {VDS_STEP}",
+        f"wrdata pair_iv.txt {currents}",
+        f"dc Vin 0 {swing} 0.005",
+        f"meas dc v_block_at when v(yb)={swing / 2} fall=1",
+        f"meas dc v_accept_at when v(ya)={swing / 2} fall=1",
+        f"meas dc v_latch_at when v(yl)={swing / 2} fall=1",
+        "tran 5p 3n",
+        *[f"meas tran q_res{k} integ i(Vc{k}) from=0.5n to=3n" for k in range(len(RES_LENGTHS_UM))],
+        *[f"meas tran q_mim{k} integ i(Vmim{k}) from=0.5n to=3n" for k in range(len(MIM_SIDES_UM))],
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def pair_table(rows):
+    """{length: [current per um at each Vds step]} from the wrdata rows of the pair sweep."""
+    array = np.array(rows)
+    volts = array[:, 0]
+    expected = np.arange(0, VDS_MAX + VDS_STEP / 2, VDS_STEP)
+    if len(volts) != len(expected) or np.max(np.abs(volts - expected)) > 1e-6:
+        raise FactError("the pair sweep does not run from 0 to 10.5 V in 0.1 V steps")
+    table = {}
+    for k, length in enumerate(PAIR_LENGTHS_UM):
+        current = array[:, 2 * k + 1] / W_UM
+        if np.any(current[1:] <= 0):
+            raise FactError(f"the pair at L = {length:g} um carries no current")
+        table[f"{length:g}"] = [float(value) for value in current]
+    return table
+
+
+def facts_from(swing, rows, resistances, charges, crossings):
+    """The facts of one corner from its sweeps, resistances (ohm), charges (C) and input crossings (V above 0)."""
+    r_short, r_long = resistances
+    rsh_per_um = (r_long - r_short) / (RES_LENGTHS_UM[1] - RES_LENGTHS_UM[0])
+    q_res = [abs(q) for q in charges["res"]]
+    c_res_per_um = (q_res[1] - q_res[0]) / swing / (RES_LENGTHS_UM[1] - RES_LENGTHS_UM[0])
+    q_mim = [abs(q) / swing for q in charges["mim"]]
+    (a0, a1), (p0, p1) = [side * side for side in MIM_SIDES_UM], [4 * side for side in MIM_SIDES_UM]
+    c_mim_perimeter = (q_mim[0] * a1 - q_mim[1] * a0) / (p0 * a1 - p1 * a0)
+    c_mim_area = (q_mim[1] - c_mim_perimeter * p1) / a1
+    facts = {
+        "pair_vds_step": VDS_STEP,
+        "pair_i_per_um": pair_table(rows),
+        "rsh_per_um": rsh_per_um,
+        "r_heads": r_short - rsh_per_um * RES_LENGTHS_UM[0],
+        "c_res_per_um": c_res_per_um,
+        "c_mim_area": c_mim_area,
+        "c_mim_perimeter": c_mim_perimeter,
+        # depth below the top rail at which each gate's output crosses mid-swing
+        "v_block": swing - crossings["block"],
+        "v_accept": swing - crossings["accept"],
+        "v_latch": swing - crossings["latch"],
+    }
+    check(facts, swing)
+    return facts
+
+
+def check(facts, swing):
+    bounds = {"rsh_per_um": (100.0, 1e5), "r_heads": (0.0, 1e5), "c_res_per_um": (1e-19, 1e-15),
+              "c_mim_area": (0.5e-15, 5e-15), "c_mim_perimeter": (-1e-15, 1e-15),
+              "v_block": (0.05, swing), "v_accept": (0.05, swing), "v_latch": (0.05, swing)}
+    for name, (low, high) in bounds.items():
+        value = facts.get(name)
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise FactError(f"receiver fact {name} = {value!r} is not a number")
+        if not low <= value <= high:
+            raise FactError(f"receiver fact {name} = {value:.4g} is outside {low:g} to {high:g}")
+    step = facts.get("pair_vds_step")
+    if isinstance(step, bool) or not isinstance(step, (int, float)) or not step > 0:
+        raise FactError(f"receiver fact pair_vds_step = {step!r} is not a positive number")
+    table = facts.get("pair_i_per_um")
+    if not isinstance(table, dict) or sorted(table, key=float) != [f"{length:g}" for length in PAIR_LENGTHS_UM]:
+        raise FactError("receiver fact pair_i_per_um does not hold every pair length")
+    points = round(VDS_MAX / step) + 1
+    for length, column in table.items():
+        if (not isinstance(column, list) or len(column) != points
+                or not all(isinstance(value, (int, float)) and not isinstance(value, bool) for value in column)
+                or not all(value > 0 for value in column[1:])):
+            raise FactError(f"receiver fact pair_i_per_um at L = {length} um is not {points} positive currents")
+    if facts["v_block"] >= facts["v_accept"]:
+        raise FactError(f"the blocking threshold ({facts['v_block']:.3g} V below the top rail) is not shallower "
+                        f"than the accepting one ({facts['v_accept']:.3g} V)")
+
+
+def measure(corner, config, folder):
+    log = spice.run(deck(corner, config), folder)
+    names = [f"ir{k}" for k in range(len(RES_LENGTHS_UM))] + [f"q_res{k}" for k in range(len(RES_LENGTHS_UM))]
+    names += [f"q_mim{k}" for k in range(len(MIM_SIDES_UM))]
+    names += ["v_block_at", "v_accept_at", "v_latch_at"]
+    found = spice.measures(log, names, f"receiver facts at {corner.name}")
+    resistances = [1.0 / abs(found[f"ir{k}"]) for k in range(len(RES_LENGTHS_UM))]
+    charges = {"res": [found[f"q_res{k}"] for k in range(len(RES_LENGTHS_UM))],
+               "mim": [found[f"q_mim{k}"] for k in range(len(MIM_SIDES_UM))]}
+    crossings = {"block": found["v_block_at"], "accept": found["v_accept_at"], "latch": found["v_latch_at"]}
+    rows = spice.table(Path(folder) / "pair_iv.txt", 2 * len(PAIR_LENGTHS_UM))
+    return facts_from(config.vboot, rows, resistances, charges, crossings)
+
+
+def read(path, swing):
+    path = Path(path)
+    try:
+        facts = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise FactError(f"receiver facts {path} are missing") from None
+    except json.JSONDecodeError as error:
+        raise FactError(f"receiver facts {path} are garbled: {error}") from None
+    if not isinstance(facts, dict):
+        raise FactError(f"receiver facts {path} are not a table")
+    try:
+        check(facts, swing)
+    except FactError as error:
+        raise FactError(f"{path}: {error}") from None
+    return facts
+
+
+def facts(config, cache, jobs=2):
+    """{corner name: facts} at every corner of the configuration, measured once into cache/receiver/."""
+    cache = Path(cache) / "receiver"
+    wanted = [corner for corner in config.corners if not (cache / f"{corner.name}.json").is_file()]
+
+    def one(corner):
+        found = measure(corner, config, cache / "runs" / corner.name)
+        path = cache / f"{corner.name}.json"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps(found, indent=1) + "\n")
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        list(pool.map(one, wanted))
+    return {corner.name: read(cache / f"{corner.name}.json", config.vboot) for corner in config.corners}

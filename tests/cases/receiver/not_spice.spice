@@ -1,0 +1,2 @@
+this is not a netlist
+{"cell": "receiver_lidar_pulse", "ports": 6}

@@ -1,0 +1,157 @@
+"""Tests of benches/receiver.sp and benches/receiver_slew.sp on the committed receiver, broken copies and stand-ins."""
+
+import pytest
+
+from predriver import config, netlist, paths, simulate, spice
+from predriver.spice import SpiceError
+
+pytestmark = pytest.mark.spice
+
+LIDAR = config.load(paths.config_file("lidar_pulse"))
+CORNER = next(corner for corner in LIDAR.corners if corner.name == "tt_27")
+OUT = paths.Outputs("lidar_pulse")
+CASES = paths.ROOT / "tests" / "cases" / "receiver"
+PARTS = ("ho_buffer", "level_shifter", "pulse_filter", "rs_latch", "receiver")
+FIGURES = ("delay_on_ns", "delay_off_ns", "rise_ns", "fall_ns")
+SLEW_FIGURES = ("false_toggles", "ho_glitch_v", "ho_final_set_v", "ho_final_rst_v")
+ON_WINDOW_NS = 50.0  # SET at 10.1 ns to RST at 60.1 ns
+OFF_WINDOW_NS = 59.9  # RST at 60.1 ns to the end at 120 ns
+DELAY_NS = 15.0
+EDGE_NS = 4.0
+IDEAL = {"delay_ns": 5.0, "ho_gain": 1.0, "ho_base": 0.0, "glitch_v": 0.0, "glitch_ns": 30.0}
+
+
+def receiver(tmp_path, drop=None, count=0):
+    """The five committed cells in one file, less the lines that start with drop."""
+    lines = [line for part in PARTS for line in OUT.schematic(part).read_text().splitlines()]
+    kept = [line for line in lines if not (drop and line.startswith(drop))]
+    assert len(lines) - len(kept) == count, f"{drop} starts {len(lines) - len(kept)} lines, not {count}"
+    path = tmp_path / "receiver.spice"
+    path.write_text("\n".join(kept) + "\n")
+    return path
+
+
+def run(bench, netlist_path, folder, figures, corner=CORNER):
+    return simulate.run_bench(OUT.bench(bench), netlist_path, corner, simulate.bench_params(LIDAR, corner, 0.0),
+                              folder, figures)
+
+
+def stand_in(bench, dut, params, folder, figures):
+    """A run of the bench around a stand-in made of ideal sources, which needs no kit models."""
+    values = simulate.bench_params(LIDAR, CORNER, 0.0) | params
+    deck = "\n".join([f"* {bench} bench on {dut.name}", f".include {dut}", netlist.bench_body(OUT.bench(bench)),
+                      *(f".param {name}={value:g}" for name, value in values.items()), ".end", ""])
+    return spice.measures(spice.run(deck, folder), figures)
+
+
+# committed receiver
+
+def test_the_receiver_meets_its_rows(tmp_path):
+    found = run("receiver", receiver(tmp_path), tmp_path / "run", FIGURES)
+    for figure in ("delay_on_ns", "delay_off_ns"):
+        assert 1.0 < found[figure] < DELAY_NS, figure
+    for figure in ("rise_ns", "fall_ns"):
+        assert 0.0 < found[figure] < EDGE_NS, figure
+
+
+def test_the_latch_starts_reset_where_its_operating_point_is_metastable(tmp_path):
+    """At ss_125 the latch's operating point sits near mid-rail unless RST is held high through it."""
+    slow = next(corner for corner in LIDAR.corners if corner.name == "ss_125")
+    found = run("receiver", receiver(tmp_path), tmp_path / "run", FIGURES, slow)
+    assert 1.0 < found["delay_on_ns"] < DELAY_NS
+
+
+def test_the_receiver_holds_through_the_ramps(tmp_path):
+    found = run("receiver_slew", receiver(tmp_path), tmp_path / "run", SLEW_FIGURES)
+    assert found["false_toggles"] == 0
+
+
+# broken copies
+
+def test_a_receiver_without_its_set_device_fails_both_benches(tmp_path):
+    netlist_path = receiver(tmp_path, "XMS ", 1)
+    found = run("receiver", netlist_path, tmp_path / "receiver", FIGURES)
+    assert found["delay_on_ns"] == pytest.approx(ON_WINDOW_NS)
+    assert found["rise_ns"] == pytest.approx(ON_WINDOW_NS)
+    found = run("receiver_slew", netlist_path, tmp_path / "slew", SLEW_FIGURES)
+    assert found["false_toggles"] > 0
+
+
+def test_a_receiver_without_its_reset_device_fails_its_off_delay(tmp_path):
+    found = run("receiver", receiver(tmp_path, "XMR ", 1), tmp_path / "run", FIGURES)
+    assert found["delay_off_ns"] == pytest.approx(OFF_WINDOW_NS)
+    assert found["fall_ns"] == pytest.approx(OFF_WINDOW_NS)
+
+
+def test_a_receiver_without_filter_capacitors_is_reported(tmp_path):
+    found = run("receiver_slew", receiver(tmp_path, "XCF", 2), tmp_path / "run", SLEW_FIGURES)
+    # printed only: what the filter capacitor must do is the lead's study
+    print(f"receiver without C_f at {CORNER.name}: {found}")
+
+
+# stand-ins
+
+@pytest.mark.parametrize("delay_ns, edge_ns", [(14.9, 3.9), (15.1, 4.1), (3.0, 0.5)])
+def test_the_receiver_bench_reads_known_edges(tmp_path, delay_ns, edge_ns):
+    found = stand_in("receiver", CASES / "switching_stand_in.spice",
+                     {"on_ns": delay_ns, "off_ns": delay_ns, "edge_ns": edge_ns}, tmp_path, FIGURES)
+    assert found["delay_on_ns"] == pytest.approx(delay_ns, abs=0.01)
+    assert found["delay_off_ns"] == pytest.approx(delay_ns, abs=0.01)
+    assert found["rise_ns"] == pytest.approx(edge_ns, abs=0.01)
+    assert found["fall_ns"] == pytest.approx(edge_ns, abs=0.01)
+
+
+@pytest.mark.parametrize("params, toggles, glitch_v", [
+    ({}, 0, 0.0),
+    ({"glitch_v": -2.6}, 1, 2.6),  # past mid-rail while held high
+    ({"glitch_v": -2.4}, 0, 2.4),
+    ({"glitch_v": -1.1}, 0, 1.1),  # just past the glitch row
+    ({"glitch_v": -2.6, "glitch_ns": 57.4}, 1, 2.6),  # peak inside the high window's end
+    ({"glitch_v": -2.6, "glitch_ns": 58.6}, 0, 0.0),  # wholly after it
+    ({"glitch_v": 2.6, "glitch_ns": 90.0}, 1, 2.6),  # past mid-rail while held low
+    ({"glitch_v": -2.6, "glitch_ns": 150.0}, 1, 0.0),  # set case read low
+    ({"glitch_v": 2.6, "glitch_ns": 190.0}, 1, 0.0),  # reset case read high
+    ({"delay_ns": 9.4}, 0, None),
+    ({"delay_ns": 10.4}, 2, None),  # not yet switched when each hold window opens
+    ({"ho_gain": 0.0}, 2, 5.0),  # stuck low
+    ({"ho_gain": 0.0, "ho_base": 5.0}, 2, 5.0),  # stuck high
+])
+def test_the_slew_bench_counts_toggles(tmp_path, params, toggles, glitch_v):
+    found = stand_in("receiver_slew", CASES / "slew_stand_in.spice", IDEAL | params, tmp_path, SLEW_FIGURES)
+    assert found["false_toggles"] == toggles
+    if glitch_v is not None:
+        assert found["ho_glitch_v"] == pytest.approx(glitch_v, abs=0.01)
+
+
+SWITCHING = ("receiver", "switching_stand_in.spice", {"on_ns": 5.0, "off_ns": 5.0, "edge_ns": 2.0}, FIGURES)
+SLEW = ("receiver_slew", "slew_stand_in.spice", IDEAL, SLEW_FIGURES)
+
+
+@pytest.mark.parametrize("case, params", [
+    (SWITCHING, {"freq": 5e6}),
+    (SWITCHING, {"freq": 30e6}),
+    (SWITCHING, {"tp": 0.0}),
+    (SLEW, {"slew": -5.0}),
+    (SLEW, {"slew": 0.29}),
+    (SLEW, {"lag": 24.1e-9}),
+    (SLEW, {"tp": 15e-9}),
+])
+def test_a_stimulus_outside_the_timeline_voids_the_run(tmp_path, case, params):
+    bench, dut, given, figures = case
+    with pytest.raises(SpiceError, match="outside the bench's timeline"):
+        stand_in(bench, CASES / dut, given | params, tmp_path, figures)
+
+
+@pytest.mark.parametrize("dut, message", [
+    ("cut_receiver.spice", "incomplete or empty netlist"),
+    ("not_spice.spice", "unknown subckt"),
+    ("missing.spice", "Could not find include file"),
+])
+def test_a_garbled_or_missing_receiver_voids_the_run(tmp_path, dut, message):
+    with pytest.raises(SpiceError, match=message):
+        stand_in("receiver", CASES / dut, SWITCHING[2], tmp_path, FIGURES)
+
+
+def test_a_stand_in_without_its_parameters_voids_the_run(tmp_path):
+    with pytest.raises(SpiceError, match="Undefined parameter"):
+        stand_in("receiver_slew", CASES / "slew_stand_in.spice", {}, tmp_path, SLEW_FIGURES)

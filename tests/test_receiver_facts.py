@@ -1,0 +1,351 @@
+"""Tests of predriver.receiver_facts and of the corner model lines on hand-made sweeps and the committed facts."""
+
+import json
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from predriver import config, paths, receiver_facts, spice
+from predriver.receiver_facts import FactError
+
+CASES = Path(__file__).resolve().parent / "cases" / "receiver_facts"
+LIDAR = config.load(paths.config_file("lidar_pulse"))
+SWING = LIDAR.vboot
+CORNERS = [corner.name for corner in LIDAR.corners]
+
+
+def committed(name):
+    return receiver_facts.read(CASES / f"{name}.json", SWING)
+
+
+def good(**change):
+    return committed("tt_27") | change
+
+
+def corner(name):
+    return next(one for one in LIDAR.corners if one.name == name)
+
+
+# hand-made sweeps
+
+VOLTS = np.arange(0.0, 10.5 + 0.05, 0.1)
+SLOPES = [1e-3 * (k + 1) for k in range(len(receiver_facts.PAIR_LENGTHS_UM))]  # A/V of the 10 um device
+
+
+def sweep(volts=VOLTS, slopes=SLOPES):
+    """Rows as wrdata writes them, a volts column before every current."""
+    return [[value for slope in slopes for value in (v, slope * v)] for v in volts]
+
+
+RESISTANCES = [11e3, 21e3]  # ohm at 10 and 20 um
+CHARGES = {"res": [-2.5e-15, -4.0e-15], "mim": [260e-15, 1020e-15]}  # C at 5 V
+CROSSINGS = {"block": 3.8, "accept": 2.8, "latch": 2.5}  # V above 0
+
+
+def test_facts_from_hand_made_sweeps():
+    # resistor: (21k - 11k) / 10 um = 1000 ohm/um, heads 11k - 10 um x 1000 = 1000 ohm
+    # body: (4.0 - 2.5) fC / 5 V / 10 um = 3e-17 F/um
+    # mim: 52 fF at 5 um (25 um2, 20 um), 204 fF at 10 um (100 um2, 40 um)
+    #   from 2 fF/um2 and 0.1 fF/um, read back from q = C x 5 V
+    # depths below 5 V: 1.2, 2.2 and 2.5 V
+    facts = receiver_facts.facts_from(SWING, sweep(), RESISTANCES, CHARGES, CROSSINGS)
+    assert facts["rsh_per_um"] == pytest.approx(1000.0, rel=1e-12)
+    assert facts["r_heads"] == pytest.approx(1000.0, rel=1e-9)
+    assert facts["c_res_per_um"] == pytest.approx(3e-17, rel=1e-9)
+    assert facts["c_mim_area"] == pytest.approx(2e-15, rel=1e-9)
+    assert facts["c_mim_perimeter"] == pytest.approx(1e-16, rel=1e-9)
+    assert (facts["v_block"], facts["v_accept"], facts["v_latch"]) == pytest.approx((1.2, 2.2, 2.5), rel=1e-12)
+    assert facts["pair_vds_step"] == 0.1
+
+
+def test_pair_table_per_um_and_per_length():
+    # each length its own slope, so a swapped column shows; 1e-3 A/V x 5 V / 10 um = 5e-4 A/um at L = 0.5
+    table = receiver_facts.pair_table(sweep())
+    assert list(table) == ["0.5", "0.6", "0.8", "1", "1.2", "1.5", "2"]
+    for k, length in enumerate(table):
+        assert len(table[length]) == 106
+        assert table[length][50] == pytest.approx(SLOPES[k] * 5.0 / 10.0, rel=1e-9)
+    assert table["0.5"][0] == 0.0  # no current at Vds = 0 is allowed
+
+
+@pytest.mark.parametrize("volts", [
+    np.arange(0.0, 10.5 + 0.025, 0.05),  # half step
+    np.arange(0.0, 10.4 + 0.05, 0.1),  # ends at 10.4 V
+    np.arange(0.1, 10.5 + 0.05, 0.1),  # starts at 0.1 V
+], ids=["half-step", "short", "late-start"])
+def test_pair_sweep_with_the_wrong_steps_fails(volts):
+    with pytest.raises(FactError, match="does not run from 0 to 10.5 V in 0.1 V steps"):
+        receiver_facts.pair_table(sweep(volts))
+
+
+@pytest.mark.parametrize("current", [0.0, -1e-6])
+def test_pair_sweep_with_no_current_fails(current):
+    rows = sweep()
+    rows[40][2 * 3 + 1] = current  # L = 1 um at 4 V
+    with pytest.raises(FactError, match="the pair at L = 1 um carries no current"):
+        receiver_facts.pair_table(rows)
+
+
+def test_facts_from_with_reversed_thresholds_fails():
+    crossings = {"block": 2.8, "accept": 3.8, "latch": 2.5}
+    with pytest.raises(FactError, match="not shallower"):
+        receiver_facts.facts_from(SWING, sweep(), RESISTANCES, CHARGES, crossings)
+
+
+# bounds of check()
+
+@pytest.mark.parametrize("name, value", [
+    ("rsh_per_um", 100.0), ("rsh_per_um", 1e5), ("r_heads", 0.0), ("r_heads", 1e5),
+    ("c_res_per_um", 1e-15), ("c_mim_area", 0.5e-15), ("c_mim_area", 5e-15),
+    ("c_mim_perimeter", -1e-15), ("c_mim_perimeter", 1e-15),
+    ("v_block", 0.05), ("v_accept", SWING), ("v_latch", 0.05), ("v_latch", SWING)])
+def test_fact_at_its_bound_passes(name, value):
+    receiver_facts.check(good(**{name: value}), SWING)
+
+
+@pytest.mark.parametrize("name, value", [
+    ("rsh_per_um", 100.0 * 0.9999), ("rsh_per_um", 1e5 * 1.0001),
+    ("r_heads", -1e-3), ("r_heads", 1e5 * 1.0001),
+    ("c_res_per_um", -1e-21), ("c_res_per_um", 1e-15 * 1.0001),
+    ("c_mim_area", 0.5e-15 * 0.9999), ("c_mim_area", 5e-15 * 1.0001),
+    ("c_mim_perimeter", -1e-15 * 1.0001), ("c_mim_perimeter", 1e-15 * 1.0001),
+    ("v_block", 0.05 * 0.999), ("v_block", SWING * 1.0001),
+    ("v_accept", 0.05 * 0.999), ("v_accept", SWING * 1.0001),
+    ("v_latch", 0.05 * 0.999), ("v_latch", SWING * 1.0001),
+    ("rsh_per_um", math.nan)])
+def test_fact_just_past_its_bound_fails(name, value):
+    with pytest.raises(FactError, match=f"receiver fact {name} = .* is outside"):
+        receiver_facts.check(good(**{name: value}), SWING)
+
+
+def test_zero_resistor_body_capacitance_fails():
+    with pytest.raises(FactError, match="c_res_per_um"):
+        receiver_facts.check(good(c_res_per_um=0.0), SWING)
+
+
+@pytest.mark.parametrize("value", ["995", None, True], ids=["string", "null", "bool"])
+def test_fact_that_is_not_a_number_fails(value):
+    with pytest.raises(FactError, match="receiver fact rsh_per_um = .* is not a number"):
+        receiver_facts.check(good(rsh_per_um=value), SWING)
+
+
+def test_missing_fact_fails():
+    facts = good()
+    del facts["v_latch"]
+    with pytest.raises(FactError, match="receiver fact v_latch = None is not a number"):
+        receiver_facts.check(facts, SWING)
+
+
+@pytest.mark.parametrize("block, accept", [(2.2, 2.2), (2.2, 1.2)], ids=["equal", "reversed"])
+def test_blocking_threshold_not_shallower_fails(block, accept):
+    with pytest.raises(FactError, match="blocking threshold .* is not shallower than the accepting one"):
+        receiver_facts.check(good(v_block=block, v_accept=accept), SWING)
+
+
+def test_blocking_threshold_just_shallower_passes():
+    receiver_facts.check(good(v_block=2.199, v_accept=2.2), SWING)
+
+
+@pytest.mark.parametrize("table", [None, [1e-4], {"0.5": [1e-4]}], ids=["missing", "list", "one-length"])
+def test_pair_table_without_every_length_fails(table):
+    with pytest.raises(FactError, match="pair_i_per_um does not hold every pair length"):
+        receiver_facts.check(good(pair_i_per_um=table), SWING)
+
+
+# cache files
+
+def test_missing_facts_file_fails_naming_it(tmp_path):
+    path = tmp_path / "tt_27.json"
+    with pytest.raises(FactError, match=re.escape(f"receiver facts {path} are missing")):
+        receiver_facts.read(path, SWING)
+
+
+@pytest.mark.parametrize("text, words", [
+    ('{"rsh_per_um": 994.9,', "are garbled"),
+    ("", "are garbled"),
+    ("[1, 2]", "are not a table"),
+    ('"tt_27"', "are not a table"),
+], ids=["cut", "empty", "list", "string"])
+def test_garbled_or_non_dict_facts_file_fails_naming_it(tmp_path, text, words):
+    path = tmp_path / "tt_27.json"
+    path.write_text(text)
+    with pytest.raises(FactError, match=re.escape(f"receiver facts {path} {words}")):
+        receiver_facts.read(path, SWING)
+
+
+def rewritten(tmp_path, change):
+    table = json.loads((CASES / "tt_27.json").read_text())
+    change(table)
+    path = tmp_path / "tt_27.json"
+    path.write_text(json.dumps(table))
+    return path
+
+
+def test_facts_file_with_a_value_past_its_bound_fails_naming_it(tmp_path):
+    path = rewritten(tmp_path, lambda table: table.update(rsh_per_um=-1.0))
+    with pytest.raises(FactError, match=re.escape(str(path))):
+        receiver_facts.read(path, SWING)
+
+
+def drop_step(table):
+    del table["pair_vds_step"]
+
+
+def short_column(table):
+    table["pair_i_per_um"]["0.5"] = table["pair_i_per_um"]["0.5"][:3]
+
+
+def text_column(table):
+    table["pair_i_per_um"]["1"] = "1e-4"
+
+
+def negative_column(table):
+    table["pair_i_per_um"]["2"] = [-value for value in table["pair_i_per_um"]["2"]]
+
+
+@pytest.mark.parametrize("change", [drop_step, short_column, text_column, negative_column],
+                         ids=["no-step", "short", "text", "negative"])
+def test_facts_file_with_a_garbled_pair_sweep_fails(tmp_path, change):
+    with pytest.raises(FactError):
+        receiver_facts.read(rewritten(tmp_path, change), SWING)
+
+
+# committed facts
+
+def test_committed_facts_cover_every_corner_and_read():
+    assert sorted(path.stem for path in CASES.glob("*.json")) == sorted(CORNERS)
+    for name in CORNERS:
+        facts = committed(name)
+        assert set(receiver_facts.SCALARS) <= set(facts)
+
+
+def test_committed_passives_against_the_kit_models_at_tt_27():
+    # res_high_po, w = 0.35 um, tt (models_resistors.spice, parameters_res_nom.spice)
+    #   weff = 0.35 - 0.001 - 0.0672 x (0.69 - 0.35) = 0.326152 um
+    #   body: 325 ohm/sq / weff x (1 + 0.514e-3 x (27 - 30)) = 994.93 ohm/um
+    #   heads: 345.83 / (weff + 0.1558) + 0.247 um x 994.93 = 717.57 + 245.75 = 963.32 ohm
+    #   body capacitance: weff x 1.06e-4 pF/um2 = 3.4572e-17 F/um
+    # cap_mim_m3_1, tt: C = 2 fF/um2 x (s + 0.15)^2, fitted on s = 5 and 10 um
+    #   25 A + 20 P = 2 fF x 26.5225, 100 A + 40 P = 2 fF x 103.0225
+    #   A = 1.9991e-15 F/um2, P = 1.5338e-16 F/um
+    facts = committed("tt_27")
+    assert facts["rsh_per_um"] == pytest.approx(994.93, rel=1e-4)
+    assert facts["r_heads"] == pytest.approx(963.32, rel=1e-3)
+    assert facts["c_res_per_um"] == pytest.approx(3.4572e-17, rel=1e-3)
+    assert facts["c_mim_area"] == pytest.approx(1.9991e-15, rel=1e-3)
+    assert facts["c_mim_perimeter"] == pytest.approx(1.5338e-16, rel=2e-3)
+
+
+def test_committed_pair_current_matches_the_measured_ss_currents():
+    # nfet_g5v0d10v5 W/L = 10/0.5 at 1.8 V gate drive, measured earlier for the plan:
+    # 1.24 mA (ss, -40 C) and 1.00 mA (ss, 125 C) at Vds = 5 V, 12.9 mA (ss, -40 C) at Vds = 10 V
+    cold, hot = committed("ss_m40")["pair_i_per_um"]["0.5"], committed("ss_125")["pair_i_per_um"]["0.5"]
+    assert 10 * cold[50] == pytest.approx(1.24e-3, rel=0.01)
+    assert 10 * hot[50] == pytest.approx(1.00e-3, rel=0.01)
+    assert 10 * cold[100] == pytest.approx(12.9e-3, rel=0.01)
+
+
+def test_committed_pair_current_falls_with_length():
+    for name in CORNERS:
+        table = committed(name)["pair_i_per_um"]
+        at_5v = [table[f"{length:g}"][50] for length in receiver_facts.PAIR_LENGTHS_UM]
+        assert at_5v == sorted(at_5v, reverse=True), name
+
+
+def test_own_corner_differs_from_ss_125_in_its_passives_only():
+    own, locked = committed("ss_125_low"), committed("ss_125")
+    for name in ("v_block", "v_accept", "v_latch", "pair_i_per_um"):
+        assert own[name] == locked[name], name
+    for name in ("rsh_per_um", "c_res_per_um", "c_mim_area"):
+        assert own[name] < locked[name], name
+
+
+def test_blocking_threshold_is_shallower_at_every_committed_corner():
+    for name in CORNERS:
+        facts = committed(name)
+        assert facts["v_block"] < facts["v_accept"], name
+
+
+# corner model lines
+
+KIT_SECTION = re.compile(r"^\.lib ss\s*$(.*?)^\.endl", re.S | re.M)
+
+
+def test_model_lines_swap_the_passive_sections_of_a_high_corner():
+    library = paths.model_library()
+    kit = [line for line in KIT_SECTION.search(library.read_text())[1].splitlines() if line.startswith(".")]
+    swapped = {"continuous/parameters_res_nom.spice": "continuous/parameters_res_high.spice",
+               "continuous/parameters_cap_nom.spice": "continuous/parameters_cap_high.spice",
+               "rescap/res_typical__cap_typical.spice": "rescap/res_high__cap_high.spice",
+               "rescap/res_typical__cap_typical__lin.spice": "rescap/res_high__cap_high__lin.spice"}
+    expected = []
+    for line in kit:
+        if line.startswith(".include"):
+            name = line.split()[1]
+            line = f".include {library.parent / swapped.get(name, name)}"
+        expected.append(line)
+
+    lines = spice.model_lines(corner("ss_125"))
+    assert lines == [*expected, ".temp 125"]
+    includes = [line.split()[1] for line in lines if line.startswith(".include")]
+    assert all(Path(name).is_file() for name in includes)
+    assert str(library.parent / "continuous/parameters_res_high.spice") in includes
+    assert str(library.parent / "continuous/parameters_cap_high.spice") in includes
+    assert not any("res_nom" in line or "cap_nom" in line or "typical" in line for line in lines)
+
+
+def test_model_lines_of_a_typical_corner_are_the_plain_lib_line():
+    assert spice.model_lines(corner("tt_27")) == [f".lib {paths.model_library()} tt", ".temp 27"]
+
+
+def test_model_lines_of_a_mixed_corner_fail():
+    mixed = config.Corner("ss_125_res_high", "ss", 125.0, 1.8, res="high", cap="typ")
+    with pytest.raises(spice.SpiceError, match="both or neither"):
+        spice.model_lines(mixed)
+
+
+# committed case against fresh runs
+
+@pytest.mark.spice
+def test_committed_case_matches_a_fresh_run_at_tt_27(tmp_path):
+    fresh = receiver_facts.measure(corner("tt_27"), LIDAR, tmp_path / "tt_27")
+    case = json.loads((CASES / "tt_27.json").read_text())
+    assert set(fresh) == set(case)
+    assert fresh["pair_vds_step"] == case["pair_vds_step"]
+    for name in receiver_facts.SCALARS:
+        assert fresh[name] == pytest.approx(case[name], rel=1e-6), name
+    for length, currents in case["pair_i_per_um"].items():
+        assert fresh["pair_i_per_um"][length] == pytest.approx(currents, rel=1e-6, abs=1e-20), length
+
+
+@pytest.mark.spice
+def test_thresholds_and_pair_current_against_operating_points_at_tt_27(tmp_path):
+    # each gate's input is held 50 mV either side of its measured depth below the top rail:
+    # deeper leaves the output high, shallower pulls it low
+    facts = committed("tt_27")
+    lines = ["* receiver facts cross-check at tt_27", *spice.model_lines(corner("tt_27")), f"Vtop top 0 {SWING}"]
+    outputs = []
+    for gate, name in (("block", "v_block"), ("accept", "v_accept"), ("latch", "v_latch")):
+        for side, offset in (("deep", 0.05), ("shallow", -0.05)):
+            tag = f"{gate[0]}{side[0]}"
+            lines += [f"Vin{tag} in{tag} 0 {SWING - facts[name] - offset}",
+                      *receiver_facts.gate_lines(tag, gate, f"in{tag}", f"y{tag}", "top", LIDAR)]
+            outputs.append((gate, side, tag))
+
+    # pair at 1.8 V gate drive and Vds = 5 V, shortest and longest length
+    lines += [f"Vg g 0 {corner('tt_27').vdd}", "Vd d 0 5",
+              "Vshort d ds 0", f"XPS ds g 0 0 {receiver_facts.nfet(0.5)}",
+              "Vlong d dl 0", f"XPL dl g 0 0 {receiver_facts.nfet(2.0)}"]
+    lines += [".control", "op", *[f"let out_{tag} = v(y{tag})" for _, _, tag in outputs],
+              *[f"print out_{tag}" for _, _, tag in outputs],
+              "let i_short = i(Vshort)", "let i_long = i(Vlong)", "print i_short", "print i_long", ".endc", ".end", ""]
+    log = spice.run("\n".join(lines), tmp_path / "op")
+    found = spice.measures(log, [f"out_{tag}" for _, _, tag in outputs] + ["i_short", "i_long"])
+    for gate, side, tag in outputs:
+        level = found[f"out_{tag}"]
+        assert (level > SWING / 2) if side == "deep" else (level < SWING / 2), (gate, side, level)
+    assert found["i_short"] / 10 == pytest.approx(facts["pair_i_per_um"]["0.5"][50], rel=1e-4)
+    assert found["i_long"] / 10 == pytest.approx(facts["pair_i_per_um"]["2"][50], rel=1e-4)

@@ -12,9 +12,10 @@ its layout and its reports, and `signoff` judges the result. The topology follow
 signoff run ends in SIGNOFF FAIL or SIGNOFF ERROR. A run that ends in SIGNOFF OPEN passes, and the open list
 `signoff/pending` is printed at the end.
 
-Today the floating HO buffer of the configuration lidar_pulse is built and signed off. Every other part, the
-configurations motor_predriver and bias_switch and every row of the block's specification stand on
-`signoff/pending`.
+Today the configuration lidar_pulse has its floating receiver: the HO buffer, laid out and signed off, and
+the level shifter, pulse filter and RS latch, sized, netlisted and held to their own rows on the schematic
+(doc/receiver.md). Every other part, the configurations motor_predriver and bias_switch and every row of the
+block's specification stand on `signoff/pending`.
 
 ## Tools
 
@@ -35,12 +36,14 @@ configurations motor_predriver and bias_switch and every row of the block's spec
 | target | what it does |
 |---|---|
 | `make NAME` | sizes, netlists and draws configuration NAME (`python -m predriver all NAME`) |
+| `make netlist-NAME` | sizes and netlists again from the device facts in `build/NAME/` |
 | `make layout-NAME` | redraws the layout from the sizing in `build/NAME/` |
 | `make check-guard-NAME` | the guard-ring check on every GDS in `build/NAME/` |
 | `make extract-NAME` | `signoff extract` of the HO buffer into `build/NAME/extracted/` |
-| `make predict-NAME` | extracts, then writes predictions beside simulations to `build/NAME/predictions.csv` and `doc/NAME/` |
+| `make predict-NAME` | extracts, then writes predictions beside simulations of the HO buffer and the receiver to `build/NAME/predictions.csv` and `doc/NAME/` |
 | `make signoff-NAME` | `signoff run signoff/NAME.toml`, whole |
 | `make unit` | the unit tests alone |
+| `python -m predriver.slew_study NAME` | the receiver's slew bench with and without C_f at every corner, into `doc/NAME/slew_study.md` |
 
 `make check-guard`, `make predict` and `make signoff` run over every configuration.
 

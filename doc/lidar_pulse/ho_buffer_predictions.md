@@ -74,6 +74,14 @@ HS is held at 0 V and at 5 V. Every node of the buffer is referred to HS, and Ma
 | ff_125 | 5 | delay_off | 1.779 | 1.758 | 1.2 | 1.898 | 6.2 |
 | ff_125 | 5 | rise | 2.425 | 2.338 | 3.7 | 2.606 | 6.9 |
 | ff_125 | 5 | fall | 2.483 | 2.463 | 0.8 | 2.604 | 4.7 |
+| ss_125_low | 0 | delay_on | 1.705 | 1.625 | 5.0 | 1.826 | 6.6 |
+| ss_125_low | 0 | delay_off | 1.902 | 1.890 | 0.6 | 2.038 | 6.7 |
+| ss_125_low | 0 | rise | 2.665 | 2.596 | 2.7 | 2.863 | 6.9 |
+| ss_125_low | 0 | fall | 2.668 | 2.663 | 0.2 | 2.806 | 4.9 |
+| ss_125_low | 5 | delay_on | 1.705 | 1.625 | 5.0 | 1.826 | 6.6 |
+| ss_125_low | 5 | delay_off | 1.902 | 1.890 | 0.6 | 2.038 | 6.7 |
+| ss_125_low | 5 | rise | 2.665 | 2.596 | 2.7 | 2.863 | 6.9 |
+| ss_125_low | 5 | fall | 2.668 | 2.663 | 0.2 | 2.806 | 4.9 |
 
 The largest error against the schematic run is 12.7 % (delay_on at ff_m40, HS = 0 V).
 The largest error against the extracted run is 8.7 % (rise at ff_m40, HS = 0 V).
