@@ -92,7 +92,8 @@ medium where a figure or budget would be missed, and low for the way of working.
      - medium
      - The budget is counted in CPU seconds with the time step named.
      - The buffer bench on the extracted buffer at ss_125 took 8.45 s wall and 8.33 s of one core (the run
-       recorded when the buffer landed). Not built: the block's benches.
+       recorded when the buffer landed). The receiver bench took 2.2 s and the receiver slew bench 2.8 s of one
+       core at ss_125 (signoff's decks rerun alone with one thread). Not built: the block's benches.
    * - R10
      - ``make mc`` with 300 samples on two benches is about 620 runs, 39 min on 8 cores a configuration.
      - low

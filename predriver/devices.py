@@ -114,17 +114,23 @@ def key(swing, l_um):
     return f"g5v0d10v5_sw{swing:g}V_l{l_um:g}um"
 
 
-def read(path):
-    """Facts of one corner from its cached JSON file."""
+def table(path, error, what):
+    """A cached JSON table of facts; a missing, garbled or non-table file raises error."""
     path = Path(path)
     try:
         facts = json.loads(path.read_text())
     except FileNotFoundError:
-        raise DeviceError(f"device facts {path} are missing") from None
-    except json.JSONDecodeError as error:
-        raise DeviceError(f"device facts {path} are garbled: {error}") from None
+        raise error(f"{what} {path} are missing") from None
+    except json.JSONDecodeError as garbled:
+        raise error(f"{what} {path} are garbled: {garbled}") from None
     if not isinstance(facts, dict):
-        raise DeviceError(f"device facts {path} are not a table")
+        raise error(f"{what} {path} are not a table")
+    return facts
+
+
+def read(path):
+    """Facts of one corner from its cached JSON file."""
+    facts = table(path, DeviceError, "device facts")
     check(facts)
     return {name: float(facts[name]) for name in FACTS}
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import spice
+from . import devices, spice
 
 W_UM = 10.0
 SD_UM = 0.5
@@ -170,15 +170,7 @@ def measure(corner, config, folder):
 
 
 def read(path, swing):
-    path = Path(path)
-    try:
-        facts = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise FactError(f"receiver facts {path} are missing") from None
-    except json.JSONDecodeError as error:
-        raise FactError(f"receiver facts {path} are garbled: {error}") from None
-    if not isinstance(facts, dict):
-        raise FactError(f"receiver facts {path} are not a table")
+    facts = devices.table(path, FactError, "receiver facts")
     try:
         check(facts, swing)
     except FactError as error:
