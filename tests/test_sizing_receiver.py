@@ -87,9 +87,9 @@ def test_ground_and_drain_capacitance_by_hand():
     #   blocking inverter 0.42 um x 1.6 fF/um x 5 / 0.5 + 4 um x 1.4 fF/um = 6.72 + 5.6 = 12.32 fF
     #   accepting NOR 1 um x 1.6 + 6 um x 1.4 = 10.0 fF
     # drain: 3.92 + 1.1 + 12.32 + 10.0 = 27.34 fF
-    assert level_shift.ground_capacitance(HAND, 22.0, 0.5, MOS, made_up()) == pytest.approx(3.92e-15, rel=1e-9)
+    assert level_shift.ground_capacitance(HAND, 22.0, MOS, made_up()) == pytest.approx(3.92e-15, rel=1e-9)
     assert level_shift.floating_capacitance(HAND, MOS) == pytest.approx(23.42e-15, rel=1e-9)
-    assert level_shift.drain_capacitance(HAND, 22.0, 0.5, MOS, made_up()) == pytest.approx(27.34e-15, rel=1e-9)
+    assert level_shift.drain_capacitance(HAND, 22.0, MOS, made_up()) == pytest.approx(27.34e-15, rel=1e-9)
 
 
 def test_time_constant_min_by_hand():
@@ -257,7 +257,7 @@ def test_committed_load_is_the_largest_inside_the_window():
 
     def tau(name, res_l):
         return (level_shift.load_resistance(res_l, RECEIVED[name])
-                * level_shift.drain_capacitance(LIDAR, res_l, 0.5, FACTS[name], RECEIVED[name]))
+                * level_shift.drain_capacitance(LIDAR, res_l, FACTS[name], RECEIVED[name]))
 
     assert all(tau(name, 22.0) <= high for name in RECEIVED)
     assert any(tau(name, 24.0) > high for name in RECEIVED)
@@ -291,7 +291,7 @@ def test_committed_design_keeps_the_ground_time_constant_inside_the_window():
     low = shifter.window[0]
     for name in RECEIVED:
         r_load = level_shift.load_resistance(shifter.res_l_um, RECEIVED[name])
-        c_ground = level_shift.ground_capacitance(LIDAR, shifter.res_l_um, shifter.pair_l_um, FACTS[name],
+        c_ground = level_shift.ground_capacitance(LIDAR, shifter.res_l_um, FACTS[name],
                                                   RECEIVED[name])
         assert r_load * c_ground >= low, name
 

@@ -4,6 +4,7 @@ import dataclasses
 import math
 
 from .buffer import SizingError
+from .level_shift import load_resistance
 
 LENGTH_STEP_UM = 0.5
 MAX_RES_L_UM = 400.0
@@ -37,7 +38,8 @@ def filter_capacitance(side_um, receiver_facts_one):
 
 
 def filter_resistance(res_l_um, receiver_facts_one):
-    return receiver_facts_one["r_heads"] + receiver_facts_one["rsh_per_um"] * res_l_um
+    """R_f, a res_high_po of the same width as the loads."""
+    return load_resistance(res_l_um, receiver_facts_one)
 
 
 def filter_delay(r_f, c_f, vboot, v_latch):

@@ -46,7 +46,7 @@ def load_resistance(res_l_um, receiver_facts_one):
     return receiver_facts_one["r_heads"] + receiver_facts_one["rsh_per_um"] * res_l_um
 
 
-def ground_capacitance(config, res_l_um, pair_l_um, facts_one, receiver_facts_one):
+def ground_capacitance(config, res_l_um, facts_one, receiver_facts_one):
     """C_g: the part of C_D tied to GND (pair drain, load body, wiring), which a ramp of HS drags."""
     return (config.receiver.pair_w_um * facts_one["cd_n"] + res_l_um * receiver_facts_one["c_res_per_um"]
             + config.receiver.wire_c)
@@ -56,14 +56,14 @@ def floating_capacitance(config, facts_one):
     """The part of C_D tied to HB and HS: clamps and the filter's gate inputs."""
     sizes = config.receiver
     clamps = sizes.clamp_w_um * (facts_one["cd_n"] + facts_one["cd_p"])
-    block = sizes.block_wn_um * facts_one["cg_n"] * sizes.block_ln_um / 0.5 + sizes.block_wp_um * facts_one["cg_p"]
+    block = sizes.block_wn_um * facts_one["cg_n"] * sizes.block_ln_um / config.l_um + sizes.block_wp_um * facts_one["cg_p"]
     accept = sizes.accept_wn_um * facts_one["cg_n"] + sizes.accept_wp_um * facts_one["cg_p"]
     return clamps + block + accept
 
 
-def drain_capacitance(config, res_l_um, pair_l_um, facts_one, receiver_facts_one):
+def drain_capacitance(config, res_l_um, facts_one, receiver_facts_one):
     """C_D of one D node."""
-    return (ground_capacitance(config, res_l_um, pair_l_um, facts_one, receiver_facts_one)
+    return (ground_capacitance(config, res_l_um, facts_one, receiver_facts_one)
             + floating_capacitance(config, facts_one))
 
 
@@ -124,8 +124,8 @@ def size(config, facts, receiver_facts, lengths):
     # largest load inside the window's top, at every corner
     res_l = None
     for res in np.linspace(MIN_RES_L_UM, MAX_RES_L_UM, LENGTH_STEPS):
-        if all(load_resistance(res, receiver_facts[name]) * drain_capacitance(
-                config, res, lengths[0], facts[name], receiver_facts[name]) <= high for name in facts):
+        if all(load_resistance(res, receiver_facts[name])
+               * drain_capacitance(config, res, facts[name], receiver_facts[name]) <= high for name in facts):
             res_l = round(float(res), 2)
     if res_l is None:
         raise SizingError(f"no load of {MIN_RES_L_UM:g} um or more keeps R_L C_D under {high * 1e9:.3g} ns")
@@ -140,18 +140,18 @@ def size(config, facts, receiver_facts, lengths):
         raise SizingError(f"no pair length gives a swing of {swing:.3g} V at every corner")
 
     r_typ = load_resistance(res_l, receiver_facts[typical])
-    tau = r_typ * drain_capacitance(config, res_l, pair_l, facts[typical], receiver_facts[typical])
-    tau_g = r_typ * ground_capacitance(config, res_l, pair_l, facts[typical], receiver_facts[typical])
-    blocks = all(load_resistance(res_l, receiver_facts[name]) * ground_capacitance(
-        config, res_l, pair_l, facts[name], receiver_facts[name]) >= low for name in facts)
+    tau = r_typ * drain_capacitance(config, res_l, facts[typical], receiver_facts[typical])
+    tau_g = r_typ * ground_capacitance(config, res_l, facts[typical], receiver_facts[typical])
+    blocks = all(load_resistance(res_l, receiver_facts[name])
+                 * ground_capacitance(config, res_l, facts[name], receiver_facts[name]) >= low for name in facts)
     return LevelShift(sizes.pair_w_um, pair_l, res_l, swing, (low, high), tau, tau_g, blocks)
 
 
 def predict(config, shifter, facts_one, receiver_facts_one):
     """t_LS at HS = 0 and 5 V, the settled swings and the common-mode drop of the fastest ramp at one corner."""
     r_load = load_resistance(shifter.res_l_um, receiver_facts_one)
-    c_drain = drain_capacitance(config, shifter.res_l_um, shifter.pair_l_um, facts_one, receiver_facts_one)
-    c_ground = ground_capacitance(config, shifter.res_l_um, shifter.pair_l_um, facts_one, receiver_facts_one)
+    c_drain = drain_capacitance(config, shifter.res_l_um, facts_one, receiver_facts_one)
+    c_ground = ground_capacitance(config, shifter.res_l_um, facts_one, receiver_facts_one)
     found = {}
     for hs in (0.0, config.vboot):
         top = hs + config.vboot
