@@ -7,12 +7,12 @@ import sys
 import time
 
 from . import config as configuration
-from . import devices, netlist, paths, predictions, receiver_facts, simulate, spice
-from .sizing import buffer, filter as pulse_filter, latch, level_shift
+from . import devices, logic_facts, netlist, paths, predictions, receiver_facts, simulate, spice
+from .sizing import buffer, filter as pulse_filter, latch, level_shift, pulse
 
 STEPS = ("size", "netlist", "layout", "predict", "all")
 BUFFER = "ho_buffer"
-PARTS = ("level_shifter", "pulse_filter", "rs_latch", "receiver")
+PARTS = ("level_shifter", "pulse_filter", "rs_latch", "receiver", "input_stage", "pulse_generator", "high_side")
 
 
 def banner(text):
@@ -34,16 +34,24 @@ def size(config, out):
         figures |= pulse_filter.predict(config, filter_, received[name])
         figures |= latch.predict(config, latch_, chain[0], one)
         receiver_predicted[name] = figures
+    logic = logic_facts.facts(config, out.devices)
+    generator, terms = pulse.size(config, shifter, facts, received, receiver_predicted, logic)
+    pulse_predicted = {name: pulse.predict(generator, terms[name], logic[name]) for name in facts}
     out.sizing.parent.mkdir(parents=True, exist_ok=True)
     out.sizing.write_text(json.dumps({
         "generated_by": "predriver size", "config": config.name, "cell": paths.cell_name(BUFFER, config.name),
         "l_um": config.l_um, "stages": [dataclasses.asdict(stage) for stage in chain], "predicted_s": predicted,
         "level_shift": dataclasses.asdict(shifter), "filter": dataclasses.asdict(filter_),
         "latch": dataclasses.asdict(latch_), "receiver_predicted": receiver_predicted,
+        "pulse": dataclasses.asdict(generator), "pulse_predicted": pulse_predicted,
     }, indent=1) + "\n")
     print(f"  {len(chain)} stages; final nfet {chain[-1].wn_um:g} um, pfet {chain[-1].wp_um:g} um")
     print(f"  pair {shifter.pair_w_um:g}/{shifter.pair_l_um:g} um, R_L {shifter.res_l_um:g} um, "
-          f"R_f {filter_.res_l_um:g} um, C_f {filter_.cf_side_um:g} um square; wrote {out.sizing}")
+          f"R_f {filter_.res_l_um:g} um, C_f {filter_.cf_side_um:g} um square")
+    slowest = max(pulse_predicted, key=lambda name: pulse_predicted[name]["tp"])
+    print(f"  pulse line {generator.pulse_stages} stages, hold line {generator.hold_stages} stages; at {slowest} "
+          f"Tp {pulse_predicted[slowest]['tp'] * 1e9:.3g} ns, T_min {pulse_predicted[slowest]['t_min'] * 1e9:.3g} ns; "
+          f"wrote {out.sizing}")
     if not shifter.common_mode_blocks:
         print(f"  note: R_L C_g {shifter.common_mode_constant * 1e9:.3g} ns is under the window's least "
               f"{shifter.window[0] * 1e9:.3g} ns, so an HS ramp does not block the filter")
@@ -64,17 +72,24 @@ def write_netlist(config, out):
                                         for key, value in table["level_shift"].items()})
     filter_ = pulse_filter.Filter(**table["filter"])
     latch_ = latch.Latch(**table["latch"])
+    generator = pulse.PulseGenerator(**table["pulse"])
     texts = {BUFFER: netlist.buffer_netlist(config, chain, cell),
              "level_shifter": netlist.level_shifter_netlist(config, shifter, cells["level_shifter"]),
              "pulse_filter": netlist.pulse_filter_netlist(config, filter_, cells["pulse_filter"]),
              "rs_latch": netlist.rs_latch_netlist(config, latch_, cells["rs_latch"]),
-             "receiver": netlist.receiver_netlist(config, cells)}
+             "receiver": netlist.receiver_netlist(config, cells),
+             "input_stage": netlist.input_stage_netlist(config, generator, cells["input_stage"]),
+             "pulse_generator": netlist.pulse_generator_netlist(config, generator, cells["pulse_generator"]),
+             "high_side": netlist.high_side_netlist(config, cells)}
     written = [netlist.write(out.schematic(part), text) for part, text in texts.items()]
     written.append(netlist.write(out.bench("buffer"), netlist.instance_deck("buffer", config.name,
                                                                           f"XDUT IN OUT HB HS 0 {cell}")))
     for bench in ("receiver", "receiver_stages", "receiver_slew"):
         written.append(netlist.write(out.bench(bench), netlist.instance_deck(
             bench, config.name, f"XDUT SET RST HO HB HS 0 {cells['receiver']}")))
+    for bench in ("high_side", "high_side_stages"):
+        written.append(netlist.write(out.bench(bench), netlist.instance_deck(
+            bench, config.name, f"XDUT HI HO VDD HB HS 0 {cells['high_side']}")))
     print("  wrote " + ", ".join(map(str, written)))
 
 
@@ -130,7 +145,7 @@ def main(argv=None):
             started = time.monotonic()
             action(config, out)
             banner(f"{action.__name__} {config.name}: done in {time.monotonic() - started:.1f} s")
-    except (configuration.ConfigError, devices.DeviceError, receiver_facts.FactError, spice.SpiceError, buffer.SizingError,
+    except (configuration.ConfigError, devices.DeviceError, receiver_facts.FactError, logic_facts.FactError, spice.SpiceError, buffer.SizingError,
             FileNotFoundError, ValueError, RuntimeError) as error:
         print(f"predriver {args.step} {args.config}: FAILED: {error}", file=sys.stderr)
         return 1

@@ -54,6 +54,13 @@ class Receiver:
 
 
 @dataclasses.dataclass(frozen=True)
+class Pulse:
+    stage_cap_side_um: float  # square MIM on each delay-line inverter
+    margin: float  # Tp over t_LS + t_f + t_latch
+    recovery_margin: float  # T_min - Tp over the D node's recovery
+
+
+@dataclasses.dataclass(frozen=True)
 class Config:
     name: str
     cload: float  # F, on HO and LO
@@ -67,7 +74,9 @@ class Config:
     finger_max_um: float  # widest finger
     input_edge: float  # s, 10-90 % at IN
     edge_limit: float  # s, ho_rise max
+    pulse_error_limit: float  # s, ho_pulse max
     receiver: Receiver
+    pulse: Pulse
     corners: tuple  # Corner, in specification order
     spec_path: Path
 
@@ -157,6 +166,14 @@ def receiver_of(table):
     )
 
 
+def pulse_of(table):
+    return Pulse(
+        stage_cap_side_um=round(quantity(table, "stage_cap_side", "m", 0.0, "pulse") * 1e6, 4),
+        margin=ratio(table, "margin", 1.0, "pulse"),
+        recovery_margin=ratio(table, "recovery_margin", 1.0, "pulse"),
+    )
+
+
 def limit_of(spec, row, spec_path):
     """Max of a specification row, in its printed unit."""
     for entry in spec.get("spec", []):
@@ -208,7 +225,9 @@ def load(path):
         finger_max_um=quantity(buffer, "finger_max", "m", 0.0, "buffer") * 1e6,
         input_edge=quantity(buffer, "input_edge", "s", 0.0, "buffer"),
         edge_limit=limit_of(spec, "ho_rise", spec_path) * 1e-9,  # ns
+        pulse_error_limit=limit_of(spec, "ho_pulse", spec_path) * 1e-9,
         receiver=receiver_of(section(table, "receiver")),
+        pulse=pulse_of(section(table, "pulse")),
         corners=corners_of(spec, spec_path) + own_corners(table, path),
         spec_path=spec_path,
     )

@@ -3,7 +3,7 @@
 import re
 from pathlib import Path
 
-from . import devices, paths, spice
+from . import devices, logic_facts, paths, spice
 
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
@@ -183,3 +183,48 @@ def receiver_netlist(config, cells):
             f"XRS S R Q HB HS {cells['rs_latch']}",
             f"XHO Q HO HB HS GND {cells['ho_buffer']}"]
     return "\n".join(cell_lines(cells["receiver"], "SET RST HO HB HS GND", body, config.name))
+
+
+LOGIC_PREFIX = "sky130_fd_sc_hd__"
+# its pfet_01v8_hvt at W = 0.42 um, L = 0.5 um fails BSIM4's parameter check at the ss corners
+BARRED_LOGIC = ("sky130_fd_sc_hd__dlygate4sd3_1",)
+
+
+def logic_cell(name, cell, inputs, output):
+    """One sky130_fd_sc_hd cell on VDD and GND, its wells at the rails."""
+    if cell in BARRED_LOGIC:
+        raise ValueError(f"{cell} is not used: its pfet_01v8_hvt at W = 0.42 um runs outside its model's range")
+    return f"X{name} {' '.join(inputs)} GND GND VDD VDD {output} {cell}"
+
+
+def delay_line(prefix, source, output, count, cap_side_um):
+    """count inv_1, each into a square cap_mim_m3_1 to GND."""
+    lines, node = [], source
+    for k in range(1, count + 1):
+        nxt = output if k == count else f"{prefix.lower()}{k}"
+        lines += [logic_cell(f"{prefix}{k}", logic_facts.STAGE, [node], nxt),
+                  f"X{prefix}C{k} {nxt} GND {MIM} w={cap_side_um:g} l={cap_side_um:g}"]
+        node = nxt
+    return lines
+
+
+def input_stage_netlist(config, generator, cell):
+    """The hold gate: OUT takes IN's level only once OUT has held its own for the hold line's delay."""
+    body = [logic_cell("G", logic_facts.HOLD, ["IN", "HOLD", "OUT"], "OUT"),
+            *delay_line("H", "OUT", "HOLD", generator.hold_stages, generator.cap_side_um)]
+    return "\n".join(cell_lines(cell, "IN OUT VDD GND", body, config.name))
+
+
+def pulse_generator_netlist(config, generator, cell):
+    """SET while IN is high and its delayed copy still low, RST the reverse."""
+    body = [*delay_line("P", "IN", "DEL", generator.pulse_stages, generator.cap_side_um),
+            logic_cell("S", logic_facts.EDGE, ["DEL", "IN"], "SET"),
+            logic_cell("R", logic_facts.EDGE, ["IN", "DEL"], "RST")]
+    return "\n".join(cell_lines(cell, "IN SET RST VDD GND", body, config.name))
+
+
+def high_side_netlist(config, cells):
+    body = [f"XIN HI Y VDD GND {cells['input_stage']}",
+            f"XPG Y SET RST VDD GND {cells['pulse_generator']}",
+            f"XRX SET RST HO HB HS GND {cells['receiver']}"]
+    return "\n".join(cell_lines(cells["high_side"], "HI HO VDD HB HS GND", body, config.name))

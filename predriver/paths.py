@@ -23,6 +23,14 @@ def model_library():
     return path
 
 
+def logic_library():
+    """The kit's SPICE netlists of the sky130_fd_sc_hd cells."""
+    path = pdk_root() / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+    if not path.is_file():
+        raise RuntimeError(f"the kit's logic cell netlists {path} are missing")
+    return path
+
+
 def config_file(name):
     """configs/NAME.toml, or the path itself where NAME names a .toml file."""
     if str(name).endswith(".toml"):

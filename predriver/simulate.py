@@ -3,11 +3,14 @@
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import netlist, spice
+from . import netlist, paths, spice
 
 BUFFER_FIGURES = ("rise_ns", "fall_ns", "delay_on_ns", "delay_off_ns")
 RECEIVER_FIGURES = BUFFER_FIGURES + ("t_accept_ns", "t_filter_ns", "t_latch_ns")
+HIGH_SIDE_FIGURES = ("delay_on_ns", "delay_off_ns", "rise_ns", "fall_ns", "pulse_error_ns", "after_short_v")
+HIGH_SIDE_STAGE_FIGURES = ("tp_ns", "t_min_ns")
 RECEIVER_PARTS = ("ho_buffer", "level_shifter", "pulse_filter", "rs_latch", "receiver")
+HIGH_SIDE_PARTS = RECEIVER_PARTS + ("input_stage", "pulse_generator", "high_side")
 
 
 def joined_netlist(out, path, parts=RECEIVER_PARTS):
@@ -18,6 +21,8 @@ def joined_netlist(out, path, parts=RECEIVER_PARTS):
         if not source.is_file():
             raise FileNotFoundError(f"{source} is missing: run make {out.name} first")
         texts.append(source.read_text())
+    if any(netlist.LOGIC_PREFIX in text for text in texts):
+        texts.insert(0, f".include {paths.logic_library()}")
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(texts))
     return path

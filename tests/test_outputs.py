@@ -9,6 +9,7 @@ import klayout.db as db
 from predriver import config, devices, paths
 
 RECEIVER_CASES = paths.ROOT / "tests" / "cases" / "receiver_facts"
+LOGIC_CASES = paths.ROOT / "tests" / "cases" / "logic_facts"
 CONFIGS = {"lidar_pulse": paths.config_file("lidar_pulse"),
            "heavy_load": paths.ROOT / "tests" / "cases" / "configs" / "heavy_load.toml"}
 
@@ -19,9 +20,12 @@ def seed_facts(root, name):
     cache.mkdir(parents=True)
     received = paths.Outputs(name, root).devices / "receiver"
     received.mkdir(parents=True)
+    logic = paths.Outputs(name, root).devices / "logic"
+    logic.mkdir(parents=True)
     for corner in loaded.corners:
         shutil.copy(paths.DEVICE_CASES / f"{corner.name}.json", cache / f"{corner.name}.json")
         shutil.copy(RECEIVER_CASES / f"{corner.name}.json", received / f"{corner.name}.json")
+        shutil.copy(LOGIC_CASES / f"{corner.name}.json", logic / f"{corner.name}.json")
 
 
 def top_cell(path):

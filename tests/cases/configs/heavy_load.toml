@@ -39,6 +39,11 @@ filter_margin = 1.5
 delay_share = "8 ns"
 hs_share = "1 ns"
 
+[pulse]
+stage_cap_side = "5 um"
+margin = 2.0
+recovery_margin = 2.0
+
 [[corner]]
 name = "ss_125_low"
 process = "ss"

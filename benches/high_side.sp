@@ -1,0 +1,70 @@
+* high-side bench: HI to HO through the input stage, pulse generator and floating receiver, cload on HO
+* the configuration's deck in benches/NAME/high_side.sp instantiates its cell as XDUT HI HO VDD HB HS 0
+.include benches/high_side_drive.sp
+.control
+* the short pulses sit 31 ns apart, room for two held widths of up to 15 ns
+if (half_period lt 30n) | (half_period gt 50n)
+  echo "Error: high-side bench: freq outside 10 to 16.7 MHz, the bench's timeline"
+  quit 1
+end
+
+tran 100p 250n
+let vout = v(ho) - v(hs)
+let swing = v(hb) - v(hs)
+let half = 0.5 * swing[0]
+let lo = 0.1 * swing[0]
+let hi = 0.9 * swing[0]
+
+* HI's edges at 50 %, as the source draws them
+let t_hi_on = 18.1n
+let t_hi_off = 18.1n + half_period
+let t_pulse_on = 86.1n
+
+* a missing edge keeps its window's end, so its row fails
+let t_on = t_hi_off
+let t_r10 = t_hi_on
+let t_r90 = t_hi_off
+meas tran t_on when vout = $&half rise=1 from=$&t_hi_on to=$&t_hi_off
+meas tran t_r10 when vout = $&lo rise=1 from=$&t_hi_on to=$&t_hi_off
+meas tran t_r90 when vout = $&hi rise=1 from=$&t_hi_on to=$&t_hi_off
+let t_off = 86n
+let t_f90 = t_hi_off
+let t_f10 = 86n
+meas tran t_off when vout = $&half fall=1 from=$&t_hi_off to=86n
+meas tran t_f90 when vout = $&hi fall=1 from=$&t_hi_off to=86n
+meas tran t_f10 when vout = $&lo fall=1 from=$&t_hi_off to=86n
+
+* the 20 ns pulse: no rise gives 20 ns of error, no fall the width to the first short pulse
+let t_pulse_rise = 124n
+let t_pulse_fall = 124n
+meas tran t_pulse_rise when vout = $&half rise=1 from=$&t_pulse_on to=124n
+meas tran t_pulse_fall when vout = $&half fall=1 from=$&t_pulse_rise to=124n
+
+* HO just before each next short pulse, and at the end
+meas tran v_short1 find vout at=154.5n
+meas tran v_short2 find vout at=185.5n
+meas tran v_short3 find vout at=216.5n
+meas tran v_short4 find vout at=247.5n
+let after_short_v = v_short1
+if v_short2 gt after_short_v
+  let after_short_v = v_short2
+end
+if v_short3 gt after_short_v
+  let after_short_v = v_short3
+end
+if v_short4 gt after_short_v
+  let after_short_v = v_short4
+end
+
+let delay_on_ns = (t_on - t_hi_on) * 1e9
+let delay_off_ns = (t_off - t_hi_off) * 1e9
+let rise_ns = (t_r90 - t_r10) * 1e9
+let fall_ns = (t_f10 - t_f90) * 1e9
+let pulse_error_ns = abs(t_pulse_fall - t_pulse_rise - 20n) * 1e9
+echo "delay_on_ns = $&delay_on_ns"
+echo "delay_off_ns = $&delay_off_ns"
+echo "rise_ns = $&rise_ns"
+echo "fall_ns = $&fall_ns"
+echo "pulse_error_ns = $&pulse_error_ns"
+echo "after_short_v = $&after_short_v"
+.endc

@@ -1,0 +1,112 @@
+"""Delays of the sky130_fd_sc_hd cells of the input stage and pulse generator at each corner, with their loads."""
+
+import json
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import devices, paths, spice
+
+STAGE = "sky130_fd_sc_hd__inv_1"
+HOLD = "sky130_fd_sc_hd__maj3_1"
+EDGE = "sky130_fd_sc_hd__and2b_1"
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+PAIR_L_UM = 0.5  # the pair's least length; its sized length comes later
+CHAIN = 6
+FACTS = ("stage_rise", "stage_fall", "hold_rise", "hold_fall", "set_rise", "set_fall", "rst_rise", "rst_fall")
+SECONDS_MIN, SECONDS_MAX = 1e-12, 20e-9
+
+
+class FactError(Exception):
+    """Logic facts that are missing, garbled or unphysical."""
+
+
+def stage_lines(name, source, output, cap_side_um):
+    """One delay-line stage: an inv_1 into a square cap_mim_m3_1 to GND."""
+    return [f"X{name} {source} 0 0 vdd vdd {output} {STAGE}",
+            f"X{name}c {output} 0 {MIM} w={cap_side_um:g} l={cap_side_um:g}"]
+
+
+def deck(corner, config):
+    """HI rises at 2 ns and falls at 30 ns. The hold input starts low, so the operating point has y low, and then
+    releases each edge; the delayed line input turns SET off at 10 ns and RST off at 38 ns."""
+    vdd, side = corner.vdd, config.pulse.stage_cap_side_um
+    pair = (f"sky130_fd_pr__nfet_g5v0d10v5 W={config.receiver.pair_w_um:g} L={PAIR_L_UM:g} "
+            f"ad={config.receiver.pair_w_um * devices.SD_UM:g} as={config.receiver.pair_w_um * devices.SD_UM:g} "
+            f"pd={config.receiver.pair_w_um + 2 * devices.SD_UM:g} ps={config.receiver.pair_w_um + 2 * devices.SD_UM:g}")
+    lines = [f"* logic facts at {corner.name}, written by predriver.logic_facts", *spice.model_lines(corner),
+             f".include {paths.logic_library()}",
+             f"Vdd vdd 0 {vdd}", f"Vtop top 0 {config.vboot}",
+             f"Vin in 0 pwl(0 0 2n 0 2.2n {vdd} 30n {vdd} 30.2n 0)",
+             f"Vhold hold 0 pwl(0 0 1n 0 1.2n {vdd} 15n {vdd} 15.2n 0)",
+             f"Vdel del 0 pwl(0 0 10n 0 10.2n {vdd} 38n {vdd} 38.2n 0)",
+             # hold gate with its loads: two delay lines and both edge gates
+             f"XH in hold y 0 0 vdd vdd y {HOLD}",
+             *stage_lines("L1", "y", "l1", side), *stage_lines("L2", "y", "l2", side),
+             f"XS del y 0 0 vdd vdd set {EDGE}", f"XR y del 0 0 vdd vdd rst {EDGE}",
+             f"XMS top set 0 0 {pair}", f"XMR top rst 0 0 {pair}"]
+    # delay line alone
+    node = "in"
+    for k in range(1, CHAIN + 1):
+        lines += stage_lines(f"D{k}", node, f"d{k}", side)
+        node = f"d{k}"
+    half = vdd / 2
+    measures = [f"meas tran {name}_{edge} when v({name})={half} cross={when}"
+                for name in ("in", "y", "del", "d2", "d3", "d4") for edge, when in (("up", 1), ("down", 2))]
+    measures += [
+        f"meas tran set_on when v(set)={half} rise=1",
+        f"meas tran set_off when v(set)={half} fall=1",
+        f"meas tran rst_on when v(rst)={half} rise=1",
+        f"meas tran rst_off when v(rst)={half} fall=1",
+        # d3 is inverted: its output falls while in goes up, and rises while in goes down
+        "let stage_rise = 0.5 * ((d4_up - d3_up) + (d3_down - d2_down))",
+        "let stage_fall = 0.5 * ((d3_up - d2_up) + (d4_down - d3_down))",
+        "let hold_rise = y_up - in_up",
+        "let hold_fall = y_down - in_down",
+        "let set_rise = set_on - y_up",
+        "let set_fall = set_off - del_up",
+        "let rst_rise = rst_on - y_down",
+        "let rst_fall = rst_off - del_down",
+        *[f"print {name}" for name in FACTS],
+    ]
+    return "\n".join([*lines, ".control", "tran 5p 45n", *measures, ".endc", ".end", ""])
+
+
+def check(facts):
+    for name in FACTS:
+        value = facts.get(name)
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise FactError(f"logic fact {name} = {value!r} is not a number")
+        if not SECONDS_MIN <= value <= SECONDS_MAX:
+            raise FactError(f"logic fact {name} = {value:.4g} s is outside {SECONDS_MIN:g} to {SECONDS_MAX:g} s")
+
+
+def measure(corner, config, folder):
+    log = spice.run(deck(corner, config), folder)
+    found = spice.measures(log, FACTS, f"logic facts at {corner.name}")
+    check(found)
+    return found
+
+
+def read(path):
+    facts = devices.table(path, FactError, "logic facts")
+    try:
+        check(facts)
+    except FactError as error:
+        raise FactError(f"{path}: {error}") from None
+    return {name: float(facts[name]) for name in FACTS}
+
+
+def facts(config, cache, jobs=2):
+    """{corner name: facts} at every corner of the configuration, measured once into cache/logic/."""
+    cache = Path(cache) / "logic"
+    wanted = [corner for corner in config.corners if not (cache / f"{corner.name}.json").is_file()]
+
+    def one(corner):
+        found = measure(corner, config, cache / "runs" / corner.name)
+        path = cache / f"{corner.name}.json"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps(found, indent=1) + "\n")
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        list(pool.map(one, wanted))
+    return {corner.name: read(cache / f"{corner.name}.json") for corner in config.corners}

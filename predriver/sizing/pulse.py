@@ -1,0 +1,136 @@
+"""The input stage and pulse generator on VDD: a hold gate that keeps every HI level for at least T_min, and
+a delay line of Tp that turns each edge into a SET or RST pulse."""
+
+import dataclasses
+import math
+
+from .buffer import SizingError
+from .level_shift import CLAMP_DROP, drain_capacitance, ground_capacitance, load_resistance
+
+TEST_PULSE = 20e-9  # s, the long HI pulse of the switching bench
+MAX_STAGES = 200
+
+
+@dataclasses.dataclass(frozen=True)
+class PulseGenerator:
+    pulse_stages: int  # even, so the tap is in phase with the line's input
+    hold_stages: int  # odd, so the tap is the inverse that the hold gate takes
+    cap_side_um: float
+
+
+def line_delay(count, logic_one, input_rises=True):
+    """Delay of count inverters, each into its MIM, for one edge at the line's input."""
+    falls = (count + 1) // 2 if input_rises else count // 2
+    return falls * logic_one["stage_fall"] + (count - falls) * logic_one["stage_rise"]
+
+
+def receiver_time(t_ls, t_f, t_latch):
+    """t_LS + t_f + t_latch: how long a pulse must last for the latch to take it."""
+    return t_ls + t_f + t_latch
+
+
+def rising_blanking(slew, r_load, c_drag, v_block, vboot):
+    """Longest blanking by a rising HS ramp: the slowest ramp whose drag SR R_L C reaches V_b lasts vboot / SR.
+    None of the ramps up to slew blocks when slew R_L C stays under V_b."""
+    if slew * r_load * c_drag < v_block:
+        return 0.0
+    return vboot * r_load * c_drag / v_block
+
+
+def falling_blanking(slew, r_load, c_drag, swing, v_sw, vboot):
+    """Longest blanking by a falling HS ramp, which lifts both D nodes by SR R_L C, so that a pulse's drop
+    can't reach V_sw while SR > (dV - V_sw) / (R_L C)."""
+    if swing <= v_sw:
+        raise SizingError(f"a swing of {swing:.3g} V never reaches the switching depth {v_sw:.3g} V")
+    if slew * r_load * c_drag < swing - v_sw:
+        return 0.0
+    return vboot * r_load * c_drag / (swing - v_sw)
+
+
+def blanked_width(t_ls, t_f, t_latch, blanking):
+    """Pulse width that a set or reset needs when a ramp starts just before the filter completes: the blanking,
+    then a fresh t_f + t_latch."""
+    if blanking <= 0:
+        return receiver_time(t_ls, t_f, t_latch)
+    return t_ls + t_f + blanking + t_f + t_latch
+
+
+def recovery_time(r_load, c_drain, swing, v_block):
+    """D's return from HB - dV to the blocking depth once its pulse ends, through R_L."""
+    if swing <= v_block:
+        return 0.0
+    return r_load * c_drain * math.log(swing / v_block)
+
+
+def pulse_width_needed(margin, t_ls, t_f, t_latch, blanking):
+    """Tp: the margin over t_LS + t_f + t_latch, and at least the width that the longer blanking asks."""
+    return max(margin * receiver_time(t_ls, t_f, t_latch), blanked_width(t_ls, t_f, t_latch, blanking))
+
+
+def pulse_stages(needed, logic):
+    """Least even count whose delay meets the needed Tp at every corner."""
+    for count in range(2, MAX_STAGES + 1, 2):
+        if all(line_delay(count, logic[name]) >= needed[name] for name in needed):
+            return count
+    worst = max(needed, key=needed.get)
+    raise SizingError(f"no delay line of up to {MAX_STAGES} stages gives Tp of {needed[worst] * 1e9:.3g} ns at {worst}")
+
+
+def hold_stages(count_pulse, recovery, margin, logic):
+    """Least odd count whose T_min exceeds Tp by the margin over the recovery at every corner."""
+    for count in range(count_pulse + 1, MAX_STAGES + 1, 2):
+        if all(line_delay(count, logic[name]) >= line_delay(count_pulse, logic[name]) + margin * recovery[name]
+               for name in recovery):
+            return count
+    raise SizingError(f"no hold line of up to {MAX_STAGES} stages outlasts Tp and the D node's recovery")
+
+
+def corner_terms(config, shifter, facts_one, receiver_facts_one, predicted_one):
+    """The receiver's figures at one corner that the pulse width must cover."""
+    r_load = load_resistance(shifter.res_l_um, receiver_facts_one)
+    c_drain = drain_capacitance(config, shifter.res_l_um, facts_one, receiver_facts_one)
+    c_drag = ground_capacitance(config, shifter.res_l_um, facts_one, receiver_facts_one)
+    swings = [min(predicted_one[f"swing_hs{hs:g}"], config.vboot + CLAMP_DROP) for hs in (0.0, config.vboot)]
+    v_block, v_sw = receiver_facts_one["v_block"], receiver_facts_one["v_accept"]
+    slew = config.receiver.slew
+    return {
+        "t_ls": max(predicted_one["t_ls_hs0"], predicted_one[f"t_ls_hs{config.vboot:g}"]),
+        "t_f": predicted_one["t_f"],
+        "t_latch": predicted_one["t_latch"],
+        "blank_rise": rising_blanking(slew, r_load, c_drag, v_block, config.vboot),
+        "blank_fall": falling_blanking(slew, r_load, c_drag, min(swings), v_sw, config.vboot),
+        "recovery": recovery_time(r_load, c_drain, max(swings), v_block),
+    }
+
+
+def size(config, shifter, facts, receiver_facts, receiver_predicted, logic):
+    terms = {name: corner_terms(config, shifter, facts[name], receiver_facts[name], receiver_predicted[name])
+             for name in facts}
+    needed = {name: pulse_width_needed(config.pulse.margin, one["t_ls"], one["t_f"], one["t_latch"],
+                                       max(one["blank_rise"], one["blank_fall"])) for name, one in terms.items()}
+    count_pulse = pulse_stages(needed, logic)
+    count_hold = hold_stages(count_pulse, {name: one["recovery"] for name, one in terms.items()},
+                             config.pulse.recovery_margin, logic)
+
+    # the 20 ns pulse must end after its set has recovered, and must not be stretched
+    room = TEST_PULSE - config.pulse_error_limit
+    for name in facts:
+        t_p, t_min = line_delay(count_pulse, logic[name]), line_delay(count_hold, logic[name])
+        if t_p + terms[name]["recovery"] > room:
+            raise SizingError(f"at {name} Tp {t_p * 1e9:.3g} ns and the recovery {terms[name]['recovery'] * 1e9:.3g} ns "
+                              f"pass {room * 1e9:.3g} ns")
+        if t_min > room or t_min > 0.5 / config.freq:
+            raise SizingError(f"at {name} T_min {t_min * 1e9:.3g} ns passes {room * 1e9:.3g} ns or half a period")
+    return PulseGenerator(count_pulse, count_hold, config.pulse.stage_cap_side_um), terms
+
+
+def predict(generator, terms_one, logic_one):
+    """Tp (SET's width), T_min (the held width of a short HI pulse), and the front end's delays at one corner."""
+    t_p = line_delay(generator.pulse_stages, logic_one)
+    return {
+        "tp": t_p + logic_one["set_fall"] - logic_one["set_rise"],
+        "t_min": line_delay(generator.hold_stages, logic_one) + logic_one["hold_fall"],
+        "tp_ratio": t_p / receiver_time(terms_one["t_ls"], terms_one["t_f"], terms_one["t_latch"]),
+        "front_on": logic_one["hold_rise"] + logic_one["set_rise"],
+        "front_off": logic_one["hold_fall"] + logic_one["rst_rise"],
+    } | terms_one
