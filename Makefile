@@ -5,7 +5,7 @@ PYTHON := $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
 CONFIGS := $(sort $(basename $(notdir $(wildcard configs/*.toml))))
 SIGNOFF_CONFIGS := $(sort $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))))
 
-.PHONY: all test unit check-guard signoff predict venv
+.PHONY: all test unit check-guard signoff predict venv crossings
 .PHONY: $(CONFIGS) $(addprefix layout-,$(CONFIGS)) $(addprefix check-guard-,$(CONFIGS))
 .PHONY: $(addprefix netlist-,$(CONFIGS))
 .PHONY: $(addprefix extract-,$(CONFIGS)) $(addprefix predict-,$(CONFIGS)) $(addprefix signoff-,$(SIGNOFF_CONFIGS))
@@ -44,6 +44,11 @@ $(addprefix predict-,$(CONFIGS)): predict-%: extract-%
 	$(PYTHON) -m predriver predict $*
 
 predict: $(addprefix predict-,$(CONFIGS))
+
+# the high side's bench at the crossings of process, temperature, passives and supply, outside CI
+crossings:
+	$(if $(CONFIG),,$(error name a configuration: make crossings CONFIG=lidar_pulse))
+	$(PYTHON) -m predriver.crossings $(CONFIG)
 
 unit: $(VENV)/installed
 	$(VENV)/bin/python -m pytest -q tests

@@ -34,11 +34,15 @@ meas tran t_off when vout = $&half fall=1 from=$&t_hi_off to=86n
 meas tran t_f90 when vout = $&hi fall=1 from=$&t_hi_off to=86n
 meas tran t_f10 when vout = $&lo fall=1 from=$&t_hi_off to=86n
 
-* the 20 ns pulse: no rise gives 20 ns of error, no fall the width to the first short pulse
-let t_pulse_rise = 124n
-let t_pulse_fall = 124n
+* the 20 ns pulse: a missing edge, or a fall before the rise, gives 20 ns of error
+let t_pulse_rise = 0
+let t_pulse_fall = 0
 meas tran t_pulse_rise when vout = $&half rise=1 from=$&t_pulse_on to=124n
-meas tran t_pulse_fall when vout = $&half fall=1 from=$&t_pulse_rise to=124n
+meas tran t_pulse_fall when vout = $&half fall=1 from=$&t_pulse_on to=124n
+let pulse_error_ns = 20
+if (t_pulse_rise gt 0) & (t_pulse_fall gt t_pulse_rise)
+  let pulse_error_ns = abs(t_pulse_fall - t_pulse_rise - 20n) * 1e9
+end
 
 * HO just before each next short pulse, and at the end
 meas tran v_short1 find vout at=154.5n
@@ -60,7 +64,6 @@ let delay_on_ns = (t_on - t_hi_on) * 1e9
 let delay_off_ns = (t_off - t_hi_off) * 1e9
 let rise_ns = (t_r90 - t_r10) * 1e9
 let fall_ns = (t_f10 - t_f90) * 1e9
-let pulse_error_ns = abs(t_pulse_fall - t_pulse_rise - 20n) * 1e9
 echo "delay_on_ns = $&delay_on_ns"
 echo "delay_off_ns = $&delay_off_ns"
 echo "rise_ns = $&rise_ns"

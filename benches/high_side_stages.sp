@@ -2,6 +2,11 @@
 * the configuration's deck in benches/NAME/high_side_stages.sp instantiates its cell as XDUT HI HO VDD HB HS 0
 .include benches/high_side_drive.sp
 .control
+if (half_period lt 30n) | (half_period gt 50n)
+  echo "Error: high-side stage bench: freq outside 10 to 16.7 MHz, the bench's timeline"
+  quit 1
+end
+
 tran 100p 160n
 let mid = 0.5 * vecmax(v(vdd))
 

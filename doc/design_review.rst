@@ -2,8 +2,8 @@ Design review
 =============
 
 Each row is a finding of the design review of the plan (R1 to R11), of the review of the changed plan
-(C1 to C4), of the second review (S1 to S3) or found while building the receiver (P1), with its failing case, the fix that the plan now carries and
-what covers it. Where the part is not built yet, the last column names the row of ``signoff/pending`` that
+(C1 to C4), of the second review (S1 to S3), or found while building the receiver (P1) or the high side (H1
+and on), with its failing case, the fix that the plan now carries and what covers it. Where the part is not built yet, the last column names the row of ``signoff/pending`` that
 keeps it open. Severity is high where the block would ship broken or sign-off could not catch the fault,
 medium where a figure or budget would be missed, and low for the way of working.
 
@@ -51,8 +51,12 @@ medium where a figure or budget would be missed, and low for the way of working.
      - high
      - Tp meets its margin over t_LS + t_f + t_latch at every corner. An input stage swallows or stretches
        short pulses, so set and reset always come as a pair.
-     - Not built: ``unbuilt:cell:pulse_generator``, ``lidar_pulse:spec:ho_short_pulse_state``,
-       ``lidar_pulse:spec:lo_short_pulse_state``.
+     - ``predriver/sizing/pulse.py`` sizes Tp at all eight corners, each term at its own corner (least ratio
+       2.19 at ff_m40 against a margin of 2), and the hold gate stretches a short HI pulse to T_min
+       (doc/high_side.md). The high_side bench's pulses of 1, 2, 3 and 5 ns run at every corner and both HS
+       values (row high_side_short_pulse_state, on the schematic). ``tests/test_sizing_pulse.py``. Open: the
+       block's rows ``lidar_pulse:spec:ho_short_pulse_state``, ``lidar_pulse:spec:lo_short_pulse_state`` and the
+       layout, ``unbuilt:cell:pulse_generator``.
    * - R5
      - An R-C power-on reset needs a time constant above the slowest ramp, so the startup bench outgrows its
        run budget, and a ramp slower than the time constant leaves the latch in a random state.
@@ -111,7 +115,10 @@ medium where a figure or budget would be missed, and low for the way of working.
      - high
      - Tp covers the longer blanking of the two ramp directions from the worst start time, plus t_f + t_latch.
        Own rows ramp both ways at several rates from several points inside set and reset pulses.
-     - Not built: ``unbuilt:row:slew_in_pulse``, ``unbuilt:cell:pulse_generator``.
+     - ``predriver/sizing/pulse.py`` computes the blanking of rising and falling ramps with C_g (see P1) and
+       sizes Tp to cover the longer one from the worst start plus a fresh t_f + t_latch. For lidar_pulse both
+       are 0 at every corner (doc/lidar_pulse/high_side_predictions.md). ``tests/test_sizing_pulse.py``. Open:
+       the in-pulse ramp rows, ``unbuilt:row:slew_in_pulse``.
    * - C2
      - The ss pair is weaker hot than cold at 1.8 V gate drive (1.24 against 1.00 mA). At ss, 125 C with low
        passives the swing is 0.78 of its ss, -40 C value, and 0.61 at low supply, so a margin chosen at
@@ -171,3 +178,33 @@ medium where a figure or budget would be missed, and low for the way of working.
        weakens the design.
      - The slew study (doc/lidar_pulse/slew_study.md). ``tests/test_sizing_receiver.py`` lists the unapplied bound
        as a miss. Open: ``unbuilt:faults:filter_cap_removed``.
+   * - H1
+     - An input stage that swallows a HI pulse shorter than T_min must wait T_min before it passes any edge,
+       which adds T_min (8.1 to 14.4 ns over the corners) to both delays. At ss_125 the delay would be near
+       21 ns against 15 ns.
+     - medium
+     - The input stage stretches instead: its hold gate passes each edge after one gate and keeps the level for
+       T_min, so a HI pulse shorter than T_min gives an HO pulse about T_min long, and a set never comes alone.
+     - The high_side bench at every corner (rows high_side_delay_on, high_side_delay_off and
+       high_side_short_pulse_state on the schematic). The datasheet must state the stretch:
+       ``unbuilt:view:datasheet``.
+   * - H2
+     - At low supply (VDD 1.62 V) and ss_125 the hold line gives T_min of about 17.6 ns, past the 15.5 ns that
+       the high_side bench's short pulses, 31 ns apart, leave room for. One short pulse falls inside the last
+       one's hold and is dropped, the last is held back, and HO is still falling at the read (1.64 V at HS = 0
+       and 0.76 V at HS = 5 V against 0.5 V). HO ends equal to HI.
+     - medium
+     - None yet. The sizing sees no low supply, because the logic facts are taken at the corner's VDD only, and
+       the 250 ns run leaves no room for wider spacing. Lower margins would bring T_min to about 16 ns, still
+       past 15.5 ns, and weaken the pair of pulses at the fast corners.
+     - The crossings report (doc/lidar_pulse/crossings.md, ``make crossings CONFIG=lidar_pulse``). Listed in
+       ``unbuilt:study:crossings``.
+   * - H3
+     - With the hold gate bypassed, the short pulses give SET and RST as wide as HI itself. On the schematic,
+       with no mismatch, the filter drops both or takes both, and the reset comes last, so no row fails at
+       tt_27, ss_125 or ff_m40.
+     - medium
+     - None on the schematic. The bypass moves t_min_ns on the stage bench from about 10.7 to 1 ns, which the
+       predictions report shows. The block's short-pulse rows under mismatch are the row that must catch it.
+     - ``tests/test_high_side_bench.py`` lists the uncaught bypass as a miss. Open:
+       ``lidar_pulse:spec:ho_short_pulse_state``.

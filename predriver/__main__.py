@@ -119,8 +119,18 @@ def predict(config, out):
     received = simulate.runs(config, out.bench("receiver_stages"), cells, folder / "receiver", simulate.RECEIVER_FIGURES)
     receiver_rows = predictions.receiver_rows(table, received)
     out.report("receiver").write_text(predictions.receiver_report(config, table, receiver_rows))
-    predictions.write_csv(out.predictions, rows + receiver_rows)
-    print(f"  wrote {out.predictions}, {report} and {out.report('receiver')}")
+
+    cells = simulate.joined_netlist(out, folder / "high_side_cells.spice", simulate.HIGH_SIDE_PARTS)
+    switched = simulate.runs(config, out.bench("high_side"), cells, folder / "high_side", simulate.HIGH_SIDE_FIGURES,
+                             jobs=4)
+    staged = simulate.runs(config, out.bench("high_side_stages"), cells, folder / "high_side_stages",
+                           simulate.HIGH_SIDE_STAGE_FIGURES, jobs=4)
+    merged = [(corner, hs, values | more) for (corner, hs, values), (_, _, more) in zip(switched, staged)]
+    high_side_rows = predictions.high_side_rows(table, merged)
+    out.report("high_side").write_text(predictions.high_side_report(config, table, high_side_rows,
+                                                                    pulse.TEST_PULSE - config.pulse_error_limit))
+    predictions.write_csv(out.predictions, rows + receiver_rows + high_side_rows)
+    print(f"  wrote {out.predictions}, {report}, {out.report('receiver')} and {out.report('high_side')}")
     for column in ("schematic_error_pct", "extracted_error_pct"):
         worst = predictions.worst(rows, column)
         if worst:

@@ -128,6 +128,22 @@ def table(path, error, what):
     return facts
 
 
+def cached(corners, cache, measure, read, jobs=2):
+    """{corner name: facts}, each corner measured once with measure(corner, folder) into cache/CORNER.json."""
+    cache = Path(cache)
+    wanted = [corner for corner in corners if not (cache / f"{corner.name}.json").is_file()]
+
+    def one(corner):
+        found = measure(corner, cache / "runs" / corner.name)
+        path = cache / f"{corner.name}.json"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps(found, indent=1) + "\n")
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        list(pool.map(one, wanted))
+    return {corner.name: read(cache / f"{corner.name}.json") for corner in corners}
+
+
 def read(path):
     """Facts of one corner from its cached JSON file."""
     facts = table(path, DeviceError, "device facts")

@@ -1,7 +1,5 @@
 """Delays of the sky130_fd_sc_hd cells of the input stage and pulse generator at each corner, with their loads."""
 
-import json
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import devices, paths, spice
@@ -98,15 +96,5 @@ def read(path):
 
 def facts(config, cache, jobs=2):
     """{corner name: facts} at every corner of the configuration, measured once into cache/logic/."""
-    cache = Path(cache) / "logic"
-    wanted = [corner for corner in config.corners if not (cache / f"{corner.name}.json").is_file()]
-
-    def one(corner):
-        found = measure(corner, config, cache / "runs" / corner.name)
-        path = cache / f"{corner.name}.json"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(json.dumps(found, indent=1) + "\n")
-
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        list(pool.map(one, wanted))
-    return {corner.name: read(cache / f"{corner.name}.json") for corner in config.corners}
+    return devices.cached(config.corners, Path(cache) / "logic", lambda corner, folder: measure(corner, config, folder),
+                          read, jobs)

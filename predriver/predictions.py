@@ -101,6 +101,33 @@ def report(config, chain, table, cell):
     return "\n".join(lines)
 
 
+def schematic_rows(corner, hs, guesses, values, figures, part):
+    """Rows of one run of a part with no layout yet: predicted (s) against the schematic (ns)."""
+    found = []
+    for figure, printed in figures:
+        guess = guesses[figure] * 1e9
+        found.append({"corner": corner.name, "hs_v": hs, "figure": f"{part}_{figure}", "predicted_ns": guess,
+                      "schematic_ns": values[printed], "schematic_error_pct": error_pct(guess, values[printed]),
+                      "extracted_ns": "", "extracted_error_pct": ""})
+    return found
+
+
+def schematic_table(rows_, figures):
+    """Report lines: every row against its schematic run, then the largest error of each figure."""
+    lines = ["| corner | HS (V) | figure | predicted (ns) | schematic (ns) | error (%) |", "|---|---|---|---|---|---|"]
+    for row in rows_:
+        lines.append(f"| {row['corner']} | {row['hs_v']:g} | {row['figure']} | {row['predicted_ns']:.3f} | "
+                     f"{row['schematic_ns']:.3f} | {row['schematic_error_pct']:.1f} |")
+    lines.append("")
+    for figure in figures:
+        row = worst([one for one in rows_ if one["figure"] == figure], "schematic_error_pct")
+        if row:
+            lines.append(f"- {figure}: largest error {row['schematic_error_pct']:.1f} % at {row['corner']}, "
+                         f"HS = {row['hs_v']:g} V.")
+    lines.append("")
+    return lines
+
+
 RECEIVER_FIGURES = (("t_ls", "t_accept_ns"), ("t_f", "t_filter_ns"), ("t_latch", "t_latch_ns"),
                     ("delay_on", "delay_on_ns"), ("delay_off", "delay_off_ns"), ("rise", "rise_ns"), ("fall", "fall_ns"))
 
@@ -119,11 +146,7 @@ def receiver_rows(table, schematic):
     found = []
     for corner, hs, values in schematic:
         guesses = receiver_predicted(table["receiver_predicted"][corner.name], table["predicted_s"][corner.name], hs)
-        for figure, printed in RECEIVER_FIGURES:
-            guess = guesses[figure] * 1e9
-            found.append({"corner": corner.name, "hs_v": hs, "figure": f"receiver_{figure}", "predicted_ns": guess,
-                          "schematic_ns": values[printed], "schematic_error_pct": error_pct(guess, values[printed]),
-                          "extracted_ns": "", "extracted_error_pct": ""})
+        found += schematic_rows(corner, hs, guesses, values, RECEIVER_FIGURES, "receiver")
     return found
 
 
@@ -149,17 +172,63 @@ def receiver_report(config, table, rows_):
         "taken from SET to the accepting NOR's output, t_f from there to the latch input at half swing, and t_latch "
         "from there to Q at half swing. The receiver is not laid out yet, so no extracted run is made.",
         "",
-        "| corner | HS (V) | figure | predicted (ns) | schematic (ns) | error (%) |",
-        "|---|---|---|---|---|---|",
     ]
-    for row in rows_:
-        lines.append(f"| {row['corner']} | {row['hs_v']:g} | {row['figure']} | {row['predicted_ns']:.3f} | "
-                     f"{row['schematic_ns']:.3f} | {row['schematic_error_pct']:.1f} |")
-    lines.append("")
-    for figure in [f"receiver_{name}" for name, _ in RECEIVER_FIGURES]:
-        row = worst([one for one in rows_ if one["figure"] == figure], "schematic_error_pct")
-        if row:
-            lines.append(f"- {figure}: largest error {row['schematic_error_pct']:.1f} % at {row['corner']}, "
-                         f"HS = {row['hs_v']:g} V.")
-    lines.append("")
-    return "\n".join(lines)
+    return "\n".join(lines + schematic_table(rows_, [f"receiver_{name}" for name, _ in RECEIVER_FIGURES]))
+
+
+HIGH_SIDE_FIGURES = (("delay_on", "delay_on_ns"), ("delay_off", "delay_off_ns"), ("rise", "rise_ns"), ("fall", "fall_ns"),
+                     ("tp", "tp_ns"), ("t_min", "t_min_ns"))
+
+
+def high_side_predicted(receiver, buffer, pulse, hs):
+    """HI to HO at one corner and HS, in s: the hold gate and an edge gate ahead of the receiver."""
+    behind = receiver_predicted(receiver, buffer, hs)
+    return {"delay_on": pulse["front_on"] + behind["delay_on"], "delay_off": pulse["front_off"] + behind["delay_off"],
+            "rise": behind["rise"], "fall": behind["fall"], "tp": pulse["tp"], "t_min": pulse["t_min"]}
+
+
+def high_side_rows(table, simulated):
+    """Rows of predictions.csv for the high side from sizing.json's table and [(corner, hs, {figure_ns: ns})]."""
+    found = []
+    for corner, hs, values in simulated:
+        guesses = high_side_predicted(table["receiver_predicted"][corner.name], table["predicted_s"][corner.name],
+                                      table["pulse_predicted"][corner.name], hs)
+        found += schematic_rows(corner, hs, guesses, values, HIGH_SIDE_FIGURES, "high_side")
+    return found
+
+
+def high_side_report(config, table, rows_, room):
+    """The generated report of the pulse generator's sizing and the high side's predictions."""
+    generator = table["pulse"]
+    lines = [
+        f"<!-- generated by predriver.predictions (python -m predriver predict {config.name}); rebuild with make predict-{config.name} -->",
+        f"# high_side_{config.name}: pulse width and predictions beside simulations",
+        "",
+        f"The pulse generator's line has {generator['pulse_stages']} stages and the input stage's hold line "
+        f"{generator['hold_stages']}, each stage an inv_1 into a {generator['cap_side_um']:g} um square cap_mim_m3_1. "
+        f"Tp must be at least {config.pulse.margin:g} times t_LS + t_f + t_latch and cover the blanking of either ramp "
+        f"direction plus a fresh t_f + t_latch. T_min must exceed Tp by {config.pulse.recovery_margin:g} times the D "
+        f"node's recovery, and neither Tp plus the recovery nor T_min may pass {room * 1e9:g} ns.",
+        "",
+        "The sizing figures below are predictions at each corner's facts (predriver.sizing.pulse). Tp is SET's width and "
+        "T_min the held width of a short HI pulse. Blanking is computed with the part of C_D tied to GND, the only part "
+        "that an HS ramp drags.",
+        "",
+        "| corner | t_LS + t_f + t_latch (ns) | Tp (ns) | Tp ratio | blanking rise, fall (ns) | recovery (ns) | "
+        "Tp + recovery (ns) | T_min (ns) | T_min - Tp (ns) |",
+        "|---|---|---|---|---|---|---|---|---|",
+    ]
+    for name, one in table["pulse_predicted"].items():
+        total = one["t_ls"] + one["t_f"] + one["t_latch"]
+        lines.append(f"| {name} | {total * 1e9:.3f} | {one['tp'] * 1e9:.3f} | {one['tp_ratio']:.2f} | "
+                     f"{one['blank_rise'] * 1e9:.3g}, {one['blank_fall'] * 1e9:.3g} | {one['recovery'] * 1e9:.3f} | "
+                     f"{(one['tp'] + one['recovery']) * 1e9:.3f} | {one['t_min'] * 1e9:.3f} | "
+                     f"{(one['t_min'] - one['tp']) * 1e9:.3f} |")
+    lines += [
+        "",
+        f"The schematic figures are the tool's own ngspice runs of benches/{config.name}/high_side.sp and "
+        f"high_side_stages.sp on the cells of cells/{config.name}/. The high side is not laid out yet, so no extracted "
+        "run is made.",
+        "",
+    ]
+    return "\n".join(lines + schematic_table(rows_, [f"high_side_{name}" for name, _ in HIGH_SIDE_FIGURES]))

@@ -1,7 +1,5 @@
 """Device facts of the floating receiver at each corner: level-shift pair, passives and gate thresholds."""
 
-import json
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -180,15 +178,5 @@ def read(path, swing):
 
 def facts(config, cache, jobs=2):
     """{corner name: facts} at every corner of the configuration, measured once into cache/receiver/."""
-    cache = Path(cache) / "receiver"
-    wanted = [corner for corner in config.corners if not (cache / f"{corner.name}.json").is_file()]
-
-    def one(corner):
-        found = measure(corner, config, cache / "runs" / corner.name)
-        path = cache / f"{corner.name}.json"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(json.dumps(found, indent=1) + "\n")
-
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        list(pool.map(one, wanted))
-    return {corner.name: read(cache / f"{corner.name}.json", config.vboot) for corner in config.corners}
+    return devices.cached(config.corners, Path(cache) / "receiver", lambda corner, folder: measure(corner, config, folder),
+                          lambda path: read(path, config.vboot), jobs)

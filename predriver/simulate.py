@@ -1,8 +1,10 @@
 """The tool's own bench runs at every corner, beside signoff's."""
 
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from . import config as configuration
 from . import netlist, paths, spice
 
 BUFFER_FIGURES = ("rise_ns", "fall_ns", "delay_on_ns", "delay_off_ns")
@@ -54,3 +56,18 @@ def runs(config, bench_path, netlist_path, folder, figures, hs_values=(0.0, 5.0)
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         return list(pool.map(one, points))
+
+
+def study_main(argv, module, run, report, file_name):
+    """python -m predriver.MODULE CONFIG: runs a study outside CI and writes its report to doc/NAME/FILE_NAME."""
+    if len(argv) != 1:
+        print(f"usage: python -m predriver.{module} CONFIG", file=sys.stderr)
+        return 2
+    config = configuration.load(paths.config_file(argv[0]))
+    out = paths.Outputs(config.name)
+    text = report(config, run(config, out))
+    path = out.doc / file_name
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    print(text)
+    return 0

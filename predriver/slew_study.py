@@ -4,8 +4,7 @@ import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from . import config as configuration
-from . import paths, simulate
+from . import simulate
 
 FIGURES = ("false_toggles", "ho_glitch_v")
 SLEWS = (5.0, 1.0)  # V/ns
@@ -64,18 +63,7 @@ def report(config, results):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1:
-        print("usage: python -m predriver.slew_study CONFIG", file=sys.stderr)
-        return 2
-    config = configuration.load(paths.config_file(argv[0]))
-    out = paths.Outputs(config.name)
-    text = report(config, run(config, out))
-    path = out.doc / "slew_study.md"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
-    print(text)
-    return 0
+    return simulate.study_main(sys.argv[1:] if argv is None else argv, "slew_study", run, report, "slew_study.md")
 
 
 if __name__ == "__main__":

@@ -190,3 +190,140 @@ def test_nor_stacks_its_pfets_from_hb_to_the_output():
     assert [(p[1], p[2], p[3]) for p in pfets] == [("mx_p0", "C", "HB"), ("mx_p1", "B", "mx_p0"), ("Y", "A", "mx_p1")]
     nfets = [line.split() for line in lines if netlist.NFET in line]
     assert [(n[1], n[2], n[3]) for n in nfets] == [("Y", "A", "HS"), ("Y", "B", "HS"), ("Y", "C", "HS")]
+
+
+# input stage and pulse generator
+
+KIT_SUPPLIES = ["VGND", "VNB", "VPB", "VPWR"]
+INV, MAJ3, AND2B = "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__maj3_1", "sky130_fd_sc_hd__and2b_1"
+
+
+def pulse_texts():
+    from predriver import logic_facts, receiver_facts
+    from predriver.sizing import filter as pulse_filter, latch, level_shift, pulse
+
+    cases = paths.ROOT / "tests" / "cases"
+    received = {name: receiver_facts.read(cases / "receiver_facts" / f"{name}.json", LIDAR.vboot) for name in FACTS}
+    logic = {name: logic_facts.read(cases / "logic_facts" / f"{name}.json") for name in FACTS}
+    shifter = level_shift.size(LIDAR, FACTS, received, receiver_facts.PAIR_LENGTHS_UM)
+    filter_, latch_ = pulse_filter.size(LIDAR, received), latch.size(LIDAR)
+    predicted = {name: level_shift.predict(LIDAR, shifter, FACTS[name], received[name])
+                 | pulse_filter.predict(LIDAR, filter_, received[name])
+                 | latch.predict(LIDAR, latch_, CHAIN[0], FACTS[name]) for name in FACTS}
+    generator, _ = pulse.size(LIDAR, shifter, FACTS, received, predicted, logic)
+    cells = {part: f"{part}_lidar_pulse" for part in ("input_stage", "pulse_generator", "receiver", "high_side")}
+    return generator, {"input_stage": netlist.input_stage_netlist(LIDAR, generator, cells["input_stage"]),
+                       "pulse_generator": netlist.pulse_generator_netlist(LIDAR, generator, cells["pulse_generator"]),
+                       "high_side": netlist.high_side_netlist(LIDAR, cells)}
+
+
+def words_of(text):
+    return [line.split() for line in text.splitlines() if line.startswith("X")]
+
+
+def line_nodes(lines, source):
+    """Nodes of the inv_1 chain from source, each stage's input to its output."""
+    stages = {words[1]: words[-2] for words in lines if words[-1] == INV}
+    nodes = [source]
+    while nodes[-1] in stages:
+        nodes.append(stages[nodes[-1]])
+    return nodes
+
+
+def ports_of(text):
+    """{cell: ports} of the .subckt lines of a netlist."""
+    return {words[1]: words[2:] for words in (line.split() for line in text.splitlines()) if words[:1] == [".subckt"]}
+
+
+@pytest.mark.parametrize("cell", netlist.BARRED_LOGIC)
+def test_logic_cell_refuses_a_barred_cell(cell):
+    with pytest.raises(ValueError, match=re.escape(cell)):
+        netlist.logic_cell("D", cell, ["A"], "X")
+
+
+@pytest.mark.parametrize("cell", [INV, MAJ3, AND2B])
+def test_logic_cell_ports_follow_the_kit(cell):
+    ports = netlist.subckt_ports(paths.logic_library(), cell)
+    assert ports[-5:-1] == KIT_SUPPLIES
+    inputs, output = ports[:-5], ports[-1]
+    words = netlist.logic_cell("T", cell, inputs, output).split()
+    assert (words[0], words[-1]) == ("XT", cell)
+    assert dict(zip(ports, words[1:-1], strict=True)) == ({name: name for name in inputs}
+                                                          | {"VGND": "GND", "VNB": "GND", "VPB": "VDD", "VPWR": "VDD",
+                                                             output: output})
+
+
+def test_design_cells_are_the_ones_checked_against_the_kit():
+    from predriver import logic_facts
+
+    assert (logic_facts.STAGE, logic_facts.HOLD, logic_facts.EDGE) == (INV, MAJ3, AND2B)
+
+
+@pytest.mark.parametrize("count", [1, 2, 5])
+def test_delay_line_chains_inverters_each_into_its_mim(count):
+    lines = [line.split() for line in netlist.delay_line("P", "IN", "DEL", count, 5.0)]
+    inverters = [words for words in lines if words[-1] == INV]
+    caps = [words for words in lines if words[3] == netlist.MIM]
+    assert len(inverters) == len(caps) == count and len(lines) == 2 * count
+    nodes = line_nodes(lines, "IN")
+    assert nodes[0] == "IN" and nodes[-1] == "DEL" and len(nodes) == count + 1
+    assert [words[1:3] for words in caps] == [[node, "GND"] for node in nodes[1:]]
+    assert all(words[4:] == ["w=5", "l=5"] for words in caps)
+
+
+def test_hold_gate_takes_the_hold_line_and_its_own_output():
+    generator, texts = pulse_texts()
+    lines = words_of(texts["input_stage"])
+    gates = [words for words in lines if words[-1] == MAJ3]
+    assert len(gates) == 1
+    # maj3_1 ports A B C, supplies, X
+    assert gates[0][1:4] == ["IN", "HOLD", "OUT"] and gates[0][-2] == "OUT"
+    nodes = line_nodes(lines, "OUT")
+    assert nodes[-1] == "HOLD" and len(nodes) - 1 == generator.hold_stages
+
+
+def test_edge_gates_take_the_pulse_line_and_its_input():
+    generator, texts = pulse_texts()
+    lines = words_of(texts["pulse_generator"])
+    nodes = line_nodes(lines, "IN")
+    assert nodes[-1] == "DEL" and len(nodes) - 1 == generator.pulse_stages
+    # and2b_1 ports A_N B, supplies, X: SET = IN and not DEL, RST = DEL and not IN
+    gates = {words[-2]: words[1:3] for words in lines if words[-1] == AND2B}
+    assert gates == {"SET": ["DEL", "IN"], "RST": ["IN", "DEL"]}
+
+
+def test_committed_lines_are_an_even_pulse_line_and_an_odd_hold_line():
+    generator, _ = pulse_texts()
+    assert (generator.pulse_stages, generator.hold_stages) == (14, 21)
+    assert generator.pulse_stages % 2 == 0 and generator.hold_stages % 2 == 1
+
+
+def test_committed_high_side_cells_are_what_the_committed_facts_give():
+    for part, text in pulse_texts()[1].items():
+        assert OUT.schematic(part).read_text() == text, f"{OUT.schematic(part)} differs: rebuild with make lidar_pulse"
+
+
+def test_high_side_instances_match_the_ports_of_their_cells():
+    _, texts = pulse_texts()
+    ports = {}
+    for text in [*texts.values(), *receiver_texts().values()]:
+        ports |= ports_of(text)
+    assert ports["high_side_lidar_pulse"] == ["HI", "HO", "VDD", "HB", "HS", "GND"]
+    lines = words_of(texts["high_side"])
+    assert [words[-1] for words in lines] == ["input_stage_lidar_pulse", "pulse_generator_lidar_pulse",
+                                              "receiver_lidar_pulse"]
+    for words in lines:
+        assert len(words) - 2 == len(ports[words[-1]]), words
+    # HI enters the hold gate, whose output Y feeds the pulse generator, whose SET and RST feed the receiver
+    assert [words[1:-1] for words in lines] == [["HI", "Y", "VDD", "GND"], ["Y", "SET", "RST", "VDD", "GND"],
+                                                ["SET", "RST", "HO", "HB", "HS", "GND"]]
+
+
+def test_high_side_cells_carry_no_m_on_an_own_subcircuit():
+    _, texts = pulse_texts()
+    ours = set(ports_of("\n".join(texts.values()))) | {"receiver_lidar_pulse"}
+    for text in texts.values():
+        for line in text.splitlines():
+            if line.startswith("X") and "sky130_fd_pr__" not in line:
+                assert line.split()[-1] in ours | {INV, MAJ3, AND2B}, line
+                assert " m=" not in line, line

@@ -117,3 +117,44 @@ def test_write_csv_round_numbers(tmp_path):
     lines = path.read_text().splitlines()
     assert lines[0] == ",".join(predictions.COLUMNS)
     assert lines[1] == "tt_27,0,delay_on,1,1.25,20,,"
+
+
+# high side
+
+RECEIVER = {"t_ls_hs0": 0.5e-9, "t_ls_hs5": 0.1e-9, "t_f": 2.0e-9, "t_latch": 0.5e-9}
+BUFFER = {"delay_on": 1.5e-9, "delay_off": 2.0e-9, "rise": 2.2e-9, "fall": 2.4e-9}
+PULSE = {"front_on": 0.3e-9, "front_off": 0.5e-9, "tp": 7.0e-9, "t_min": 11.0e-9}
+TABLE = {"receiver_predicted": {"tt_27": RECEIVER}, "predicted_s": {"tt_27": BUFFER}, "pulse_predicted": {"tt_27": PULSE}}
+STAGED = {"delay_on_ns": 6.0, "delay_off_ns": 5.0, "rise_ns": 2.2, "fall_ns": 2.0, "pulse_error_ns": 0.7,
+          "after_short_v": 0.0, "tp_ns": 7.0, "t_min_ns": 10.0}
+
+
+@pytest.mark.parametrize("hs, on, off", [(0.0, 4.8, 5.5), (5.0, 4.4, 5.1)])
+def test_high_side_predicted_by_hand(hs, on, off):
+    # on: 0.3 + t_LS + 2.0 + 0.5 + 1.5 ns with t_LS 0.5 ns at HS = 0 and 0.1 ns at HS = 5 V
+    # off: 0.5 + t_LS + 2.0 + 0.5 + 2.0 ns
+    found = predictions.high_side_predicted(RECEIVER, BUFFER, PULSE, hs)
+    assert found["delay_on"] == pytest.approx(on * 1e-9)
+    assert found["delay_off"] == pytest.approx(off * 1e-9)
+    assert (found["rise"], found["fall"], found["tp"], found["t_min"]) == (2.2e-9, 2.4e-9, 7.0e-9, 11.0e-9)
+
+
+def test_high_side_rows_by_hand():
+    # 4.8 against 6.0 ns is 20 %, 5.5 against 5.0 is 10 %, 2.4 against 2.0 is 20 %, 11 against 10 is 10 %
+    table = predictions.high_side_rows(TABLE, [(CORNER, 0.0, STAGED)])
+    by_figure = {one["figure"]: one for one in table}
+    assert list(by_figure) == ["high_side_delay_on", "high_side_delay_off", "high_side_rise", "high_side_fall",
+                               "high_side_tp", "high_side_t_min"]
+    errors = [by_figure[f"high_side_{name}"]["schematic_error_pct"] for name in ("delay_on", "delay_off", "rise",
+                                                                                  "fall", "tp", "t_min")]
+    assert errors == pytest.approx([20.0, 10.0, 0.0, 20.0, 0.0, 10.0])
+
+
+def test_high_side_rows_of_a_run_without_the_stage_figures_fail():
+    with pytest.raises(KeyError):
+        predictions.high_side_rows(TABLE, [(CORNER, 0.0, {k: v for k, v in STAGED.items() if k != "t_min_ns"})])
+
+
+def test_high_side_rows_without_pulse_predictions_for_the_corner_fail():
+    with pytest.raises(KeyError):
+        predictions.high_side_rows(TABLE | {"pulse_predicted": {"ss_125": PULSE}}, [(CORNER, 0.0, STAGED)])

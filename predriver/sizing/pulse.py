@@ -72,17 +72,34 @@ def pulse_stages(needed, logic):
     for count in range(2, MAX_STAGES + 1, 2):
         if all(line_delay(count, logic[name]) >= needed[name] for name in needed):
             return count
-    worst = max(needed, key=needed.get)
-    raise SizingError(f"no delay line of up to {MAX_STAGES} stages gives Tp of {needed[worst] * 1e9:.3g} ns at {worst}")
+    short = max(needed, key=lambda name: needed[name] - line_delay(MAX_STAGES, logic[name]))
+    raise SizingError(f"no delay line of up to {MAX_STAGES} stages gives Tp of {needed[short] * 1e9:.3g} ns at {short}")
 
 
 def hold_stages(count_pulse, recovery, margin, logic):
     """Least odd count whose T_min exceeds Tp by the margin over the recovery at every corner."""
+    if count_pulse % 2:
+        raise SizingError(f"a pulse line of {count_pulse} stages is odd, so its tap is not in phase with its input")
+
+    def shortfall(count, name):
+        return line_delay(count_pulse, logic[name]) + margin * recovery[name] - line_delay(count, logic[name])
+
     for count in range(count_pulse + 1, MAX_STAGES + 1, 2):
-        if all(line_delay(count, logic[name]) >= line_delay(count_pulse, logic[name]) + margin * recovery[name]
-               for name in recovery):
+        if all(shortfall(count, name) <= 0 for name in recovery):
             return count
-    raise SizingError(f"no hold line of up to {MAX_STAGES} stages outlasts Tp and the D node's recovery")
+    short = max(recovery, key=lambda name: shortfall(MAX_STAGES - 1, name))
+    raise SizingError(f"no hold line of up to {MAX_STAGES} stages outlasts Tp and the D node's recovery at {short}")
+
+
+def held_widths(count, logic_one):
+    """T_min of a high and of a low level: the hold line, then the hold gate's edge."""
+    return (line_delay(count, logic_one) + logic_one["hold_fall"],
+            line_delay(count, logic_one, input_rises=False) + logic_one["hold_rise"])
+
+
+def set_width(count, logic_one):
+    """Tp as SET's width: the pulse line, less the edge gate's turn-on, plus its turn-off."""
+    return line_delay(count, logic_one) + logic_one["set_fall"] - logic_one["set_rise"]
 
 
 def corner_terms(config, shifter, facts_one, receiver_facts_one, predicted_one):
@@ -115,7 +132,7 @@ def size(config, shifter, facts, receiver_facts, receiver_predicted, logic):
     # the 20 ns pulse must end after its set has recovered, and must not be stretched
     room = TEST_PULSE - config.pulse_error_limit
     for name in facts:
-        t_p, t_min = line_delay(count_pulse, logic[name]), line_delay(count_hold, logic[name])
+        t_p, t_min = set_width(count_pulse, logic[name]), max(held_widths(count_hold, logic[name]))
         if t_p + terms[name]["recovery"] > room:
             raise SizingError(f"at {name} Tp {t_p * 1e9:.3g} ns and the recovery {terms[name]['recovery'] * 1e9:.3g} ns "
                               f"pass {room * 1e9:.3g} ns")
@@ -127,9 +144,11 @@ def size(config, shifter, facts, receiver_facts, receiver_predicted, logic):
 def predict(generator, terms_one, logic_one):
     """Tp (SET's width), T_min (the held width of a short HI pulse), and the front end's delays at one corner."""
     t_p = line_delay(generator.pulse_stages, logic_one)
+    high, low = held_widths(generator.hold_stages, logic_one)
     return {
-        "tp": t_p + logic_one["set_fall"] - logic_one["set_rise"],
-        "t_min": line_delay(generator.hold_stages, logic_one) + logic_one["hold_fall"],
+        "tp": set_width(generator.pulse_stages, logic_one),
+        "t_min": high,
+        "t_min_low": low,
         "tp_ratio": t_p / receiver_time(terms_one["t_ls"], terms_one["t_f"], terms_one["t_latch"]),
         "front_on": logic_one["hold_rise"] + logic_one["set_rise"],
         "front_off": logic_one["hold_fall"] + logic_one["rst_rise"],

@@ -12,10 +12,11 @@ its layout and its reports, and `signoff` judges the result. The topology follow
 signoff run ends in SIGNOFF FAIL or SIGNOFF ERROR. A run that ends in SIGNOFF OPEN passes, and the open list
 `signoff/pending` is printed at the end.
 
-Today the configuration lidar_pulse has its floating receiver: the HO buffer, laid out and signed off, and
-the level shifter, pulse filter and RS latch, sized, netlisted and held to their own rows on the schematic
-(doc/receiver.md). Every other part, the configurations motor_predriver and bias_switch and every row of the
-block's specification stand on `signoff/pending`.
+Today the configuration lidar_pulse has its high side from HI to HO. The HO buffer is laid out and signed
+off. The level shifter, pulse filter and RS latch (doc/receiver.md) and the input stage and pulse generator of
+sky130_fd_sc_hd cells (doc/high_side.md) are sized, netlisted and held to their own rows on the schematic.
+Every other part, the configurations motor_predriver and bias_switch and every row of the block's
+specification stand on `signoff/pending`.
 
 ## Tools
 
@@ -24,7 +25,7 @@ block's specification stand on `signoff/pending`.
 | `signoff` | The project's sign-off: the kit's DRC, Magic extraction, netgen LVS, the specification's rows on the extracted netlists, and the planted faults. Only a last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`. |
 | `ngspice` | The tool's own runs (device facts, predictions) and signoff's benches. |
 | `magic`, `netgen` | Extraction and LVS, called by signoff. |
-| sky130A under `$PDK_ROOT` | The combined model library `libs.tech/combined/sky130.lib.spice`, read only. |
+| sky130A under `$PDK_ROOT` | The combined model library `libs.tech/combined/sky130.lib.spice` and the sky130_fd_sc_hd netlists `libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice`, read only. |
 | Python 3.11 with venv | `make` installs numpy, scipy, klayout and pytest into `.venv` from `pyproject.toml`. |
 | `make`, `patch`, `git` | The flow and signoff's planted faults. `.ci/run` installs them with apt-get where they are missing. |
 
@@ -40,9 +41,10 @@ block's specification stand on `signoff/pending`.
 | `make layout-NAME` | redraws the layout from the sizing in `build/NAME/` |
 | `make check-guard-NAME` | the guard-ring check on every GDS in `build/NAME/` |
 | `make extract-NAME` | `signoff extract` of the HO buffer into `build/NAME/extracted/` |
-| `make predict-NAME` | extracts, then writes predictions beside simulations of the HO buffer and the receiver to `build/NAME/predictions.csv` and `doc/NAME/` |
+| `make predict-NAME` | extracts, then writes predictions beside simulations of the HO buffer, the receiver and the high side to `build/NAME/predictions.csv` and `doc/NAME/` |
 | `make signoff-NAME` | `signoff run signoff/NAME.toml`, whole |
 | `make unit` | the unit tests alone |
+| `make crossings CONFIG=NAME` | the high side's bench at the crossings of process, temperature, passives and supply, into `doc/NAME/crossings.md` (outside CI) |
 | `python -m predriver.slew_study NAME` | the receiver's slew bench with and without C_f at every corner, into `doc/NAME/slew_study.md` |
 
 `make check-guard`, `make predict` and `make signoff` run over every configuration.

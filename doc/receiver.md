@@ -128,6 +128,7 @@ the model.
 
 ## Planted fault
 
-ls_narrowed (tests/faults/ls_narrowed.patch) makes the sizing hand the netlister a pair 1 um wide. A width sweep
-on the receiver bench at HS = 0 V first missed the set between 1.3 and 1.4 um at ss_125_low, and at 1 um the
-set is missed at ss_125 and ss_125_low, so receiver_delay_on/schematic fails.
+ls_narrowed (tests/faults/ls_narrowed.patch) makes the netlister write the pair 1 um wide. A width sweep on the
+receiver bench at HS = 0 V first missed the set between 1.3 and 1.4 um at ss_125_low, and at 1 um the set is
+missed at ss_125 and ss_125_low, so receiver_delay_on/schematic fails. The patch is on the netlister, not on the
+sizing, because the pulse generator's sizing refuses a pair whose swing never reaches the switching depth.

@@ -1,0 +1,13 @@
+# High-side bench cases
+
+These files serve tests/test_high_side_bench.py. The stand-ins are included in place of the high side's netlist around benches/lidar_pulse/high_side.sp or high_side_stages.sp and need none of the kit's models. hold_gate.sp is a bench of its own, run on the committed cells with the kit's models.
+
+| file | case |
+|---|---|
+| switching_stand_in.spice | HO - HS as a fixed waveform with the delays, 10 to 90 % edges, 20 ns pulse width and short-pulse levels given by the test |
+| stages_stand_in.spice | SET and Y as pulses of known start and width, for the stage bench's probes |
+| hold_gate.sp | input_stage_lidar_pulse alone on benches/high_side_drive.sp, printing Y's width for the 20 ns pulse and for the 1, 2, 3 and 5 ns pulses |
+| cut_high_side.spice | a subcircuit line with three of its six ports |
+| not_spice.spice | a file that is not SPICE |
+
+The stand-ins place their edges from the drive's timeline in benches/high_side_drive.sp. HI crosses vdd/2 at 18.1 ns, 18.1 ns plus half a period and 86.1 ns, and high_side.sp reads HO - HS at 154.5, 185.5, 216.5 and 247.5 ns. An edge placed past the end of the run never comes. A change to the timeline must be copied here.
