@@ -12,8 +12,8 @@ tran 100p 250n
 let vout = v(ho) - v(hs)
 let swing = v(hb) - v(hs)
 let half = 0.5 * swing[0]
-let lo = 0.1 * swing[0]
-let hi = 0.9 * swing[0]
+let low_mark = 0.1 * swing[0]
+let high_mark = 0.9 * swing[0]
 
 * HI's edges at 50 %, as the source draws them
 let t_hi_on = 18.1n
@@ -25,14 +25,14 @@ let t_on = t_hi_off
 let t_r10 = t_hi_on
 let t_r90 = t_hi_off
 meas tran t_on when vout = $&half rise=1 from=$&t_hi_on to=$&t_hi_off
-meas tran t_r10 when vout = $&lo rise=1 from=$&t_hi_on to=$&t_hi_off
-meas tran t_r90 when vout = $&hi rise=1 from=$&t_hi_on to=$&t_hi_off
+meas tran t_r10 when vout = $&low_mark rise=1 from=$&t_hi_on to=$&t_hi_off
+meas tran t_r90 when vout = $&high_mark rise=1 from=$&t_hi_on to=$&t_hi_off
 let t_off = 86n
 let t_f90 = t_hi_off
 let t_f10 = 86n
 meas tran t_off when vout = $&half fall=1 from=$&t_hi_off to=86n
-meas tran t_f90 when vout = $&hi fall=1 from=$&t_hi_off to=86n
-meas tran t_f10 when vout = $&lo fall=1 from=$&t_hi_off to=86n
+meas tran t_f90 when vout = $&high_mark fall=1 from=$&t_hi_off to=86n
+meas tran t_f10 when vout = $&low_mark fall=1 from=$&t_hi_off to=86n
 
 * the 20 ns pulse: a missing edge, or a fall before the rise, gives 20 ns of error
 let t_pulse_rise = 0

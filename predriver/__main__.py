@@ -155,8 +155,8 @@ def main(argv=None):
             started = time.monotonic()
             action(config, out)
             banner(f"{action.__name__} {config.name}: done in {time.monotonic() - started:.1f} s")
-    except (configuration.ConfigError, devices.DeviceError, receiver_facts.FactError, logic_facts.FactError, spice.SpiceError, buffer.SizingError,
-            FileNotFoundError, ValueError, RuntimeError) as error:
+    except (configuration.ConfigError, devices.DeviceError, receiver_facts.FactError, logic_facts.FactError,
+            spice.SpiceError, buffer.SizingError, FileNotFoundError, ValueError, RuntimeError) as error:
         print(f"predriver {args.step} {args.config}: FAILED: {error}", file=sys.stderr)
         return 1
     return 0

@@ -2,12 +2,13 @@
 
 import json
 import math
+import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from predriver import config, devices, paths, spice
+from predriver import config, devices, logic_facts, paths, receiver_facts, spice
 from predriver.devices import DeviceError
 from predriver.sizing import buffer
 
@@ -112,16 +113,26 @@ def test_missing_cache_file_fails(tmp_path):
         devices.read(tmp_path / "none.json")
 
 
+READERS = {
+    "device": (devices.read, DeviceError),
+    "receiver": (lambda path: receiver_facts.read(path, 5.0), receiver_facts.FactError),
+    "logic": (logic_facts.read, logic_facts.FactError),
+}
+
+
+@pytest.mark.parametrize("reader", list(READERS))
 @pytest.mark.parametrize("text, words", [
-    ('{"i_fall_1090": 4.5e-4,', "are garbled"),
-    ("[1, 2]", "are not a table"),
+    ('{"stage_rise": 5.8e-10,', "are garbled"),
     ("", "are garbled"),
-])
-def test_garbled_cache_file_fails(tmp_path, text, words):
+    ("[1, 2]", "are not a table"),
+    ('"tt_27"', "are not a table"),
+], ids=["cut", "empty", "list", "string"])
+def test_garbled_or_non_table_cache_file_fails_naming_it(tmp_path, reader, text, words):
+    read, error = READERS[reader]
     path = tmp_path / "tt_27.json"
     path.write_text(text)
-    with pytest.raises(DeviceError, match=words):
-        devices.read(path)
+    with pytest.raises(error, match=re.escape(f"{reader} facts {path} {words}")):
+        read(path)
 
 
 def test_cache_file_without_a_fact_fails(tmp_path):

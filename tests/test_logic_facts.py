@@ -94,19 +94,6 @@ def test_missing_facts_file_fails_naming_it(tmp_path):
         logic_facts.read(path)
 
 
-@pytest.mark.parametrize("text, words", [
-    ('{"stage_rise": 5.8e-10,', "are garbled"),
-    ("", "are garbled"),
-    ("[1, 2]", "are not a table"),
-    ('"tt_27"', "are not a table"),
-], ids=["cut", "empty", "list", "string"])
-def test_garbled_or_non_table_facts_file_fails_naming_it(tmp_path, text, words):
-    path = tmp_path / "tt_27.json"
-    path.write_text(text)
-    with pytest.raises(FactError, match=re.escape(f"logic facts {path} {words}")):
-        logic_facts.read(path)
-
-
 def rewritten(tmp_path, change):
     table = json.loads((CASES / "tt_27.json").read_text())
     change(table)

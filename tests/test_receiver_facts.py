@@ -163,19 +163,6 @@ def test_missing_facts_file_fails_naming_it(tmp_path):
         receiver_facts.read(path, SWING)
 
 
-@pytest.mark.parametrize("text, words", [
-    ('{"rsh_per_um": 994.9,', "are garbled"),
-    ("", "are garbled"),
-    ("[1, 2]", "are not a table"),
-    ('"tt_27"', "are not a table"),
-], ids=["cut", "empty", "list", "string"])
-def test_garbled_or_non_dict_facts_file_fails_naming_it(tmp_path, text, words):
-    path = tmp_path / "tt_27.json"
-    path.write_text(text)
-    with pytest.raises(FactError, match=re.escape(f"receiver facts {path} {words}")):
-        receiver_facts.read(path, SWING)
-
-
 def rewritten(tmp_path, change):
     table = json.loads((CASES / "tt_27.json").read_text())
     change(table)

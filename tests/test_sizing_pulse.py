@@ -427,3 +427,11 @@ def test_size_fails_when_the_predicted_t_min_passes_half_a_period():
     assert pulse.line_delay(21, LOGIC["ss_125"]) < 14.2e-9
     with pytest.raises(SizingError, match="at ss_125 T_min 14.5 ns passes 17 ns or half a period"):
         sized(dataclasses.replace(LIDAR, freq=0.5 / 14.2e-9))
+
+
+@pytest.mark.parametrize("rise, fall", [(0.3e-9, 0.5e-9), (0.5e-9, 0.3e-9)])
+def test_hold_stages_hold_a_low_level_as_long_as_a_high_one(rise, fall):
+    # Tp of 2 stages is 0.8 ns, and 0.8 + 2 x 0.6 ns asks 2.0 ns of both levels
+    # 5 stages give 2.1 ns for one input edge and 1.9 ns for the other, 7 stages 2.9 and 2.7 ns
+    logic = {"a": {"stage_rise": rise, "stage_fall": fall}}
+    assert pulse.hold_stages(2, {"a": 0.6e-9}, 2.0, logic) == 7

@@ -77,12 +77,14 @@ def pulse_stages(needed, logic):
 
 
 def hold_stages(count_pulse, recovery, margin, logic):
-    """Least odd count whose T_min exceeds Tp by the margin over the recovery at every corner."""
+    """Least odd count whose T_min, of a high and of a low level, exceeds Tp by the margin over the recovery at
+    every corner."""
     if count_pulse % 2:
         raise SizingError(f"a pulse line of {count_pulse} stages is odd, so its tap is not in phase with its input")
 
     def shortfall(count, name):
-        return line_delay(count_pulse, logic[name]) + margin * recovery[name] - line_delay(count, logic[name])
+        held = min(line_delay(count, logic[name]), line_delay(count, logic[name], input_rises=False))
+        return line_delay(count_pulse, logic[name]) + margin * recovery[name] - held
 
     for count in range(count_pulse + 1, MAX_STAGES + 1, 2):
         if all(shortfall(count, name) <= 0 for name in recovery):
