@@ -45,7 +45,7 @@ its own sizing at the same corner (doc/receiver.md).
     B_rise = vboot R_L C_g / V_b      if SR R_L C_g >= V_b, else 0
     B_fall = vboot R_L C_g / (dV - V_sw)    if SR R_L C_g >= dV - V_sw, else 0
     t_rec = R_L C_D ln(dV / V_b)                                    (D back to the blocking depth)
-    T_min >= Tp + recovery_margin * t_rec                           (recovery_margin 2)
+    T_min >= Tp + recovery_margin * t_rec                           (recovery_margin 2, high and low levels)
     Tp + t_rec <= 20 ns - 3 ns,  T_min <= 17 ns and half a period
 
 t_LS is the longer of its values at HS = 0 and 5 V. The pulse line gets the least even count and the hold line
