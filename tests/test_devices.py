@@ -108,16 +108,19 @@ def test_fact_just_past_its_bound_fails(name, value):
 
 # missing or garbled cache
 
-def test_missing_cache_file_fails(tmp_path):
-    with pytest.raises(DeviceError, match="none.json are missing"):
-        devices.read(tmp_path / "none.json")
-
-
 READERS = {
     "device": (devices.read, DeviceError),
     "receiver": (lambda path: receiver_facts.read(path, 5.0), receiver_facts.FactError),
     "logic": (logic_facts.read, logic_facts.FactError),
 }
+
+
+@pytest.mark.parametrize("reader", list(READERS))
+def test_missing_cache_file_fails_naming_it(tmp_path, reader):
+    read, error = READERS[reader]
+    path = tmp_path / "tt_27.json"
+    with pytest.raises(error, match=re.escape(f"{reader} facts {path} are missing")):
+        read(path)
 
 
 @pytest.mark.parametrize("reader", list(READERS))

@@ -88,12 +88,6 @@ def test_missing_fact_fails():
 
 # cache files
 
-def test_missing_facts_file_fails_naming_it(tmp_path):
-    path = tmp_path / "tt_27.json"
-    with pytest.raises(FactError, match=re.escape(f"logic facts {path} are missing")):
-        logic_facts.read(path)
-
-
 def rewritten(tmp_path, change):
     table = json.loads((CASES / "tt_27.json").read_text())
     change(table)

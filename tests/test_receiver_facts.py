@@ -157,12 +157,6 @@ def test_pair_table_without_every_length_fails(table):
 
 # cache files
 
-def test_missing_facts_file_fails_naming_it(tmp_path):
-    path = tmp_path / "tt_27.json"
-    with pytest.raises(FactError, match=re.escape(f"receiver facts {path} are missing")):
-        receiver_facts.read(path, SWING)
-
-
 def rewritten(tmp_path, change):
     table = json.loads((CASES / "tt_27.json").read_text())
     change(table)
