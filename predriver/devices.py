@@ -151,19 +151,10 @@ def read(path):
     return {name: float(facts[name]) for name in FACTS}
 
 
-def write(path, facts):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps({name: facts[name] for name in FACTS} | {"units": UNITS}, indent=1) + "\n")
-
-
 def facts(corners, swing, l_um, cache, jobs=2):
     """Facts of every corner by name, measured once and cached under cache/KEY/CORNER.json."""
-    cache = Path(cache) / key(swing, l_um)
-    wanted = [corner for corner in corners if not (cache / f"{corner.name}.json").is_file()]
+    def measured(corner, folder):
+        found = measure(corner, swing, l_um, folder)
+        return {name: found[name] for name in FACTS} | {"units": UNITS}
 
-    def one(corner):
-        write(cache / f"{corner.name}.json", measure(corner, swing, l_um, cache / "runs" / corner.name))
-
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        list(pool.map(one, wanted))
-    return {corner.name: read(cache / f"{corner.name}.json") for corner in corners}
+    return cached(corners, Path(cache) / key(swing, l_um), measured, read, jobs)

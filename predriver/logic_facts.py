@@ -2,13 +2,13 @@
 
 from pathlib import Path
 
-from . import devices, paths, spice
+from . import devices, paths, receiver_facts, spice
 
 STAGE = "sky130_fd_sc_hd__inv_1"
 HOLD = "sky130_fd_sc_hd__maj3_1"
 EDGE = "sky130_fd_sc_hd__and2b_1"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
-PAIR_L_UM = 0.5  # the pair's least length; its sized length comes later
+PAIR_L_UM = 0.5  # least length, because the pair is sized after these facts
 CHAIN = 6
 FACTS = ("stage_rise", "stage_fall", "hold_rise", "hold_fall", "set_rise", "set_fall", "rst_rise", "rst_fall")
 SECONDS_MIN, SECONDS_MAX = 1e-12, 20e-9
@@ -26,11 +26,9 @@ def stage_lines(name, source, output, cap_side_um):
 
 def deck(corner, config):
     """HI rises at 2 ns and falls at 30 ns. The hold input starts low, so the operating point has y low, and then
-    releases each edge; the delayed line input turns SET off at 10 ns and RST off at 38 ns."""
+    releases each edge. The delayed line input turns SET off at 10 ns and RST off at 38 ns."""
     vdd, side = corner.vdd, config.pulse.stage_cap_side_um
-    pair = (f"sky130_fd_pr__nfet_g5v0d10v5 W={config.receiver.pair_w_um:g} L={PAIR_L_UM:g} "
-            f"ad={config.receiver.pair_w_um * devices.SD_UM:g} as={config.receiver.pair_w_um * devices.SD_UM:g} "
-            f"pd={config.receiver.pair_w_um + 2 * devices.SD_UM:g} ps={config.receiver.pair_w_um + 2 * devices.SD_UM:g}")
+    pair = receiver_facts.nfet(PAIR_L_UM, config.receiver.pair_w_um)
     lines = [f"* logic facts at {corner.name}, written by predriver.logic_facts", *spice.model_lines(corner),
              f".include {paths.logic_library()}",
              f"Vdd vdd 0 {vdd}", f"Vtop top 0 {config.vboot}",

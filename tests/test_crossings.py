@@ -1,5 +1,6 @@
 """Tests of predriver.crossings: supplies at the crossings and the limits it reports against."""
 
+import dataclasses
 import math
 
 import pytest
@@ -20,20 +21,28 @@ def test_low_supply_droops_vdd_vboot_and_vcc_and_nominal_keeps_the_configuration
     assert low["cload"] == nominal["cload"] == LIDAR.cload
 
 
-@pytest.mark.parametrize("name", list(crossings.LIMITS))
+LIMITS = crossings.limits(LIDAR)
+
+
+def test_limits_come_from_the_locked_rows():
+    assert LIMITS == {"delay_on_ns": 15.0, "delay_off_ns": 15.0, "rise_ns": 4.0, "fall_ns": 4.0, "pulse_error_ns": 3.0,
+                      "after_short_v": 0.5}
+
+
+@pytest.mark.parametrize("name", list(LIMITS))
 def test_a_figure_just_past_its_limit_is_a_miss_and_one_at_it_is_not(name):
-    limit = crossings.LIMITS[name]
-    assert crossings.misses(MET | {name: limit * 1.001 + 1e-6}) == [name]
-    assert crossings.misses(MET | {name: limit}) == []
+    limit = LIMITS[name]
+    assert crossings.misses(MET | {name: limit * 1.001 + 1e-6}, LIMITS) == [name]
+    assert crossings.misses(MET | {name: limit}, LIMITS) == []
 
 
 def test_a_figure_that_is_not_a_number_is_a_miss():
-    assert crossings.misses(MET | {"rise_ns": math.nan}) == ["rise_ns"]
+    assert crossings.misses(MET | {"rise_ns": math.nan}, LIMITS) == ["rise_ns"]
 
 
 def test_a_run_without_a_figure_fails():
     with pytest.raises(KeyError):
-        crossings.misses({key: value for key, value in MET.items() if key != "after_short_v"})
+        crossings.misses({key: value for key, value in MET.items() if key != "after_short_v"}, LIMITS)
 
 
 def test_report_names_every_run_that_misses():
@@ -42,3 +51,10 @@ def test_report_names_every_run_that_misses():
     assert "| ff_125_low | low | 5 |" in text and "delay_off_ns |" in text
     assert text.rstrip().endswith("Runs that miss a limit: ff_125_low at low supply, HS 5 V.")
     assert crossings.report(LIDAR, results[:1]).rstrip().endswith("Runs that miss a limit: none.")
+
+
+def test_a_specification_without_a_row_fails(tmp_path):
+    spec = tmp_path / "nokit.limits.toml"
+    spec.write_text(LIDAR.spec_path.read_text().replace('name = "ho_pulse"', 'name = "ho_pulse_elsewhere"'))
+    with pytest.raises(config.ConfigError, match="no \\[\\[spec\\]\\] row ho_pulse with a max"):
+        crossings.limits(dataclasses.replace(LIDAR, spec_path=spec))

@@ -88,34 +88,26 @@ def test_missing_fact_fails():
 
 # cache files
 
-def rewritten(tmp_path, change):
-    table = json.loads((CASES / "tt_27.json").read_text())
-    change(table)
-    path = tmp_path / "tt_27.json"
-    path.write_text(json.dumps(table))
-    return path
-
-
 @pytest.mark.parametrize("name, value, words", [
     ("hold_rise", True, "is not a number"),
     ("hold_rise", "1.7e-10", "is not a number"),
     ("set_rise", -1.0e-10, "is outside"),
     ("stage_rise", 2.1e-8, "is outside"),
 ], ids=["bool", "string", "negative", "past-max"])
-def test_facts_file_with_a_bad_value_fails_naming_file_and_fact(tmp_path, name, value, words):
-    path = rewritten(tmp_path, lambda table: table.update({name: value}))
+def test_facts_file_with_a_bad_value_fails_naming_file_and_fact(rewritten, name, value, words):
+    path = rewritten(CASES / "tt_27.json", lambda table: table.update({name: value}))
     with pytest.raises(FactError, match=re.escape(f"{path}: logic fact {name} = ") + f".* {words}"):
         logic_facts.read(path)
 
 
-def test_facts_file_without_a_fact_fails_naming_file_and_fact(tmp_path):
-    path = rewritten(tmp_path, lambda table: table.pop("hold_fall"))
+def test_facts_file_without_a_fact_fails_naming_file_and_fact(rewritten):
+    path = rewritten(CASES / "tt_27.json", lambda table: table.pop("hold_fall"))
     with pytest.raises(FactError, match=re.escape(f"{path}: logic fact hold_fall = None is not a number")):
         logic_facts.read(path)
 
 
-def test_facts_file_reads_the_facts_alone(tmp_path):
-    path = rewritten(tmp_path, lambda table: table.update(note="extra"))
+def test_facts_file_reads_the_facts_alone(rewritten):
+    path = rewritten(CASES / "tt_27.json", lambda table: table.update(note="extra"))
     assert logic_facts.read(path) == committed("tt_27")
 
 

@@ -157,16 +157,8 @@ def test_pair_table_without_every_length_fails(table):
 
 # cache files
 
-def rewritten(tmp_path, change):
-    table = json.loads((CASES / "tt_27.json").read_text())
-    change(table)
-    path = tmp_path / "tt_27.json"
-    path.write_text(json.dumps(table))
-    return path
-
-
-def test_facts_file_with_a_value_past_its_bound_fails_naming_it(tmp_path):
-    path = rewritten(tmp_path, lambda table: table.update(rsh_per_um=-1.0))
+def test_facts_file_with_a_value_past_its_bound_fails_naming_it(rewritten):
+    path = rewritten(CASES / "tt_27.json", lambda table: table.update(rsh_per_um=-1.0))
     with pytest.raises(FactError, match=re.escape(str(path))):
         receiver_facts.read(path, SWING)
 
@@ -189,9 +181,9 @@ def negative_column(table):
 
 @pytest.mark.parametrize("change", [drop_step, short_column, text_column, negative_column],
                          ids=["no-step", "short", "text", "negative"])
-def test_facts_file_with_a_garbled_pair_sweep_fails(tmp_path, change):
+def test_facts_file_with_a_garbled_pair_sweep_fails(rewritten, change):
     with pytest.raises(FactError):
-        receiver_facts.read(rewritten(tmp_path, change), SWING)
+        receiver_facts.read(rewritten(CASES / "tt_27.json", change), SWING)
 
 
 # committed facts

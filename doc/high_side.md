@@ -10,7 +10,7 @@ into a SET or RST pulse of width Tp, and the floating receiver (doc/receiver.md)
 | pulse_generator_NAME | IN SET RST VDD GND | pulse line of inv_1 stages, and2b_1 for SET and for RST |
 | high_side_NAME | HI HO VDD HB HS GND | input_stage_NAME, pulse_generator_NAME, receiver_NAME |
 
-Each line stage is an inv_1 into a square cap_mim_m3_1 to GND (5 um for lidar_pulse, about 55 fF), so the
+Each line stage is an inv_1 into a square cap_mim_m3_1 to GND (5 um for lidar_pulse, 53 fF at tt_27 from the receiver facts), so the
 line follows the cap corner as the filter's C_f does. The hd cells are written by instance with their wells at
 the rails. sky130_fd_sc_hd__dlygate4sd3_1 is never used, and the netlister refuses it, because its
 pfet_01v8_hvt at W = 0.42 um and L = 0.5 um fails BSIM4's parameter check at the ss corners. The three cells
