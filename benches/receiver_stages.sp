@@ -19,4 +19,18 @@ echo "t_accept_ns = $&t_accept_ns"
 echo "t_filter_ns = $&t_filter_ns"
 echo "t_latch_ns = $&t_latch_ns"
 
+* level-shift swing, both sides, over the whole run
+let swing_v = vecmax(v(hb) - v(xdut.ds))
+let swing_r = vecmax(v(hb) - v(xdut.dr))
+if swing_r gt swing_v
+  let swing_v = swing_r
+end
+let d_above_hs_v = vecmin(v(xdut.ds) - v(hs))
+let above_r = vecmin(v(xdut.dr) - v(hs))
+if above_r lt d_above_hs_v
+  let d_above_hs_v = above_r
+end
+echo "swing_v = $&swing_v"
+echo "d_above_hs_v = $&d_above_hs_v"
+
 .endc

@@ -47,7 +47,15 @@ def size(config, out):
     }, indent=1) + "\n")
     print(f"  {len(chain)} stages; final nfet {chain[-1].wn_um:g} um, pfet {chain[-1].wp_um:g} um")
     print(f"  pair {shifter.pair_w_um:g}/{shifter.pair_l_um:g} um, R_L {shifter.res_l_um:g} um, "
+          f"follower {shifter.follower_w_um:g} um, C_REF {shifter.ref_cap_side_um:g} um square, "
           f"R_f {filter_.res_l_um:g} um, C_f {filter_.cf_side_um:g} um square")
+    for supply in level_shift.SUPPLIES:
+        swings = [value for figures in receiver_predicted.values() for key, value in figures.items()
+                  if key.startswith("" if supply == "nominal" else "low_") and "swing_" in key
+                  and (supply == "low" or not key.startswith("low_"))]
+        least, largest = shifter.swing_bounds[supply]
+        print(f"  HB - D at the {supply} supply: {min(swings):.3g} to {max(swings):.3g} V predicted, "
+              f"bounds {least:.3g} to {largest:.3g} V")
     slowest = max(pulse_predicted, key=lambda name: pulse_predicted[name]["tp"])
     print(f"  pulse line {generator.pulse_stages} stages, hold line {generator.hold_stages} stages; at {slowest} "
           f"Tp {pulse_predicted[slowest]['tp'] * 1e9:.3g} ns, T_min {pulse_predicted[slowest]['t_min'] * 1e9:.3g} ns; "

@@ -51,6 +51,12 @@ class Receiver:
     filter_margin: float
     delay_share: float  # s, SET to HO
     hs_share: float  # s, t_LS at HS = 0 less t_LS at HS = 5 V
+    limiter_diode_w_um: float  # each of the two diode nfets that set REF above HS
+    limiter_diode_l_um: float
+    limiter_bias_w_um: float  # pfet from HB that biases the diodes
+    limiter_bias_l_um: float
+    clamp_margin: float  # V, least D - HS during a pulse
+    ref_droop: float  # V, largest fall of REF while a follower turns on
 
 
 @dataclasses.dataclass(frozen=True)
@@ -68,6 +74,8 @@ class Config:
     vcc: float  # V, low side
     vboot: float  # V, HB - HS
     vdd: float  # V, logic
+    vdd_low: float  # V, logic at the low supply
+    vboot_low: float  # V, HB - HS at the low supply
     edge_margin: float  # edge limit over final-stage target
     l_um: float  # buffer gate length
     first_wn_um: float  # first-stage nfet width
@@ -163,6 +171,10 @@ def receiver_of(table):
         filter_margin=ratio(table, "filter_margin", 1.0, "receiver"),
         delay_share=quantity(table, "delay_share", "s", 0.0, "receiver"),
         hs_share=quantity(table, "hs_share", "s", 0.0, "receiver"),
+        limiter_diode_w_um=um("limiter_diode_w"), limiter_diode_l_um=um("limiter_diode_l"),
+        limiter_bias_w_um=um("limiter_bias_w"), limiter_bias_l_um=um("limiter_bias_l"),
+        clamp_margin=quantity(table, "clamp_margin", "V", 0.0, "receiver"),
+        ref_droop=quantity(table, "ref_droop", "V", 0.0, "receiver"),
     )
 
 
@@ -219,6 +231,8 @@ def load(path):
         name=name,
         **values,
         vdd=quantity(supplies, "vdd", "V", 0.0, "supplies"),
+        vdd_low=quantity(supplies, "vdd_low", "V", 0.0, "supplies"),
+        vboot_low=quantity(supplies, "vboot_low", "V", 0.0, "supplies"),
         edge_margin=ratio(margins, "edge", 1.0, "margins"),
         l_um=quantity(buffer, "l", "m", 0.0, "buffer") * 1e6,
         first_wn_um=quantity(buffer, "first_wn", "m", 0.0, "buffer") * 1e6,

@@ -4,6 +4,7 @@ import re
 from pathlib import Path
 
 from . import devices, logic_facts, paths, spice
+from .sizing import level_shift as level_shift_sizing
 
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
@@ -112,13 +113,23 @@ def cell_lines(cell, ports, body, config_name):
 
 
 def level_shifter_netlist(config, shifter, cell):
-    """The pair and its loads; the loads lie over the substrate, so their bodies are at GND."""
-    res = f"w={config.receiver.res_w_um:g} l={shifter.res_l_um:g}"
+    """The pair, its loads and the swing limiter. The loads lie over the substrate, so their bodies are at GND;
+    the limiter sits in the deep n-well."""
+    sizes = config.receiver
+    res = f"w={sizes.res_w_um:g} l={shifter.res_l_um:g}"
     body = [mos("MS", NFET, "DS", "SET", "GND", "GND", shifter.pair_w_um, shifter.pair_l_um),
             mos("MR", NFET, "DR", "RST", "GND", "GND", shifter.pair_w_um, shifter.pair_l_um),
             f"XRS HB DS GND {RES} {res}",
             f"XRR HB DR GND {RES} {res}"]
-    return "\n".join(cell_lines(cell, "SET RST DS DR HB GND", body, config.name))
+
+    # limiter: followers from HB hold each D node above REF, two diode drops over HS
+    body += [mos("MFS", NFET, "HB", "REF", "DS", "HS", shifter.follower_w_um, level_shift_sizing.FOLLOWER_L_UM),
+             mos("MFR", NFET, "HB", "REF", "DR", "HS", shifter.follower_w_um, level_shift_sizing.FOLLOWER_L_UM),
+             mos("MLB", PFET, "REF", "HS", "HB", "HB", sizes.limiter_bias_w_um, sizes.limiter_bias_l_um),
+             mos("MLD0", NFET, "ref_k1", "ref_k1", "HS", "HS", sizes.limiter_diode_w_um, sizes.limiter_diode_l_um),
+             mos("MLD1", NFET, "REF", "REF", "ref_k1", "HS", sizes.limiter_diode_w_um, sizes.limiter_diode_l_um),
+             f"XCREF REF HS {MIM} w={shifter.ref_cap_side_um:g} l={shifter.ref_cap_side_um:g}"]
+    return "\n".join(cell_lines(cell, "SET RST DS DR HB HS GND", body, config.name))
 
 
 def nor(name, inputs, output, hb, hs, wn, wp, l_um=0.5):
@@ -178,7 +189,7 @@ def rs_latch_netlist(config, latch_, cell):
 
 def receiver_netlist(config, cells):
     """The floating receiver: level shifter, filter, latch and HO buffer, joined by instance."""
-    body = [f"XLS SET RST DS DR HB GND {cells['level_shifter']}",
+    body = [f"XLS SET RST DS DR HB HS GND {cells['level_shifter']}",
             f"XPF DS DR S R HB HS {cells['pulse_filter']}",
             f"XRS S R Q HB HS {cells['rs_latch']}",
             f"XHO Q HO HB HS GND {cells['ho_buffer']}"]

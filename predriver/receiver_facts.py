@@ -1,5 +1,6 @@
 """Device facts of the floating receiver at each corner: level-shift pair, passives and gate thresholds."""
 
+import math
 from pathlib import Path
 
 import numpy as np
@@ -14,8 +15,13 @@ VDS_STEP = 0.1
 RES_W_UM = 0.35
 RES_LENGTHS_UM = (10.0, 20.0)
 MIM_SIDES_UM = (5.0, 10.0)
+FOLLOWER_L_UM = 0.5
+FOLLOWER_STEP = 0.05  # V, source sweep of the follower
+KNEE_V = 0.4  # the follower's source steps from the top rail to this, for its gate charge
 SCALARS = ("rsh_per_um", "r_heads", "c_res_per_um", "c_mim_area", "c_mim_perimeter", "v_block", "v_accept",
            "v_latch")
+# facts that move with the supply, measured again at the low one under the key "low"
+SUPPLY_SCALARS = ("v_block", "v_accept", "v_latch", "v_ref", "i_bias", "q_follower")
 
 
 class FactError(Exception):
@@ -47,10 +53,26 @@ def gate_lines(name, gate, inputs, output, top, config):
             f"X{name}pb {name}m 0 {top} {top} {pfet(0.5, wp)}"]
 
 
-def deck(corner, config):
-    swing = config.vboot
-    lines = [f"* receiver facts at {corner.name}, written by predriver.receiver_facts", *spice.model_lines(corner),
-             f"Vtop top 0 {swing}", f"Vg g 0 {corner.vdd}", "Vd d 0 0"]
+def limiter_lines(config, ref, top, sense, suffix):
+    """The swing limiter's reference: a long pfet from top into two diode nfets stacked from 0 (HS)."""
+    sizes = config.receiver
+    diode = nfet(sizes.limiter_diode_l_um, sizes.limiter_diode_w_um)
+    return [f"V{sense} {top} {sense} 0",
+            f"XLB{suffix} {ref} 0 {sense} {top} {pfet(sizes.limiter_bias_l_um, sizes.limiter_bias_w_um)}",
+            f"XLD0{suffix} {ref}_0 {ref}_0 0 0 {diode}",
+            f"XLD1{suffix} {ref} {ref} {ref}_0 0 {diode}"]
+
+
+def supplies(corner, config):
+    """(name, vdd, vboot) of each supply the facts are measured at."""
+    return (("nominal", corner.vdd, config.vboot), ("low", config.vdd_low, config.vboot_low))
+
+
+def deck(corner, config, vdd=None, swing=None):
+    vdd = corner.vdd if vdd is None else vdd
+    swing = config.vboot if swing is None else swing
+    lines = [f"* receiver facts at {corner.name}, {vdd:g} V and {swing:g} V, written by predriver.receiver_facts",
+             *spice.model_lines(corner), f"Vtop top 0 {swing}", f"Vg g 0 {vdd}", "Vd d 0 0"]
     for k, length in enumerate(PAIR_LENGTHS_UM):
         lines += [f"Vm{k} d d{k} 0", f"XP{k} d{k} g 0 0 {nfet(length)}"]
     ramp = f"pwl(0 0 1n 0 2n {swing} 3n {swing})"
@@ -61,12 +83,24 @@ def deck(corner, config):
         lines += [f"Vmim{k} m{k} 0 {ramp}", f"XC{k} m{k} 0 sky130_fd_pr__cap_mim_m3_1 w={side:g} l={side:g}"]
     lines += ["Vin in 0 0", *gate_lines("B", "block", "in", "yb", "top", config),
               *gate_lines("A", "accept", "in", "ya", "top", config), *gate_lines("L", "latch", "in", "yl", "top", config)]
+
+    # follower on the limiter's REF, its source swept; a second one's gate charge as its source steps down
+    lines += [*limiter_lines(config, "ref", "top", "tb", ""), "Vfs fs 0 0", "Vfm top fd 0",
+              f"XLF fd ref fs 0 {nfet(FOLLOWER_L_UM)}",
+              *limiter_lines(config, "refq", "top", "tq", "Q"), "Cq refq 0 1n", "Vqg refq qg 0",
+              f"Vqs qs 0 pwl(0 {swing} 1n {swing} 2n {KNEE_V} 3n {KNEE_V})",
+              f"XLQ top qg qs 0 {nfet(FOLLOWER_L_UM)}"]
     currents = " ".join(f"i(Vm{k})" for k in range(len(PAIR_LENGTHS_UM)))
     lines += [
         ".control",
         "op",
         *[f"let ir{k} = i(Vr{k})" for k in range(len(RES_LENGTHS_UM))],
         *[f"print ir{k}" for k in range(len(RES_LENGTHS_UM))],
+        "let v_ref_at = v(ref)",
+        "let i_bias_at = i(Vtb)",
+        "print v_ref_at i_bias_at",
+        f"dc Vfs 0 {swing} {FOLLOWER_STEP}",
+        "wrdata follower_iv.txt i(Vfm)",
         f"dc Vd 0 {VDS_MAX} {VDS_STEP}",
         f"wrdata pair_iv.txt {currents}",
         f"dc Vin 0 {swing} 0.005",
@@ -76,6 +110,7 @@ def deck(corner, config):
         "tran 5p 3n",
         *[f"meas tran q_res{k} integ i(Vc{k}) from=0.5n to=3n" for k in range(len(RES_LENGTHS_UM))],
         *[f"meas tran q_mim{k} integ i(Vmim{k}) from=0.5n to=3n" for k in range(len(MIM_SIDES_UM))],
+        "meas tran q_follower integ i(Vqg) from=0.5n to=3n",
         ".endc",
         ".end",
         "",
@@ -99,8 +134,25 @@ def pair_table(rows):
     return table
 
 
-def facts_from(swing, rows, resistances, charges, crossings):
-    """The facts of one corner from its sweeps, resistances (ohm), charges (C) and input crossings (V above 0)."""
+def follower_table(rows, swing):
+    """[current per um at each source step] of the follower on REF, source swept up from HS."""
+    array = np.array(rows)
+    volts = array[:, 0]
+    expected = np.arange(0, swing + FOLLOWER_STEP / 2, FOLLOWER_STEP)
+    if len(volts) != len(expected) or np.max(np.abs(volts - expected)) > 1e-6:
+        raise FactError(f"the follower sweep does not run from 0 to {swing:g} V in {FOLLOWER_STEP:g} V steps")
+    return [float(value) for value in array[:, 1] / W_UM]
+
+
+def limiter_from(swing, rows, v_ref, i_bias, q_follower):
+    """The limiter's facts at one supply: REF above HS, the bias current and the follower per um."""
+    return {"follower_step": FOLLOWER_STEP, "follower_i_per_um": follower_table(rows, swing), "v_ref": v_ref,
+            "i_bias": abs(i_bias), "q_follower": abs(q_follower) / W_UM}
+
+
+def facts_from(swing, rows, resistances, charges, crossings, limiter):
+    """The facts of one corner from its sweeps, resistances (ohm), charges (C), input crossings (V above 0) and
+    the limiter's facts."""
     r_short, r_long = resistances
     rsh_per_um = (r_long - r_short) / (RES_LENGTHS_UM[1] - RES_LENGTHS_UM[0])
     q_res = [abs(q) for q in charges["res"]]
@@ -121,56 +173,109 @@ def facts_from(swing, rows, resistances, charges, crossings):
         "v_block": swing - crossings["block"],
         "v_accept": swing - crossings["accept"],
         "v_latch": swing - crossings["latch"],
-    }
+    } | limiter
+    check_supply(facts, swing)
     check(facts, swing)
     return facts
 
 
-def check(facts, swing):
-    bounds = {"rsh_per_um": (100.0, 1e5), "r_heads": (0.0, 1e5), "c_res_per_um": (1e-19, 1e-15),
-              "c_mim_area": (0.5e-15, 5e-15), "c_mim_perimeter": (-1e-15, 1e-15),
-              "v_block": (0.05, swing), "v_accept": (0.05, swing), "v_latch": (0.05, swing)}
+def check_number(name, value, low, high):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise FactError(f"receiver fact {name} = {value!r} is not a number")
+    if not low <= value <= high:
+        raise FactError(f"receiver fact {name} = {value:.4g} is outside {low:g} to {high:g}")
+
+
+def check_supply(facts, swing, where=""):
+    """The facts that move with the supply: thresholds, the limiter and the pair at that supply's gate drive."""
+    bounds = {"v_block": (0.05, swing), "v_accept": (0.05, swing), "v_latch": (0.05, swing),
+              "v_ref": (0.3, swing), "i_bias": (1e-9, 20e-6), "q_follower": (1e-17, 1e-14)}
     for name, (low, high) in bounds.items():
-        value = facts.get(name)
-        if isinstance(value, bool) or not isinstance(value, (int, float)):
-            raise FactError(f"receiver fact {name} = {value!r} is not a number")
-        if not low <= value <= high:
-            raise FactError(f"receiver fact {name} = {value:.4g} is outside {low:g} to {high:g}")
+        check_number(where + name, facts.get(name), low, high)
+    if facts["v_block"] >= facts["v_accept"]:
+        raise FactError(f"{where}the blocking threshold ({facts['v_block']:.3g} V below the top rail) is not "
+                        f"shallower than the accepting one ({facts['v_accept']:.3g} V)")
+
     step = facts.get("pair_vds_step")
     if isinstance(step, bool) or not isinstance(step, (int, float)) or not step > 0:
-        raise FactError(f"receiver fact pair_vds_step = {step!r} is not a positive number")
+        raise FactError(f"receiver fact {where}pair_vds_step = {step!r} is not a positive number")
     table = facts.get("pair_i_per_um")
     if not isinstance(table, dict) or sorted(table, key=float) != [f"{length:g}" for length in PAIR_LENGTHS_UM]:
-        raise FactError("receiver fact pair_i_per_um does not hold every pair length")
+        raise FactError(f"receiver fact {where}pair_i_per_um does not hold every pair length")
     points = round(VDS_MAX / step) + 1
     for length, column in table.items():
         if (not isinstance(column, list) or len(column) != points
                 or not all(isinstance(value, (int, float)) and not isinstance(value, bool) for value in column)
                 or not all(value > 0 for value in column[1:])):
-            raise FactError(f"receiver fact pair_i_per_um at L = {length} um is not {points} positive currents")
-    if facts["v_block"] >= facts["v_accept"]:
-        raise FactError(f"the blocking threshold ({facts['v_block']:.3g} V below the top rail) is not shallower "
-                        f"than the accepting one ({facts['v_accept']:.3g} V)")
+            raise FactError(f"receiver fact {where}pair_i_per_um at L = {length} um is not {points} positive currents")
+
+    step = facts.get("follower_step")
+    if isinstance(step, bool) or not isinstance(step, (int, float)) or not step > 0:
+        raise FactError(f"receiver fact {where}follower_step = {step!r} is not a positive number")
+    column = facts.get("follower_i_per_um")
+    points = round(swing / step) + 1
+    if (not isinstance(column, list) or len(column) != points
+            or not all(isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+                       for value in column)):
+        raise FactError(f"receiver fact {where}follower_i_per_um is not {points} currents")
+    if not column[0] > 1e-6:
+        raise FactError(f"receiver fact {where}follower_i_per_um: the follower carries no current with its source "
+                        f"at HS ({column[0]:.3g} A/um)")
 
 
-def measure(corner, config, folder):
-    log = spice.run(deck(corner, config), folder)
+def check(facts, swing, low_swing=None):
+    """A corner's facts; with low_swing, also those measured again at the low supply under "low"."""
+    bounds = {"rsh_per_um": (100.0, 1e5), "r_heads": (0.0, 1e5), "c_res_per_um": (1e-19, 1e-15),
+              "c_mim_area": (0.5e-15, 5e-15), "c_mim_perimeter": (-1e-15, 1e-15)}
+    for name, (low, high) in bounds.items():
+        check_number(name, facts.get(name), low, high)
+    check_supply(facts, swing)
+    if low_swing is not None:
+        if not isinstance(facts.get("low"), dict):
+            raise FactError("receiver facts hold no table for the low supply")
+        check_supply(facts["low"], low_swing, "low.")
+
+
+def at_supply(facts_one, supply):
+    """One corner's facts as seen at a supply: the low supply's own facts over the nominal ones."""
+    if supply == "nominal":
+        return facts_one
+    if supply != "low" or "low" not in facts_one:
+        raise FactError(f"no receiver facts at the supply {supply!r}")
+    return facts_one | facts_one["low"]
+
+
+def measure_at(corner, config, vdd, swing, folder):
+    log = spice.run(deck(corner, config, vdd, swing), folder)
     names = [f"ir{k}" for k in range(len(RES_LENGTHS_UM))] + [f"q_res{k}" for k in range(len(RES_LENGTHS_UM))]
     names += [f"q_mim{k}" for k in range(len(MIM_SIDES_UM))]
-    names += ["v_block_at", "v_accept_at", "v_latch_at"]
-    found = spice.measures(log, names, f"receiver facts at {corner.name}")
+    names += ["v_block_at", "v_accept_at", "v_latch_at", "v_ref_at", "i_bias_at", "q_follower"]
+    found = spice.measures(log, names, f"receiver facts at {corner.name}, {vdd:g} V and {swing:g} V")
     resistances = [1.0 / abs(found[f"ir{k}"]) for k in range(len(RES_LENGTHS_UM))]
     charges = {"res": [found[f"q_res{k}"] for k in range(len(RES_LENGTHS_UM))],
                "mim": [found[f"q_mim{k}"] for k in range(len(MIM_SIDES_UM))]}
     crossings = {"block": found["v_block_at"], "accept": found["v_accept_at"], "latch": found["v_latch_at"]}
     rows = spice.table(Path(folder) / "pair_iv.txt", 2 * len(PAIR_LENGTHS_UM))
-    return facts_from(config.vboot, rows, resistances, charges, crossings)
+    limiter = limiter_from(swing, spice.table(Path(folder) / "follower_iv.txt", 2), found["v_ref_at"],
+                           found["i_bias_at"], found["q_follower"])
+    return facts_from(swing, rows, resistances, charges, crossings, limiter)
 
 
-def read(path, swing):
+def measure(corner, config, folder):
+    """A corner's facts at the nominal supply, with those at the low supply under "low"."""
+    (_, vdd, swing), (_, vdd_low, swing_low) = supplies(corner, config)
+    facts = measure_at(corner, config, vdd, swing, Path(folder) / "nominal")
+    low = measure_at(corner, config, vdd_low, swing_low, Path(folder) / "low")
+    facts["low"] = {name: low[name] for name in (*SUPPLY_SCALARS, "pair_vds_step", "pair_i_per_um",
+                                                  "follower_step", "follower_i_per_um")}
+    check(facts, swing, swing_low)
+    return facts
+
+
+def read(path, swing, low_swing):
     facts = devices.table(path, FactError, "receiver facts")
     try:
-        check(facts, swing)
+        check(facts, swing, low_swing)
     except FactError as error:
         raise FactError(f"{path}: {error}") from None
     return facts
@@ -179,4 +284,4 @@ def read(path, swing):
 def facts(config, cache, jobs=2):
     """{corner name: facts} at every corner of the configuration, measured once into cache/receiver/."""
     return devices.cached(config.corners, Path(cache) / "receiver", lambda corner, folder: measure(corner, config, folder),
-                          lambda path: read(path, config.vboot), jobs)
+                          lambda path: read(path, config.vboot, config.vboot_low), jobs)

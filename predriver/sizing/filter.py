@@ -4,7 +4,7 @@ import dataclasses
 import math
 
 from .buffer import SizingError
-from .level_shift import load_resistance
+from .level_shift import load_resistance, mim_capacitance
 
 LENGTH_STEP_UM = 0.5
 MAX_RES_L_UM = 400.0
@@ -34,7 +34,7 @@ def filter_delay_min(margin, glitch):
 
 def filter_capacitance(side_um, receiver_facts_one):
     """C_f of a square cap_mim_m3_1."""
-    return receiver_facts_one["c_mim_area"] * side_um ** 2 + receiver_facts_one["c_mim_perimeter"] * 4 * side_um
+    return mim_capacitance(side_um, receiver_facts_one)
 
 
 def filter_resistance(res_l_um, receiver_facts_one):

@@ -1,17 +1,22 @@
-"""The pulsed level shifter: two nfet_g5v0d10v5 pulling D_set and D_rst down from HB through res_high_po loads."""
+"""The pulsed level shifter: two nfet_g5v0d10v5 pulling D_set and D_rst down from HB through res_high_po loads,
+each D node held above HS by a follower from HB whose gate sits on the limiter's reference REF."""
 
 import dataclasses
 import math
 
 import numpy as np
 
+from ..receiver_facts import at_supply
 from .buffer import SizingError
 
-CLAMP_DROP = 0.6  # V, a clamp junction starts to conduct
 DRAIN_STEPS = 4000  # Euler steps over the level-shift transient
 LENGTH_STEPS = 200  # load lengths tried, from MIN_RES_L_UM up
 MIN_RES_L_UM = 2.0
 MAX_RES_L_UM = 400.0
+FOLLOWER_WIDTHS_UM = (2.0, 4.0, 6.0, 8.0, 10.0, 15.0, 20.0, 30.0, 40.0)
+FOLLOWER_L_UM = 0.5
+REF_CAP_SIDES_UM = (5.0, 7.0, 10.0, 14.0, 20.0)
+SUPPLIES = ("nominal", "low")
 
 
 @dataclasses.dataclass(frozen=True)
@@ -19,16 +24,23 @@ class LevelShift:
     pair_w_um: float
     pair_l_um: float
     res_l_um: float
-    swing_min: float  # V
+    follower_w_um: float
+    ref_cap_side_um: float
+    swing_bounds: dict  # supply: [least, largest] HB - D in V
     window: tuple  # s, least and largest R_L C
     time_constant: float  # s, R_L C_D at the typical corner
     common_mode_constant: float  # s, R_L C_ground at the typical corner
     common_mode_blocks: bool  # R_L C_g meets the window's least at every corner
 
 
-def switching_depth(receiver_facts):
-    """V_sw: the deepest accepting threshold below HB over every corner."""
-    return max(one["v_accept"] for one in receiver_facts.values())
+def supply_swing(config, supply):
+    """HB - HS at a supply."""
+    return config.vboot if supply == "nominal" else config.vboot_low
+
+
+def switching_depth(receiver_facts, supply="nominal"):
+    """V_sw: the deepest accepting threshold below HB over every corner, at one supply."""
+    return max(at_supply(one, supply)["v_accept"] for one in receiver_facts.values())
 
 
 def blocking_depth(receiver_facts):
@@ -41,9 +53,19 @@ def swing_min(v_sw, margin):
     return v_sw * margin
 
 
+def swing_max(vboot, clamp_margin):
+    """Largest HB - D: D stays clamp_margin above HS, so the clamp to HS never conducts."""
+    return vboot - clamp_margin
+
+
 def load_resistance(res_l_um, receiver_facts_one):
     """R_L of a res_high_po of the receiver's width, heads included."""
     return receiver_facts_one["r_heads"] + receiver_facts_one["rsh_per_um"] * res_l_um
+
+
+def mim_capacitance(side_um, receiver_facts_one):
+    """A square cap_mim_m3_1."""
+    return receiver_facts_one["c_mim_area"] * side_um ** 2 + receiver_facts_one["c_mim_perimeter"] * 4 * side_um
 
 
 def ground_capacitance(config, res_l_um, facts_one, receiver_facts_one):
@@ -52,19 +74,20 @@ def ground_capacitance(config, res_l_um, facts_one, receiver_facts_one):
             + config.receiver.wire_c)
 
 
-def floating_capacitance(config, facts_one):
-    """The part of C_D tied to HB and HS: clamps and the filter's gate inputs."""
+def floating_capacitance(config, follower_w_um, facts_one):
+    """The part of C_D tied to HB and HS: clamps, the follower's source and the filter's gate inputs."""
     sizes = config.receiver
     clamps = sizes.clamp_w_um * (facts_one["cd_n"] + facts_one["cd_p"])
+    follower = follower_w_um * facts_one["cd_n"]
     block = sizes.block_wn_um * facts_one["cg_n"] * sizes.block_ln_um / config.l_um + sizes.block_wp_um * facts_one["cg_p"]
     accept = sizes.accept_wn_um * facts_one["cg_n"] + sizes.accept_wp_um * facts_one["cg_p"]
-    return clamps + block + accept
+    return clamps + follower + block + accept
 
 
-def drain_capacitance(config, res_l_um, facts_one, receiver_facts_one):
+def drain_capacitance(config, res_l_um, follower_w_um, facts_one, receiver_facts_one):
     """C_D of one D node."""
     return (ground_capacitance(config, res_l_um, facts_one, receiver_facts_one)
-            + floating_capacitance(config, facts_one))
+            + floating_capacitance(config, follower_w_um, facts_one))
 
 
 def time_constant_min(v_block, slew, margin):
@@ -80,7 +103,7 @@ def time_constant_max(hs_share, swing, v_sw):
 
 
 def pair_current(receiver_facts_one, pair_l_um, vds):
-    """Drain current per um of the pair at 1.8 V gate drive, body current included."""
+    """Drain current per um of the pair at the supply's gate drive, body current included."""
     table = receiver_facts_one["pair_i_per_um"].get(f"{pair_l_um:g}")
     if table is None:
         raise SizingError(f"no pair facts at L = {pair_l_um:g} um")
@@ -88,78 +111,161 @@ def pair_current(receiver_facts_one, pair_l_um, vds):
     return float(np.interp(vds, volts, table))
 
 
-def settled_swing(receiver_facts_one, w_um, l_um, r_load, top):
-    """HB - D once a pulse has settled: the pair's current against its load line, with HB at top above GND."""
-    low, high = 0.0, top
+def follower_current(receiver_facts_one, source_above_hs):
+    """Current per um that a follower on REF sources into D, with D at source_above_hs over HS."""
+    table = receiver_facts_one["follower_i_per_um"]
+    volts = np.arange(len(table)) * receiver_facts_one["follower_step"]
+    return float(np.interp(source_above_hs, volts, table))
+
+
+def reference_droop(follower_w_um, q_follower, c_ref):
+    """Fall of REF while a follower turns on: its gate charge taken from C_REF."""
+    return follower_w_um * q_follower / c_ref
+
+
+def reference_capacitor_side(follower_w_um, receiver_facts, limit):
+    """Least square C_REF that keeps REF's droop under limit at every corner and supply."""
+    for side in REF_CAP_SIDES_UM:
+        if all(reference_droop(follower_w_um, at_supply(one, supply)["q_follower"], mim_capacitance(side, one)) <= limit
+               for one in receiver_facts.values() for supply in SUPPLIES):
+            return side
+    raise SizingError(f"no C_REF up to {REF_CAP_SIDES_UM[-1]:g} um square keeps REF's droop under {limit:g} V "
+                      f"with a {follower_w_um:g} um follower")
+
+
+def drain_current(receiver_facts_one, shifter_sizes, r_load, hs, top, drain, droop=0.0):
+    """Net current into D: the load and the follower from HB, less the pair to GND."""
+    pair_w, pair_l, follower_w = shifter_sizes
+    return ((top - drain) / r_load + follower_w * follower_current(receiver_facts_one, drain - hs + droop)
+            - pair_w * pair_current(receiver_facts_one, pair_l, drain))
+
+
+def settled_swing(receiver_facts_one, shifter_sizes, r_load, hs, vboot, droop=0.0):
+    """HB - D once a pulse has settled, from the load line of load, follower and pair; D below HS gives vboot."""
+    top = hs + vboot
+    low, high = hs, top
+    if drain_current(receiver_facts_one, shifter_sizes, r_load, hs, top, low, droop) <= 0:
+        return vboot
     for _ in range(60):
         drain = 0.5 * (low + high)
-        if w_um * pair_current(receiver_facts_one, l_um, drain) * r_load > top - drain:
+        if drain_current(receiver_facts_one, shifter_sizes, r_load, hs, top, drain, droop) < 0:
             high = drain
         else:
             low = drain
     return top - 0.5 * (low + high)
 
 
-def level_shift_delay(receiver_facts_one, w_um, l_um, r_load, c_drain, top, depth):
-    """t_LS: time for D to fall from HB to depth below it, C_D dD/dt = (HB - D) / R_L - I_pair(D)."""
+def level_shift_delay(receiver_facts_one, shifter_sizes, r_load, c_drain, hs, vboot, depth):
+    """t_LS: time for D to fall from HB to depth below it, C_D dD/dt = net current into D."""
+    top = hs + vboot
     step = 20 * r_load * c_drain / DRAIN_STEPS
     drain = top
     for n in range(DRAIN_STEPS):
         if top - drain >= depth:
             return n * step
-        current = (top - drain) / r_load - w_um * pair_current(receiver_facts_one, l_um, drain)
-        drain += current / c_drain * step
+        drain += drain_current(receiver_facts_one, shifter_sizes, r_load, hs, top, drain) / c_drain * step
     return math.inf
 
 
-def size(config, facts, receiver_facts, lengths):
-    """The pair and its loads from the switching depth, the R_L C window and the weakest corner's current."""
-    sizes = config.receiver
-    typical = config.corners[0].name
-    v_sw = switching_depth(receiver_facts)
-    swing = swing_min(v_sw, sizes.swing_margin)
-    low = time_constant_min(blocking_depth(receiver_facts), sizes.slew, sizes.window_margin)
-    high = time_constant_max(sizes.hs_share, swing, v_sw)
-
-    # largest load inside the window's top, at every corner
+def largest_load(config, facts, receiver_facts, follower_w_um, high):
+    """Longest R_L that keeps R_L C_D under high at every corner (the least switching energy)."""
     res_l = None
     for res in np.linspace(MIN_RES_L_UM, MAX_RES_L_UM, LENGTH_STEPS):
         if all(load_resistance(res, receiver_facts[name])
-               * drain_capacitance(config, res, facts[name], receiver_facts[name]) <= high for name in facts):
+               * drain_capacitance(config, res, follower_w_um, facts[name], receiver_facts[name]) <= high
+               for name in facts):
             res_l = round(float(res), 2)
-    if res_l is None:
-        raise SizingError(f"no load of {MIN_RES_L_UM:g} um or more keeps R_L C_D under {high * 1e9:.3g} ns")
+    return res_l
 
-    # longest pair that still swings dV_min at every corner (least energy)
-    pair_l = None
-    for length in lengths:
-        if all(settled_swing(receiver_facts[name], sizes.pair_w_um, length,
-                             load_resistance(res_l, receiver_facts[name]), config.vboot) >= swing for name in facts):
-            pair_l = length
-    if pair_l is None:
-        raise SizingError(f"no pair length gives a swing of {swing:.3g} V at every corner")
+
+def swing_points(config, receiver_facts, shifter_sizes, res_l, ref_side):
+    """[(corner, supply, hs, settled swing, swing with REF drooped)] at every corner, supply and HS."""
+    points = []
+    for name, one in receiver_facts.items():
+        r_load = load_resistance(res_l, one)
+        c_ref = mim_capacitance(ref_side, one)
+        for supply in SUPPLIES:
+            seen, vboot = at_supply(one, supply), supply_swing(config, supply)
+            droop = reference_droop(shifter_sizes[2], seen["q_follower"], c_ref)
+            for hs in (0.0, vboot):
+                points.append((name, supply, hs, settled_swing(seen, shifter_sizes, r_load, hs, vboot),
+                               settled_swing(seen, shifter_sizes, r_load, hs, vboot, droop)))
+    return points
+
+
+def swing_misses(points, bounds):
+    """Points whose swing falls short of dV_min or whose drooped swing passes the largest."""
+    return [point for point in points
+            if point[3] < bounds[point[1]][0] or point[4] > bounds[point[1]][1]]
+
+
+def size(config, facts, receiver_facts, lengths):
+    """The pair, its loads and the limiter from the switching depth, the R_L C window and the swing bounds at every
+    corner, supply and HS."""
+    sizes = config.receiver
+    typical = config.corners[0].name
+    bounds = {supply: [swing_min(switching_depth(receiver_facts, supply), sizes.swing_margin),
+                       swing_max(supply_swing(config, supply), sizes.clamp_margin)] for supply in SUPPLIES}
+    for supply, (least, largest) in bounds.items():
+        if least >= largest:
+            raise SizingError(f"at the {supply} supply dV_min {least:.3g} V is not under the largest swing "
+                              f"{largest:.3g} V")
+    v_sw = switching_depth(receiver_facts)
+    low = time_constant_min(blocking_depth(receiver_facts), sizes.slew, sizes.window_margin)
+    high = time_constant_max(sizes.hs_share, bounds["nominal"][0], v_sw)
+
+    # least follower, then the longest pair (least energy) that keeps every swing inside its bounds
+    nearest = None
+    for follower_w in FOLLOWER_WIDTHS_UM:
+        res_l = largest_load(config, facts, receiver_facts, follower_w, high)
+        if res_l is None:
+            raise SizingError(f"no load of {MIN_RES_L_UM:g} um or more keeps R_L C_D under {high * 1e9:.3g} ns "
+                              f"with a {follower_w:g} um follower")
+        ref_side = reference_capacitor_side(follower_w, receiver_facts, sizes.ref_droop)
+        for length in sorted(lengths, reverse=True):
+            shifter_sizes = (sizes.pair_w_um, length, follower_w)
+            misses = swing_misses(swing_points(config, receiver_facts, shifter_sizes, res_l, ref_side), bounds)
+            if not misses:
+                break
+            nearest = misses[0]
+        else:
+            continue
+        break
+    else:
+        name, supply, hs, settled, drooped = nearest
+        raise SizingError(f"no follower up to {FOLLOWER_WIDTHS_UM[-1]:g} um and pair length keeps HB - D inside "
+                          f"{bounds[supply][0]:.3g} to {bounds[supply][1]:.3g} V: {settled:.3g} V settled, "
+                          f"{drooped:.3g} V with REF drooped at {name}, {supply} supply, HS = {hs:g} V")
 
     r_typ = load_resistance(res_l, receiver_facts[typical])
-    tau = r_typ * drain_capacitance(config, res_l, facts[typical], receiver_facts[typical])
+    tau = r_typ * drain_capacitance(config, res_l, follower_w, facts[typical], receiver_facts[typical])
     tau_g = r_typ * ground_capacitance(config, res_l, facts[typical], receiver_facts[typical])
     blocks = all(load_resistance(res_l, receiver_facts[name])
                  * ground_capacitance(config, res_l, facts[name], receiver_facts[name]) >= low for name in facts)
-    return LevelShift(sizes.pair_w_um, pair_l, res_l, swing, (low, high), tau, tau_g, blocks)
+    return LevelShift(sizes.pair_w_um, length, res_l, follower_w, ref_side, bounds, (low, high), tau, tau_g, blocks)
 
 
 def predict(config, shifter, facts_one, receiver_facts_one):
-    """t_LS at HS = 0 and 5 V, the settled swings and the common-mode drop of the fastest ramp at one corner."""
+    """t_LS, the settled swing and the swing with REF drooped at each supply and HS, REF's droop and bias current,
+    and the common-mode drop of the fastest ramp, at one corner."""
+    shifter_sizes = (shifter.pair_w_um, shifter.pair_l_um, shifter.follower_w_um)
     r_load = load_resistance(shifter.res_l_um, receiver_facts_one)
-    c_drain = drain_capacitance(config, shifter.res_l_um, facts_one, receiver_facts_one)
+    c_drain = drain_capacitance(config, shifter.res_l_um, shifter.follower_w_um, facts_one, receiver_facts_one)
     c_ground = ground_capacitance(config, shifter.res_l_um, facts_one, receiver_facts_one)
+    c_ref = mim_capacitance(shifter.ref_cap_side_um, receiver_facts_one)
     found = {}
-    for hs in (0.0, config.vboot):
-        top = hs + config.vboot
-        found[f"t_ls_hs{hs:g}"] = level_shift_delay(receiver_facts_one, shifter.pair_w_um, shifter.pair_l_um, r_load,
-                                                  c_drain, top, receiver_facts_one["v_accept"])
-        found[f"swing_hs{hs:g}"] = settled_swing(receiver_facts_one, shifter.pair_w_um, shifter.pair_l_um, r_load, top)
+    for supply in SUPPLIES:
+        seen, vboot = at_supply(receiver_facts_one, supply), supply_swing(config, supply)
+        prefix = "" if supply == "nominal" else "low_"
+        droop = reference_droop(shifter.follower_w_um, seen["q_follower"], c_ref)
+        found[f"{prefix}ref_droop"] = droop
+        found[f"{prefix}i_bias"] = seen["i_bias"]
+        for hs in (0.0, vboot):
+            found[f"{prefix}t_ls_hs{hs:g}"] = level_shift_delay(seen, shifter_sizes, r_load, c_drain, hs, vboot,
+                                                                seen["v_accept"])
+            found[f"{prefix}swing_hs{hs:g}"] = settled_swing(seen, shifter_sizes, r_load, hs, vboot)
+            found[f"{prefix}swing_drooped_hs{hs:g}"] = settled_swing(seen, shifter_sizes, r_load, hs, vboot, droop)
     ramp = config.vboot / config.receiver.slew
     tau = r_load * c_drain
     found["common_mode_drop"] = config.receiver.slew * r_load * c_ground * (1 - math.exp(-ramp / tau))
-    found["clamped_at_hs5"] = found[f"swing_hs{config.vboot:g}"] > config.vboot + CLAMP_DROP
     return found

@@ -5,7 +5,7 @@ import dataclasses
 import math
 
 from .buffer import SizingError
-from .level_shift import CLAMP_DROP, drain_capacitance, ground_capacitance, load_resistance
+from .level_shift import drain_capacitance, ground_capacitance, load_resistance
 
 TEST_PULSE = 20e-9  # s, the long HI pulse of the switching bench
 MAX_STAGES = 200
@@ -107,9 +107,9 @@ def set_width(count, logic_one):
 def corner_terms(config, shifter, facts_one, receiver_facts_one, predicted_one):
     """The receiver's figures at one corner that the pulse width must cover."""
     r_load = load_resistance(shifter.res_l_um, receiver_facts_one)
-    c_drain = drain_capacitance(config, shifter.res_l_um, facts_one, receiver_facts_one)
+    c_drain = drain_capacitance(config, shifter.res_l_um, shifter.follower_w_um, facts_one, receiver_facts_one)
     c_drag = ground_capacitance(config, shifter.res_l_um, facts_one, receiver_facts_one)
-    swings = [min(predicted_one[f"swing_hs{hs:g}"], config.vboot + CLAMP_DROP) for hs in (0.0, config.vboot)]
+    swings = [predicted_one[f"swing_hs{hs:g}"] for hs in (0.0, config.vboot)]
     v_block, v_sw = receiver_facts_one["v_block"], receiver_facts_one["v_accept"]
     slew = config.receiver.slew
     return {

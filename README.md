@@ -73,4 +73,6 @@ committed, and each says on its first line what generated it.
 
 `signoff/pending` holds every specification row not met yet (`NAME:spec:ROW`) and the project's rows for
 parts, faults, studies and views not built yet (`unbuilt:...`). It is a copy of the locked list, from which a
-row is dropped in the change that meets it. A row once met fails CI when it is missed again.
+row is dropped in the change that meets it. A row once met fails CI when it is missed again. The rows of a part
+that is not laid out yet (`lidar_pulse:spec:receiver_*`, `lidar_pulse:spec:high_side_*`) stand there until its
+layout exists, while their items `ROW/schematic` hold the part's schematic to the same limits.

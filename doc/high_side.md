@@ -100,8 +100,8 @@ predictions.
 | high_side_pulse | 3 ns | 0.90 ns | ss_125, HS = 0 |
 | high_side_short_pulse_state | 0.5 V | 12 uV | ss_125, HS = 0 |
 
-The high side is not laid out yet, so each row's item ROW/schematic holds the schematic and the item ROW stands
-on signoff/pending as a 'tool:' row.
+The high side is not laid out yet, so each row's item ROW/schematic holds the schematic, and the item ROW stands
+on signoff/pending under the locked row lidar_pulse:spec:high_side_* until the layout exists.
 
 ## Crossings
 

@@ -1,7 +1,8 @@
 # Floating receiver
 
 The receiver turns the set and reset pulses of the pulse generator into HO. Two nfet_g5v0d10v5 pull the nodes
-D_set and D_rst down from HB through res_high_po loads. In the deep n-well, a pulse filter accepts a set only
+D_set and D_rst down from HB through res_high_po loads, and a swing limiter in the deep n-well holds each D node
+above HS. A pulse filter accepts a set only
 while D_set is deep and D_rst is still near HB (and the reverse for a reset), delays it through R_f into C_f,
 and passes it to an RS latch of own 5 V NOR gates. The latch drives the HO buffer (doc/ho_buffer.md). An
 under-voltage detector on HB - HS holds the latch reset until the floating supply is up. Each configuration
@@ -9,7 +10,7 @@ has its own cells in cells/NAME/.
 
 | cell | ports | contents |
 |---|---|---|
-| level_shifter_NAME | SET RST DS DR HB GND | pair MS, MR (sources and bodies at GND), loads XRS, XRR from HB (bodies at GND) |
+| level_shifter_NAME | SET RST DS DR HB HS GND | pair MS, MR (sources and bodies at GND), loads XRS, XRR from HB (bodies at GND), limiter MFS, MFR, MLB, MLD0, MLD1, XCREF |
 | pulse_filter_NAME | DS DR S R HB HS | clamps, blocking inverters, accepting NORs, R_f and C_f for each side |
 | rs_latch_NAME | S R Q HB HS | NOR2 (S, Q to QB), NOR3 (R, UV, QB to Q), under-voltage detector |
 | receiver_NAME | SET RST HO HB HS GND | the three cells above and ho_buffer_NAME on Q |
@@ -30,7 +31,10 @@ The blocking threshold is shallower than the accepting one at every corner, so a
 blocks both sides before either can accept. The NOR output charges C_f through R_f, and the latch input
 crosses its threshold t_f later, so a differential glitch shorter than t_f can't reach the latch.
 
-The clamps are off 5 V devices whose drain junctions hold the D nodes near the floating rails. An nfet in the
+During a pulse the limiter stops D a few hundred mV above HS (see Swing control below), so the accepting input
+always sees a full swing and no gate on D sees more than HB - HS.
+
+The clamps are off 5 V devices whose drain junctions hold the D nodes near the floating rails under HS ramps. An nfet in the
 p-well at HS (gate and source at HS) conducts when D falls more than a junction drop below HS, and a pfet in
 the n-well at HB conducts when D rises above HB. The kit's diode sky130_fd_pr__diode_pd2nw_05v5 was tried first
 and left out because ngspice could not find a transient operating point with it at zero bias (timestep too
@@ -45,26 +49,75 @@ in 20 us at tt_27, ss and ff at -40 and 125 C, sf_27 and fs_27. It released at 1
 operating point of the committed rs_latch cell at 5 V with S and R low drew 4.4 uA at ff_m40 and 2.9 uA at
 tt_27. These runs are not repeated by any bench or test, and the startup bench is not built yet.
 
+## Swing control
+
+At HS = 5 V the pair starts a pulse at Vds = 10 V and stays saturated, and its current with the body current of
+this model passes vboot / R_L at the strong corners. Without control, D fell to 0.64 V below HS at tt_27 and to
+0.86 V below HS at ff_m40, so HB - D reached 5.64 and 5.86 V across the gates of the filter's pfets (rated
+5.5 V), the load saw more than its 5.0 V, and the clamp to HS forward-biased into the floating p-well on every
+pulse (design review D1). Each D node therefore has a follower from HB:
+
+| device | connection | role |
+|---|---|---|
+| MFS, MFR | nfet_g5v0d10v5, drain HB, gate REF, source D, body HS | sources the pair's excess current once D reaches REF less one V_GS |
+| MLD0, MLD1 | two diode-connected nfet_g5v0d10v5 stacked from HS | set REF about two V_GS above HS |
+| MLB | pfet_g5v0d10v5 0.42/20 um, source HB, gate HS | biases the diodes (3.7 to 4.6 uA from HB) |
+| XCREF | cap_mim_m3_1 from REF to HS | holds REF while a follower turns on |
+
+At rest D sits at HB and the followers are off (their gates sit about 3 V below their drains and sources). A
+pulse pulls D down until D = REF - V_GS,F, where the follower takes the rest of the pair's current from HB. The
+knee D - HS = 2 V_GS,D - V_GS,F tracks the nfet threshold, so it stays between 0.25 and 1.13 V over every corner,
+supply and HS, and HB - D stays under HB - HS. Because D stops near HS + 0.4 V at HS = 5 V, the pair's drain
+falls to about 5.5 V during a pulse instead of staying near 10 V. The limiter lets the pair be stronger than the
+top of the swing would otherwise allow, so the pair is 4 um wide and also swings dV_min at the low supply.
+
+Four other schemes were tried on the receiver bench at the eight corners, both supplies and both HS values before
+this one was chosen:
+
+| scheme | result |
+|---|---|
+| pfet cascode between D and the pair, gate at HS, n-well at HB | the body effect at Vsb of about 2.5 V puts the knee at HS + 2.4 V, so HB - D reaches only 2.3 to 2.8 V, short of dV_min |
+| the same cascode in its own n-well tied to its source, outside the deep n-well | HB - D of 2.4 to 2.8 V at HS = 0 at the ss corners and low supply, still short, and the well adds capacitance to GND on D |
+| three diode-connected pfets (2/0.5 um) from HB to D | a soft knee that can't take the saturated pair's current, so HB - D still reached 5.82 V at ff_m40, HS = 5 V |
+| pair current set by a reference (source degeneration or a mirror) | the swing follows VDD - V_GS and spreads by about 2 over corners and supplies, where the bounds allow about 1.4, and the body current at HS = 5 V adds to it |
+
+The follower clamp was kept because its knee is referenced to HS, where the clamp and the gate ratings are, and
+because it needs no bias beyond the few uA of its diodes. An HB-referenced knee would have to sit under 4.5 V less
+the margin at the low supply and over dV_min at the nominal one, which leaves about 10 % for process and
+temperature. doc/lidar_pulse/swing_study.md (`python -m predriver.swing_study lidar_pulse`) gives HB - D and
+D - HS at every corner, supply and HS beside the sizing's prediction. In that run HB - D runs from 4.16 to 4.75 V
+at the nominal supply and from 3.37 to 4.15 V at the low supply, and D stays at least 0.25 V above HS
+(ff_125, HS = 5 V). The prediction agrees with the simulation within 0.04 V.
+
 ## Sizing
 
 The functions are in predriver/sizing/level_shift.py, filter.py and latch.py, and the device facts in
 predriver/receiver_facts.py. The facts are measured once per corner, with the corner's res and cap sections
-swapped into the kit's process section: the pair's drain current per um at 1.8 V gate drive for lengths from
-0.5 to 2 um and Vds from 0 to 10.5 V (body current included), res_high_po resistance per um and of its heads,
-its body capacitance per um, cap_mim_m3_1 capacitance per area and perimeter, and the three gate thresholds.
+swapped into the kit's process section, at the nominal supply (VDD 1.8 V, HB - HS 5 V) and again at the low
+supply (VDD 1.62 V, HB - HS 4.5 V): the pair's drain current per um at VDD gate drive for lengths from 0.5 to
+2 um and Vds from 0 to 10.5 V (body current included), the follower's current per um with its gate on the
+limiter's REF and its source swept from HS to HB, REF itself, the diodes' bias current, the follower's gate
+charge as its source steps from HB to 0.4 V over HS, res_high_po resistance per um and of its heads, its body
+capacitance per um, cap_mim_m3_1 capacitance per area and perimeter, and the three gate thresholds.
 
-    V_sw = max over corners of the accepting depth
-    dV_min = swing_margin * V_sw                                   (1.4, so 3.13 V)
-    C_D = C_g + clamps + blocking and accepting gate inputs
-    C_g = W_pair * cd_n + l_R * c_res + wire_c                      (tied to GND)
-    R_L C_D <= hs_share / ln(dV_min / (dV_min - V_sw))              (1 ns, so 0.80 ns)
-    R_L C_g >= window_margin * V_b / SR                             (1.5, 5 V/ns, so 0.42 ns)
+    V_sw(supply) = max over corners of the accepting depth              (2.24 V at 5 V, 2.07 V at 4.5 V)
+    dV_min(supply) = swing_margin * V_sw(supply)                         (1.4, so 3.13 and 2.90 V)
+    dV_max(supply) = vboot(supply) - clamp_margin                        (0.2 V, so 4.80 and 4.30 V)
+    C_D = C_g + clamps + follower source + blocking and accepting gate inputs
+    C_g = W_pair * cd_n + l_R * c_res + wire_c                          (tied to GND)
+    R_L C_D <= hs_share / ln(dV_min / (dV_min - V_sw))                  (1 ns, so 0.80 ns)
+    R_L C_g >= window_margin * V_b / SR                                 (1.5, 5 V/ns, so 0.42 ns)
+    0 = (HB - D) / R_L + W_F I_F(D - HS + droop) - W_pair I_pair(D)     (settled D)
+    droop = W_F q_F / C_REF <= ref_droop                                (0.15 V)
 
 R_L is the longest load that keeps R_L C_D under its bound at every corner, which is the least switching
-energy the delay budget allows. The pair is 2.1 um wide (five times the least width), and its length is the
-longest of the measured lengths that still settles a swing of dV_min at every corner on the load line of
-I_pair(Vds) against R_L at HS = 0 V. t_LS is the time for D to fall to the accepting depth, from an Euler
-integration of C_D dD/dt = (HB - D) / R_L - W I_pair(D) at HS = 0 and 5 V.
+energy the delay budget allows. The pair is 4 um wide (about ten times the least width). The follower is the
+narrowest of a list of widths, and the pair's length the longest of the measured lengths, for which the settled
+swing HB - D stays at or above dV_min and the swing with REF drooped stays at or below dV_max at every corner,
+at both supplies and at HS = 0 and vboot. The settled D solves the load line of the load, the follower and the
+pair, and a miss of either bound stops the sizing with the corner, supply and HS that missed. C_REF is the
+smallest square MIM that keeps REF's droop under its limit. t_LS is the time for D to fall to the accepting
+depth, from an Euler integration of C_D dD/dt with the same three currents, at both HS values.
 
     t_f = R_f C_f ln(vboot / v_latch) >= filter_margin * vboot / SR (1.5 ns at every corner)
 
@@ -73,21 +126,25 @@ The latch delay is predicted as two gate step responses from the buffer's device
 
 | quantity | lidar_pulse |
 |---|---|
-| pair W / L | 2.1 / 0.5 um |
-| R_L | res_high_po 0.35 x 22 um (23 kOhm at tt_27) |
+| pair W / L | 4 / 0.6 um |
+| R_L | res_high_po 0.35 x 20 um (20.9 kOhm at tt_27) |
+| follower W / L | 4 / 0.5 um |
+| diodes, bias | 4 / 0.5 um each, pfet 0.42 / 20 um |
+| C_REF | MIM 7 x 7 um |
+| REF - HS | 1.47 V (ff_125) to 2.13 V (ss_m40) at the nominal supply |
 | R_f, C_f | res_high_po 0.35 x 58 um (59 kOhm), MIM 5 x 5 um (53 fF) at tt_27 |
-| R_L C_D, R_L C_g at tt_27 | 0.64 ns, 0.09 ns |
-| settled swing at HS = 0 V | 3.40 V (ss_125_low) to 4.67 V (ff_m40) |
+| R_L C_D, R_L C_g at tt_27 | 0.65 ns, 0.11 ns |
+| settled HB - D, predicted | 4.12 to 4.68 V (nominal supply), 3.36 to 4.09 V (low supply) |
 
-The sizing narrows the pair no further than 1.89 um before it can no longer swing dV_min at ss_125_low
-(tests/test_sizing_receiver.py finds the bound by bisection on the committed facts).
+tests/test_sizing_receiver.py finds by bisection on the committed facts how far the pair can be narrowed before
+it no longer swings dV_min.
 
 ### The R_L C window
 
 The plan puts the lower bound of the window on R_L C_D. Only C_g, the part of C_D tied to GND, is dragged by
 an HS ramp: the clamps and the filter's gates sit in the deep n-well and move with HS. The common-mode drop of
-a ramp is therefore SR R_L C_g (1 - exp(-t_ramp / R_L C_D)), which is 0.31 to 0.42 V at 5 V/ns here, against
-blocking depths of 1.02 to 1.38 V. Meeting R_L C_g >= 0.42 ns would take R_L C_D near 3 ns, four times the
+a ramp is therefore SR R_L C_g (1 - exp(-t_ramp / R_L C_D)), which stayed at 0.31 to 0.42 V at 5 V/ns before
+the limiter was added (R_L C_g of 0.09 ns, now 0.11 ns at tt_27), against blocking depths of 1.02 to 1.38 V. Meeting R_L C_g >= 0.42 ns would take R_L C_D near 3 ns, four times the
 bound that the mismatch budget sets, so the window is empty and the sizing keeps the upper bound. The filter
 then rejects nothing at any ramp rate, and removing C_f changes no figure. The slew study
 (doc/lidar_pulse/slew_study.md, `python -m predriver.slew_study lidar_pulse`) ran the slew bench at every
@@ -107,16 +164,20 @@ comes.
 
 | row | figure | limit | worst on the schematic (signoff run) |
 |---|---|---|---|
-| receiver_delay_on | receiver.delay_on_ns | 8 ns | 6.57 ns at ss_125, HS = 0 V |
-| receiver_delay_off | receiver.delay_off_ns | 8 ns | 7.26 ns at ss_125, HS = 0 V |
+| receiver_delay_on | receiver.delay_on_ns | 8 ns | 6.34 ns at ss_125, HS = 0 V |
+| receiver_delay_off | receiver.delay_off_ns | 8 ns | 7.02 ns at ss_125, HS = 0 V |
 | receiver_rise | receiver.rise_ns | 4 ns | 2.60 ns at ss_125 |
 | receiver_fall | receiver.fall_ns | 4 ns | 2.66 ns at ss_125 |
 | receiver_slew_immunity | receiver_slew.false_toggles | 0 | 0 at every corner |
 
 The 8 ns delay share leaves 7 ns of the block's 15 ns for the input stage and the pulse generator. The rows run
 at the eight corners (the locked seven and the project's ss_125_low) and at HS = 0 and 5 V. The receiver has no
-layout yet, so signoff fails each row's main item and judges the schematic in the item ROW/schematic. The main
-items stand on signoff/pending with a 'tool:' reason until the receiver is laid out.
+layout yet, so signoff judges the schematic in each row's item ROW/schematic, and the main items stand on
+signoff/pending under the locked row lidar_pulse:spec:receiver_* until the receiver is laid out.
+
+The device-voltage check (predriver/checks/device_voltages.py, `make check-voltages-lidar_pulse`) runs the
+receiver, receiver_slew and high_side benches on the schematic at every corner and holds every device's largest
+gate, drain and junction voltages against the kit's ratings. It runs in `make test`.
 
 ## Predictions
 
@@ -129,6 +190,7 @@ the model.
 ## Planted fault
 
 ls_narrowed (tests/faults/ls_narrowed.patch) makes the netlister write the pair 1 um wide. A width sweep on the
-receiver bench at HS = 0 V first missed the set between 1.3 and 1.4 um at ss_125_low, and at 1 um the set is
-missed at ss_125 and ss_125_low, so receiver_delay_on/schematic fails. The patch is on the netlister, not on the
+receiver bench at HS = 0 V (1, 1.2, 1.4, 1.6 and 2 um at tt_125, ss_m40, ss_125 and ss_125_low) first missed the
+set between 1.6 and 2 um at ss_m40 and ss_125_low, and at 1 um the set is missed at all four, so
+receiver_delay_on/schematic fails. The patch is on the netlister, not on the
 sizing, because the pulse generator's sizing refuses a pair whose swing never reaches the switching depth.
