@@ -5,8 +5,9 @@ PYTHON := $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
 CONFIGS := $(sort $(basename $(notdir $(wildcard configs/*.toml))))
 SIGNOFF_CONFIGS := $(sort $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))))
 
-.PHONY: all test unit check-guard signoff predict venv crossings
+.PHONY: all test unit check-guard check-voltages signoff predict venv crossings
 .PHONY: $(CONFIGS) $(addprefix layout-,$(CONFIGS)) $(addprefix check-guard-,$(CONFIGS))
+.PHONY: $(addprefix check-voltages-,$(CONFIGS))
 .PHONY: $(addprefix netlist-,$(CONFIGS))
 .PHONY: $(addprefix extract-,$(CONFIGS)) $(addprefix predict-,$(CONFIGS)) $(addprefix signoff-,$(SIGNOFF_CONFIGS))
 
@@ -36,6 +37,13 @@ $(addprefix check-guard-,$(CONFIGS)): check-guard-%:
 
 check-guard: $(addprefix check-guard-,$(CONFIGS))
 
+# every device's voltages over the receiver, receiver_slew and high_side benches at every corner, against its
+# rating; prints its report (doc/NAME/device_voltages.md is written by hand: add --report)
+$(addprefix check-voltages-,$(CONFIGS)): check-voltages-%:
+	$(PYTHON) -m predriver.checks.device_voltages $*
+
+check-voltages: $(addprefix check-voltages-,$(CONFIGS))
+
 # own --out, so that a signoff run of the same configuration keeps its folder
 $(addprefix extract-,$(CONFIGS)): extract-%:
 	signoff extract signoff/$*.toml ho_buffer_$* --to build/$*/extracted --out build/$*/extract
@@ -51,7 +59,7 @@ crossings:
 	$(PYTHON) -m predriver.crossings $(CONFIG)
 
 unit: $(VENV)/installed
-	$(VENV)/bin/python -m pytest -q tests
+	$(VENV)/bin/python -m pytest -q -rx tests
 
 # SIGNOFF OPEN exits 0; SIGNOFF FAIL and ERROR do not
 $(addprefix signoff-,$(SIGNOFF_CONFIGS)): signoff-%:
@@ -59,7 +67,7 @@ $(addprefix signoff-,$(SIGNOFF_CONFIGS)): signoff-%:
 
 signoff: $(addprefix signoff-,$(SIGNOFF_CONFIGS))
 
-test: unit all check-guard
+test: unit all check-guard check-voltages
 	@status=0; for name in $(SIGNOFF_CONFIGS); do \
 	  echo "== signoff run signoff/$$name.toml"; \
 	  signoff run signoff/$$name.toml || status=1; \

@@ -2,9 +2,10 @@ Design review
 =============
 
 Each row is a finding of the design review of the plan (R1 to R11), of the review of the changed plan
-(C1 to C4), of the second review (S1 to S3), or found while building the receiver (P1) or the high side (H1
-and on), with its failing case, the fix that the plan now carries and what covers it. Where the part is not built yet, the last column names the row of ``signoff/pending`` that
-keeps it open. Severity is high where the block would ship broken or sign-off could not catch the fault,
+(C1 to C4), of the second review (S1 to S3), found while building the receiver (P1) or the high side (H1
+and on), of the review of the plan after the high side (D1 to D4), or of the review of the swing limiter
+(L1 and on), with its failing case, the fix that the plan now carries and what covers it. Where the part is
+not built yet, the last column names the row of ``signoff/pending`` that keeps it open. Severity is high where the block would ship broken or sign-off could not catch the fault,
 medium where a figure or budget would be missed, and low for the way of working.
 
 .. list-table::
@@ -208,3 +209,51 @@ medium where a figure or budget would be missed, and low for the way of working.
        predictions report shows. The block's short-pulse rows under mismatch are the row that must catch it.
      - ``tests/test_high_side_bench.py`` lists the uncaught bypass as a miss. Open:
        ``lidar_pulse:spec:ho_short_pulse_state``.
+   * - D1
+     - At HS = 5 V the pair stays saturated and I R_L passes vboot (6.1 V at tt_27, 8.2 V at ff_m40). D falls to
+       0.64 V below HS at tt_27 and 0.86 V below HS at ff_m40, HB - D reaches 5.64 and 5.86 V across the gates of
+       the filter's pfets (rated 5.5 V), the load sees the same against its 5.0 V, and the clamp to HS conducts
+       into the floating p-well on every pulse. The pair alone can't hold both ends of the swing.
+     - high
+     - A follower nfet from HB on each D node, its gate on REF, two diode drops over HS, holds D above HS during a
+       pulse, and the pair is widened to 4 um so the weakest corner still swings dV_min at the low supply. The
+       sizing checks dV_min <= HB - D <= vboot - 0.2 V at every corner, both supplies and both HS values, and
+       stops when either bound is missed. HB - D now runs from 4.16 to 4.75 V at 5 V and from 3.37 to 4.15 V at
+       4.5 V, and D stays at least 0.25 V above HS.
+     - The device-voltage check (``make check-voltages-lidar_pulse`` in ``make test``): its first case in
+       ``tests/test_device_voltages.py`` is the set pulse at HS = 5 V at ff_m40 on the receiver before the
+       limiter, which fails on the filter's pfets at 5.85 V. The swing study (doc/lidar_pulse/swing_study.md).
+       ``tests/test_sizing_receiver.py`` holds the bounds. The check's remaining excesses, none of them on the
+       level shifter, stand on ``unbuilt:cell:pulse_filter`` and ``unbuilt:cell:pulse_generator``.
+   * - D2
+     - The C_g budget of half the C_g at which a 5 V/ns ramp first toggles HO bounds nothing. With up to 160 fF
+       added on both D nodes, with and without C_f, no run toggles HO, because the threshold ordering rejects any
+       common-mode drop. Without C_f, HO toggles only when one node carries about 80 fF more than the other.
+     - medium
+     - The layout's C_g budget is set by blanking (a drop that reaches the blocking depth starts near 14 fF in
+       total at ff_125) and by the C_D that the low-side copy must equal. C_f's worth is the imbalance it
+       tolerates. The fault filter_cap_removed stays a listed miss with these runs as its analysis.
+     - Not built yet: the stress study that gives the blanking onset per corner and the imbalance at first toggle
+       with and without C_f waits for the level shifter's layout. Open: ``unbuilt:faults:filter_cap_removed``,
+       ``unbuilt:cell:level_shifter``.
+   * - D3
+     - HI to HO delay_off is predicted 25.2 % short at ss_125_low on the schematic, and the buffer slowed 8 to
+       13 % on extraction, so the locked predicted_delay row would pass 30 %. t_latch is predicted 0.150 against
+       0.745 ns and t_LS at HS = 5 V 64 to 70 % short.
+     - medium
+     - Stage models of what the stage bench measures: an input-slope term for the latch, the accepting NOR's
+       delay in t_LS, wiring capacitance per net once the layout exists.
+     - Not mended in this change. The prediction reports (doc/lidar_pulse/receiver_predictions.md,
+       high_side_predictions.md) and ``tests/test_predictions.py``. Open: ``lidar_pulse:spec:predicted_delay``,
+       ``lidar_pulse:spec:predicted_edges``.
+   * - D4
+     - HO's delay differs by 1.18 ns (on) and 1.26 ns (off) between HS = 0 and 5 V at ss_125_low at low supply,
+       past the 1 ns share, and the model's share undercounts the simulated difference by 30 to 45 %. A low-side
+       line matched at HS = 0 would carry the whole difference at HS = 5 V.
+     - medium
+     - The share is taken from the simulated HO delays at both HS values at every corner and crossing, and the
+       LO line is centred between them. The swing limiter narrows the term at its source: the pair's drain now
+       falls to about 5.5 V during a pulse at HS = 5 V, and the receiver's largest difference between HS = 0 and
+       vboot fell from 1.10 (on) and 1.17 ns (off) to 0.42 and 0.43 ns, at ss_125_low at low supply.
+     - The swing study (doc/lidar_pulse/swing_study.md) gives the receiver's delays at both HS values, both
+       supplies and every corner. Open: ``lidar_pulse:spec:delay_mismatch``, ``unbuilt:cell:low_side_path``.

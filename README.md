@@ -6,15 +6,16 @@ its layout and its reports, and `signoff` judges the result. The topology follow
 ("Predriver") of "A GaN–Si hybrid integrated driver for narrow-pulse and high-current LiDAR applications".
 
     make          # creates .venv, then sizes, netlists and draws every configuration in configs/
-    make test     # unit tests, the builds, the guard-ring check, then signoff run on every configuration
+    make test     # unit tests, the builds, the guard-ring and device-voltage checks, then signoff on every configuration
 
-`make test` is what CI runs (`.ci/run`). It fails when a unit test or the guard-ring check fails, or when a
-signoff run ends in SIGNOFF FAIL or SIGNOFF ERROR. A run that ends in SIGNOFF OPEN passes, and the open list
-`signoff/pending` is printed at the end.
+`make test` is what CI runs (`.ci/run`). It fails when a unit test, the guard-ring check or the device-voltage
+check fails, or when a signoff run ends in SIGNOFF FAIL or SIGNOFF ERROR. A run that ends in SIGNOFF OPEN passes,
+and the open list `signoff/pending` is printed at the end.
 
 Today the configuration lidar_pulse has its high side from HI to HO. The HO buffer is laid out and signed
-off. The level shifter, pulse filter and RS latch (doc/receiver.md) and the input stage and pulse generator of
-sky130_fd_sc_hd cells (doc/high_side.md) are sized, netlisted and held to their own rows on the schematic.
+off. The level shifter with its swing limiter, the pulse filter and the RS latch (doc/receiver.md) and the
+input stage and pulse generator of sky130_fd_sc_hd cells (doc/high_side.md) are sized, netlisted and held to
+their own rows on the schematic.
 Every other part, the configurations motor_predriver and bias_switch and every row of the block's
 specification stand on `signoff/pending`.
 
@@ -40,14 +41,16 @@ specification stand on `signoff/pending`.
 | `make netlist-NAME` | sizes and netlists again from the device facts in `build/NAME/` |
 | `make layout-NAME` | redraws the layout from the sizing in `build/NAME/` |
 | `make check-guard-NAME` | the guard-ring check on every GDS in `build/NAME/` |
+| `make check-voltages-NAME` | the device-voltage check (`python -m predriver.checks.device_voltages NAME [--jobs N] [--report]`): the receiver, receiver_slew and high_side benches at every corner on the schematic, every device's largest gate, drain-source and junction voltages against its SKY130 rating; prints its report, and `--report` (by hand, not in CI) writes it to `doc/NAME/device_voltages.md` |
 | `make extract-NAME` | `signoff extract` of the HO buffer into `build/NAME/extracted/` |
 | `make predict-NAME` | extracts, then writes predictions beside simulations of the HO buffer, the receiver and the high side to `build/NAME/predictions.csv` and `doc/NAME/` |
 | `make signoff-NAME` | `signoff run signoff/NAME.toml`, whole |
 | `make unit` | the unit tests alone |
 | `make crossings CONFIG=NAME` | the high side's bench at the crossings of process, temperature, passives and supply, into `doc/NAME/crossings.md` (outside CI) |
 | `python -m predriver.slew_study NAME` | the receiver's slew bench with and without C_f at every corner, into `doc/NAME/slew_study.md` |
+| `python -m predriver.swing_study NAME` | the level shifter's swing (HB - D and D - HS) at every corner, at the nominal and the low supply and at both HS values, beside the sizing's prediction, into `doc/NAME/swing_study.md` |
 
-`make check-guard`, `make predict` and `make signoff` run over every configuration.
+`make check-guard`, `make check-voltages`, `make predict` and `make signoff` run over every configuration.
 
 ## Files
 

@@ -89,16 +89,17 @@ predictions.
 
 ## Results
 
-`signoff run signoff/lidar_pulse.toml --only spec` on the schematic at the eight corners and HS = 0 and 5 V:
+`signoff sim signoff/lidar_pulse.toml high_side --schematic` at the eight corners and HS = 0 and 5 V, with the swing
+limiter in the level shifter:
 
 | row | limit | worst | where |
 |---|---|---|---|
-| high_side_delay_on | 15 ns | 6.94 ns | ss_125, HS = 0 |
-| high_side_delay_off | 15 ns | 7.84 ns | ss_125, HS = 0 |
-| high_side_rise | 4 ns | 2.60 ns | ss_125 |
-| high_side_fall | 4 ns | 2.66 ns | ss_125 |
-| high_side_pulse | 3 ns | 0.90 ns | ss_125, HS = 0 |
-| high_side_short_pulse_state | 0.5 V | 12 uV | ss_125, HS = 0 |
+| high_side_delay_on | 15 ns | 6.72 ns | ss_125, HS = 0 |
+| high_side_delay_off | 15 ns | 7.64 ns | ss_125, HS = 0 |
+| high_side_rise | 4 ns | 2.60 ns | ss_125_low, HS = 5 V |
+| high_side_fall | 4 ns | 2.66 ns | ss_125_low, HS = 0 |
+| high_side_pulse | 3 ns | 0.89 ns | ss_125, HS = 5 V |
+| high_side_short_pulse_state | 0.5 V | 9 uV | ss_125, HS = 0 |
 
 The high side is not laid out yet, so each row's item ROW/schematic holds the schematic, and the item ROW stands
 on signoff/pending under the locked row lidar_pulse:spec:high_side_* until the layout exists.
@@ -110,7 +111,7 @@ temperature and passives, each at nominal supply and at low supply (VDD 1.62 V, 
 writes doc/lidar_pulse/crossings.md. Every row holds there except one. At ss_125 with low supply the hold line
 gives T_min of about 17.6 ns, and the bench's short pulses, 31 ns apart, then fall inside the previous hold. One
 is dropped, the next is held back, and HO is still falling at the read, so high_side_short_pulse_state reads
-1.64 V at HS = 0 and 0.76 V at HS = 5 V. HO ends equal to HI. The miss is listed on signoff/pending
+1.18 V at HS = 0 and 0.79 V at HS = 5 V (1.64 and 0.76 V before the swing limiter). HO ends equal to HI. The miss is listed on signoff/pending
 (unbuilt:study:crossings) and in the design review (H2). At ss, -40 C with high passives and low supply T_min
 passes 18 ns (the stage bench's 1 ns pulse, 18 ns after the 20 ns pulse, is held back whole), so the first
 rise of HI comes before the hold of the initial fall has ended and delay_on reads 10.8 ns, and the 20 ns pulse
