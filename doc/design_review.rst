@@ -3,8 +3,8 @@ Design review
 
 Each row is a finding of the design review of the plan (R1 to R11), of the review of the changed plan
 (C1 to C4), of the second review (S1 to S3), found while building the receiver (P1) or the high side (H1
-and on), of the review of the plan after the high side (D1 to D4), or of the review of the swing limiter
-(L1 and on), with its failing case, the fix that the plan now carries and what covers it. Where the part is
+and on), of the review of the plan after the high side (D1 to D4), found by the device-voltage check (V1 to
+V3), or of the review of the swing limiter (L1 and on), with its failing case, the fix that the plan now carries and what covers it. Where the part is
 not built yet, the last column names the row of ``signoff/pending`` that keeps it open. Severity is high where the block would ship broken or sign-off could not catch the fault,
 medium where a figure or budget would be missed, and low for the way of working.
 
@@ -195,11 +195,11 @@ medium where a figure or budget would be missed, and low for the way of working.
        one's hold and is dropped, the last is held back, and HO is still falling at the read (1.64 V at HS = 0
        and 0.76 V at HS = 5 V against 0.5 V). HO ends equal to HI.
      - medium
-     - None yet. The sizing sees no low supply, because the logic facts are taken at the corner's VDD only, and
-       the 250 ns run leaves no room for wider spacing. Lower margins would bring T_min to about 16 ns, still
-       past 15.5 ns, and weaken the pair of pulses at the fast corners.
-     - The crossings report (doc/lidar_pulse/crossings.md, ``make crossings CONFIG=lidar_pulse``). Listed in
-       ``unbuilt:study:crossings``.
+     - Met since the swing limiter (D1) lowered the largest swing and the D node's recovery: the sizing asks 19
+       hold stages instead of 21 and the same case reads 0.020 and 0.011 V. The pulse sizing still takes the
+       logic facts at the corner's VDD only, so the margin at the low supply is observed, not sized.
+     - The crossings report (doc/lidar_pulse/crossings.md, ``make crossings CONFIG=lidar_pulse``), with no miss.
+       Open: the low supply in the pulse sizing, ``unbuilt:tool:sizing``.
    * - H3
      - With the hold gate bypassed, the short pulses give SET and RST as wide as HI itself. On the schematic,
        with no mismatch, the filter drops both or takes both, and the reset comes last, so no row fails at
@@ -217,9 +217,9 @@ medium where a figure or budget would be missed, and low for the way of working.
      - high
      - A follower nfet from HB on each D node, its gate on REF, two diode drops over HS, holds D above HS during a
        pulse, and the pair is widened to 4 um so the weakest corner still swings dV_min at the low supply. The
-       sizing checks dV_min <= HB - D <= vboot - 0.2 V at every corner, both supplies and both HS values, and
-       stops when either bound is missed. HB - D now runs from 4.16 to 4.75 V at 5 V and from 3.37 to 4.15 V at
-       4.5 V, and D stays at least 0.25 V above HS.
+       sizing checks dV_min <= HB - D <= vboot - 0.3 V at every corner, both supplies and both HS values, with
+       REF drooped by the follower's gate charge, and stops when either bound is missed. HB - D now runs from
+       3.97 to 4.63 V at 5 V and from 3.14 to 4.07 V at 4.5 V, and D stays at least 0.37 V above HS.
      - The device-voltage check (``make check-voltages-lidar_pulse`` in ``make test``): its first case in
        ``tests/test_device_voltages.py`` is the set pulse at HS = 5 V at ff_m40 on the receiver before the
        limiter, which fails on the filter's pfets at 5.85 V. The swing study (doc/lidar_pulse/swing_study.md).
@@ -252,8 +252,78 @@ medium where a figure or budget would be missed, and low for the way of working.
        line matched at HS = 0 would carry the whole difference at HS = 5 V.
      - medium
      - The share is taken from the simulated HO delays at both HS values at every corner and crossing, and the
-       LO line is centred between them. The swing limiter narrows the term at its source: the pair's drain now
-       falls to about 5.5 V during a pulse at HS = 5 V, and the receiver's largest difference between HS = 0 and
-       vboot fell from 1.10 (on) and 1.17 ns (off) to 0.42 and 0.43 ns, at ss_125_low at low supply.
+       LO line is centred between them. The swing limiter narrows the term at its source, because D now stops at
+       the same depth at both HS values: the receiver's largest difference between HS = 0 and vboot fell from
+       1.10 (on) and 1.17 ns (off) to 0.53 and 0.55 ns, at ss_125_low at low supply.
      - The swing study (doc/lidar_pulse/swing_study.md) gives the receiver's delays at both HS values, both
        supplies and every corner. Open: ``lidar_pulse:spec:delay_mismatch``, ``unbuilt:cell:low_side_path``.
+   * - V1
+     - The inner node of each accepting NOR's pfet stack floats while both pfets are off. At every pulse of the
+       other side its blocking output rises by 5 V and kicks that node above HB through the off pfet's overlap,
+       until the node's p+ junction conducts into the n-well: up to 0.60 V (receiver_slew at ff_m40), 0.58 V
+       (receiver, tt_m40, HS = 5 V) and 0.60 V (high_side, tt_m40, HS = 5 V) against the project's 0.3 V.
+     - medium
+     - None yet, and no remedy was simulated. By reasoning, reordering the stack would leave the node between
+       two off pfets, and a keeper would have to source tens of uA for about 0.1 ns to hold it. A changed
+       accepting gate waits for the filter's layout, where the node's junction and wiring capacitance are known.
+     - The device-voltage check. Open: ``unbuilt:cell:pulse_filter`` with its entries for MASP0, MARP0, MASP1
+       and MARP1.
+   * - V2
+     - C_f is a cap_mim_m3_1, rated 5.0 V, between the latch input and HS, so it sits at its rating whenever the
+       latch input is high at vboot = 5 V. The receiver bench's release of its start-up reset lifts it to
+       5.003 V.
+     - low
+     - None yet. A MOS capacitor of the 5 V devices (rated 5.5 V on the gate) or two MIM capacitors in series
+       would leave margin. Either changes the filter's t_f model, so it waits for the filter's layout.
+     - The device-voltage check. Open: ``unbuilt:cell:pulse_filter`` with its entry for XCFS and XCFR.
+   * - V3
+     - The kit's netlists of maj3_1 (input stage) and and2b_1 (edge gates) give their devices no diffusion
+       areas, so on the schematic no junction holds their inner nodes. Those nodes swing past the rails when
+       the cells switch, up to 2.22 V drain-source, 2.06 V gate-source and 0.42 V forward bias against the
+       1.8 V devices' 1.95, 1.95 and 0.3 V. SET and RST themselves swing 0.15 V past the rails, kicked by the
+       level-shift pair's gate-drain capacitance.
+     - medium
+     - None on the schematic. The laid-out cells, instanced from the kit's GDS and extracted with their
+       junctions, must be judged before these figures count.
+     - The device-voltage check. Open: ``unbuilt:cell:pulse_generator`` with its entries for the cells under
+       XIN and XPG.
+   * - L1
+     - The limiter as first proposed was sized on the settled load line, but D's lowest point comes about 0.5 ns
+       into a pulse at HS = vboot, when the pair starts at Vds = 10 V and REF droops (0.41 V with a 5 um square
+       C_REF). At ff_125 the settled D - HS was 0.393 V and the transient minimum 0.196 V, 0.163 V over 30
+       mismatch samples and 0.174 V under a 5 V/ns ramp. The least follower that passed the settled check
+       (6 um) dipped to 0.109 V.
+     - medium
+     - The sizing holds the upper bound on the swing with REF drooped by the follower's gate charge over C_REF,
+       which predicts the simulated minimum within 0.02 V, and the clamp margin is 0.3 V instead of 0.2 V to
+       leave room for mismatch and ramps. The sized follower is 8 um with a 10 um square C_REF, and D stays at
+       least 0.37 V above HS.
+     - The swing study (doc/lidar_pulse/swing_study.md). ``tests/test_sizing_receiver.py`` (the follower is the
+       least that meets the drooped bound). Not repeated on the committed sizes: the 30 mismatch samples and the
+       ramp during a pulse.
+   * - L2
+     - The proposal said the limiter's bias is about 1 uA. The prototype drew 2.3 to 5.8 uA more from HB, taking
+       HB's idle current at ff_m40, HS = 5 V from 4.44 to 10.24 uA, half of the 20 uA row before VCC counts.
+     - low
+     - The bias is three 0.42/20 um pfets in series and the diodes are 2 um wide, so the bias is 0.8 to 1.9 uA.
+       HB's idle current with HO low at HS = 5 V is now 2.9 to 6.4 uA over the eight corners.
+     - A receiver run with both pulses held off at every corner (outside CI). Open: ``lidar_pulse:spec:idle_current``
+       waits for the idle bench.
+   * - L3
+     - The proposal said the pair's body current falls at HS = 5 V. It rises: the pair's drain during a pulse sits
+       at 5.1 to 5.8 V, where the clamp used to pull it to 3.7 to 5.2 V, and the peak body current rose from
+       0.45 to 0.62 mA to 0.93 to 1.08 mA.
+     - low
+     - The claim is corrected in doc/receiver.md. The body current flows only during a pulse and counts in no
+       idle figure. Sizing the pair's length against it is left for the layout, where the pair's drain wiring is
+       known.
+     - doc/receiver.md, section Swing control.
+   * - L4
+     - A set 2 ns after a 10 ns HB - HS ramp comes before REF has settled: D fell 0.29 V below HS and HB - D
+       reached 5.25 V (ss_m40, res and cap high, 4.5 V). With the bias cut to about 1.5 uA (L2) and C_REF to HS
+       the same case gave 0.69 V below HS and 5.69 V (ff_m40, HS = 5 V), past the 5.5 V gate rating.
+     - medium
+     - C_REF goes from REF to HB, so REF starts near HB at power-up and the diodes pull it down at once. The same
+       case then keeps D at HS or above and HB - D under 4.38 V at every corner and supply.
+     - A run of the receiver with the ramp and the late set at every corner and supply (outside CI). Open:
+       ``unbuilt:cell:rs_latch`` (the startup bench, which must hold this case).

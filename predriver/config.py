@@ -53,8 +53,9 @@ class Receiver:
     hs_share: float  # s, t_LS at HS = 0 less t_LS at HS = 5 V
     limiter_diode_w_um: float  # each of the two diode nfets that set REF above HS
     limiter_diode_l_um: float
-    limiter_bias_w_um: float  # pfet from HB that biases the diodes
+    limiter_bias_w_um: float  # series pfets from HB that bias the diodes
     limiter_bias_l_um: float
+    limiter_bias_count: int
     clamp_margin: float  # V, least D - HS during a pulse
     ref_droop: float  # V, largest fall of REF while a follower turns on
 
@@ -119,6 +120,16 @@ def ratio(table, key, low, section=""):
     return float(value)
 
 
+def count(table, key, section=""):
+    where = f"{section}.{key}" if section else key
+    if key not in table:
+        raise ConfigError(f"missing key {where} (a whole number)")
+    value = table[key]
+    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+        raise ConfigError(f"{where} = {value!r}: must be a whole number of at least 1")
+    return value
+
+
 def section(table, name):
     if not isinstance(table.get(name), dict):
         raise ConfigError(f"missing section [{name}]")
@@ -173,6 +184,7 @@ def receiver_of(table):
         hs_share=quantity(table, "hs_share", "s", 0.0, "receiver"),
         limiter_diode_w_um=um("limiter_diode_w"), limiter_diode_l_um=um("limiter_diode_l"),
         limiter_bias_w_um=um("limiter_bias_w"), limiter_bias_l_um=um("limiter_bias_l"),
+        limiter_bias_count=count(table, "limiter_bias_count", "receiver"),
         clamp_margin=quantity(table, "clamp_margin", "V", 0.0, "receiver"),
         ref_droop=quantity(table, "ref_droop", "V", 0.0, "receiver"),
     )

@@ -122,14 +122,23 @@ def level_shifter_netlist(config, shifter, cell):
             f"XRS HB DS GND {RES} {res}",
             f"XRR HB DR GND {RES} {res}"]
 
-    # limiter: followers from HB hold each D node above REF, two diode drops over HS
+    # limiter: followers from HB hold each D node above REF, two diode drops over HS. C_REF goes to HB, so REF
+    # starts high with HB at power-up and the diodes pull it down at once, where the bias alone would take
+    # hundreds of ns to charge it
     body += [mos("MFS", NFET, "HB", "REF", "DS", "HS", shifter.follower_w_um, level_shift_sizing.FOLLOWER_L_UM),
              mos("MFR", NFET, "HB", "REF", "DR", "HS", shifter.follower_w_um, level_shift_sizing.FOLLOWER_L_UM),
-             mos("MLB", PFET, "REF", "HS", "HB", "HB", sizes.limiter_bias_w_um, sizes.limiter_bias_l_um),
+             *limiter_bias(sizes),
              mos("MLD0", NFET, "ref_k1", "ref_k1", "HS", "HS", sizes.limiter_diode_w_um, sizes.limiter_diode_l_um),
              mos("MLD1", NFET, "REF", "REF", "ref_k1", "HS", sizes.limiter_diode_w_um, sizes.limiter_diode_l_um),
-             f"XCREF REF HS {MIM} w={shifter.ref_cap_side_um:g} l={shifter.ref_cap_side_um:g}"]
+             f"XCREF REF HB {MIM} w={shifter.ref_cap_side_um:g} l={shifter.ref_cap_side_um:g}"]
     return "\n".join(cell_lines(cell, "SET RST DS DR HB HS GND", body, config.name))
+
+
+def limiter_bias(sizes):
+    """Long pfets in series from HB into REF, gates at HS."""
+    nodes = ["HB"] + [f"ref_b{k}" for k in range(1, sizes.limiter_bias_count)] + ["REF"]
+    return [mos(f"MLB{k}", PFET, nodes[k + 1], "HS", nodes[k], "HB", sizes.limiter_bias_w_um, sizes.limiter_bias_l_um)
+            for k in range(sizes.limiter_bias_count)]
 
 
 def nor(name, inputs, output, hb, hs, wn, wp, l_um=0.5):

@@ -54,11 +54,13 @@ def gate_lines(name, gate, inputs, output, top, config):
 
 
 def limiter_lines(config, ref, top, sense, suffix):
-    """The swing limiter's reference: a long pfet from top into two diode nfets stacked from 0 (HS)."""
+    """The swing limiter's reference: long pfets in series from top into two diode nfets stacked from 0 (HS)."""
     sizes = config.receiver
     diode = nfet(sizes.limiter_diode_l_um, sizes.limiter_diode_w_um)
+    bias = pfet(sizes.limiter_bias_l_um, sizes.limiter_bias_w_um)
+    nodes = [sense] + [f"{ref}_b{k}" for k in range(1, sizes.limiter_bias_count)] + [ref]
     return [f"V{sense} {top} {sense} 0",
-            f"XLB{suffix} {ref} 0 {sense} {top} {pfet(sizes.limiter_bias_l_um, sizes.limiter_bias_w_um)}",
+            *[f"XLB{k}{suffix} {nodes[k + 1]} 0 {nodes[k]} {top} {bias}" for k in range(sizes.limiter_bias_count)],
             f"XLD0{suffix} {ref}_0 {ref}_0 0 0 {diode}",
             f"XLD1{suffix} {ref} {ref} {ref}_0 0 {diode}"]
 

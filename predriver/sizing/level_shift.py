@@ -35,7 +35,10 @@ class LevelShift:
 
 def supply_swing(config, supply):
     """HB - HS at a supply."""
-    return config.vboot if supply == "nominal" else config.vboot_low
+    swings = {"nominal": config.vboot, "low": config.vboot_low}
+    if supply not in swings:
+        raise SizingError(f"no supply {supply!r}: the sizing knows {', '.join(swings)}")
+    return swings[supply]
 
 
 def switching_depth(receiver_facts, supply="nominal"):
@@ -210,6 +213,8 @@ def size(config, facts, receiver_facts, lengths):
         if least >= largest:
             raise SizingError(f"at the {supply} supply dV_min {least:.3g} V is not under the largest swing "
                               f"{largest:.3g} V")
+    if not lengths:
+        raise SizingError("no pair lengths to choose from")
     v_sw = switching_depth(receiver_facts)
     low = time_constant_min(blocking_depth(receiver_facts), sizes.slew, sizes.window_margin)
     high = time_constant_max(sizes.hs_share, bounds["nominal"][0], v_sw)

@@ -55,8 +55,9 @@ For lidar_pulse a 5 V/ns ramp drags D by at most 0.46 V, less than the blocking 
 dV - V_sw, so both blankings are 0 at every corner and the first rule sets Tp. The margin of 2 covers the
 receiver's stage model, which ran up to 28 % short of its stage bench (doc/lidar_pulse/receiver_predictions.md).
 
-For lidar_pulse the sizing gives 14 pulse stages and 21 hold stages. The binding corner for Tp is ff_m40, where
-the hd cells are fast and C_f is at its high corner (Tp / (t_LS + t_f + t_latch) = 2.19). The binding corner
+For lidar_pulse the sizing gives 14 pulse stages and 19 hold stages (21 before the swing limiter, which lowered
+the largest swing and with it the D node's recovery). The binding corner for Tp is ff_m40, where the hd cells
+are fast and C_f is at its high corner (Tp / (t_LS + t_f + t_latch) = 2.22). The binding corner
 for T_min is ff_125, where the line is fastest against the D node's recovery. The report
 doc/lidar_pulse/high_side_predictions.md gives every corner.
 
@@ -89,17 +90,17 @@ predictions.
 
 ## Results
 
-`signoff sim signoff/lidar_pulse.toml high_side --schematic` at the eight corners and HS = 0 and 5 V, with the swing
-limiter in the level shifter:
+`signoff run signoff/lidar_pulse.toml --only spec,faults` on the schematic at the eight corners and HS = 0 and 5 V,
+with the swing limiter in the level shifter:
 
 | row | limit | worst | where |
 |---|---|---|---|
-| high_side_delay_on | 15 ns | 6.72 ns | ss_125, HS = 0 |
-| high_side_delay_off | 15 ns | 7.64 ns | ss_125, HS = 0 |
+| high_side_delay_on | 15 ns | 6.75 ns | ss_125, HS = 0 |
+| high_side_delay_off | 15 ns | 7.68 ns | ss_125, HS = 0 |
 | high_side_rise | 4 ns | 2.60 ns | ss_125_low, HS = 5 V |
-| high_side_fall | 4 ns | 2.66 ns | ss_125_low, HS = 0 |
+| high_side_fall | 4 ns | 2.66 ns | ss_125, HS = 5 V |
 | high_side_pulse | 3 ns | 0.89 ns | ss_125, HS = 5 V |
-| high_side_short_pulse_state | 0.5 V | 9 uV | ss_125, HS = 0 |
+| high_side_short_pulse_state | 0.5 V | 2 uV | ff_m40, HS = 5 V |
 
 The high side is not laid out yet, so each row's item ROW/schematic holds the schematic, and the item ROW stands
 on signoff/pending under the locked row lidar_pulse:spec:high_side_* until the layout exists.
@@ -108,14 +109,14 @@ on signoff/pending under the locked row lidar_pulse:spec:high_side_* until the l
 
 `make crossings CONFIG=lidar_pulse` runs the high_side bench on the schematic at the crossings of process,
 temperature and passives, each at nominal supply and at low supply (VDD 1.62 V, HB - HS and VCC 4.5 V), and
-writes doc/lidar_pulse/crossings.md. Every row holds there except one. At ss_125 with low supply the hold line
-gives T_min of about 17.6 ns, and the bench's short pulses, 31 ns apart, then fall inside the previous hold. One
-is dropped, the next is held back, and HO is still falling at the read, so high_side_short_pulse_state reads
-1.18 V at HS = 0 and 0.79 V at HS = 5 V (1.64 and 0.76 V before the swing limiter). HO ends equal to HI. The miss is listed on signoff/pending
-(unbuilt:study:crossings) and in the design review (H2). At ss, -40 C with high passives and low supply T_min
-passes 18 ns (the stage bench's 1 ns pulse, 18 ns after the 20 ns pulse, is held back whole), so the first
-rise of HI comes before the hold of the initial fall has ended and delay_on reads 10.8 ns, and the 20 ns pulse
-is stretched (1.38 ns of error). Both are inside their limits.
+writes doc/lidar_pulse/crossings.md. Every row holds there. Before the swing limiter, ss_125 with high passives
+at low supply missed high_side_short_pulse_state (1.64 V at HS = 0 and 0.76 V at HS = 5 V): the hold line of 21
+stages gave T_min near 17.6 ns, and the bench's short pulses, 31 ns apart, fell inside the previous hold. The
+limiter lowered the largest swing and with it the D node's recovery, so the sizing now asks 19 hold stages, and
+the same case reads 0.020 and 0.011 V. The pulse sizing still sees the nominal supply only, so this margin at the
+low supply is observed, not sized (design review H2). The largest figures at the crossings are delay_on 8.70 ns
+(ss, -40 C, high passives, low supply, HS = 0) and a pulse error of 0.89 ns (ss, 125 C, high passives,
+nominal supply).
 
 With the hold gate bypassed, the short-pulse row still holds on the schematic at tt_27, ss_125 and ff_m40,
 because SET and RST of equal width behave alike without mismatch (design review H3).

@@ -61,15 +61,22 @@ pulse (design review D1). Each D node therefore has a follower from HB:
 |---|---|---|
 | MFS, MFR | nfet_g5v0d10v5, drain HB, gate REF, source D, body HS | sources the pair's excess current once D reaches REF less one V_GS |
 | MLD0, MLD1 | two diode-connected nfet_g5v0d10v5 stacked from HS | set REF about two V_GS above HS |
-| MLB | pfet_g5v0d10v5 0.42/20 um, source HB, gate HS | biases the diodes (3.7 to 4.6 uA from HB) |
-| XCREF | cap_mim_m3_1 from REF to HS | holds REF while a follower turns on |
+| MLB0 to MLB2 | three pfet_g5v0d10v5 0.42/20 um in series, from HB, gates at HS | bias the diodes (0.8 to 1.9 uA from HB) |
+| XCREF | cap_mim_m3_1 from REF to HB | holds REF while a follower turns on |
 
 At rest D sits at HB and the followers are off (their gates sit about 3 V below their drains and sources). A
 pulse pulls D down until D = REF - V_GS,F, where the follower takes the rest of the pair's current from HB. The
-knee D - HS = 2 V_GS,D - V_GS,F tracks the nfet threshold, so it stays between 0.25 and 1.13 V over every corner,
-supply and HS, and HB - D stays under HB - HS. Because D stops near HS + 0.4 V at HS = 5 V, the pair's drain
-falls to about 5.5 V during a pulse instead of staying near 10 V. The limiter lets the pair be stronger than the
-top of the swing would otherwise allow, so the pair is 4 um wide and also swings dV_min at the low supply.
+knee D - HS = 2 V_GS,D - V_GS,F tracks the nfet threshold, so it stays between 0.37 and 1.03 V over every corner,
+supply and HS, and HB - D stays under HB - HS. At HS = 5 V the pair's drain therefore sits 0.4 to 0.8 V above HS
+during a pulse, about 1 V higher than without the limiter, when the clamp pulled D below HS. Its body current is
+higher with it (a peak near 1 mA against 0.45 to 0.62 mA, in the review's runs of the prototype, which had a 20 um follower), only while a pulse lasts. The
+limiter lets the pair be stronger than the top of the swing would otherwise allow, so the pair is 4 um wide and
+also swings dV_min at the low supply.
+
+C_REF goes from REF to HB rather than to HS. At power-up REF then starts near HB and the diodes pull it down to its
+level at once, where the bias alone would take hundreds of ns to charge it. With C_REF to HS, a set 2 ns after a
+10 ns HB - HS ramp took D 0.69 V below HS and HB - D to 5.69 V (ff_m40, HS = 5 V). With C_REF to HB the same case
+keeps D at HS or above and HB - D under 4.38 V at every corner and supply.
 
 Four other schemes were tried on the receiver bench at the eight corners, both supplies and both HS values before
 this one was chosen:
@@ -82,12 +89,15 @@ this one was chosen:
 | pair current set by a reference (source degeneration or a mirror) | the swing follows VDD - V_GS and spreads by about 2 over corners and supplies, where the bounds allow about 1.4, and the body current at HS = 5 V adds to it |
 
 The follower clamp was kept because its knee is referenced to HS, where the clamp and the gate ratings are, and
-because it needs no bias beyond the few uA of its diodes. An HB-referenced knee would have to sit under 4.5 V less
+because it needs no bias beyond the 0.8 to 1.9 uA of its diodes. An HB-referenced knee would have to sit under 4.5 V less
 the margin at the low supply and over dV_min at the nominal one, which leaves about 10 % for process and
 temperature. doc/lidar_pulse/swing_study.md (`python -m predriver.swing_study lidar_pulse`) gives HB - D and
-D - HS at every corner, supply and HS beside the sizing's prediction. In that run HB - D runs from 4.16 to 4.75 V
-at the nominal supply and from 3.37 to 4.15 V at the low supply, and D stays at least 0.25 V above HS
-(ff_125, HS = 5 V). The prediction agrees with the simulation within 0.04 V.
+D - HS at every corner, supply and HS beside the sizing's prediction. In that run HB - D runs from 3.97 to 4.63 V
+at the nominal supply and from 3.14 to 4.07 V at the low supply, and D stays at least 0.37 V above HS
+(ff_125, HS = 5 V). The prediction agrees with the simulation within 0.04 V. In the review's runs of the prototype (a 20 um
+follower) the knee moved with a sigma of 7 mV over 30 mismatch samples at tt, and a 5 V/ns ramp during a pulse
+lowered it by about 20 mV. The clamp margin was raised from 0.2 to 0.3 V for these, and no such run was repeated on
+the committed sizes.
 
 ## Sizing
 
@@ -102,7 +112,7 @@ capacitance per um, cap_mim_m3_1 capacitance per area and perimeter, and the thr
 
     V_sw(supply) = max over corners of the accepting depth              (2.24 V at 5 V, 2.07 V at 4.5 V)
     dV_min(supply) = swing_margin * V_sw(supply)                         (1.4, so 3.13 and 2.90 V)
-    dV_max(supply) = vboot(supply) - clamp_margin                        (0.2 V, so 4.80 and 4.30 V)
+    dV_max(supply) = vboot(supply) - clamp_margin                        (0.3 V, so 4.70 and 4.20 V)
     C_D = C_g + clamps + follower source + blocking and accepting gate inputs
     C_g = W_pair * cd_n + l_R * c_res + wire_c                          (tied to GND)
     R_L C_D <= hs_share / ln(dV_min / (dV_min - V_sw))                  (1 ns, so 0.80 ns)
@@ -127,14 +137,14 @@ The latch delay is predicted as two gate step responses from the buffer's device
 | quantity | lidar_pulse |
 |---|---|
 | pair W / L | 4 / 0.6 um |
-| R_L | res_high_po 0.35 x 20 um (20.9 kOhm at tt_27) |
-| follower W / L | 4 / 0.5 um |
-| diodes, bias | 4 / 0.5 um each, pfet 0.42 / 20 um |
-| C_REF | MIM 7 x 7 um |
-| REF - HS | 1.47 V (ff_125) to 2.13 V (ss_m40) at the nominal supply |
+| R_L | res_high_po 0.35 x 18 um (18.9 kOhm at tt_27) |
+| follower W / L | 8 / 0.5 um |
+| diodes, bias | 2 / 0.5 um each, three pfets 0.42 / 20 um in series |
+| C_REF | MIM 10 x 10 um, REF's droop 0.06 to 0.08 V |
+| REF - HS | 1.39 V (ff_125) to 2.11 V (ss_m40) at the nominal supply |
 | R_f, C_f | res_high_po 0.35 x 58 um (59 kOhm), MIM 5 x 5 um (53 fF) at tt_27 |
-| R_L C_D, R_L C_g at tt_27 | 0.65 ns, 0.11 ns |
-| settled HB - D, predicted | 4.12 to 4.68 V (nominal supply), 3.36 to 4.09 V (low supply) |
+| R_L C_D, R_L C_g at tt_27 | 0.64 ns, 0.09 ns |
+| HB - D predicted, settled to drooped | 3.97 to 4.64 V (nominal supply), 3.12 to 4.08 V (low supply) |
 
 tests/test_sizing_receiver.py finds by bisection on the committed facts how far the pair can be narrowed before
 it no longer swings dV_min.
@@ -144,7 +154,7 @@ it no longer swings dV_min.
 The plan puts the lower bound of the window on R_L C_D. Only C_g, the part of C_D tied to GND, is dragged by
 an HS ramp: the clamps and the filter's gates sit in the deep n-well and move with HS. The common-mode drop of
 a ramp is therefore SR R_L C_g (1 - exp(-t_ramp / R_L C_D)), which stayed at 0.31 to 0.42 V at 5 V/ns before
-the limiter was added (R_L C_g of 0.09 ns, now 0.11 ns at tt_27), against blocking depths of 1.02 to 1.38 V. Meeting R_L C_g >= 0.42 ns would take R_L C_D near 3 ns, four times the
+the limiter was added (R_L C_g of 0.09 ns at tt_27, before and after), against blocking depths of 1.02 to 1.38 V. Meeting R_L C_g >= 0.42 ns would take R_L C_D near 3 ns, four times the
 bound that the mismatch budget sets, so the window is empty and the sizing keeps the upper bound. The filter
 then rejects nothing at any ramp rate, and removing C_f changes no figure. The slew study
 (doc/lidar_pulse/slew_study.md, `python -m predriver.slew_study lidar_pulse`) ran the slew bench at every
@@ -164,10 +174,10 @@ comes.
 
 | row | figure | limit | worst on the schematic (signoff run) |
 |---|---|---|---|
-| receiver_delay_on | receiver.delay_on_ns | 8 ns | 6.34 ns at ss_125, HS = 0 V |
-| receiver_delay_off | receiver.delay_off_ns | 8 ns | 7.02 ns at ss_125, HS = 0 V |
-| receiver_rise | receiver.rise_ns | 4 ns | 2.60 ns at ss_125 |
-| receiver_fall | receiver.fall_ns | 4 ns | 2.66 ns at ss_125 |
+| receiver_delay_on | receiver.delay_on_ns | 8 ns | 6.38 ns at ss_125, HS = 0 V |
+| receiver_delay_off | receiver.delay_off_ns | 8 ns | 7.06 ns at ss_125, HS = 0 V |
+| receiver_rise | receiver.rise_ns | 4 ns | 2.60 ns at ss_125_low, HS = 0 V |
+| receiver_fall | receiver.fall_ns | 4 ns | 2.66 ns at ss_125, HS = 0 V |
 | receiver_slew_immunity | receiver_slew.false_toggles | 0 | 0 at every corner |
 
 The 8 ns delay share leaves 7 ns of the block's 15 ns for the input stage and the pulse generator. The rows run

@@ -11,93 +11,95 @@ An excess that an entry [device voltages open: GLOB QUANTITY up to X V] of signo
 
 | device kind | quantity | rating (V) | largest (V) | device | run | t (ns) |
 |---|---|---|---|---|---|---|
-| nfet_g5v0d10v5 | gate-source | 5.5 | 5.267 | xdut.xpf.xmbsn | receiver_slew, ss_125, HS ramp | 161.500 |
-| nfet_g5v0d10v5 | gate-body | 5.5 | 5.267 | xdut.xpf.xmbsn | receiver_slew, ss_125, HS ramp | 161.500 |
-| nfet_g5v0d10v5 | gate-drain | 10.5 | 10.045 | xdut.xls.xms | receiver, ff_125, HS = 5 V | 60.370 |
-| nfet_g5v0d10v5 | drain-source | 10.5 | 10.047 | xdut.xls.xmr | receiver, tt_m40, HS = 5 V | 60.090 |
-| nfet_g5v0d10v5 | source junction reverse | 5.5 | 5.267 | xdut.xls.xmfs | receiver_slew, ss_125, HS ramp | 161.500 |
-| nfet_g5v0d10v5 | drain junction reverse | 10.5 | 10.047 | xdut.xls.xmr | receiver, tt_m40, HS = 5 V | 60.090 |
+| nfet_g5v0d10v5 | gate-source | 5.5 | 5.239 | xdut.xpf.xmbsn | receiver_slew, ss_125, HS ramp | 161.500 |
+| nfet_g5v0d10v5 | gate-body | 5.5 | 5.239 | xdut.xpf.xmbsn | receiver_slew, ss_125, HS ramp | 161.500 |
+| nfet_g5v0d10v5 | gate-drain | 10.5 | 10.040 | xdut.xls.xms | receiver_slew, ff_125, HS ramp | 160.370 |
+| nfet_g5v0d10v5 | drain-source | 10.5 | 10.043 | xdut.xls.xmr | receiver, tt_m40, HS = 5 V | 60.090 |
+| nfet_g5v0d10v5 | source junction reverse | 5.5 | 5.239 | xdut.xls.xmfs | receiver_slew, ss_125, HS ramp | 161.500 |
+| nfet_g5v0d10v5 | drain junction reverse | 10.5 | 10.043 | xdut.xls.xmr | receiver, tt_m40, HS = 5 V | 60.090 |
 | nfet_g5v0d10v5 | source junction forward | 0.3 | 0.000 | xdut.xls.xms | receiver, tt_27, HS = 0 V | 0.000 |
-| nfet_g5v0d10v5 | drain junction forward | 0.3 | 0.276 | xdut.xpf.xmbsn | receiver, ss_m40, HS = 5 V | 10.170 |
-| nfet_g5v0d10v5 | drain junction forward under HS ramps (junction clamps) | 0.3, not judged | -0.250 | xdut.xpf.xmcls | receiver_slew, ff_125, HS ramp | 121.500 |
-| pfet_g5v0d10v5 | gate-source | 5.5 | 5.276 | xdut.xpf.xmarp0 | receiver, ss_m40, HS = 5 V | 10.170 |
-| pfet_g5v0d10v5 | gate-body | 5.5 | 5.276 | xdut.xpf.xmarp0 | receiver, ss_m40, HS = 5 V | 10.170 |
-| pfet_g5v0d10v5 | gate-drain | 10.5 | 5.272 | xdut.xpf.xmarp0 | receiver, ss_m40, HS = 5 V | 10.170 |
-| pfet_g5v0d10v5 | drain-source | 10.5 | 5.602 | xdut.xpf.xmasp1 | receiver_slew, ff_m40, HS ramp | 161.506 |
-| pfet_g5v0d10v5 | source junction reverse | 5.5 | 4.275 | xdut.xrx.xrs.xml3p2 | high_side, tt_125, HS = 5 V | 21.273 |
-| pfet_g5v0d10v5 | drain junction reverse | 10.5 | 5.276 | xdut.xpf.xmbsp | receiver, ss_m40, HS = 5 V | 10.170 |
-| pfet_g5v0d10v5 | source junction forward | 0.3 | 0.603 | xdut.xpf.xmasp1 | receiver_slew, ff_m40, HS ramp | 161.500 |
-| pfet_g5v0d10v5 | drain junction forward | 0.3 | 0.603 | xdut.xpf.xmasp0 | receiver_slew, ff_m40, HS ramp | 161.500 |
-| pfet_g5v0d10v5 | drain junction forward under HS ramps (junction clamps) | 0.3, not judged | 0.267 | xdut.xpf.xmchs | receiver_slew, ss_125, HS ramp | 161.500 |
-| nfet_01v8 | gate-source | 1.95 | 2.007 | xdut.xpg.xr.x3 | high_side, ff_m40, HS = 0 V | 228.141 |
-| nfet_01v8 | gate-body | 1.95 | 1.950 | xdut.xpg.xr.x3 | high_side, ff_m40, HS = 0 V | 228.141 |
-| nfet_01v8 | gate-drain | 1.95 | 2.064 | xdut.xpg.xr.x3 | high_side, ff_m40, HS = 0 V | 228.141 |
-| nfet_01v8 | drain-source | 1.95 | 2.222 | xdut.xpg.xs.x3 | high_side, tt_m40, HS = 5 V | 228.422 |
-| nfet_01v8 | source junction reverse | 1.95 | 1.950 | xdut.xpg.xr.x6 | high_side, ff_m40, HS = 0 V | 228.141 |
-| nfet_01v8 | drain junction reverse | 1.95 | 1.898 | xdut.xpg.xr.x3 | high_side, ss_m40, HS = 5 V | 228.987 |
-| nfet_01v8 | source junction forward | 0.3 | 0.420 | xdut.xin.xg.x2 | high_side, tt_m40, HS = 5 V | 228.422 |
-| nfet_01v8 | drain junction forward | 0.3 | 0.420 | xdut.xin.xg.x9 | high_side, tt_m40, HS = 5 V | 228.422 |
-| pfet_01v8_hvt | gate-source | 1.95 | 2.064 | xdut.xpg.xr.x5 | high_side, ff_m40, HS = 0 V | 228.141 |
+| nfet_g5v0d10v5 | drain junction forward | 0.3 | 0.280 | xdut.xpf.xmbsn | receiver, ss_m40, HS = 5 V | 10.170 |
+| nfet_g5v0d10v5 | drain junction forward under HS ramps (junction clamps) | 0.3, not judged | -0.364 | xdut.xpf.xmcls | receiver_slew, ff_125, HS ramp | 121.500 |
+| pfet_g5v0d10v5 | gate-source | 5.5 | 5.280 | xdut.xpf.xmarp0 | receiver, ss_m40, HS = 5 V | 10.170 |
+| pfet_g5v0d10v5 | gate-body | 5.5 | 5.280 | xdut.xpf.xmarp0 | receiver, ss_m40, HS = 5 V | 10.170 |
+| pfet_g5v0d10v5 | gate-drain | 10.5 | 5.273 | xdut.xpf.xmarp0 | receiver, ss_m40, HS = 5 V | 10.170 |
+| pfet_g5v0d10v5 | drain-source | 10.5 | 5.597 | xdut.xpf.xmasp1 | receiver_slew, ff_m40, HS ramp | 161.506 |
+| pfet_g5v0d10v5 | source junction reverse | 5.5 | 4.275 | xdut.xrx.xrs.xml3p2 | high_side, tt_125, HS = 5 V | 21.276 |
+| pfet_g5v0d10v5 | drain junction reverse | 10.5 | 5.280 | xdut.xpf.xmbsp | receiver, ss_m40, HS = 5 V | 10.170 |
+| pfet_g5v0d10v5 | source junction forward | 0.3 | 0.597 | xdut.xpf.xmasp1 | receiver_slew, ff_m40, HS ramp | 161.500 |
+| pfet_g5v0d10v5 | drain junction forward | 0.3 | 0.597 | xdut.xpf.xmasp0 | receiver_slew, ff_m40, HS ramp | 161.500 |
+| pfet_g5v0d10v5 | drain junction forward under HS ramps (junction clamps) | 0.3, not judged | 0.239 | xdut.xpf.xmchs | receiver_slew, ss_125, HS ramp | 161.500 |
+| nfet_01v8 | gate-source | 1.95 | 2.007 | xdut.xpg.xr.x3 | high_side, ff_m40, HS = 5 V | 134.121 |
+| nfet_01v8 | gate-body | 1.95 | 1.947 | xdut.xpg.xr.x3 | high_side, ff_m40, HS = 5 V | 134.121 |
+| nfet_01v8 | gate-drain | 1.95 | 2.067 | xdut.xpg.xr.x3 | high_side, ff_m40, HS = 5 V | 134.121 |
+| nfet_01v8 | drain-source | 1.95 | 2.177 | xdut.xpg.xs.x3 | high_side, tt_m40, HS = 5 V | 68.534 |
+| nfet_01v8 | source junction reverse | 1.95 | 1.947 | xdut.xpg.xr.x6 | high_side, ff_m40, HS = 5 V | 134.121 |
+| nfet_01v8 | drain junction reverse | 1.95 | 1.902 | xdut.xpg.xr.x3 | high_side, ss_m40, HS = 5 V | 227.887 |
+| nfet_01v8 | source junction forward | 0.3 | 0.385 | xdut.xpg.xs.x3 | high_side, ff_m40, HS = 5 V | 226.950 |
+| nfet_01v8 | drain junction forward | 0.3 | 0.385 | xdut.xpg.xs.x7 | high_side, ff_m40, HS = 5 V | 226.950 |
+| pfet_01v8_hvt | gate-source | 1.95 | 2.067 | xdut.xpg.xr.x5 | high_side, ff_m40, HS = 5 V | 134.121 |
 | pfet_01v8_hvt | gate-body | 1.95 | 1.970 | xdut.xpg.xr.x1 | high_side, ff_125, HS = 0 V | 106.523 |
-| pfet_01v8_hvt | gate-drain | 1.95 | 1.980 | xdut.xpg.xr.x4 | high_side, ff_125, HS = 0 V | 225.531 |
+| pfet_01v8_hvt | gate-drain | 1.95 | 1.976 | xdut.xpg.xr.x4 | high_side, ff_125, HS = 0 V | 193.771 |
 | pfet_01v8_hvt | drain-source | 1.95 | 2.167 | xdut.xin.xg.x6 | high_side, ff_m40, HS = 0 V | 18.399 |
 | pfet_01v8_hvt | source junction reverse | 1.95 | 1.970 | xdut.xpg.xr.x5 | high_side, ff_125, HS = 0 V | 106.523 |
 | pfet_01v8_hvt | drain junction reverse | 1.95 | 1.970 | xdut.xpg.xr.x0 | high_side, ff_125, HS = 0 V | 106.523 |
 | pfet_01v8_hvt | source junction forward | 0.1 | 0.373 | xdut.xin.xg.x12 | high_side, ff_m40, HS = 0 V | 18.200 |
 | pfet_01v8_hvt | drain junction forward | 0.1 | 0.373 | xdut.xin.xg.x13 | high_side, ff_m40, HS = 0 V | 18.200 |
-| res_high_po | r0-r1 | 5 | 4.754 | xdut.xrx.xpf.xrfr | high_side, ff_m40, HS = 5 V | 1.734 |
+| res_high_po | r0-r1 | 5 | 4.733 | xdut.xrx.xpf.xrfr | high_side, ff_m40, HS = 5 V | 1.736 |
 | res_high_po | body to r0 | none | 10.000 | xdut.xls.xrs | receiver, tt_27, HS = 5 V | 0.000 |
-| res_high_po | body to r1 | none | 10.047 | xdut.xls.xrr | receiver, tt_m40, HS = 5 V | 60.090 |
-| cap_mim_m3_1 | c0-c1 | 5 | 5.003 | xdut.xpf.xcfr | receiver, ss_125_low, HS = 5 V | 1.206 |
+| res_high_po | body to r1 | none | 10.043 | xdut.xls.xrr | receiver, tt_m40, HS = 5 V | 60.090 |
+| cap_mim_m3_1 | c0-c1 | 5 | 5.002 | xdut.xpf.xcfr | receiver, ff_125, HS = 5 V | 1.200 |
 
-## Excesses: 47
+## Excesses: 49
 
-- xdut.xpf.xmasp1 (sky130_fd_pr__pfet_g5v0d10v5) source junction forward 0.603 V, past its 0.3 V, at receiver_slew, ff_m40, HS ramp, t = 161.500 ns (past in 24 of 40 runs), open on signoff/pending: *.xpf.xma?p1 source junction forward up to 0.61 V (pending:71)
-- xdut.xrx.xpf.xmasp1 (sky130_fd_pr__pfet_g5v0d10v5) source junction forward 0.595 V, past its 0.3 V, at high_side, tt_m40, HS = 5 V, t = 1.944 ns (past in 16 of 40 runs), open on signoff/pending: *.xpf.xma?p1 source junction forward up to 0.61 V (pending:71)
-- xdut.xpf.xmarp1 (sky130_fd_pr__pfet_g5v0d10v5) source junction forward 0.577 V, past its 0.3 V, at receiver, tt_m40, HS = 5 V, t = 10.450 ns (past in 24 of 40 runs), open on signoff/pending: *.xpf.xma?p1 source junction forward up to 0.61 V (pending:71)
-- xdut.xrx.xpf.xmarp1 (sky130_fd_pr__pfet_g5v0d10v5) source junction forward 0.548 V, past its 0.3 V, at high_side, ff_m40, HS = 5 V, t = 18.712 ns (past in 16 of 40 runs), open on signoff/pending: *.xpf.xma?p1 source junction forward up to 0.61 V (pending:71)
-- xdut.xpf.xmasp0 (sky130_fd_pr__pfet_g5v0d10v5) drain junction forward 0.603 V, past its 0.3 V, at receiver_slew, ff_m40, HS ramp, t = 161.500 ns (past in 24 of 40 runs), open on signoff/pending: *.xpf.xma?p0 drain junction forward up to 0.61 V (pending:71)
-- xdut.xrx.xpf.xmasp0 (sky130_fd_pr__pfet_g5v0d10v5) drain junction forward 0.595 V, past its 0.3 V, at high_side, tt_m40, HS = 5 V, t = 1.944 ns (past in 16 of 40 runs), open on signoff/pending: *.xpf.xma?p0 drain junction forward up to 0.61 V (pending:71)
-- xdut.xpf.xmarp0 (sky130_fd_pr__pfet_g5v0d10v5) drain junction forward 0.577 V, past its 0.3 V, at receiver, tt_m40, HS = 5 V, t = 10.450 ns (past in 24 of 40 runs), open on signoff/pending: *.xpf.xma?p0 drain junction forward up to 0.61 V (pending:71)
-- xdut.xrx.xpf.xmarp0 (sky130_fd_pr__pfet_g5v0d10v5) drain junction forward 0.548 V, past its 0.3 V, at high_side, ff_m40, HS = 5 V, t = 18.712 ns (past in 16 of 40 runs), open on signoff/pending: *.xpf.xma?p0 drain junction forward up to 0.61 V (pending:71)
-- xdut.xpg.xr.x3 (sky130_fd_pr__nfet_01v8) gate-source 2.007 V, past its 1.95 V, at high_side, ff_m40, HS = 0 V, t = 228.141 ns (past in 3 of 40 runs), open on signoff/pending: *.xpg.* gate-source up to 2.07 V (pending:69)
-- xdut.xpg.xr.x6 (sky130_fd_pr__nfet_01v8) gate-source 1.980 V, past its 1.95 V, at high_side, ff_125, HS = 0 V, t = 225.531 ns (past in 3 of 40 runs), open on signoff/pending: *.xpg.* gate-source up to 2.07 V (pending:69)
-- xdut.xpg.xr.x3 (sky130_fd_pr__nfet_01v8) gate-drain 2.064 V, past its 1.95 V, at high_side, ff_m40, HS = 0 V, t = 228.141 ns (past in 4 of 40 runs), open on signoff/pending: *.xpg.* gate-drain up to 2.07 V (pending:69)
-- xdut.xpg.xs.x3 (sky130_fd_pr__nfet_01v8) drain-source 2.222 V, past its 1.95 V, at high_side, tt_m40, HS = 5 V, t = 228.422 ns (past in 16 of 40 runs), open on signoff/pending: *.xpg.* drain-source up to 2.23 V (pending:69)
-- xdut.xin.xg.x2 (sky130_fd_pr__nfet_01v8) drain-source 2.222 V, past its 1.95 V, at high_side, tt_m40, HS = 5 V, t = 166.426 ns (past in 15 of 40 runs), open on signoff/pending: *.xin.* drain-source up to 2.23 V (pending:69)
+- xdut.xpf.xmasp1 (sky130_fd_pr__pfet_g5v0d10v5) source junction forward 0.597 V, past its 0.3 V, at receiver_slew, ff_m40, HS ramp, t = 161.500 ns (past in 24 of 40 runs), open on signoff/pending: *.xpf.xma?p1 source junction forward up to 0.61 V (pending:71)
+- xdut.xrx.xpf.xmasp1 (sky130_fd_pr__pfet_g5v0d10v5) source junction forward 0.585 V, past its 0.3 V, at high_side, ff_m40, HS = 5 V, t = 196.398 ns (past in 16 of 40 runs), open on signoff/pending: *.xpf.xma?p1 source junction forward up to 0.61 V (pending:71)
+- xdut.xpf.xmarp1 (sky130_fd_pr__pfet_g5v0d10v5) source junction forward 0.573 V, past its 0.3 V, at receiver, tt_m40, HS = 5 V, t = 10.450 ns (past in 24 of 40 runs), open on signoff/pending: *.xpf.xma?p1 source junction forward up to 0.61 V (pending:71)
+- xdut.xrx.xpf.xmarp1 (sky130_fd_pr__pfet_g5v0d10v5) source junction forward 0.549 V, past its 0.3 V, at high_side, ff_m40, HS = 5 V, t = 18.708 ns (past in 16 of 40 runs), open on signoff/pending: *.xpf.xma?p1 source junction forward up to 0.61 V (pending:71)
+- xdut.xpf.xmasp0 (sky130_fd_pr__pfet_g5v0d10v5) drain junction forward 0.597 V, past its 0.3 V, at receiver_slew, ff_m40, HS ramp, t = 161.500 ns (past in 24 of 40 runs), open on signoff/pending: *.xpf.xma?p0 drain junction forward up to 0.61 V (pending:71)
+- xdut.xrx.xpf.xmasp0 (sky130_fd_pr__pfet_g5v0d10v5) drain junction forward 0.585 V, past its 0.3 V, at high_side, ff_m40, HS = 5 V, t = 196.398 ns (past in 16 of 40 runs), open on signoff/pending: *.xpf.xma?p0 drain junction forward up to 0.61 V (pending:71)
+- xdut.xpf.xmarp0 (sky130_fd_pr__pfet_g5v0d10v5) drain junction forward 0.573 V, past its 0.3 V, at receiver, tt_m40, HS = 5 V, t = 10.450 ns (past in 24 of 40 runs), open on signoff/pending: *.xpf.xma?p0 drain junction forward up to 0.61 V (pending:71)
+- xdut.xrx.xpf.xmarp0 (sky130_fd_pr__pfet_g5v0d10v5) drain junction forward 0.549 V, past its 0.3 V, at high_side, ff_m40, HS = 5 V, t = 18.708 ns (past in 16 of 40 runs), open on signoff/pending: *.xpf.xma?p0 drain junction forward up to 0.61 V (pending:71)
+- xdut.xpg.xr.x3 (sky130_fd_pr__nfet_01v8) gate-source 2.007 V, past its 1.95 V, at high_side, ff_m40, HS = 5 V, t = 134.121 ns (past in 4 of 40 runs), open on signoff/pending: *.xpg.* gate-source up to 2.07 V (pending:69)
+- xdut.xpg.xr.x6 (sky130_fd_pr__nfet_01v8) gate-source 1.976 V, past its 1.95 V, at high_side, ff_125, HS = 0 V, t = 193.771 ns (past in 3 of 40 runs), open on signoff/pending: *.xpg.* gate-source up to 2.07 V (pending:69)
+- xdut.xpg.xr.x3 (sky130_fd_pr__nfet_01v8) gate-drain 2.067 V, past its 1.95 V, at high_side, ff_m40, HS = 5 V, t = 134.121 ns (past in 6 of 40 runs), open on signoff/pending: *.xpg.* gate-drain up to 2.07 V (pending:69)
+- xdut.xpg.xs.x3 (sky130_fd_pr__nfet_01v8) drain-source 2.177 V, past its 1.95 V, at high_side, tt_m40, HS = 5 V, t = 68.534 ns (past in 15 of 40 runs), open on signoff/pending: *.xpg.* drain-source up to 2.23 V (pending:69)
+- xdut.xin.xg.x2 (sky130_fd_pr__nfet_01v8) drain-source 2.171 V, past its 1.95 V, at high_side, tt_m40, HS = 0 V, t = 68.534 ns (past in 15 of 40 runs), open on signoff/pending: *.xin.* drain-source up to 2.23 V (pending:69)
 - xdut.xin.xg.x1 (sky130_fd_pr__nfet_01v8) drain-source 2.140 V, past its 1.95 V, at high_side, ff_m40, HS = 5 V, t = 68.516 ns (past in 16 of 40 runs), open on signoff/pending: *.xin.* drain-source up to 2.23 V (pending:69)
-- xdut.xin.xg.x2 (sky130_fd_pr__nfet_01v8) source junction forward 0.420 V, past its 0.3 V, at high_side, tt_m40, HS = 5 V, t = 228.422 ns (past in 10 of 40 runs), open on signoff/pending: *.xin.* source junction forward up to 0.43 V (pending:69)
-- xdut.xpg.xs.x3 (sky130_fd_pr__nfet_01v8) source junction forward 0.419 V, past its 0.3 V, at high_side, tt_m40, HS = 5 V, t = 228.422 ns (past in 10 of 40 runs), open on signoff/pending: *.xpg.* source junction forward up to 0.43 V (pending:69)
+- xdut.xpg.xs.x3 (sky130_fd_pr__nfet_01v8) source junction forward 0.385 V, past its 0.3 V, at high_side, ff_m40, HS = 5 V, t = 226.950 ns (past in 10 of 40 runs), open on signoff/pending: *.xpg.* source junction forward up to 0.43 V (pending:69)
+- xdut.xin.xg.x2 (sky130_fd_pr__nfet_01v8) source junction forward 0.384 V, past its 0.3 V, at high_side, ff_m40, HS = 5 V, t = 226.950 ns (past in 10 of 40 runs), open on signoff/pending: *.xin.* source junction forward up to 0.43 V (pending:69)
 - xdut.xin.xg.x4 (sky130_fd_pr__nfet_01v8) source junction forward 0.313 V, past its 0.3 V, at high_side, ff_m40, HS = 5 V, t = 68.200 ns (past in 2 of 40 runs), open on signoff/pending: *.xin.* source junction forward up to 0.43 V (pending:69)
-- xdut.xin.xg.x9 (sky130_fd_pr__nfet_01v8) drain junction forward 0.420 V, past its 0.3 V, at high_side, tt_m40, HS = 5 V, t = 228.422 ns (past in 10 of 40 runs), open on signoff/pending: *.xin.* drain junction forward up to 0.43 V (pending:69)
-- xdut.xpg.xs.x7 (sky130_fd_pr__nfet_01v8) drain junction forward 0.419 V, past its 0.3 V, at high_side, tt_m40, HS = 5 V, t = 228.422 ns (past in 10 of 40 runs), open on signoff/pending: *.xpg.* drain junction forward up to 0.43 V (pending:69)
+- xdut.xpg.xs.x7 (sky130_fd_pr__nfet_01v8) drain junction forward 0.385 V, past its 0.3 V, at high_side, ff_m40, HS = 5 V, t = 226.950 ns (past in 10 of 40 runs), open on signoff/pending: *.xpg.* drain junction forward up to 0.43 V (pending:69)
+- xdut.xin.xg.x9 (sky130_fd_pr__nfet_01v8) drain junction forward 0.384 V, past its 0.3 V, at high_side, ff_m40, HS = 5 V, t = 226.950 ns (past in 10 of 40 runs), open on signoff/pending: *.xin.* drain junction forward up to 0.43 V (pending:69)
 - xdut.xin.xg.x1 (sky130_fd_pr__nfet_01v8) drain junction forward 0.313 V, past its 0.3 V, at high_side, ff_m40, HS = 5 V, t = 68.200 ns (past in 2 of 40 runs), open on signoff/pending: *.xin.* drain junction forward up to 0.43 V (pending:69)
-- xdut.xpg.xr.x5 (sky130_fd_pr__pfet_01v8_hvt) gate-source 2.064 V, past its 1.95 V, at high_side, ff_m40, HS = 0 V, t = 228.141 ns (past in 4 of 40 runs), open on signoff/pending: *.xpg.* gate-source up to 2.07 V (pending:69)
+- xdut.xpg.xr.x5 (sky130_fd_pr__pfet_01v8_hvt) gate-source 2.067 V, past its 1.95 V, at high_side, ff_m40, HS = 5 V, t = 134.121 ns (past in 6 of 40 runs), open on signoff/pending: *.xpg.* gate-source up to 2.07 V (pending:69)
 - xdut.xpg.xr.x1 (sky130_fd_pr__pfet_01v8_hvt) gate-body 1.970 V, past its 1.95 V, at high_side, ff_125, HS = 0 V, t = 106.523 ns (past in 5 of 40 runs), open on signoff/pending: *.xpg.* gate-body up to 1.98 V (pending:69)
-- xdut.xpg.xs.x1 (sky130_fd_pr__pfet_01v8_hvt) gate-body 1.951 V, past its 1.95 V, at high_side, tt_m40, HS = 0 V, t = 18.450 ns (past in 1 of 40 runs), open on signoff/pending: *.xpg.* gate-body up to 1.98 V (pending:69)
-- xdut.xpg.xr.x4 (sky130_fd_pr__pfet_01v8_hvt) gate-drain 1.980 V, past its 1.95 V, at high_side, ff_125, HS = 0 V, t = 225.531 ns (past in 3 of 40 runs), open on signoff/pending: *.xpg.* gate-drain up to 2.07 V (pending:69)
+- xdut.xpg.xs.x1 (sky130_fd_pr__pfet_01v8_hvt) gate-body 1.951 V, past its 1.95 V, at high_side, tt_m40, HS = 0 V, t = 124.450 ns (past in 1 of 40 runs), open on signoff/pending: *.xpg.* gate-body up to 1.98 V (pending:69)
+- xdut.xpg.xr.x4 (sky130_fd_pr__pfet_01v8_hvt) gate-drain 1.976 V, past its 1.95 V, at high_side, ff_125, HS = 0 V, t = 193.771 ns (past in 3 of 40 runs), open on signoff/pending: *.xpg.* gate-drain up to 2.07 V (pending:69)
 - xdut.xpg.xr.x1 (sky130_fd_pr__pfet_01v8_hvt) gate-drain 1.970 V, past its 1.95 V, at high_side, ff_125, HS = 0 V, t = 106.523 ns (past in 5 of 40 runs), open on signoff/pending: *.xpg.* gate-drain up to 2.07 V (pending:69)
-- xdut.xpg.xr.x0 (sky130_fd_pr__pfet_01v8_hvt) gate-drain 1.968 V, past its 1.95 V, at high_side, ff_125, HS = 0 V, t = 106.523 ns (past in 3 of 40 runs), open on signoff/pending: *.xpg.* gate-drain up to 2.07 V (pending:69)
-- xdut.xpg.xs.x0 (sky130_fd_pr__pfet_01v8_hvt) gate-drain 1.955 V, past its 1.95 V, at high_side, tt_m40, HS = 0 V, t = 18.450 ns (past in 2 of 40 runs), open on signoff/pending: *.xpg.* gate-drain up to 2.07 V (pending:69)
-- xdut.xpg.xs.x1 (sky130_fd_pr__pfet_01v8_hvt) gate-drain 1.951 V, past its 1.95 V, at high_side, tt_m40, HS = 0 V, t = 18.450 ns (past in 1 of 40 runs), open on signoff/pending: *.xpg.* gate-drain up to 2.07 V (pending:69)
+- xdut.xpg.xr.x0 (sky130_fd_pr__pfet_01v8_hvt) gate-drain 1.968 V, past its 1.95 V, at high_side, ff_125, HS = 0 V, t = 106.523 ns (past in 2 of 40 runs), open on signoff/pending: *.xpg.* gate-drain up to 2.07 V (pending:69)
+- xdut.xpg.xs.x0 (sky130_fd_pr__pfet_01v8_hvt) gate-drain 1.955 V, past its 1.95 V, at high_side, tt_m40, HS = 0 V, t = 124.450 ns (past in 2 of 40 runs), open on signoff/pending: *.xpg.* gate-drain up to 2.07 V (pending:69)
+- xdut.xpg.xs.x1 (sky130_fd_pr__pfet_01v8_hvt) gate-drain 1.951 V, past its 1.95 V, at high_side, tt_m40, HS = 0 V, t = 124.450 ns (past in 1 of 40 runs), open on signoff/pending: *.xpg.* gate-drain up to 2.07 V (pending:69)
 - xdut.xin.xg.x6 (sky130_fd_pr__pfet_01v8_hvt) drain-source 2.167 V, past its 1.95 V, at high_side, ff_m40, HS = 0 V, t = 18.399 ns (past in 16 of 40 runs), open on signoff/pending: *.xin.* drain-source up to 2.23 V (pending:69)
-- xdut.xin.xg.x13 (sky130_fd_pr__pfet_01v8_hvt) drain-source 2.157 V, past its 1.95 V, at high_side, tt_27, HS = 0 V, t = 155.450 ns (past in 16 of 40 runs), open on signoff/pending: *.xin.* drain-source up to 2.23 V (pending:69)
+- xdut.xin.xg.x13 (sky130_fd_pr__pfet_01v8_hvt) drain-source 2.158 V, past its 1.95 V, at high_side, tt_27, HS = 0 V, t = 86.450 ns (past in 16 of 40 runs), open on signoff/pending: *.xin.* drain-source up to 2.23 V (pending:69)
 - xdut.xpg.xr.x0 (sky130_fd_pr__pfet_01v8_hvt) drain-source 1.970 V, past its 1.95 V, at high_side, ff_125, HS = 0 V, t = 106.523 ns (past in 5 of 40 runs), open on signoff/pending: *.xpg.* drain-source up to 2.23 V (pending:69)
 - xdut.xpg.xr.x5 (sky130_fd_pr__pfet_01v8_hvt) drain-source 1.970 V, past its 1.95 V, at high_side, ff_125, HS = 0 V, t = 106.523 ns (past in 5 of 40 runs), open on signoff/pending: *.xpg.* drain-source up to 2.23 V (pending:69)
-- xdut.xpg.xs.x1 (sky130_fd_pr__pfet_01v8_hvt) drain-source 1.952 V, past its 1.95 V, at high_side, tt_27, HS = 0 V, t = 131.358 ns (past in 1 of 40 runs), open on signoff/pending: *.xpg.* drain-source up to 2.23 V (pending:69)
-- xdut.xpg.xs.x0 (sky130_fd_pr__pfet_01v8_hvt) drain-source 1.951 V, past its 1.95 V, at high_side, tt_m40, HS = 0 V, t = 18.450 ns (past in 1 of 40 runs), open on signoff/pending: *.xpg.* drain-source up to 2.23 V (pending:69)
-- xdut.xpg.xs.x5 (sky130_fd_pr__pfet_01v8_hvt) drain-source 1.951 V, past its 1.95 V, at high_side, tt_m40, HS = 0 V, t = 18.450 ns (past in 1 of 40 runs), open on signoff/pending: *.xpg.* drain-source up to 2.23 V (pending:69)
+- xdut.xpg.xs.x1 (sky130_fd_pr__pfet_01v8_hvt) drain-source 1.953 V, past its 1.95 V, at high_side, tt_27, HS = 0 V, t = 25.378 ns (past in 1 of 40 runs), open on signoff/pending: *.xpg.* drain-source up to 2.23 V (pending:69)
+- xdut.xpg.xs.x0 (sky130_fd_pr__pfet_01v8_hvt) drain-source 1.951 V, past its 1.95 V, at high_side, tt_m40, HS = 0 V, t = 124.450 ns (past in 1 of 40 runs), open on signoff/pending: *.xpg.* drain-source up to 2.23 V (pending:69)
+- xdut.xpg.xs.x5 (sky130_fd_pr__pfet_01v8_hvt) drain-source 1.951 V, past its 1.95 V, at high_side, tt_m40, HS = 0 V, t = 124.450 ns (past in 1 of 40 runs), open on signoff/pending: *.xpg.* drain-source up to 2.23 V (pending:69)
 - xdut.xpg.xr.x5 (sky130_fd_pr__pfet_01v8_hvt) source junction reverse 1.970 V, past its 1.95 V, at high_side, ff_125, HS = 0 V, t = 106.523 ns (past in 5 of 40 runs), open on signoff/pending: *.xpg.* source junction reverse up to 1.98 V (pending:69)
-- xdut.xpg.xs.x1 (sky130_fd_pr__pfet_01v8_hvt) source junction reverse 1.952 V, past its 1.95 V, at high_side, tt_27, HS = 0 V, t = 131.358 ns (past in 1 of 40 runs), open on signoff/pending: *.xpg.* source junction reverse up to 1.98 V (pending:69)
-- xdut.xpg.xs.x5 (sky130_fd_pr__pfet_01v8_hvt) source junction reverse 1.951 V, past its 1.95 V, at high_side, tt_m40, HS = 0 V, t = 18.450 ns (past in 1 of 40 runs), open on signoff/pending: *.xpg.* source junction reverse up to 1.98 V (pending:69)
+- xdut.xpg.xs.x1 (sky130_fd_pr__pfet_01v8_hvt) source junction reverse 1.953 V, past its 1.95 V, at high_side, tt_27, HS = 0 V, t = 25.378 ns (past in 1 of 40 runs), open on signoff/pending: *.xpg.* source junction reverse up to 1.98 V (pending:69)
+- xdut.xpg.xs.x5 (sky130_fd_pr__pfet_01v8_hvt) source junction reverse 1.951 V, past its 1.95 V, at high_side, tt_m40, HS = 0 V, t = 124.450 ns (past in 1 of 40 runs), open on signoff/pending: *.xpg.* source junction reverse up to 1.98 V (pending:69)
 - xdut.xpg.xr.x0 (sky130_fd_pr__pfet_01v8_hvt) drain junction reverse 1.970 V, past its 1.95 V, at high_side, ff_125, HS = 0 V, t = 106.523 ns (past in 5 of 40 runs), open on signoff/pending: *.xpg.* drain junction reverse up to 1.98 V (pending:69)
-- xdut.xpg.xs.x0 (sky130_fd_pr__pfet_01v8_hvt) drain junction reverse 1.951 V, past its 1.95 V, at high_side, tt_m40, HS = 0 V, t = 18.450 ns (past in 1 of 40 runs), open on signoff/pending: *.xpg.* drain junction reverse up to 1.98 V (pending:69)
+- xdut.xpg.xs.x0 (sky130_fd_pr__pfet_01v8_hvt) drain junction reverse 1.951 V, past its 1.95 V, at high_side, tt_m40, HS = 0 V, t = 124.450 ns (past in 1 of 40 runs), open on signoff/pending: *.xpg.* drain junction reverse up to 1.98 V (pending:69)
 - xdut.xin.xg.x12 (sky130_fd_pr__pfet_01v8_hvt) source junction forward 0.373 V, past its 0.1 V, at high_side, ff_m40, HS = 0 V, t = 18.200 ns (past in 16 of 40 runs), open on signoff/pending: *.xin.* source junction forward up to 0.43 V (pending:69)
 - xdut.xin.xg.x6 (sky130_fd_pr__pfet_01v8_hvt) source junction forward 0.367 V, past its 0.1 V, at high_side, ff_m40, HS = 0 V, t = 18.399 ns (past in 16 of 40 runs), open on signoff/pending: *.xin.* source junction forward up to 0.43 V (pending:69)
+- xdut.xpg.xr.x5 (sky130_fd_pr__pfet_01v8_hvt) source junction forward 0.102 V, past its 0.1 V, at high_side, ss_m40, HS = 5 V, t = 227.887 ns (past in 1 of 40 runs), open on signoff/pending: *.xpg.* source junction forward up to 0.43 V (pending:69)
 - xdut.xin.xg.x13 (sky130_fd_pr__pfet_01v8_hvt) drain junction forward 0.373 V, past its 0.1 V, at high_side, ff_m40, HS = 0 V, t = 18.200 ns (past in 16 of 40 runs), open on signoff/pending: *.xin.* drain junction forward up to 0.43 V (pending:69)
 - xdut.xin.xg.x7 (sky130_fd_pr__pfet_01v8_hvt) drain junction forward 0.367 V, past its 0.1 V, at high_side, ff_m40, HS = 0 V, t = 18.399 ns (past in 16 of 40 runs), open on signoff/pending: *.xin.* drain junction forward up to 0.43 V (pending:69)
-- xdut.xpg.xr.x4 (sky130_fd_pr__pfet_01v8_hvt) drain junction forward 0.150 V, past its 0.1 V, at high_side, ff_m40, HS = 0 V, t = 228.141 ns (past in 7 of 40 runs), open on signoff/pending: *.xpg.* drain junction forward up to 0.43 V (pending:69)
-- xdut.xpg.xs.x4 (sky130_fd_pr__pfet_01v8_hvt) drain junction forward 0.107 V, past its 0.1 V, at high_side, ff_125, HS = 0 V, t = 111.816 ns (past in 1 of 40 runs), open on signoff/pending: *.xpg.* drain junction forward up to 0.43 V (pending:69)
-- xdut.xpf.xcfr (sky130_fd_pr__cap_mim_m3_1) c0-c1 5.003 V, past its 5 V, at receiver, ss_125_low, HS = 5 V, t = 1.206 ns (past in 12 of 40 runs), open on signoff/pending: *.xpf.xcf? c0-c1 up to 5.01 V (pending:71)
+- xdut.xpg.xr.x4 (sky130_fd_pr__pfet_01v8_hvt) drain junction forward 0.147 V, past its 0.1 V, at high_side, ff_m40, HS = 5 V, t = 134.121 ns (past in 6 of 40 runs), open on signoff/pending: *.xpg.* drain junction forward up to 0.43 V (pending:69)
+- xdut.xpg.xr.x0 (sky130_fd_pr__pfet_01v8_hvt) drain junction forward 0.102 V, past its 0.1 V, at high_side, ss_m40, HS = 5 V, t = 227.887 ns (past in 1 of 40 runs), open on signoff/pending: *.xpg.* drain junction forward up to 0.43 V (pending:69)
+- xdut.xpg.xs.x4 (sky130_fd_pr__pfet_01v8_hvt) drain junction forward 0.101 V, past its 0.1 V, at high_side, ff_125, HS = 0 V, t = 111.824 ns (past in 1 of 40 runs), open on signoff/pending: *.xpg.* drain junction forward up to 0.43 V (pending:69)
+- xdut.xpf.xcfr (sky130_fd_pr__cap_mim_m3_1) c0-c1 5.002 V, past its 5 V, at receiver, ff_125, HS = 5 V, t = 1.200 ns (past in 8 of 40 runs), open on signoff/pending: *.xpf.xcf? c0-c1 up to 5.01 V (pending:71)
 
-Result: OPEN (47 excesses, each on signoff/pending)
+Result: OPEN (49 excesses, each on signoff/pending)
