@@ -35,10 +35,16 @@ def test_lidar_pulse_loads():
     assert c.freq == pytest.approx(10e6, rel=1e-12)
     assert (c.vcc, c.vboot) == (pytest.approx(5.0), pytest.approx(5.0))
     assert c.vdd == pytest.approx(1.8)
+    assert (c.vdd_low, c.vboot_low) == (pytest.approx(1.62), pytest.approx(4.5))
     assert c.edge_limit == pytest.approx(4e-9)  # ho_rise max
     assert c.l_um == pytest.approx(0.5) and c.first_wn_um == pytest.approx(1.0) and c.finger_max_um == pytest.approx(5.0)
     assert c.input_edge == pytest.approx(0.4e-9)
     assert [corner.name for corner in c.corners] == CORNERS
+    r = c.receiver
+    assert r.pair_w_um == 4.0
+    assert (r.limiter_diode_w_um, r.limiter_diode_l_um) == (2.0, 0.5)
+    assert (r.limiter_bias_w_um, r.limiter_bias_l_um, r.limiter_bias_count) == (0.42, 20.0, 3)
+    assert (r.clamp_margin, r.ref_droop) == (pytest.approx(0.3), pytest.approx(0.15))
 
 
 @pytest.mark.parametrize("case, words", [
@@ -49,6 +55,31 @@ def test_lidar_pulse_loads():
 ])
 def test_bad_case_raises_naming_the_key(case, words):
     fails(CASES / case, *words)
+
+
+# each broken case is configs/lidar_pulse.toml with one key broken: put back, the case loads
+@pytest.mark.parametrize("case, broken, restored", [
+    ("missing_cload.toml", '[load]\n', '[load]\ncload = "10 pF"\n'),
+    ("wrong_unit_cload.toml", 'cload = "10 pV"', 'cload = "10 pF"'),
+    ("zero_cload.toml", 'cload = "0 pF"', 'cload = "10 pF"'),
+    ("negative_cload.toml", 'cload = "-1 pF"', 'cload = "10 pF"'),
+    ("not_toml.toml", 'spec = "signoff/lidar_pulse.limits.toml\n', 'spec = "signoff/lidar_pulse.limits.toml"\n'),
+])
+def test_bad_case_fails_on_its_one_key_only(tmp_path, case, broken, restored):
+    text = (CASES / case).read_text()
+    assert text.count(broken) == 1
+    path = tmp_path / case
+    path.write_text(text.replace(broken, restored))
+    assert config.load(path) == config.load(LIDAR)
+
+
+def test_heavy_load_is_lidar_pulse_at_50_pf():
+    heavy, lidar = config.load(CASES / "heavy_load.toml"), config.load(LIDAR)
+    assert heavy.name == "heavy_load"
+    assert heavy.cload == pytest.approx(50e-12, rel=1e-12)
+    assert (heavy.vdd_low, heavy.vboot_low) == (lidar.vdd_low, lidar.vboot_low)
+    assert heavy.receiver == lidar.receiver
+    assert heavy.pulse == lidar.pulse
 
 
 def test_file_that_is_not_toml_fails():
@@ -64,7 +95,7 @@ def test_missing_file_fails(tmp_path):
     ('vcc = "5 V"', 'vcc = "0 V"', "supplies.vcc"),
     ('vboot = "5 V"', 'vboot = "-5 V"', "supplies.vboot"),
     ('vdd = "1.8 V"', 'vdd = "0 V"', "supplies.vdd"),
-    ('l = "0.5 um"', 'l = "0 um"', "buffer.l"),
+    ('l = "0.5 um" ', 'l = "0 um" ', "buffer.l"),  # the trailing space leaves limiter_diode_l alone
     ('first_wn = "1 um"', 'first_wn = "0 um"', "buffer.first_wn"),
     ('finger_max = "5 um"', 'finger_max = "0 um"', "buffer.finger_max"),
     ('input_edge = "0.4 ns"', 'input_edge = "0 ns"', "buffer.input_edge"),
@@ -78,13 +109,74 @@ def test_each_quantity_at_its_bound_or_garbled_fails(tmp_path, old, new, key):
 
 @pytest.mark.parametrize("old, new, attribute, value", [
     ('vdd = "1.8 V"', 'vdd = "1 uV"', "vdd", 1e-6),
-    ('l = "0.5 um"', 'l = "1e-6 um"', "l_um", 1e-6),
+    ('l = "0.5 um" ', 'l = "1e-6 um" ', "l_um", 1e-6),
     ('first_wn = "1 um"', 'first_wn = "1 nm"', "first_wn_um", 1e-3),
     ('finger_max = "5 um"', 'finger_max = "1 nm"', "finger_max_um", 1e-3),
     ('input_edge = "0.4 ns"', 'input_edge = "1 fs"', "input_edge", 1e-15),
 ])
 def test_each_quantity_just_past_its_bound_loads(tmp_path, old, new, attribute, value):
     assert getattr(config.load(variant(tmp_path, old, new)), attribute) == pytest.approx(value, rel=1e-9)
+
+
+# the low supply and the swing limiter
+NEW_KEYS = [
+    ('vdd_low = "1.62 V"', "supplies.vdd_low", "vdd_low", "V", 1e-6),
+    ('vboot_low = "4.5 V"', "supplies.vboot_low", "vboot_low", "V", 1e-6),
+    ('limiter_diode_w = "2 um"', "receiver.limiter_diode_w", "limiter_diode_w_um", "um", 1e-4),
+    ('limiter_diode_l = "0.5 um"', "receiver.limiter_diode_l", "limiter_diode_l_um", "um", 1e-4),
+    ('limiter_bias_w = "0.42 um"', "receiver.limiter_bias_w", "limiter_bias_w_um", "um", 1e-4),
+    ('limiter_bias_l = "20 um"', "receiver.limiter_bias_l", "limiter_bias_l_um", "um", 1e-4),
+    ('clamp_margin = "0.3 V"', "receiver.clamp_margin", "clamp_margin", "V", 1e-6),
+    ('ref_droop = "0.15 V"', "receiver.ref_droop", "ref_droop", "V", 1e-6),
+]
+
+
+def loaded_value(path, attribute):
+    loaded = config.load(path)
+    return getattr(loaded, attribute) if hasattr(loaded, attribute) else getattr(loaded.receiver, attribute)
+
+
+@pytest.mark.parametrize("line, key, attribute, unit, least", NEW_KEYS, ids=[row[1] for row in NEW_KEYS])
+def test_new_key_missing_fails_naming_it(tmp_path, line, key, attribute, unit, least):
+    fails(variant(tmp_path, line + "\n", ""), f"missing key {key}")
+
+
+@pytest.mark.parametrize("line, key, attribute, unit, least", NEW_KEYS, ids=[row[1] for row in NEW_KEYS])
+@pytest.mark.parametrize("value", ["0 {unit}", "-1 {unit}", "1 A", "1e999 {unit}", "{unit}", 1.0],
+                         ids=["zero", "negative", "wrong-unit", "infinite", "no-number", "bare-number"])
+def test_new_key_at_its_bound_or_garbled_fails(tmp_path, line, key, attribute, unit, least, value):
+    name = line.split(" = ")[0]
+    written = f'"{value.format(unit=unit)}"' if isinstance(value, str) else repr(value)
+    fails(variant(tmp_path, line, f"{name} = {written}"), key)
+
+
+@pytest.mark.parametrize("line, key, attribute, unit, least", NEW_KEYS, ids=[row[1] for row in NEW_KEYS])
+def test_new_key_just_past_its_bound_loads(tmp_path, line, key, attribute, unit, least):
+    # a hair above zero; the widths and lengths are rounded to 1e-4 um, so 1e-4 um is their least
+    name = line.split(" = ")[0]
+    path = variant(tmp_path, line, f'{name} = "{least:g} {unit}"')
+    assert loaded_value(path, attribute) == pytest.approx(least, rel=1e-9)
+
+
+# the limiter's bias pfets in series, a whole number
+BIAS_COUNT = "limiter_bias_count = 3"
+
+
+def test_limiter_bias_count_missing_fails_naming_it(tmp_path):
+    fails(variant(tmp_path, BIAS_COUNT, ""), "missing key receiver.limiter_bias_count")
+
+
+@pytest.mark.parametrize("written", ["0", "-1", "1.5", "3.0", '"3"', "true"],
+                         ids=["zero", "negative", "fraction", "float", "string", "boolean"])
+def test_limiter_bias_count_at_its_bound_or_garbled_fails(tmp_path, written):
+    fails(variant(tmp_path, BIAS_COUNT, f"limiter_bias_count = {written}"), "receiver.limiter_bias_count",
+          "whole number")
+
+
+@pytest.mark.parametrize("count", [1, 2])
+def test_limiter_bias_count_from_one_up_loads(tmp_path, count):
+    path = variant(tmp_path, BIAS_COUNT, f"limiter_bias_count = {count}")
+    assert config.load(path).receiver.limiter_bias_count == count
 
 
 def test_quantity_just_past_zero_passes_and_zero_fails():

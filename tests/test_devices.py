@@ -110,7 +110,7 @@ def test_fact_just_past_its_bound_fails(name, value):
 
 READERS = {
     "device": (devices.read, DeviceError),
-    "receiver": (lambda path: receiver_facts.read(path, 5.0), receiver_facts.FactError),
+    "receiver": (lambda path: receiver_facts.read(path, 5.0, 4.5), receiver_facts.FactError),
     "logic": (logic_facts.read, logic_facts.FactError),
 }
 

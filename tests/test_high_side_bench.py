@@ -31,13 +31,13 @@ ON_WINDOW_NS = 50.0  # HI up at 18.1 ns to HI down at 68.1 ns
 OFF_WINDOW_NS = 17.9  # HI down at 68.1 ns to 86 ns
 NO_PULSE_ERROR_NS = 20.0  # a missing edge
 
-# hand figures of pulse.predict on tests/cases/logic_facts/tt_27.json, 14 and 21 stages:
-# tp is 7 falls and 7 rises of the line plus SET's fall less its rise, t_min is 11 falls and 10 rises plus
-# the hold gate's fall
-PREDICTED = {"tp_ns": 7.0 * 0.4159165 + 7.0 * 0.584391 + 0.12918 - 0.102693,
-             "t_min_ns": 11.0 * 0.4159165 + 10.0 * 0.584391 + 0.29045}
+# hand figures of pulse.predict on tests/cases/logic_facts/tt_27.json, 14 and 19 stages:
+# tp is 7 falls and 7 rises of the line plus SET's fall less its rise, 7.0224 ns, and t_min is 10 falls and
+# 9 rises plus the hold gate's fall, 9.7091 ns
+PREDICTED = {"tp_ns": 7.0 * 0.4159165 + 7.0 * 0.584391 + 0.14173 - 0.121454,
+             "t_min_ns": 10.0 * 0.4159165 + 9.0 * 0.584391 + 0.29045}
 AGREEMENT_PCT = 10.0
-LONG_Y_NS = 20.0 + 0.29045 - 0.168385  # the hold gate's fall less its rise
+LONG_Y_NS = 20.0 + 0.29045 - 0.168384  # the hold gate's fall less its rise
 
 SWITCHING = {"on_ns": 5.0, "off_ns": 5.0, "edge_ns": 2.0, "pulse_ns": 20.0,
              "left1": 0.0, "left2": 0.0, "left3": 0.0, "left4": 0.0}
@@ -80,9 +80,9 @@ def run_cells(folder, bench, corner_name, old, new, figures):
 
 @pytest.fixture(scope="module")
 def cells(tmp_path_factory):
-    """Every run on the kit's cells, started together four at a time, each in its own folder."""
+    """Every run on the kit's cells, started together three at a time, each in its own folder."""
     root = tmp_path_factory.mktemp("high_side_cells")
-    with ThreadPoolExecutor(max_workers=4) as pool:
+    with ThreadPoolExecutor(max_workers=3) as pool:
         futures = {name: pool.submit(run_cells, root / name, *job) for name, job in CELL_RUNS.items()}
         yield lambda name: futures[name].result()
 
@@ -116,7 +116,9 @@ def test_the_high_side_meets_its_rows(cells):
     for figure in ("rise_ns", "fall_ns"):
         assert 0.0 < found[figure] < EDGE_NS, figure
     assert 0.0 <= found["pulse_error_ns"] < PULSE_ERROR_NS
-    assert 0.0 <= found["after_short_v"] < AFTER_SHORT_V
+    # HO sits on HS after each short pulse; since the swing limiter came in tt_27 reads -0.5 uV there, which is
+    # numerical noise, so the floor allows 1 mV below HS
+    assert -1e-3 <= found["after_short_v"] < AFTER_SHORT_V
 
 
 def test_the_sizing_predicts_tp_and_t_min_from_the_committed_facts():
@@ -124,7 +126,7 @@ def test_the_sizing_predicts_tp_and_t_min_from_the_committed_facts():
         sum(logic_facts.STAGE in line for line in OUT.schematic("pulse_generator").read_text().splitlines()),
         sum(logic_facts.STAGE in line for line in OUT.schematic("input_stage").read_text().splitlines()),
         LIDAR.pulse.stage_cap_side_um)
-    assert (generator.pulse_stages, generator.hold_stages) == (14, 21)
+    assert (generator.pulse_stages, generator.hold_stages) == (14, 19)
 
     # the receiver's terms only feed tp_ratio, which no bench prints
     found = pulse.predict(generator, {"t_ls": 1.0, "t_f": 0.0, "t_latch": 0.0},

@@ -198,6 +198,14 @@ def test_deck_runs_one_tran_and_prints_every_fact():
     assert [line for line in control if line.startswith("print")] == [f"print {name}" for name in FACTS]
 
 
+def test_deck_loads_the_edge_gates_with_the_configured_pair():
+    # SET and RST drive the level-shift pair's gates, so the edge gates' delays follow the pair's width
+    lines = logic_facts.deck(corner("tt_27"), LIDAR).splitlines()
+    pairs = [line.split() for line in lines if line.startswith(("XMS ", "XMR "))]
+    assert [words[:5] for words in pairs] == [["XMS", "top", "set", "0", "0"], ["XMR", "top", "rst", "0", "0"]]
+    assert all(f"W={LIDAR.receiver.pair_w_um:g}" in words for words in pairs)
+
+
 # against ngspice
 
 @pytest.mark.spice

@@ -1,5 +1,6 @@
 """Tests of predriver.netlist."""
 
+import dataclasses
 import re
 from collections import defaultdict
 from pathlib import Path
@@ -161,7 +162,7 @@ def receiver_texts():
     from predriver.sizing import filter as pulse_filter, latch, level_shift
 
     received = {name: receiver_facts.read(paths.ROOT / "tests" / "cases" / "receiver_facts" / f"{name}.json",
-                                          LIDAR.vboot) for name in FACTS}
+                                          LIDAR.vboot, LIDAR.vboot_low) for name in FACTS}
     shifter = level_shift.size(LIDAR, FACTS, received, receiver_facts.PAIR_LENGTHS_UM)
     cells = {part: f"{part}_lidar_pulse" for part in ("ho_buffer", "level_shifter", "pulse_filter", "rs_latch",
                                                       "receiver")}
@@ -181,6 +182,78 @@ def test_receiver_cells_carry_no_m_on_an_own_subcircuit():
         for line in text.splitlines():
             if line.startswith("X") and "sky130_fd_pr__" not in line:
                 assert " m=" not in line, line
+
+
+def hand_shifter():
+    from predriver.sizing import level_shift
+
+    # every size its own value (the limiter's diodes are 2 um wide, its bias pfets 0.42/20 um), so a swapped one
+    # shows: pair 3/0.6 um, R_L 24 um, follower 6 um, C_REF 10 um
+    return level_shift.LevelShift(3.0, 0.6, 24.0, 6.0, 10.0, {"nominal": [3.1, 4.8], "low": [2.9, 4.3]},
+                                  (0.0, 1.0), 0.0, 0.0, False)
+
+
+def test_level_shifter_holds_the_pair_its_loads_and_the_limiter():
+    from predriver.sizing import level_shift
+
+    text = netlist.level_shifter_netlist(LIDAR, hand_shifter(), "ls")
+    assert ports_of(text) == {"ls": ["SET", "RST", "DS", "DR", "HB", "HS", "GND"]}
+    sizes = LIDAR.receiver
+    found = {words[0]: words for words in words_of(text)}
+    assert sizes.limiter_bias_count == 3
+    assert sorted(found) == ["XCREF", "XMFR", "XMFS", "XMLB0", "XMLB1", "XMLB2", "XMLD0", "XMLD1", "XMR", "XMS",
+                             "XRR", "XRS"]
+
+    def device(name):
+        words = found[name]
+        params = dict(word.split("=") for word in words[6:])
+        return words[1:6], float(params["W"]), float(params["L"])
+
+    # pair and loads as before, loads over the substrate
+    assert device("XMS") == (["DS", "SET", "GND", "GND", netlist.NFET], 3.0, 0.6)
+    assert device("XMR") == (["DR", "RST", "GND", "GND", netlist.NFET], 3.0, 0.6)
+    assert found["XRS"][4:] == found["XRR"][4:] == [netlist.RES, "w=0.35", "l=24"]
+    assert found["XRS"][1:4] == ["HB", "DS", "GND"] and found["XRR"][1:4] == ["HB", "DR", "GND"]
+    # followers from HB, gate on REF, source on each D node, body on HS
+    assert device("XMFS") == (["HB", "REF", "DS", "HS", netlist.NFET], 6.0, level_shift.FOLLOWER_L_UM)
+    assert device("XMFR") == (["HB", "REF", "DR", "HS", netlist.NFET], 6.0, level_shift.FOLLOWER_L_UM)
+    # REF: three long pfets in series from HB, gates on HS and bodies on HB, into two diode nfets stacked on HS
+    bias = (sizes.limiter_bias_w_um, sizes.limiter_bias_l_um)
+    assert device("XMLB0") == (["ref_b1", "HS", "HB", "HB", netlist.PFET], *bias)
+    assert device("XMLB1") == (["ref_b2", "HS", "ref_b1", "HB", netlist.PFET], *bias)
+    assert device("XMLB2") == (["REF", "HS", "ref_b2", "HB", netlist.PFET], *bias)
+    assert device("XMLD0") == (["ref_k1", "ref_k1", "HS", "HS", netlist.NFET], sizes.limiter_diode_w_um,
+                               sizes.limiter_diode_l_um)
+    assert device("XMLD1") == (["REF", "REF", "ref_k1", "HS", netlist.NFET], sizes.limiter_diode_w_um,
+                               sizes.limiter_diode_l_um)
+    # C_REF from REF to HB, not to HS
+    assert found["XCREF"] == ["XCREF", "REF", "HB", netlist.MIM, "w=10", "l=10"]
+
+
+@pytest.mark.parametrize("count", [1, 2, 4])
+def test_limiter_bias_is_one_series_chain_from_hb_into_ref(count):
+    changed = dataclasses.replace(LIDAR, receiver=dataclasses.replace(LIDAR.receiver, limiter_bias_count=count))
+    text = netlist.level_shifter_netlist(changed, hand_shifter(), "ls")
+    bias = [words for words in words_of(text) if words[0].startswith("XMLB")]
+    assert [words[0] for words in bias] == [f"XMLB{k}" for k in range(count)]
+    # source to drain, HB first and REF last, each gate on HS and each body on HB
+    assert [words[3] for words in bias] == ["HB"] + [f"ref_b{k}" for k in range(1, count)]
+    assert [words[1] for words in bias] == [f"ref_b{k}" for k in range(1, count)] + ["REF"]
+    assert all(words[2] == "HS" and words[4] == "HB" and words[5] == netlist.PFET for words in bias)
+    assert [words[1:3] for words in words_of(text) if words[0] == "XCREF"] == [["REF", "HB"]]
+
+
+def test_receiver_instances_match_the_ports_of_their_cells():
+    texts = receiver_texts()
+    ports = ports_of(TEXT)  # the HO buffer
+    for text in texts.values():
+        ports |= ports_of(text)
+    lines = {words[0]: words for words in words_of(texts["receiver"])}
+    for words in lines.values():
+        assert len(words) - 2 == len(ports[words[-1]]), words
+    # the level shifter now reaches HS for its limiter
+    assert lines["XLS"][1:-1] == ["SET", "RST", "DS", "DR", "HB", "HS", "GND"]
+    assert ports["level_shifter_lidar_pulse"] == ["SET", "RST", "DS", "DR", "HB", "HS", "GND"]
 
 
 def test_nor_stacks_its_pfets_from_hb_to_the_output():
@@ -203,7 +276,8 @@ def pulse_texts():
     from predriver.sizing import filter as pulse_filter, latch, level_shift, pulse
 
     cases = paths.ROOT / "tests" / "cases"
-    received = {name: receiver_facts.read(cases / "receiver_facts" / f"{name}.json", LIDAR.vboot) for name in FACTS}
+    received = {name: receiver_facts.read(cases / "receiver_facts" / f"{name}.json", LIDAR.vboot, LIDAR.vboot_low)
+                for name in FACTS}
     logic = {name: logic_facts.read(cases / "logic_facts" / f"{name}.json") for name in FACTS}
     shifter = level_shift.size(LIDAR, FACTS, received, receiver_facts.PAIR_LENGTHS_UM)
     filter_, latch_ = pulse_filter.size(LIDAR, received), latch.size(LIDAR)
@@ -294,7 +368,7 @@ def test_edge_gates_take_the_pulse_line_and_its_input():
 
 def test_committed_lines_are_an_even_pulse_line_and_an_odd_hold_line():
     generator, _ = pulse_texts()
-    assert (generator.pulse_stages, generator.hold_stages) == (14, 21)
+    assert (generator.pulse_stages, generator.hold_stages) == (14, 19)
     assert generator.pulse_stages % 2 == 0 and generator.hold_stages % 2 == 1
 
 

@@ -1,5 +1,6 @@
 """Tests of predriver.receiver_facts and of the corner model lines on hand-made sweeps and the committed facts."""
 
+import dataclasses
 import json
 import math
 import re
@@ -14,15 +15,22 @@ from predriver.receiver_facts import FactError
 CASES = Path(__file__).resolve().parent / "cases" / "receiver_facts"
 LIDAR = config.load(paths.config_file("lidar_pulse"))
 SWING = LIDAR.vboot
+LOW_SWING = LIDAR.vboot_low
 CORNERS = [corner.name for corner in LIDAR.corners]
 
 
 def committed(name):
-    return receiver_facts.read(CASES / f"{name}.json", SWING)
+    return receiver_facts.read(CASES / f"{name}.json", SWING, LOW_SWING)
 
 
 def good(**change):
     return committed("tt_27") | change
+
+
+def good_low(**change):
+    """The committed tt_27 facts with change made to those at the low supply."""
+    facts = committed("tt_27")
+    return facts | {"low": facts["low"] | change}
 
 
 def corner(name):
@@ -44,6 +52,18 @@ RESISTANCES = [11e3, 21e3]  # ohm at 10 and 20 um
 CHARGES = {"res": [-2.5e-15, -4.0e-15], "mim": [260e-15, 1020e-15]}  # C at 5 V
 CROSSINGS = {"block": 3.8, "accept": 2.8, "latch": 2.5}  # V above 0
 
+# follower of W = 10 um on REF: 1 mA at its source = HS, falling by 0.5 mA/V to nothing at 2 V
+FOLLOWER_VOLTS = np.arange(0.0, 5.0 + 0.025, 0.05)
+
+
+def follower_rows(volts=FOLLOWER_VOLTS, at_hs=1e-3, slope=5e-4):
+    """Rows as wrdata writes them: the source voltage and the current into the follower's drain."""
+    return [[v, max(at_hs - slope * v, 0.0)] for v in volts]
+
+
+# REF 1.8 V over HS; ngspice gives the bias current and the gate charge as negative numbers
+LIMITER = receiver_facts.limiter_from(SWING, follower_rows(), 1.8, -4e-6, -18.5e-15)
+
 
 def test_facts_from_hand_made_sweeps():
     # resistor: (21k - 11k) / 10 um = 1000 ohm/um, heads 11k - 10 um x 1000 = 1000 ohm
@@ -51,7 +71,7 @@ def test_facts_from_hand_made_sweeps():
     # mim: 52 fF at 5 um (25 um2, 20 um), 204 fF at 10 um (100 um2, 40 um)
     #   from 2 fF/um2 and 0.1 fF/um, read back from q = C x 5 V
     # depths below 5 V: 1.2, 2.2 and 2.5 V
-    facts = receiver_facts.facts_from(SWING, sweep(), RESISTANCES, CHARGES, CROSSINGS)
+    facts = receiver_facts.facts_from(SWING, sweep(), RESISTANCES, CHARGES, CROSSINGS, LIMITER)
     assert facts["rsh_per_um"] == pytest.approx(1000.0, rel=1e-12)
     assert facts["r_heads"] == pytest.approx(1000.0, rel=1e-9)
     assert facts["c_res_per_um"] == pytest.approx(3e-17, rel=1e-9)
@@ -59,6 +79,50 @@ def test_facts_from_hand_made_sweeps():
     assert facts["c_mim_perimeter"] == pytest.approx(1e-16, rel=1e-9)
     assert (facts["v_block"], facts["v_accept"], facts["v_latch"]) == pytest.approx((1.2, 2.2, 2.5), rel=1e-12)
     assert facts["pair_vds_step"] == 0.1
+
+    # limiter: 1 mA / 10 um = 1e-4 A/um at HS, 0.5 mA at 1 V = 5e-5 A/um, nothing from 2 V up
+    # REF as given, the bias current 4 uA, the gate charge 18.5 fC / 10 um = 1.85 fC/um
+    assert facts["follower_step"] == 0.05
+    table = facts["follower_i_per_um"]
+    assert len(table) == 101
+    assert (table[0], table[20], table[40], table[100]) == pytest.approx((1e-4, 5e-5, 0.0, 0.0), rel=1e-9, abs=1e-18)
+    assert facts["v_ref"] == 1.8
+    assert facts["i_bias"] == pytest.approx(4e-6, rel=1e-12)
+    assert facts["q_follower"] == pytest.approx(1.85e-15, rel=1e-12)
+
+
+def test_limiter_from_at_the_low_supply():
+    # the sweep runs to 4.5 V, so 91 rows; a positive bias current and charge are taken as they are
+    rows = follower_rows(np.arange(0.0, 4.5 + 0.025, 0.05))
+    limiter = receiver_facts.limiter_from(LOW_SWING, rows, 1.75, 3e-6, 17e-15)
+    assert len(limiter["follower_i_per_um"]) == 91
+    assert (limiter["v_ref"], limiter["i_bias"]) == (1.75, 3e-6)
+    assert limiter["q_follower"] == pytest.approx(1.7e-15, rel=1e-12)
+
+
+@pytest.mark.parametrize("volts, swing", [
+    (np.arange(0.0, 5.0 + 0.0125, 0.025), SWING),  # half step
+    (np.arange(0.0, 4.95 + 0.025, 0.05), SWING),  # ends at 4.95 V
+    (np.arange(0.05, 5.0 + 0.025, 0.05), SWING),  # starts at 0.05 V
+    (np.arange(0.0, 5.0 + 0.025, 0.05), LOW_SWING),  # the nominal sweep taken for the low supply's
+], ids=["half-step", "short", "late-start", "other-supply"])
+def test_follower_sweep_with_the_wrong_steps_fails(volts, swing):
+    with pytest.raises(FactError, match=f"the follower sweep does not run from 0 to {swing:g} V in 0.05 V steps"):
+        receiver_facts.follower_table(follower_rows(volts), swing)
+
+
+@pytest.mark.parametrize("at_hs", [0.0, -1e-3, 0.9999e-5], ids=["none", "negative", "just-under-1uA/um"])
+def test_follower_without_current_at_its_source_at_hs_fails(at_hs):
+    # 0.9999e-5 A over 10 um is just under 1e-6 A/um, the least current that check() asks for
+    limiter = receiver_facts.limiter_from(SWING, follower_rows(at_hs=at_hs, slope=0.0), 1.8, 4e-6, 18.5e-15)
+    with pytest.raises(FactError, match="follower_i_per_um: the follower carries no current with its source at HS"):
+        receiver_facts.facts_from(SWING, sweep(), RESISTANCES, CHARGES, CROSSINGS, limiter)
+
+
+def test_follower_with_just_over_1_ua_per_um_at_hs_passes():
+    limiter = receiver_facts.limiter_from(SWING, follower_rows(at_hs=1.0001e-5, slope=0.0), 1.8, 4e-6, 18.5e-15)
+    facts = receiver_facts.facts_from(SWING, sweep(), RESISTANCES, CHARGES, CROSSINGS, limiter)
+    assert facts["follower_i_per_um"][0] == pytest.approx(1.0001e-6, rel=1e-12)
 
 
 def test_pair_table_per_um_and_per_length():
@@ -92,7 +156,7 @@ def test_pair_sweep_with_no_current_fails(current):
 def test_facts_from_with_reversed_thresholds_fails():
     crossings = {"block": 2.8, "accept": 3.8, "latch": 2.5}
     with pytest.raises(FactError, match="not shallower"):
-        receiver_facts.facts_from(SWING, sweep(), RESISTANCES, CHARGES, crossings)
+        receiver_facts.facts_from(SWING, sweep(), RESISTANCES, CHARGES, crossings, LIMITER)
 
 
 # bounds of check()
@@ -101,9 +165,12 @@ def test_facts_from_with_reversed_thresholds_fails():
     ("rsh_per_um", 100.0), ("rsh_per_um", 1e5), ("r_heads", 0.0), ("r_heads", 1e5),
     ("c_res_per_um", 1e-15), ("c_mim_area", 0.5e-15), ("c_mim_area", 5e-15),
     ("c_mim_perimeter", -1e-15), ("c_mim_perimeter", 1e-15),
-    ("v_block", 0.05), ("v_accept", SWING), ("v_latch", 0.05), ("v_latch", SWING)])
+    ("v_block", 0.05), ("v_accept", SWING), ("v_latch", 0.05), ("v_latch", SWING),
+    ("v_ref", 0.3), ("v_ref", SWING), ("i_bias", 1e-9), ("i_bias", 20e-6),
+    ("q_follower", 1e-17), ("q_follower", 1e-14)])
 def test_fact_at_its_bound_passes(name, value):
     receiver_facts.check(good(**{name: value}), SWING)
+    receiver_facts.check(good(**{name: value}), SWING, LOW_SWING)
 
 
 @pytest.mark.parametrize("name, value", [
@@ -115,7 +182,9 @@ def test_fact_at_its_bound_passes(name, value):
     ("v_block", 0.05 * 0.999), ("v_block", SWING * 1.0001),
     ("v_accept", 0.05 * 0.999), ("v_accept", SWING * 1.0001),
     ("v_latch", 0.05 * 0.999), ("v_latch", SWING * 1.0001),
-    ("rsh_per_um", math.nan)])
+    ("v_ref", 0.3 * 0.9999), ("v_ref", SWING * 1.0001), ("i_bias", 1e-9 * 0.9999), ("i_bias", 20e-6 * 1.0001),
+    ("q_follower", 1e-17 * 0.9999), ("q_follower", 1e-14 * 1.0001),
+    ("rsh_per_um", math.nan), ("q_follower", math.nan)])
 def test_fact_just_past_its_bound_fails(name, value):
     with pytest.raises(FactError, match=f"receiver fact {name} = .* is outside"):
         receiver_facts.check(good(**{name: value}), SWING)
@@ -155,12 +224,148 @@ def test_pair_table_without_every_length_fails(table):
         receiver_facts.check(good(pair_i_per_um=table), SWING)
 
 
+# the follower's table in check()
+
+@pytest.mark.parametrize("change", [
+    {"follower_step": None}, {"follower_step": 0.0}, {"follower_step": True}, {"follower_step": "0.05"},
+], ids=["no-step", "zero-step", "bool-step", "text-step"])
+def test_follower_step_that_is_not_a_positive_number_fails(change):
+    with pytest.raises(FactError, match="receiver fact follower_step = .* is not a positive number"):
+        receiver_facts.check(good(**change), SWING)
+
+
+def column(first=1e-4, points=101):
+    return [first] + [1e-6] * (points - 1)
+
+
+@pytest.mark.parametrize("table", [None, "1e-4", column(points=100), column(points=102), column()[:-1] + [math.nan],
+                                   column()[:-1] + [math.inf], column()[:-1] + ["1e-6"], column()[:-1] + [True]],
+                         ids=["missing", "text", "short", "long", "nan", "inf", "text-entry", "bool-entry"])
+def test_follower_table_that_is_not_101_currents_fails(table):
+    with pytest.raises(FactError, match="receiver fact follower_i_per_um is not 101 currents"):
+        receiver_facts.check(good(follower_i_per_um=table), SWING)
+
+
+def test_follower_table_follows_its_own_step():
+    # 0.1 V steps over 5 V make 51 rows
+    receiver_facts.check(good(follower_step=0.1, follower_i_per_um=column(points=51)), SWING)
+    with pytest.raises(FactError, match="is not 51 currents"):
+        receiver_facts.check(good(follower_step=0.1, follower_i_per_um=column()), SWING)
+
+
+@pytest.mark.parametrize("first", [1e-6, 0.0, -1e-4])
+def test_follower_without_current_at_hs_fails_in_check(first):
+    with pytest.raises(FactError, match=r"follower_i_per_um: the follower carries no current with its source at HS"):
+        receiver_facts.check(good(follower_i_per_um=column(first)), SWING)
+
+
+def test_follower_with_just_over_1_ua_per_um_at_hs_passes_in_check():
+    receiver_facts.check(good(follower_i_per_um=column(1.0001e-6)), SWING)
+
+
+# the facts at the low supply
+
+def test_facts_without_the_low_supply_fail_when_it_is_asked():
+    facts = good()
+    del facts["low"]
+    receiver_facts.check(facts, SWING)  # the nominal facts alone are whole
+    with pytest.raises(FactError, match="receiver facts hold no table for the low supply"):
+        receiver_facts.check(facts, SWING, LOW_SWING)
+
+
+@pytest.mark.parametrize("low", [None, [], "low"], ids=["null", "list", "text"])
+def test_a_low_supply_table_that_is_not_a_table_fails(low):
+    with pytest.raises(FactError, match="receiver facts hold no table for the low supply"):
+        receiver_facts.check(good(low=low), SWING, LOW_SWING)
+
+
+@pytest.mark.parametrize("name, value", [
+    ("v_accept", LOW_SWING * 1.0001), ("v_latch", 0.05 * 0.999), ("v_ref", LOW_SWING * 1.0001),
+    ("i_bias", 20e-6 * 1.0001), ("q_follower", 1e-17 * 0.9999)])
+def test_a_low_supply_fact_past_its_bound_fails_naming_low(name, value):
+    with pytest.raises(FactError, match=rf"receiver fact low\.{name} = .* is outside"):
+        receiver_facts.check(good_low(**{name: value}), SWING, LOW_SWING)
+
+
+@pytest.mark.parametrize("name, value", [("v_accept", LOW_SWING), ("v_ref", LOW_SWING), ("i_bias", 20e-6)])
+def test_a_low_supply_fact_at_its_bound_passes(name, value):
+    receiver_facts.check(good_low(**{name: value}), SWING, LOW_SWING)
+
+
+def test_a_low_supply_depth_between_both_swings_fails_at_the_low_one_only():
+    # 4.6 V lies inside the 5 V swing, but not inside the 4.5 V one
+    receiver_facts.check(good(v_accept=4.6), SWING, LOW_SWING)
+    with pytest.raises(FactError, match=r"receiver fact low\.v_accept = 4.6 is outside 0.05 to 4.5"):
+        receiver_facts.check(good_low(v_accept=4.6), SWING, LOW_SWING)
+
+
+def test_a_low_supply_fact_that_is_missing_fails_naming_low():
+    facts = good_low()
+    del facts["low"]["q_follower"]
+    with pytest.raises(FactError, match=r"receiver fact low\.q_follower = None is not a number"):
+        receiver_facts.check(facts, SWING, LOW_SWING)
+
+
+def test_low_supply_thresholds_not_shallower_fail_naming_low():
+    with pytest.raises(FactError, match=r"low\.the blocking threshold .* is not shallower"):
+        receiver_facts.check(good_low(v_block=2.0, v_accept=2.0), SWING, LOW_SWING)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"pair_i_per_um": {"0.5": [1e-4]}}, r"low\.pair_i_per_um does not hold every pair length"),
+    ({"follower_i_per_um": column(points=101)}, r"low\.follower_i_per_um is not 91 currents"),
+    ({"follower_i_per_um": column(0.0, points=91)}, r"low\.follower_i_per_um: the follower carries no current"),
+    ({"follower_step": 0.0}, r"low\.follower_step = 0.0 is not a positive number"),
+], ids=["pair", "nominal-length", "no-current", "step"])
+def test_a_garbled_low_supply_table_fails_naming_low(change, message):
+    with pytest.raises(FactError, match=message):
+        receiver_facts.check(good_low(**change), SWING, LOW_SWING)
+
+
+# at_supply
+
+def test_at_supply_lays_the_low_facts_over_the_nominal_ones():
+    facts = committed("tt_27")
+    assert receiver_facts.at_supply(facts, "nominal") is facts
+    low = receiver_facts.at_supply(facts, "low")
+    for name in (*receiver_facts.SUPPLY_SCALARS, "pair_i_per_um", "follower_i_per_um"):
+        assert low[name] == facts["low"][name], name
+    for name in ("rsh_per_um", "r_heads", "c_res_per_um", "c_mim_area", "c_mim_perimeter"):
+        assert low[name] == facts[name], name
+    assert facts["v_accept"] != facts["low"]["v_accept"]  # so a swapped pick shows
+
+
+@pytest.mark.parametrize("supply", ["high", "Low", "", None])
+def test_at_supply_of_an_unknown_supply_fails(supply):
+    with pytest.raises(FactError, match="no receiver facts at the supply"):
+        receiver_facts.at_supply(committed("tt_27"), supply)
+
+
+def test_at_supply_low_of_facts_without_it_fails():
+    facts = good()
+    del facts["low"]
+    with pytest.raises(FactError, match="no receiver facts at the supply 'low'"):
+        receiver_facts.at_supply(facts, "low")
+
+
 # cache files
 
 def test_facts_file_with_a_value_past_its_bound_fails_naming_it(rewritten):
     path = rewritten(CASES / "tt_27.json", lambda table: table.update(rsh_per_um=-1.0))
     with pytest.raises(FactError, match=re.escape(str(path))):
-        receiver_facts.read(path, SWING)
+        receiver_facts.read(path, SWING, LOW_SWING)
+
+
+def test_facts_file_without_the_low_supply_fails_naming_it(rewritten):
+    path = rewritten(CASES / "tt_27.json", lambda table: table.pop("low"))
+    with pytest.raises(FactError, match=re.escape(str(path)) + ": receiver facts hold no table for the low supply"):
+        receiver_facts.read(path, SWING, LOW_SWING)
+
+
+def test_facts_file_with_a_low_supply_fact_past_its_bound_fails_naming_it(rewritten):
+    path = rewritten(CASES / "tt_27.json", lambda table: table["low"].update(i_bias=1.0))
+    with pytest.raises(FactError, match=re.escape(str(path)) + r": receiver fact low\.i_bias"):
+        receiver_facts.read(path, SWING, LOW_SWING)
 
 
 def drop_step(table):
@@ -183,7 +388,26 @@ def negative_column(table):
                          ids=["no-step", "short", "text", "negative"])
 def test_facts_file_with_a_garbled_pair_sweep_fails(rewritten, change):
     with pytest.raises(FactError):
-        receiver_facts.read(rewritten(CASES / "tt_27.json", change), SWING)
+        receiver_facts.read(rewritten(CASES / "tt_27.json", change), SWING, LOW_SWING)
+
+
+def short_follower(table):
+    table["follower_i_per_um"] = table["follower_i_per_um"][:-1]
+
+
+def dead_follower(table):
+    table["low"]["follower_i_per_um"][0] = 0.0
+
+
+def no_low_pair(table):
+    del table["low"]["pair_i_per_um"]
+
+
+@pytest.mark.parametrize("change", [short_follower, dead_follower, no_low_pair],
+                         ids=["short-follower", "dead-low-follower", "no-low-pair"])
+def test_facts_file_with_a_garbled_limiter_or_low_table_fails(rewritten, change):
+    with pytest.raises(FactError):
+        receiver_facts.read(rewritten(CASES / "tt_27.json", change), SWING, LOW_SWING)
 
 
 # committed facts
@@ -193,6 +417,34 @@ def test_committed_facts_cover_every_corner_and_read():
     for name in CORNERS:
         facts = committed(name)
         assert set(receiver_facts.SCALARS) <= set(facts)
+        assert set(receiver_facts.SUPPLY_SCALARS) <= set(facts)
+        assert set(facts["low"]) == {*receiver_facts.SUPPLY_SCALARS, "pair_vds_step", "pair_i_per_um",
+                                     "follower_step", "follower_i_per_um"}
+        assert len(facts["follower_i_per_um"]) == 101 and len(facts["low"]["follower_i_per_um"]) == 91
+
+
+def test_committed_facts_move_the_right_way_at_the_low_supply():
+    # a lower gate drive and a lower HB: less pair current, shallower thresholds, REF a little lower,
+    # less bias current and less gate charge, at every corner
+    for name in CORNERS:
+        facts = committed(name)
+        low = facts["low"]
+        assert low["pair_i_per_um"]["0.5"][50] < facts["pair_i_per_um"]["0.5"][50], name
+        for fact in receiver_facts.SUPPLY_SCALARS:
+            assert low[fact] < facts[fact], (name, fact)
+
+
+def test_committed_follower_current_falls_as_its_source_rises():
+    # REF sits two diode drops over HS, so the follower runs at its source = HS and is off with its source at REF
+    for name in CORNERS:
+        facts = committed(name)
+        for one in (facts, facts["low"]):
+            table = one["follower_i_per_um"]
+            # past REF the follower is off and its current sits on ngspice's gmin floor (about 1e-12 A/V), which
+            # wobbles by some 1e-17 A/um, so a rise of up to 1e-14 A/um counts as flat
+            assert all(a >= b - 1e-14 for a, b in zip(table, table[1:])), name
+            at_ref = table[round(one["v_ref"] / one["follower_step"])]
+            assert at_ref < 1e-3 * table[0], name
 
 
 def test_committed_passives_against_the_kit_models_at_tt_27():
@@ -230,7 +482,8 @@ def test_committed_pair_current_falls_with_length():
 
 def test_own_corner_differs_from_ss_125_in_its_passives_only():
     own, locked = committed("ss_125_low"), committed("ss_125")
-    for name in ("v_block", "v_accept", "v_latch", "pair_i_per_um"):
+    for name in ("v_block", "v_accept", "v_latch", "pair_i_per_um", "v_ref", "i_bias", "q_follower",
+                 "follower_i_per_um", "low"):
         assert own[name] == locked[name], name
     for name in ("rsh_per_um", "c_res_per_um", "c_mim_area"):
         assert own[name] < locked[name], name
@@ -280,6 +533,30 @@ def test_model_lines_of_a_mixed_corner_fail():
         spice.model_lines(mixed)
 
 
+# limiter in the facts deck
+
+@pytest.mark.parametrize("count", [3, 1, 2])
+def test_limiter_lines_put_the_bias_pfets_in_series_from_the_top_rail_into_ref(count):
+    sizes = dataclasses.replace(LIDAR.receiver, limiter_bias_count=count)
+    lines = receiver_facts.limiter_lines(dataclasses.replace(LIDAR, receiver=sizes), "ref", "top", "tb", "")
+    bias = [line.split() for line in lines if line.startswith("XLB")]
+    assert [words[0] for words in bias] == [f"XLB{k}" for k in range(count)]
+    # drain gate source body: from the sense source's node to ref, each gate on 0 (HS) and each body on top
+    assert [words[3] for words in bias] == ["tb"] + [f"ref_b{k}" for k in range(1, count)]
+    assert [words[1] for words in bias] == [f"ref_b{k}" for k in range(1, count)] + ["ref"]
+    assert all(words[2] == "0" and words[4] == "top" for words in bias)
+    assert all(" ".join(words[5:]) == receiver_facts.pfet(sizes.limiter_bias_l_um, sizes.limiter_bias_w_um)
+               for words in bias)
+    assert lines[0] == "Vtb top tb 0"
+
+
+def test_facts_deck_holds_the_configured_limiter_twice():
+    # one limiter for the follower sweep, one for the gate charge, each with its own bias chain
+    text = receiver_facts.deck(corner("tt_27"), LIDAR)
+    names = [line.split()[0] for line in text.splitlines() if line.startswith("XLB")]
+    assert names == ["XLB0", "XLB1", "XLB2", "XLB0Q", "XLB1Q", "XLB2Q"]
+
+
 # committed case against fresh runs
 
 @pytest.mark.spice
@@ -287,11 +564,16 @@ def test_committed_case_matches_a_fresh_run_at_tt_27(tmp_path):
     fresh = receiver_facts.measure(corner("tt_27"), LIDAR, tmp_path / "tt_27")
     case = json.loads((CASES / "tt_27.json").read_text())
     assert set(fresh) == set(case)
-    assert fresh["pair_vds_step"] == case["pair_vds_step"]
+    assert set(fresh["low"]) == set(case["low"])
     for name in receiver_facts.SCALARS:
         assert fresh[name] == pytest.approx(case[name], rel=1e-6), name
-    for length, currents in case["pair_i_per_um"].items():
-        assert fresh["pair_i_per_um"][length] == pytest.approx(currents, rel=1e-6, abs=1e-20), length
+    for made, kept, where in ((fresh, case, "nominal"), (fresh["low"], case["low"], "low")):
+        assert (made["pair_vds_step"], made["follower_step"]) == (kept["pair_vds_step"], kept["follower_step"])
+        for name in receiver_facts.SUPPLY_SCALARS:
+            assert made[name] == pytest.approx(kept[name], rel=1e-6), (where, name)
+        for length, currents in kept["pair_i_per_um"].items():
+            assert made["pair_i_per_um"][length] == pytest.approx(currents, rel=1e-6, abs=1e-20), (where, length)
+        assert made["follower_i_per_um"] == pytest.approx(kept["follower_i_per_um"], rel=1e-6, abs=1e-15), where
 
 
 @pytest.mark.spice

@@ -20,7 +20,8 @@ NAMES = [corner.name for corner in LIDAR.corners]
 
 # committed facts, sized as python -m predriver size does it
 FACTS = {name: devices.read(CASES / "devices" / f"{name}.json") for name in NAMES}
-RECEIVED = {name: receiver_facts.read(CASES / "receiver_facts" / f"{name}.json", LIDAR.vboot) for name in NAMES}
+RECEIVED = {name: receiver_facts.read(CASES / "receiver_facts" / f"{name}.json", LIDAR.vboot, LIDAR.vboot_low)
+            for name in NAMES}
 LOGIC = {name: logic_facts.read(CASES / "logic_facts" / f"{name}.json") for name in NAMES}
 CHAIN = buffer.stages(LIDAR, FACTS)
 SHIFTER = level_shift.size(LIDAR, FACTS, RECEIVED, receiver_facts.PAIR_LENGTHS_UM)
@@ -119,35 +120,47 @@ def test_pulse_width_needed_takes_the_larger_term(blanking, width):
 
 
 HAND_RECEIVER = config.Receiver(
-    pair_w_um=2.1, res_w_um=0.35, clamp_w_um=1.0, block_wn_um=0.42, block_ln_um=5.0, block_wp_um=4.0,
+    pair_w_um=4.0, res_w_um=0.35, clamp_w_um=1.0, block_wn_um=0.42, block_ln_um=5.0, block_wp_um=4.0,
     accept_wn_um=1.0, accept_wp_um=6.0, latch_wn_um=1.0, latch_wp_um=4.0, cf_side_um=5.0, wire_c=2e-15,
-    slew=5e9, swing_margin=1.4, window_margin=1.5, filter_margin=1.5, delay_share=6e-9, hs_share=1e-9)
+    slew=5e9, swing_margin=1.4, window_margin=1.5, filter_margin=1.5, delay_share=6e-9, hs_share=1e-9,
+    limiter_diode_w_um=4.0, limiter_diode_l_um=0.5, limiter_bias_w_um=0.42, limiter_bias_l_um=20.0,
+    limiter_bias_count=1, clamp_margin=0.2, ref_droop=0.15)
 HAND_MOS = {"i_fall_1090": 5e-4, "i_rise_1090": 2e-4, "i_fall_50": 6e-4, "i_rise_50": 3e-4,
             "cg_n": 1.6e-15, "cg_p": 1.4e-15, "cd_n": 0.6e-15, "cd_p": 0.5e-15}
 HAND_RECEIVED = {"rsh_per_um": 1000.0, "r_heads": 1000.0, "c_res_per_um": 3e-17, "v_block": 1.2, "v_accept": 2.2}
-HAND_PREDICTED = {"swing_hs0": 4.0, "swing_hs5": 6.0, "t_ls_hs0": 0.3e-9, "t_ls_hs5": 0.4e-9,
+HAND_PREDICTED = {"swing_hs0": 4.0, "swing_hs5": 4.6, "t_ls_hs0": 0.3e-9, "t_ls_hs5": 0.4e-9,
                   "t_f": 2e-9, "t_latch": 0.1e-9}
+# pair 4 um, L 0.5 um, R_L 22 um, follower 4 um, C_REF 5 um square
+HAND_SHIFTER = level_shift.LevelShift(4.0, 0.5, 22.0, 4.0, 5.0, {"nominal": [3.08, 4.8], "low": [2.8, 4.3]},
+                                      (0.0, 1.0), 0.0, 0.0, False)
 
 
 def test_corner_terms_by_hand():
-    # R_L = 1000 + 22 um x 1000 ohm/um = 23 kohm, C_D = 27.34 fF, C_g = 3.92 fF (as in test_sizing_receiver)
-    # 5 V/ns x 23 kohm x 3.92 fF = 0.4508 V, short of V_b 1.2 V and of 4.0 - 2.2 = 1.8 V, so no blanking
-    # the 6 V swing is clamped to 5.6 V: recovery 23 kohm x 27.34 fF x ln(5.6 / 1.2) = 0.62882 ns x 1.54045 = 0.96867 ns
-    shifter = level_shift.LevelShift(2.1, 0.5, 22.0, 3.08, (0.0, 1.0), 0.0, 0.0, False)
+    # R_L = 1000 + 22 um x 1000 ohm/um = 23 kohm, C_D = 30.88 fF, C_g = 5.06 fF (as in test_sizing_receiver:
+    # the 4 um pair's drain and the 4 um follower's source each add 2.4 fF)
+    # 5 V/ns x 23 kohm x 5.06 fF = 0.5819 V, short of V_b 1.2 V and of 4.0 - 2.2 = 1.8 V, so no blanking
+    # recovery from the larger swing: 23 kohm x 30.88 fF x ln(4.6 / 1.2) = 0.71024 ns x 1.34373 = 0.95437 ns
     hand = dataclasses.replace(LIDAR, receiver=HAND_RECEIVER)
-    terms = pulse.corner_terms(hand, shifter, HAND_MOS, HAND_RECEIVED, HAND_PREDICTED)
+    terms = pulse.corner_terms(hand, HAND_SHIFTER, HAND_MOS, HAND_RECEIVED, HAND_PREDICTED)
     assert terms == pytest.approx({"t_ls": 0.4e-9, "t_f": 2e-9, "t_latch": 0.1e-9, "blank_rise": 0.0,
-                                   "blank_fall": 0.0, "recovery": 0.96867e-9}, rel=1e-4)
+                                   "blank_fall": 0.0, "recovery": 0.95437e-9}, rel=1e-4)
+
+
+def test_corner_terms_take_a_swing_past_vboot_as_predicted():
+    # the limiter now bounds the swing, so corner_terms no longer caps it at vboot + 0.6 V:
+    # 5.7 V gives 0.71024 ns x ln(5.7 / 1.2) = 0.71024 ns x 1.55814 = 1.10666 ns, not ln(5.6 / 1.2) = 1.09410 ns
+    hand = dataclasses.replace(LIDAR, receiver=HAND_RECEIVER)
+    terms = pulse.corner_terms(hand, HAND_SHIFTER, HAND_MOS, HAND_RECEIVED, HAND_PREDICTED | {"swing_hs5": 5.7})
+    assert terms["recovery"] == pytest.approx(1.10666e-9, rel=1e-4)
 
 
 def test_corner_terms_of_a_fast_ramp_by_hand():
-    # 20 V/ns drags 20e9 x 23 kohm x 3.92 fF = 1.8032 V, just past 1.2 V and 1.8 V
-    # rising 5 V x 90.16 ps / 1.2 V = 0.37567 ns, falling from the smaller swing 5 V x 90.16 ps / 1.8 V = 0.25044 ns
-    shifter = level_shift.LevelShift(2.1, 0.5, 22.0, 3.08, (0.0, 1.0), 0.0, 0.0, False)
+    # 20 V/ns drags 20e9 x 23 kohm x 5.06 fF = 2.3276 V, past 1.2 V and 1.8 V
+    # rising 5 V x 116.38 ps / 1.2 V = 0.48492 ns, falling from the smaller swing 5 V x 116.38 ps / 1.8 V = 0.32328 ns
     hand = dataclasses.replace(LIDAR, receiver=dataclasses.replace(HAND_RECEIVER, slew=20e9))
-    terms = pulse.corner_terms(hand, shifter, HAND_MOS, HAND_RECEIVED, HAND_PREDICTED)
-    assert terms["blank_rise"] == pytest.approx(0.37567e-9, rel=1e-4)
-    assert terms["blank_fall"] == pytest.approx(0.25044e-9, rel=1e-4)
+    terms = pulse.corner_terms(hand, HAND_SHIFTER, HAND_MOS, HAND_RECEIVED, HAND_PREDICTED)
+    assert terms["blank_rise"] == pytest.approx(0.48492e-9, rel=1e-4)
+    assert terms["blank_fall"] == pytest.approx(0.32328e-9, rel=1e-4)
 
 
 # made-up gate delays on top of FAST
@@ -268,7 +281,7 @@ def test_hold_stages_refuse_an_odd_pulse_line(count):
 def test_committed_facts_give_the_built_lines_in_both_orders():
     for names in (NAMES, NAMES[::-1]):
         generator, _ = sized(names=names)
-        assert generator == pulse.PulseGenerator(14, 21, LIDAR.pulse.stage_cap_side_um)
+        assert generator == pulse.PulseGenerator(14, 19, LIDAR.pulse.stage_cap_side_um)
 
 
 def test_committed_design_keeps_its_margins_at_every_corner():
@@ -285,32 +298,42 @@ def needed_tp(terms):
                                            max(one["blank_rise"], one["blank_fall"])) for name, one in terms.items()}
 
 
-def test_committed_pulse_line_is_bound_by_ff_m40_and_tt_125():
-    # ff_m40 needs 2 x (0.2544 + 2.8893 + 0.1070) = 6.5014 ns, and 12 stages give 6 x (0.62847 + 0.38839) = 6.1011 ns
-    # tt_125 needs 2 x (0.3655 + 2.3858 + 0.1436) = 5.7899 ns, and 12 stages give 6 x (0.53891 + 0.42486) = 5.7826 ns
+def test_committed_pulse_line_is_bound_by_ff_m40():
+    # ff_m40 needs 2 x (0.20994 + 2.88927 + 0.10700) = 6.4124 ns, and 12 stages give 6 x (0.62847 + 0.38838) = 6.1011 ns
+    # tt_125, the next nearest, needs 2 x (0.29266 + 2.38584 + 0.14362) = 5.6442 ns, and 12 stages give
+    # 6 x (0.53891 + 0.42486) = 5.7826 ns
     _, terms = sized()
     needed = needed_tp(terms)
-    assert needed["ff_m40"] == pytest.approx(6.5014e-9, rel=1e-4)
+    assert needed["ff_m40"] == pytest.approx(6.4124e-9, rel=1e-4)
     assert pulse.line_delay(12, LOGIC["ff_m40"]) == pytest.approx(6.1011e-9, rel=1e-4)
-    assert needed["tt_125"] == pytest.approx(5.7899e-9, rel=1e-4)
+    assert needed["tt_125"] == pytest.approx(5.6442e-9, rel=1e-4)
     assert pulse.line_delay(12, LOGIC["tt_125"]) == pytest.approx(5.7826e-9, rel=1e-4)
     short = [name for name in NAMES if pulse.line_delay(12, LOGIC[name]) < needed[name]]
-    assert short == ["tt_125", "ff_m40"]
+    assert short == ["ff_m40"]
     assert all(pulse.line_delay(14, LOGIC[name]) >= needed[name] for name in NAMES)
 
 
 def test_committed_hold_line_is_bound_by_ff_125():
-    # ff_125 needs Tp 7 x (0.31325 + 0.44827) = 5.3306 ns plus 2 x 1.0025 ns = 7.3356 ns
-    # 19 stages give 10 x 0.31325 + 9 x 0.44827 = 7.1669 ns there, 21 give 7.9284 ns
+    # ff_125's recovery: R_L 17.640 kohm x C_D 33.844 fF = 0.59702 ns, from its largest swing 4.57715 V (HS = 5 V)
+    # to V_b 1.01696 V, x ln 4.50083 = 0.89808 ns
+    # it needs Tp 7 x (0.31325 + 0.44827) = 5.3306 ns plus 2 x 0.89808 ns = 7.1268 ns
+    # 19 stages give 10 x 0.31325 + 9 x 0.44827 = 7.1669 ns there, the least room of any corner (0.040 ns)
+    # 17 stages give 9 x 0.31325 + 8 x 0.44827 = 6.4054 ns, 0.72 ns short, the most of the six corners they miss
     _, terms = sized()
-    short = []
-    for name in NAMES:
+    assert terms["ff_125"]["recovery"] == pytest.approx(0.89808e-9, rel=1e-4)
+
+    def room(count, name):
         needed = pulse.line_delay(14, LOGIC[name]) + LIDAR.pulse.recovery_margin * terms[name]["recovery"]
-        if pulse.line_delay(19, LOGIC[name]) < needed:
-            short.append(name)
-    assert short == ["ff_125"]
+        return pulse.line_delay(count, LOGIC[name]) - needed
+
+    assert all(room(19, name) >= 0 for name in NAMES)
+    assert min(NAMES, key=lambda name: room(19, name)) == "ff_125"
+    assert room(19, "ff_125") == pytest.approx(0.0401e-9, abs=0.001e-9)
+    short = [name for name in NAMES if room(17, name) < 0]
+    assert short == ["tt_27", "tt_125", "ss_125", "ff_m40", "ff_125", "ss_125_low"]
+    assert min(short, key=lambda name: room(17, name)) == "ff_125"
     assert pulse.line_delay(19, LOGIC["ff_125"]) == pytest.approx(7.1669e-9, rel=1e-4)
-    assert terms["ff_125"]["recovery"] == pytest.approx(1.0025e-9, rel=1e-4)
+    assert pulse.line_delay(17, LOGIC["ff_125"]) == pytest.approx(6.4054e-9, rel=1e-4)
 
 
 def test_committed_design_blanks_nothing():
@@ -332,7 +355,7 @@ def test_size_command_writes_the_committed_lines(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "run", refuse)
     command.size(LIDAR, out)
     table = json.loads(out.sizing.read_text())
-    assert table["pulse"] == {"pulse_stages": 14, "hold_stages": 21, "cap_side_um": 5.0}
+    assert table["pulse"] == {"pulse_stages": 14, "hold_stages": 19, "cap_side_um": 5.0}
     generator, terms = sized()
     for name in NAMES:
         assert table["pulse_predicted"][name] == pytest.approx(pulse.predict(generator, terms[name], LOGIC[name]),
@@ -355,59 +378,63 @@ def test_committed_room_is_17_ns():
 
 @pytest.mark.parametrize("names", [["ss_125", "ff_125"], ["ff_125", "ss_125"]], ids=["ss-first", "ff-first"])
 def test_size_fails_when_tp_and_recovery_pass_the_room(names):
-    # these two corners give 12 and 19 stages
-    # at ss_125 Tp 6 x (0.59087 + 0.75802) + 0.16632 - 0.13354 = 8.1261 ns, and with recovery 1.1974 ns 9.3235 ns
-    # ss_125 holds a low level 10 x 0.75802 + 9 x 0.59087 + 0.20795 = 13.1060 ns, ff_125 only 7.4536 ns
+    # these two corners give 12 and 17 stages
+    # ss_125's recovery: R_L 22.012 kohm x C_D 34.246 fF = 0.75382 ns, from its largest swing 4.49930 V (HS = 5 V)
+    # to V_b 1.09131 V, x ln 4.12286 = 1.06783 ns
+    # at ss_125 Tp 6 x (0.59087 + 0.75802) + 0.18295 - 0.15467 = 8.1216 ns, and with the recovery 9.1894 ns
+    # ss_125 holds a low level 9 x 0.75802 + 8 x 0.59087 + 0.20795 = 11.7571 ns, ff_125 only 6.6921 ns
     # the larger ho_pulse limit moves the room under ss_125's Tp and recovery, and above everything of ff_125
     generator, terms = sized(names=names)
-    assert (generator.pulse_stages, generator.hold_stages) == (12, 19)
-    assert terms["ss_125"]["recovery"] == pytest.approx(1.1974e-9, rel=1e-4)
+    assert (generator.pulse_stages, generator.hold_stages) == (12, 17)
+    assert terms["ss_125"]["recovery"] == pytest.approx(1.06783e-9, rel=1e-4)
     limit = pulse.set_width(12, LOGIC["ss_125"]) + terms["ss_125"]["recovery"]
-    assert limit == pytest.approx(9.3235e-9, rel=1e-4)
-    assert max(pulse.held_widths(19, LOGIC["ss_125"])) == pytest.approx(13.1060e-9, rel=1e-5)
-    with pytest.raises(SizingError, match="at ss_125 Tp 8.13 ns and the recovery 1.2 ns pass 9.32 ns"):
+    assert limit == pytest.approx(9.1894e-9, rel=1e-4)
+    assert max(pulse.held_widths(17, LOGIC["ss_125"])) == pytest.approx(11.7571e-9, rel=1e-5)
+    assert max(pulse.held_widths(17, LOGIC["ff_125"])) == pytest.approx(6.6921e-9, rel=1e-4)
+    with pytest.raises(SizingError, match="at ss_125 Tp 8.12 ns and the recovery 1.07 ns pass 9.19 ns"):
         sized(with_room(limit * (1 - 1e-9)), names)
 
     # just above, the T_min check of ss_125 still stops it
-    with pytest.raises(SizingError, match="at ss_125 T_min 13.1 ns passes 9.32 ns"):
+    with pytest.raises(SizingError, match="at ss_125 T_min 11.8 ns passes 9.19 ns"):
         sized(with_room(limit * (1 + 1e-9)), names)
 
 
 @pytest.mark.parametrize("names", [NAMES, NAMES[::-1]], ids=["forward", "reversed"])
 def test_size_fails_when_t_min_passes_the_room(names):
-    # ss_125 holds a high level 11 x 0.59087 + 10 x 0.75802 + 0.36222 = 14.4420 ns
-    # and a low one 10 x 0.59087 + 11 x 0.75802 + 0.20795 = 14.4549 ns, the longest; next is ss_m40's 11.8208 ns
+    # ss_125 holds a high level 10 x 0.59087 + 9 x 0.75802 + 0.36222 = 13.0931 ns
+    # and a low one 9 x 0.59087 + 10 x 0.75802 + 0.20795 = 13.1060 ns, the longest; next is ss_m40's 10.7249 ns
     # the larger ho_pulse limit moves the room to either side of it
-    assert pulse.held_widths(21, LOGIC["ss_125"]) == pytest.approx((14.4420e-9, 14.4549e-9), rel=1e-5)
-    assert max(pulse.held_widths(21, LOGIC["ss_m40"])) == pytest.approx(11.8208e-9, rel=1e-5)
-    t_min = max(pulse.held_widths(21, LOGIC["ss_125"]))
+    assert pulse.held_widths(19, LOGIC["ss_125"]) == pytest.approx((13.0931e-9, 13.1060e-9), rel=1e-5)
+    assert max(pulse.held_widths(19, LOGIC["ss_m40"])) == pytest.approx(10.7249e-9, rel=1e-5)
+    t_min = max(pulse.held_widths(19, LOGIC["ss_125"]))
     sized(with_room(t_min * (1 + 1e-9)), names)
-    with pytest.raises(SizingError, match="at ss_125 T_min 14.5 ns passes 14.5 ns or half a period"):
+    with pytest.raises(SizingError, match="at ss_125 T_min 13.1 ns passes 13.1 ns or half a period"):
         sized(with_room(t_min * (1 - 1e-9)), names)
 
 
 @pytest.mark.parametrize("names", [NAMES, NAMES[::-1]], ids=["forward", "reversed"])
 def test_size_fails_when_t_min_passes_half_a_period(names):
-    # a higher frequency moves only half a period, about 34.59 MHz for ss_125's 14.4549 ns, and leaves the 17 ns room
-    t_min = max(pulse.held_widths(21, LOGIC["ss_125"]))
+    # a higher frequency moves only half a period, about 38.15 MHz for ss_125's 13.1060 ns, and leaves the 17 ns room
+    t_min = max(pulse.held_widths(19, LOGIC["ss_125"]))
     sized(dataclasses.replace(LIDAR, freq=0.5 / (t_min * (1 + 1e-9))), names)
-    with pytest.raises(SizingError, match="at ss_125 T_min 14.5 ns passes 17 ns or half a period"):
+    with pytest.raises(SizingError, match="at ss_125 T_min 13.1 ns passes 17 ns or half a period"):
         sized(dataclasses.replace(LIDAR, freq=0.5 / (t_min * (1 - 1e-9))), names)
 
 
-# paired with ff_125, which holds at most 7.4536 ns, either corner gives lines of 12 and 19 stages
-# ss_125 holds a high level 10 x 0.59087 + 9 x 0.75802 + 0.36222 = 13.0931 ns and a low one 13.1060 ns
-# ss_125_low holds a high level 10 x 0.44530 + 9 x 0.57160 + 0.36221 = 9.9596 ns and a low one 9.9316 ns
-@pytest.mark.parametrize("corner, level, widths, shown", [("ss_125", 1, (13.0931e-9, 13.1060e-9), "13.1"),
-                                                          ("ss_125_low", 0, (9.9596e-9, 9.9316e-9), "9.96")],
+# paired with ff_125, which holds at most 6.6921 ns, either corner gives lines of 12 and 17 stages
+# ss_125 holds a high level 9 x 0.59087 + 8 x 0.75802 + 0.36222 = 11.7442 ns and a low one 11.7571 ns
+# ss_125_low holds a high level 9 x 0.44530 + 8 x 0.57160 + 0.36221 = 8.9427 ns and a low one
+# 8 x 0.44530 + 9 x 0.57160 + 0.20793 = 8.9147 ns
+@pytest.mark.parametrize("corner, level, widths, shown", [("ss_125", 1, (11.7442e-9, 11.7571e-9), "11.8"),
+                                                          ("ss_125_low", 0, (8.9427e-9, 8.9147e-9), "8.94")],
                          ids=["low-binds", "high-binds"])
 def test_size_checks_the_longer_held_level_against_half_a_period(corner, level, widths, shown):
-    held = pulse.held_widths(19, LOGIC[corner])
+    held = pulse.held_widths(17, LOGIC[corner])
     assert held == pytest.approx(widths, rel=1e-5)
     longer, shorter = held[level], held[1 - level]
     for names in ([corner, "ff_125"], ["ff_125", corner]):
         generator, _ = sized(names=names)
-        assert (generator.pulse_stages, generator.hold_stages) == (12, 19)
+        assert (generator.pulse_stages, generator.hold_stages) == (12, 17)
 
         # half a period just under the longer level still covers the shorter one
         half = longer * (1 - 1e-9)
@@ -418,15 +445,15 @@ def test_size_checks_the_longer_held_level_against_half_a_period(corner, level, 
 
 
 def test_size_fails_when_the_predicted_t_min_passes_half_a_period():
-    # 35.21 MHz puts half a period at 14.2 ns, between the line's 14.08 ns and the predicted 14.44 ns at ss_125
-    # (14.45 ns for a low level)
+    # 38.76 MHz puts half a period at 12.9 ns, between the line's 12.73 ns and the predicted 13.09 ns at ss_125
+    # (13.11 ns for a low level)
     generator, terms = sized()
     predicted = pulse.predict(generator, terms["ss_125"], LOGIC["ss_125"])
-    assert predicted["t_min"] == pytest.approx(14.4420e-9, rel=1e-5)
-    assert predicted["t_min_low"] == pytest.approx(14.4549e-9, rel=1e-5)
-    assert pulse.line_delay(21, LOGIC["ss_125"]) < 14.2e-9
-    with pytest.raises(SizingError, match="at ss_125 T_min 14.5 ns passes 17 ns or half a period"):
-        sized(dataclasses.replace(LIDAR, freq=0.5 / 14.2e-9))
+    assert predicted["t_min"] == pytest.approx(13.0931e-9, rel=1e-5)
+    assert predicted["t_min_low"] == pytest.approx(13.1060e-9, rel=1e-5)
+    assert pulse.line_delay(19, LOGIC["ss_125"]) == pytest.approx(12.7309e-9, rel=1e-5)
+    with pytest.raises(SizingError, match="at ss_125 T_min 13.1 ns passes 17 ns or half a period"):
+        sized(dataclasses.replace(LIDAR, freq=0.5 / 12.9e-9))
 
 
 @pytest.mark.parametrize("rise, fall", [(0.3e-9, 0.5e-9), (0.5e-9, 0.3e-9)])

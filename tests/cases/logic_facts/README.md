@@ -1,6 +1,6 @@
 # Logic facts
 
-The JSON files here are generated and can hold no comment, so this note says so. They were written by `predriver.logic_facts.facts(config, cache)`, which `python -m predriver size lidar_pulse` calls to fill build/lidar_pulse/devices/logic/, with ngspice-45 and sky130A under $PDK_ROOT, and copied here unchanged.
+The JSON files here are generated and can hold no comment, so this note says so. They were written by `predriver.logic_facts.facts(config, cache)`, which `python -m predriver size lidar_pulse` calls to fill build/lidar_pulse/devices/logic/, with ngspice-45 and sky130A under $PDK_ROOT, and copied here unchanged after that run.
 
 There is one file for each corner of configs/lidar_pulse.toml: the seven of signoff/lidar_pulse.limits.toml and the project's own ss_125_low. Each holds eight delays in seconds of the sky130_fd_sc_hd cells that the input stage and pulse generator are built from, measured at the corner's VDD between 50 % crossings.
 
@@ -19,4 +19,4 @@ The stage delays are averaged over the third and fourth stages of a chain of six
 
 The runs set ng_nomodcheck, as every run of the tool does. tests/test_logic_facts.py shows that inv_1, maj3_1 and and2b_1 pass BSIM4's parameter check at the ss corners with the check left on, while dlygate4sd3_1 fails it, which is why netlist.BARRED_LOGIC refuses that cell.
 
-A fresh call of `logic_facts.facts` for all eight corners into a scratch cache gave byte-identical files. tests/test_logic_facts.py reruns tt_27 and compares within 1e-6 relative (marker spice).
+Each file was compared with cmp against its source in build/lidar_pulse/devices/logic/ and found the same. No second, independent run into a scratch cache was made for this set, so no byte-identical rerun is claimed. tests/test_logic_facts.py reruns tt_27 and compares within 1e-6 relative (marker spice).
