@@ -191,9 +191,9 @@ gate, drain and junction voltages against the kit's ratings. It runs in `make te
 
 ## Predictions
 
-doc/lidar_pulse/receiver_predictions.md sets each predicted figure beside the tool's own schematic run. The
-delays come within 28 % and the edges within 5 %. t_LS at HS = 5 V and t_latch are predicted 3 to 5 times too
-short: the bench's t_accept includes the accepting NOR's own delay, which the prediction leaves out, and the
+doc/lidar_pulse/receiver_predictions.md sets each predicted figure beside the tool's own schematic run
+(`make predict-lidar_pulse`). The delays come within 25 % and the edges within 5 %. t_LS at HS = 5 V and t_latch
+are predicted 4 to 5 times too short: the bench's t_accept includes the accepting NOR's own delay, which the prediction leaves out, and the
 latch model takes a step input where the latch sees the slow R_f C_f ramp. Both are listed as weaknesses of
 the model.
 
