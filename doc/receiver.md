@@ -69,35 +69,38 @@ pulse pulls D down until D = REF - V_GS,F, where the follower takes the rest of 
 knee D - HS = 2 V_GS,D - V_GS,F tracks the nfet threshold, so it stays between 0.37 and 1.03 V over every corner,
 supply and HS, and HB - D stays under HB - HS. At HS = 5 V the pair's drain therefore sits 0.4 to 0.8 V above HS
 during a pulse, about 1 V higher than without the limiter, when the clamp pulled D below HS. Its body current is
-higher with it (a peak near 1 mA against 0.45 to 0.62 mA, in the review's runs of the prototype, which had a 20 um follower), only while a pulse lasts. The
-limiter lets the pair be stronger than the top of the swing would otherwise allow, so the pair is 4 um wide and
-also swings dV_min at the low supply.
+higher with it, only while a pulse lasts (a peak near 1 mA against 0.45 to 0.62 mA, in the review's runs of the
+prototype, which had a 20 um follower). The limiter lets the pair be stronger than the top of the swing would
+otherwise allow, so the pair is 4 um wide and also swings dV_min at the low supply.
 
 C_REF goes from REF to HB rather than to HS. At power-up REF then starts near HB and the diodes pull it down to its
 level at once, where the bias alone would take hundreds of ns to charge it. With C_REF to HS, a set 2 ns after a
 10 ns HB - HS ramp took D 0.69 V below HS and HB - D to 5.69 V (ff_m40, HS = 5 V). With C_REF to HB the same case
 keeps D at HS or above and HB - D under 4.38 V at every corner and supply.
 
-Four other schemes were tried on the receiver bench at the eight corners, both supplies and both HS values before
-this one was chosen:
+Three other schemes were run on the receiver bench at the eight corners, both supplies and both HS values, and a
+fourth was weighed by hand, before this one was chosen:
 
 | scheme | result |
 |---|---|
-| pfet cascode between D and the pair, gate at HS, n-well at HB | the body effect at Vsb of about 2.5 V puts the knee at HS + 2.4 V, so HB - D reaches only 2.3 to 2.8 V, short of dV_min |
+| pfet cascode between D and the pair, gate at HS, n-well at HB | the body effect at Vsb of about 2.5 V puts the knee near HS + 2.4 V, so HB - D reaches only 1.9 to 2.8 V, short of dV_min |
 | the same cascode in its own n-well tied to its source, outside the deep n-well | HB - D of 2.4 to 2.8 V at HS = 0 at the ss corners and low supply, still short, and the well adds capacitance to GND on D |
 | three diode-connected pfets (2/0.5 um) from HB to D | a soft knee that can't take the saturated pair's current, so HB - D still reached 5.82 V at ff_m40, HS = 5 V |
-| pair current set by a reference (source degeneration or a mirror) | the swing follows VDD - V_GS and spreads by about 2 over corners and supplies, where the bounds allow about 1.4, and the body current at HS = 5 V adds to it |
+| pair current set by a reference (source degeneration or a mirror), not simulated | the swing would follow VDD - V_GS, which spreads by about 2 over corners and supplies where the bounds allow about 1.4, and the body current at HS = 5 V adds to it |
 
 The follower clamp was kept because its knee is referenced to HS, where the clamp and the gate ratings are, and
-because it needs no bias beyond the 0.8 to 1.9 uA of its diodes. An HB-referenced knee would have to sit under 4.5 V less
-the margin at the low supply and over dV_min at the nominal one, which leaves about 10 % for process and
-temperature. doc/lidar_pulse/swing_study.md (`python -m predriver.swing_study lidar_pulse`) gives HB - D and
-D - HS at every corner, supply and HS beside the sizing's prediction. In that run HB - D runs from 3.97 to 4.63 V
-at the nominal supply and from 3.14 to 4.07 V at the low supply, and D stays at least 0.37 V above HS
-(ff_125, HS = 5 V). The prediction agrees with the simulation within 0.04 V. In the review's runs of the prototype (a 20 um
-follower) the knee moved with a sigma of 7 mV over 30 mismatch samples at tt, and a 5 V/ns ramp during a pulse
-lowered it by about 20 mV. The clamp margin was raised from 0.2 to 0.3 V for these, and no such run was repeated on
-the committed sizes.
+because it needs no bias beyond the 0.8 to 1.9 uA of its diodes. An HB-referenced knee would have to sit between
+dV_min at the nominal supply (3.13 V) and 4.2 V at the low supply, about 15 % either side of its centre for
+process, temperature and the knee's own current. doc/lidar_pulse/swing_study.md
+(`python -m predriver.swing_study lidar_pulse`) gives HB - D and D - HS at every corner, supply and HS beside the
+sizing's prediction. In that run HB - D runs from 3.97 to 4.63 V at the nominal supply and from 3.14 to 4.07 V at
+the low supply, and D stays at least 0.37 V above HS (ff_125, HS = 5 V). The drooped prediction agrees with the
+simulation within 0.04 V at every point but one. At ss_m40, low supply, HS = 0, where the pair alone sets the
+swing, it predicts 3.33 V against 3.50 V, short on the safe side.
+
+In the review's runs of the prototype (a 20 um follower) the knee moved with a sigma of 7 mV over 30 mismatch
+samples at tt, and a 5 V/ns ramp during a pulse lowered it by about 20 mV. The clamp margin was raised from 0.2 to
+0.3 V for these, and no such run was repeated on the committed sizes.
 
 ## Sizing
 
@@ -147,7 +150,7 @@ The latch delay is predicted as two gate step responses from the buffer's device
 | HB - D predicted, settled to drooped | 3.97 to 4.64 V (nominal supply), 3.12 to 4.08 V (low supply) |
 
 tests/test_sizing_receiver.py finds by bisection on the committed facts how far the pair can be narrowed before
-it no longer swings dV_min.
+it no longer swings dV_min: 2.82 um, set by ss_125_low at the low supply.
 
 ### The R_L C window
 
