@@ -37,8 +37,7 @@ $(addprefix check-guard-,$(CONFIGS)): check-guard-%:
 
 check-guard: $(addprefix check-guard-,$(CONFIGS))
 
-# every device's voltages over the receiver, receiver_slew and high_side benches at every corner, against its
-# rating; prints its report (doc/NAME/device_voltages.md is written by hand: add --report)
+# device voltages on the schematic benches against their ratings; --report, outside CI, writes doc/NAME/
 $(addprefix check-voltages-,$(CONFIGS)): check-voltages-%:
 	$(PYTHON) -m predriver.checks.device_voltages $*
 

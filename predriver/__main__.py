@@ -50,9 +50,9 @@ def size(config, out):
           f"follower {shifter.follower_w_um:g} um, C_REF {shifter.ref_cap_side_um:g} um square, "
           f"R_f {filter_.res_l_um:g} um, C_f {filter_.cf_side_um:g} um square")
     for supply in level_shift.SUPPLIES:
+        prefix = level_shift.supply_prefix(supply) + "swing_"
         swings = [value for figures in receiver_predicted.values() for key, value in figures.items()
-                  if key.startswith("" if supply == "nominal" else "low_") and "swing_" in key
-                  and (supply == "low" or not key.startswith("low_"))]
+                  if key.startswith(prefix)]
         least, largest = shifter.swing_bounds[supply]
         print(f"  HB - D at the {supply} supply: {min(swings):.3g} to {max(swings):.3g} V predicted, "
               f"bounds {least:.3g} to {largest:.3g} V")

@@ -13,17 +13,10 @@ CROSSINGS = (
     configuration.Corner("ss_125_low", "ss", 125.0, 1.8, "low", "low"),
     configuration.Corner("ss_125_high", "ss", 125.0, 1.8, "high", "high"),
 )
-# the logic library's lower range, and a bootstrap supply drooped by 10 %
-SUPPLIES = {"nominal": None, "low": {"vdd": 1.62, "vboot": 4.5, "vcc": 4.5}}
+SUPPLIES = ("nominal", "low")
 # each figure of the high_side bench against the block's row that holds it
 ROWS = {"delay_on_ns": "ho_delay_on", "delay_off_ns": "ho_delay_off", "rise_ns": "ho_rise", "fall_ns": "ho_fall",
         "pulse_error_ns": "ho_pulse", "after_short_v": "ho_short_pulse_state"}
-
-
-def params_at(config, corner, supply, hs):
-    """The bench's parameters, with VDD, HB - HS and VCC drooped at low supply."""
-    params = simulate.bench_params(config, corner, hs)
-    return params | (SUPPLIES[supply] or {})
 
 
 def run(config, out, jobs=3):
@@ -35,7 +28,7 @@ def run(config, out, jobs=3):
         corner, supply, hs = point
         where = folder / f"{corner.name}_{supply}_hs{hs:g}"
         return corner.name, supply, hs, simulate.run_bench(out.bench("high_side"), cells, corner,
-                                                           params_at(config, corner, supply, hs), where,
+                                                           simulate.bench_params(config, corner, hs, supply), where,
                                                            simulate.HIGH_SIDE_FIGURES)
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:

@@ -198,31 +198,37 @@ def check_supply(facts, swing, where=""):
         raise FactError(f"{where}the blocking threshold ({facts['v_block']:.3g} V below the top rail) is not "
                         f"shallower than the accepting one ({facts['v_accept']:.3g} V)")
 
-    step = facts.get("pair_vds_step")
-    if isinstance(step, bool) or not isinstance(step, (int, float)) or not step > 0:
-        raise FactError(f"receiver fact {where}pair_vds_step = {step!r} is not a positive number")
+    step = positive_step(facts, "pair_vds_step", where)
     table = facts.get("pair_i_per_um")
     if not isinstance(table, dict) or sorted(table, key=float) != [f"{length:g}" for length in PAIR_LENGTHS_UM]:
         raise FactError(f"receiver fact {where}pair_i_per_um does not hold every pair length")
     points = round(VDS_MAX / step) + 1
     for length, column in table.items():
-        if (not isinstance(column, list) or len(column) != points
-                or not all(isinstance(value, (int, float)) and not isinstance(value, bool) for value in column)
-                or not all(value > 0 for value in column[1:])):
+        if not currents(column, points) or not all(value > 0 for value in column[1:]):
             raise FactError(f"receiver fact {where}pair_i_per_um at L = {length} um is not {points} positive currents")
 
-    step = facts.get("follower_step")
-    if isinstance(step, bool) or not isinstance(step, (int, float)) or not step > 0:
-        raise FactError(f"receiver fact {where}follower_step = {step!r} is not a positive number")
+    step = positive_step(facts, "follower_step", where)
     column = facts.get("follower_i_per_um")
     points = round(swing / step) + 1
-    if (not isinstance(column, list) or len(column) != points
-            or not all(isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
-                       for value in column)):
+    if not currents(column, points):
         raise FactError(f"receiver fact {where}follower_i_per_um is not {points} currents")
     if not column[0] > 1e-6:
         raise FactError(f"receiver fact {where}follower_i_per_um: the follower carries no current with its source "
                         f"at HS ({column[0]:.3g} A/um)")
+
+
+def positive_step(facts, name, where):
+    step = facts.get(name)
+    if isinstance(step, bool) or not isinstance(step, (int, float)) or not step > 0:
+        raise FactError(f"receiver fact {where}{name} = {step!r} is not a positive number")
+    return step
+
+
+def currents(column, points):
+    """True for a list of points finite numbers."""
+    return (isinstance(column, list) and len(column) == points
+            and all(isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+                    for value in column))
 
 
 def check(facts, swing, low_swing=None):

@@ -36,9 +36,15 @@ def run_bench(bench_path, netlist_path, corner, params, folder, figures):
     return spice.measures(log, figures, f"{title} in {folder}")
 
 
-def bench_params(config, corner, hs):
-    return {"vdd": corner.vdd, "vcc": config.vcc, "vboot": config.vboot, "cload": config.cload, "freq": config.freq,
-            "hs": hs}
+def bench_params(config, corner, hs, supply="nominal"):
+    """A bench's parameters; at the low supply VDD, HB - HS and VCC take the configuration's low values."""
+    params = {"vdd": corner.vdd, "vcc": config.vcc, "vboot": config.vboot, "cload": config.cload, "freq": config.freq,
+              "hs": hs}
+    if supply == "low":
+        return params | {"vdd": config.vdd_low, "vcc": config.vboot_low, "vboot": config.vboot_low}
+    if supply != "nominal":
+        raise ValueError(f"no supply {supply!r}: benches run at the nominal and the low supply")
+    return params
 
 
 def buffer_runs(config, bench_path, netlist_path, folder, hs_values=(0.0, 5.0), jobs=2):

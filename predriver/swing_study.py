@@ -11,13 +11,6 @@ from .sizing import level_shift
 FIGURES = ("swing_v", "d_above_hs_v", "delay_on_ns", "delay_off_ns")
 
 
-def supply_params(config, corner, supply, hs):
-    params = simulate.bench_params(config, corner, hs)
-    if supply == "low":
-        params |= {"vdd": config.vdd_low, "vcc": config.vboot_low, "vboot": config.vboot_low}
-    return params
-
-
 def run(config, out, jobs=3):
     folder = out.build / "swing_study"
     cells = simulate.joined_netlist(out, folder / "receiver_cells.spice")
@@ -28,7 +21,7 @@ def run(config, out, jobs=3):
         corner, supply, hs = point
         where = folder / f"{corner.name}_{supply}_hs{hs:g}"
         return corner.name, supply, hs, simulate.run_bench(out.bench("receiver_stages"), cells, corner,
-                                                           supply_params(config, corner, supply, hs), where, FIGURES)
+                                                           simulate.bench_params(config, corner, hs, supply), where, FIGURES)
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         results = list(pool.map(one, points))
@@ -37,7 +30,7 @@ def run(config, out, jobs=3):
 
 
 def predicted_swing(table, corner, supply, hs):
-    prefix = "" if supply == "nominal" else "low_"
+    prefix = level_shift.supply_prefix(supply)
     figures = table["receiver_predicted"][corner]
     return figures[f"{prefix}swing_hs{hs:g}"], figures[f"{prefix}swing_drooped_hs{hs:g}"]
 

@@ -5,7 +5,7 @@ import math
 
 import pytest
 
-from predriver import config, crossings, paths
+from predriver import config, crossings, paths, simulate
 
 LIDAR = config.load(paths.config_file("lidar_pulse"))
 MET = {"delay_on_ns": 7.0, "delay_off_ns": 8.0, "rise_ns": 2.6, "fall_ns": 2.7, "pulse_error_ns": 0.9,
@@ -14,8 +14,8 @@ MET = {"delay_on_ns": 7.0, "delay_off_ns": 8.0, "rise_ns": 2.6, "fall_ns": 2.7, 
 
 def test_low_supply_droops_vdd_vboot_and_vcc_and_nominal_keeps_the_configuration():
     corner = crossings.CROSSINGS[0]
-    nominal = crossings.params_at(LIDAR, corner, "nominal", 5.0)
-    low = crossings.params_at(LIDAR, corner, "low", 5.0)
+    nominal = simulate.bench_params(LIDAR, corner, 5.0, "nominal")
+    low = simulate.bench_params(LIDAR, corner, 5.0, "low")
     assert (nominal["vdd"], nominal["vboot"], nominal["vcc"], nominal["hs"]) == (1.8, 5.0, 5.0, 5.0)
     assert (low["vdd"], low["vboot"], low["vcc"], low["hs"]) == (1.62, 4.5, 4.5, 5.0)
     assert low["cload"] == nominal["cload"] == LIDAR.cload

@@ -4,6 +4,7 @@ import dataclasses
 import json
 import math
 import shutil
+import sys
 from pathlib import Path
 
 import pytest
@@ -13,6 +14,9 @@ from predriver import config, devices, logic_facts, paths, receiver_facts, spice
 from predriver.sizing import buffer, latch, level_shift, pulse
 from predriver.sizing import filter as pulse_filter
 from predriver.sizing.buffer import SizingError
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from cases import hand_sizes  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 LIDAR = config.load(paths.config_file("lidar_pulse"))
@@ -119,14 +123,8 @@ def test_pulse_width_needed_takes_the_larger_term(blanking, width):
     assert pulse.pulse_width_needed(2.0, 0.3e-9, 2e-9, 0.1e-9, blanking) == pytest.approx(width, rel=1e-12)
 
 
-HAND_RECEIVER = config.Receiver(
-    pair_w_um=4.0, res_w_um=0.35, clamp_w_um=1.0, block_wn_um=0.42, block_ln_um=5.0, block_wp_um=4.0,
-    accept_wn_um=1.0, accept_wp_um=6.0, latch_wn_um=1.0, latch_wp_um=4.0, cf_side_um=5.0, wire_c=2e-15,
-    slew=5e9, swing_margin=1.4, window_margin=1.5, filter_margin=1.5, delay_share=6e-9, hs_share=1e-9,
-    limiter_diode_w_um=4.0, limiter_diode_l_um=0.5, limiter_bias_w_um=0.42, limiter_bias_l_um=20.0,
-    limiter_bias_count=1, clamp_margin=0.2, ref_droop=0.15)
-HAND_MOS = {"i_fall_1090": 5e-4, "i_rise_1090": 2e-4, "i_fall_50": 6e-4, "i_rise_50": 3e-4,
-            "cg_n": 1.6e-15, "cg_p": 1.4e-15, "cd_n": 0.6e-15, "cd_p": 0.5e-15}
+HAND_RECEIVER = hand_sizes.RECEIVER
+HAND_MOS = hand_sizes.MOS
 HAND_RECEIVED = {"rsh_per_um": 1000.0, "r_heads": 1000.0, "c_res_per_um": 3e-17, "v_block": 1.2, "v_accept": 2.2}
 HAND_PREDICTED = {"swing_hs0": 4.0, "swing_hs5": 4.6, "t_ls_hs0": 0.3e-9, "t_ls_hs5": 0.4e-9,
                   "t_f": 2e-9, "t_latch": 0.1e-9}

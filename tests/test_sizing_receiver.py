@@ -3,6 +3,7 @@
 import dataclasses
 import math
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -13,6 +14,9 @@ from predriver.sizing import filter as pulse_filter
 from predriver.sizing import latch, level_shift
 from predriver.sizing.buffer import SizingError, Stage
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from cases import hand_sizes  # noqa: E402
+
 CASES = Path(__file__).resolve().parent / "cases"
 LIDAR = config.load(paths.config_file("lidar_pulse"))
 FACTS = {corner.name: devices.read(CASES / "devices" / f"{corner.name}.json") for corner in LIDAR.corners}
@@ -20,19 +24,11 @@ RECEIVED = {corner.name: receiver_facts.read(CASES / "receiver_facts" / f"{corne
                                              LIDAR.vboot_low) for corner in LIDAR.corners}
 LENGTHS = receiver_facts.PAIR_LENGTHS_UM
 
-# receiver sizes written out here, so the hand figures below do not follow edits of the configuration
-# (those of configs/lidar_pulse.toml when the swing limiter came in: a 4 um pair)
-RECEIVER = config.Receiver(
-    pair_w_um=4.0, res_w_um=0.35, clamp_w_um=1.0, block_wn_um=0.42, block_ln_um=5.0, block_wp_um=4.0,
-    accept_wn_um=1.0, accept_wp_um=6.0, latch_wn_um=1.0, latch_wp_um=4.0, cf_side_um=5.0, wire_c=2e-15,
-    slew=5e9, swing_margin=1.4, window_margin=1.5, filter_margin=1.5, delay_share=6e-9, hs_share=1e-9,
-    limiter_diode_w_um=4.0, limiter_diode_l_um=0.5, limiter_bias_w_um=0.42, limiter_bias_l_um=20.0,
-    limiter_bias_count=1, clamp_margin=0.2, ref_droop=0.15)
+RECEIVER = hand_sizes.RECEIVER
 HAND = dataclasses.replace(LIDAR, receiver=RECEIVER)  # vboot 5 V, vboot_low 4.5 V
 
 # made-up facts: F/um, A/um, ohm, ohm/um, F/um2 and V below HB
-MOS = {"i_fall_1090": 5e-4, "i_rise_1090": 2e-4, "i_fall_50": 6e-4, "i_rise_50": 3e-4,
-       "cg_n": 1.6e-15, "cg_p": 1.4e-15, "cd_n": 0.6e-15, "cd_p": 0.5e-15}
+MOS = hand_sizes.MOS
 STEPS = 106
 FOLLOWER_ROWS = 101  # 0 to 5 V in 0.05 V steps
 LOW_FOLLOWER_ROWS = 91  # 0 to 4.5 V

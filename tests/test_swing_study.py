@@ -45,12 +45,18 @@ def report(results):
     return swing_study.report(LIDAR, (results, TABLE))
 
 
-def test_supply_params_of_each_supply():
-    nominal = swing_study.supply_params(LIDAR, TT, "nominal", 5.0)
+def test_bench_params_of_each_supply():
+    nominal = simulate.bench_params(LIDAR, TT, 5.0, "nominal")
     assert nominal == simulate.bench_params(LIDAR, TT, 5.0)
-    low = swing_study.supply_params(LIDAR, TT, "low", 4.5)
+    low = simulate.bench_params(LIDAR, TT, 4.5, "low")
     assert (low["vdd"], low["vcc"], low["vboot"], low["hs"]) == (1.62, 4.5, 4.5, 4.5)
     assert (low["cload"], low["freq"]) == (LIDAR.cload, LIDAR.freq)
+
+
+@pytest.mark.parametrize("supply", ["high", "Low", ""])
+def test_bench_params_of_an_unknown_supply_fail(supply):
+    with pytest.raises(ValueError, match="no supply"):
+        simulate.bench_params(LIDAR, TT, 0.0, supply)
 
 
 def test_report_lists_the_bounds_the_runs_and_their_predictions():
@@ -129,7 +135,7 @@ def test_simulated_swing_at_tt_27_and_hs_5_matches_the_prediction(tmp_path):
 
     cells = simulate.joined_netlist(OUT, tmp_path / "receiver_cells.spice")
     found = simulate.run_bench(OUT.bench("receiver_stages"), cells, TT,
-                               swing_study.supply_params(LIDAR, TT, "nominal", LIDAR.vboot), tmp_path / "run",
+                               simulate.bench_params(LIDAR, TT, LIDAR.vboot), tmp_path / "run",
                                swing_study.FIGURES)
     print(f"tt_27, nominal supply, HS = 5 V: HB - D {found['swing_v']:.4f} V simulated, {expected:.4f} V predicted; "
           f"D - HS {found['d_above_hs_v']:.4f} V")

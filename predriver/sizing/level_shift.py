@@ -6,7 +6,7 @@ import math
 
 import numpy as np
 
-from ..receiver_facts import at_supply
+from ..receiver_facts import FOLLOWER_L_UM, at_supply
 from .buffer import SizingError
 
 DRAIN_STEPS = 4000  # Euler steps over the level-shift transient
@@ -14,7 +14,6 @@ LENGTH_STEPS = 200  # load lengths tried, from MIN_RES_L_UM up
 MIN_RES_L_UM = 2.0
 MAX_RES_L_UM = 400.0
 FOLLOWER_WIDTHS_UM = (2.0, 4.0, 6.0, 8.0, 10.0, 15.0, 20.0, 30.0, 40.0)
-FOLLOWER_L_UM = 0.5
 REF_CAP_SIDES_UM = (5.0, 7.0, 10.0, 14.0, 20.0)
 SUPPLIES = ("nominal", "low")
 
@@ -33,12 +32,20 @@ class LevelShift:
     common_mode_blocks: bool  # R_L C_g meets the window's least at every corner
 
 
+def known_supply(supply):
+    if supply not in SUPPLIES:
+        raise SizingError(f"no supply {supply!r}: the sizing knows {', '.join(SUPPLIES)}")
+    return supply
+
+
 def supply_swing(config, supply):
     """HB - HS at a supply."""
-    swings = {"nominal": config.vboot, "low": config.vboot_low}
-    if supply not in swings:
-        raise SizingError(f"no supply {supply!r}: the sizing knows {', '.join(swings)}")
-    return swings[supply]
+    return {"nominal": config.vboot, "low": config.vboot_low}[known_supply(supply)]
+
+
+def supply_prefix(supply):
+    """Prefix of a supply's predicted figures: none at the nominal supply, low_ at the low one."""
+    return {"nominal": "", "low": "low_"}[known_supply(supply)]
 
 
 def switching_depth(receiver_facts, supply="nominal"):
@@ -202,6 +209,28 @@ def swing_misses(points, bounds):
             if point[3] < bounds[point[1]][0] or point[4] > bounds[point[1]][1]]
 
 
+def limiter_fit(config, facts, receiver_facts, lengths, bounds, high):
+    """(follower width, pair length, load length, C_REF side): the least follower, then the longest pair (least
+    energy), that keep every swing inside its bounds."""
+    nearest = None
+    for follower_w in FOLLOWER_WIDTHS_UM:
+        res_l = largest_load(config, facts, receiver_facts, follower_w, high)
+        if res_l is None:
+            raise SizingError(f"no load of {MIN_RES_L_UM:g} um or more keeps R_L C_D under {high * 1e9:.3g} ns "
+                              f"with a {follower_w:g} um follower")
+        ref_side = reference_capacitor_side(follower_w, receiver_facts, config.receiver.ref_droop)
+        for length in sorted(lengths, reverse=True):
+            shifter_sizes = (config.receiver.pair_w_um, length, follower_w)
+            misses = swing_misses(swing_points(config, receiver_facts, shifter_sizes, res_l, ref_side), bounds)
+            if not misses:
+                return follower_w, length, res_l, ref_side
+            nearest = misses[0]
+    name, supply, hs, settled, drooped = nearest
+    raise SizingError(f"no follower up to {FOLLOWER_WIDTHS_UM[-1]:g} um and pair length keeps HB - D inside "
+                      f"{bounds[supply][0]:.3g} to {bounds[supply][1]:.3g} V: {settled:.3g} V settled, "
+                      f"{drooped:.3g} V with REF drooped at {name}, {supply} supply, HS = {hs:g} V")
+
+
 def size(config, facts, receiver_facts, lengths):
     """The pair, its loads and the limiter from the switching depth, the R_L C window and the swing bounds at every
     corner, supply and HS."""
@@ -219,29 +248,7 @@ def size(config, facts, receiver_facts, lengths):
     low = time_constant_min(blocking_depth(receiver_facts), sizes.slew, sizes.window_margin)
     high = time_constant_max(sizes.hs_share, bounds["nominal"][0], v_sw)
 
-    # least follower, then the longest pair (least energy) that keeps every swing inside its bounds
-    nearest = None
-    for follower_w in FOLLOWER_WIDTHS_UM:
-        res_l = largest_load(config, facts, receiver_facts, follower_w, high)
-        if res_l is None:
-            raise SizingError(f"no load of {MIN_RES_L_UM:g} um or more keeps R_L C_D under {high * 1e9:.3g} ns "
-                              f"with a {follower_w:g} um follower")
-        ref_side = reference_capacitor_side(follower_w, receiver_facts, sizes.ref_droop)
-        for length in sorted(lengths, reverse=True):
-            shifter_sizes = (sizes.pair_w_um, length, follower_w)
-            misses = swing_misses(swing_points(config, receiver_facts, shifter_sizes, res_l, ref_side), bounds)
-            if not misses:
-                break
-            nearest = misses[0]
-        else:
-            continue
-        break
-    else:
-        name, supply, hs, settled, drooped = nearest
-        raise SizingError(f"no follower up to {FOLLOWER_WIDTHS_UM[-1]:g} um and pair length keeps HB - D inside "
-                          f"{bounds[supply][0]:.3g} to {bounds[supply][1]:.3g} V: {settled:.3g} V settled, "
-                          f"{drooped:.3g} V with REF drooped at {name}, {supply} supply, HS = {hs:g} V")
-
+    follower_w, length, res_l, ref_side = limiter_fit(config, facts, receiver_facts, lengths, bounds, high)
     r_typ = load_resistance(res_l, receiver_facts[typical])
     tau = r_typ * drain_capacitance(config, res_l, follower_w, facts[typical], receiver_facts[typical])
     tau_g = r_typ * ground_capacitance(config, res_l, facts[typical], receiver_facts[typical])
@@ -261,7 +268,7 @@ def predict(config, shifter, facts_one, receiver_facts_one):
     found = {}
     for supply in SUPPLIES:
         seen, vboot = at_supply(receiver_facts_one, supply), supply_swing(config, supply)
-        prefix = "" if supply == "nominal" else "low_"
+        prefix = supply_prefix(supply)
         droop = reference_droop(shifter.follower_w_um, seen["q_follower"], c_ref)
         found[f"{prefix}ref_droop"] = droop
         found[f"{prefix}i_bias"] = seen["i_bias"]

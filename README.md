@@ -41,7 +41,7 @@ specification stand on `signoff/pending`.
 | `make netlist-NAME` | sizes and netlists again from the device facts in `build/NAME/` |
 | `make layout-NAME` | redraws the layout from the sizing in `build/NAME/` |
 | `make check-guard-NAME` | the guard-ring check on every GDS in `build/NAME/` |
-| `make check-voltages-NAME` | the device-voltage check (`python -m predriver.checks.device_voltages NAME [--jobs N] [--report]`): the receiver, receiver_slew and high_side benches at every corner on the schematic, every device's largest gate, drain-source and junction voltages against its SKY130 rating; prints its report, and `--report` (by hand, not in CI) writes it to `doc/NAME/device_voltages.md` |
+| `make check-voltages-NAME` | the device-voltage check (`python -m predriver.checks.device_voltages NAME [--jobs N] [--report]`): the receiver, receiver_slew and high_side benches at every corner on the schematic, every device's largest gate, drain-source and junction voltages against its SKY130 rating; prints its report, and `--report`, run outside CI, writes it to `doc/NAME/device_voltages.md` |
 | `make extract-NAME` | `signoff extract` of the HO buffer into `build/NAME/extracted/` |
 | `make predict-NAME` | extracts, then writes predictions beside simulations of the HO buffer, the receiver and the high side to `build/NAME/predictions.csv` and `doc/NAME/` |
 | `make signoff-NAME` | `signoff run signoff/NAME.toml`, whole |

@@ -79,7 +79,7 @@ level at once, where the bias alone would take hundreds of ns to charge it. With
 keeps D at HS or above and HB - D under 4.38 V at every corner and supply.
 
 Three other schemes were run on the receiver bench at the eight corners, both supplies and both HS values, and a
-fourth was weighed by hand, before this one was chosen:
+fourth was weighed by calculation only, before this one was chosen:
 
 | scheme | result |
 |---|---|
