@@ -7,7 +7,8 @@ import sys
 import time
 
 from . import config as configuration
-from . import devices, logic_facts, netlist, paths, predictions, receiver_facts, simulate, spice
+from . import netlist, paths, predictions, simulate, spice
+from .facts import buffer as buffer_facts, logic as logic_facts, receiver as receiver_facts
 from .sizing import buffer, filter as pulse_filter, latch, level_shift, pulse
 
 STEPS = ("size", "netlist", "layout", "predict", "all")
@@ -20,7 +21,7 @@ def banner(text):
 
 
 def size(config, out):
-    facts = devices.facts(config.corners, config.vboot, config.l_um, cache=out.devices)
+    facts = buffer_facts.facts(config.corners, config.vboot, config.l_um, cache=out.devices)
     chain = buffer.stages(config, facts)
     predicted = {name: buffer.predict(chain, config.cload, config.vboot, config.input_edge, one)
                  for name, one in facts.items()}
@@ -163,7 +164,7 @@ def main(argv=None):
             started = time.monotonic()
             action(config, out)
             banner(f"{action.__name__} {config.name}: done in {time.monotonic() - started:.1f} s")
-    except (configuration.ConfigError, devices.DeviceError, receiver_facts.FactError, logic_facts.FactError,
+    except (configuration.ConfigError, buffer_facts.DeviceError, receiver_facts.FactError, logic_facts.FactError,
             spice.SpiceError, buffer.SizingError, FileNotFoundError, ValueError, RuntimeError) as error:
         print(f"predriver {args.step} {args.config}: FAILED: {error}", file=sys.stderr)
         return 1

@@ -3,7 +3,8 @@
 import re
 from pathlib import Path
 
-from . import devices, logic_facts, paths, spice
+from . import paths, spice
+from .facts import buffer as buffer_facts, logic as logic_facts
 from .sizing import level_shift as level_shift_sizing
 
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
@@ -19,8 +20,8 @@ def header(cell, config_name):
 
 def device(name, kind, drain, gate, source, body, finger_um, count, l_um):
     """One g5v0d10v5 device: a finger's width times m, each finger with its drain beside the gate."""
-    area = finger_um * devices.SD_UM
-    perimeter = finger_um + 2 * devices.SD_UM
+    area = finger_um * buffer_facts.SD_UM
+    perimeter = finger_um + 2 * buffer_facts.SD_UM
     return (f"X{name} {drain} {gate} {source} {body} {kind} L={l_um:g} W={finger_um:g} m={count} "
             f"ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}")
 

@@ -1,4 +1,4 @@
-"""Tests of predriver.devices on the committed facts of tests/cases/devices/ and on garbled input."""
+"""Tests of predriver.facts.buffer on the committed facts of tests/cases/devices/ and on garbled input."""
 
 import json
 import math
@@ -8,8 +8,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from predriver import config, devices, logic_facts, paths, receiver_facts, spice
-from predriver.devices import DeviceError
+from predriver import config, paths, spice
+from predriver.facts import buffer as buffer_facts, logic as logic_facts, receiver as receiver_facts
+from predriver.facts.buffer import DeviceError
 from predriver.sizing import buffer
 
 CASES = Path(__file__).resolve().parent / "cases" / "devices"
@@ -19,11 +20,11 @@ CURRENTS = ("i_fall_1090", "i_rise_1090", "i_fall_50", "i_rise_50")
 
 
 def committed():
-    return {name: devices.read(CASES / f"{name}.json") for name in CORNERS}
+    return {name: buffer_facts.read(CASES / f"{name}.json") for name in CORNERS}
 
 
 def good(**change):
-    return devices.read(CASES / "tt_27.json") | change
+    return buffer_facts.read(CASES / "tt_27.json") | change
 
 
 # committed facts
@@ -32,16 +33,16 @@ def test_committed_facts_read_and_lie_inside_the_bounds():
     facts = committed()
     assert set(facts) == set(CORNERS)
     for one in facts.values():
-        assert set(one) == set(devices.FACTS)
+        assert set(one) == set(buffer_facts.FACTS)
         for name, value in one.items():
-            low, high = (1e-6, 2e-3) if name.startswith("i") else (0.05e-15, 20e-15)  # devices.check's bounds
+            low, high = (1e-6, 2e-3) if name.startswith("i") else (0.05e-15, 20e-15)  # buffer_facts.check's bounds
             assert low <= value <= high, name
 
 
 def test_committed_facts_are_the_corners_of_the_configuration():
     c = config.load(paths.config_file("lidar_pulse"))
     assert [corner.name for corner in c.corners] == CORNERS
-    assert devices.key(c.vboot, c.l_um) == "g5v0d10v5_sw5V_l0.5um"  # the key README.md names
+    assert buffer_facts.key(c.vboot, c.l_um) == "g5v0d10v5_sw5V_l0.5um"  # the key README.md names
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -95,7 +96,7 @@ def test_width_ratio_of_the_committed_facts_is_that_of_ss_125():
 @pytest.mark.parametrize("name, value", [
     ("i_fall_1090", 2e-3), ("i_rise_50", 1e-6), ("cg_n", 20e-15), ("cd_p", 0.05e-15)])
 def test_fact_at_its_bound_passes(name, value):
-    devices.check(good(**{name: value}))
+    buffer_facts.check(good(**{name: value}))
 
 
 @pytest.mark.parametrize("name, value", [
@@ -103,13 +104,13 @@ def test_fact_at_its_bound_passes(name, value):
     ("i_rise_1090", -2e-4), ("cg_p", math.nan)])
 def test_fact_just_past_its_bound_fails(name, value):
     with pytest.raises(DeviceError, match=f"device fact {name} = .* is outside"):
-        devices.check(good(**{name: value}))
+        buffer_facts.check(good(**{name: value}))
 
 
 # missing or garbled cache
 
 READERS = {
-    "device": (devices.read, DeviceError),
+    "device": (buffer_facts.read, DeviceError),
     "receiver": (lambda path: receiver_facts.read(path, 5.0, 4.5), receiver_facts.FactError),
     "logic": (logic_facts.read, logic_facts.FactError),
 }
@@ -144,7 +145,7 @@ def test_cache_file_without_a_fact_fails(tmp_path):
     path = tmp_path / "tt_27.json"
     path.write_text(json.dumps(table))
     with pytest.raises(DeviceError, match="device fact cd_p is missing"):
-        devices.read(path)
+        buffer_facts.read(path)
 
 
 @pytest.mark.parametrize("value", ["5.3e-4", None], ids=["string", "null"])
@@ -154,7 +155,7 @@ def test_cache_file_with_a_non_number_fact_fails_with_device_error(tmp_path, val
     path = tmp_path / "tt_27.json"
     path.write_text(json.dumps(table))
     with pytest.raises(DeviceError, match="i_fall_1090"):
-        devices.read(path)
+        buffer_facts.read(path)
 
 
 # facts from the sweeps
@@ -173,7 +174,7 @@ def test_facts_from_sweeps_by_hand():
     # charges: |q| / 5 V / 10 um = 1.6, 1.4, 0.6 and 0.5 fF/um
     n_rows = [[v, 5e-3] for v in VOLTS]
     p_rows = [[v, 1e-3 * (SWING - v) + 1e-12] for v in VOLTS]
-    facts = devices.facts_from(SWING, n_rows, p_rows, CHARGES)
+    facts = buffer_facts.facts_from(SWING, n_rows, p_rows, CHARGES)
     assert facts["i_fall_1090"] == pytest.approx(5e-4, rel=1e-6)
     assert facts["i_fall_50"] == pytest.approx(5e-4, rel=1e-6)
     assert facts["i_rise_1090"] == pytest.approx(1.8205e-4, rel=2e-3)
@@ -185,12 +186,12 @@ def test_sweep_not_monotonic_fails():
     n_rows = [[v, 5e-3] for v in VOLTS]
     n_rows[10], n_rows[11] = n_rows[11], n_rows[10]
     with pytest.raises(DeviceError, match="not monotonic"):
-        devices.facts_from(SWING, n_rows, [[v, 2e-3] for v in VOLTS], CHARGES)
+        buffer_facts.facts_from(SWING, n_rows, [[v, 2e-3] for v in VOLTS], CHARGES)
 
 
 def test_pfet_current_of_the_wrong_sign_fails():
     with pytest.raises(DeviceError, match="carries no current"):
-        devices.facts_from(SWING, [[v, 5e-3] for v in VOLTS], [[v, -2e-3] for v in VOLTS], CHARGES)
+        buffer_facts.facts_from(SWING, [[v, 5e-3] for v in VOLTS], [[v, -2e-3] for v in VOLTS], CHARGES)
 
 
 # garbled ngspice output
@@ -217,7 +218,7 @@ GOOD_LOG = "qg_n = -8e-14\nqg_p = 7e-14\nqd_n = -3e-14\nqd_p = 2.5e-14\n"
 
 def test_measure_with_good_fake_output_gives_facts(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "run", fake_run(GOOD_LOG, {"nfet_iv.txt": sweep_text(5e-3), "pfet_iv.txt": sweep_text(2e-3)}))
-    facts = devices.measure(corner(), SWING, 0.5, tmp_path)
+    facts = buffer_facts.measure(corner(), SWING, 0.5, tmp_path)
     assert facts["i_fall_1090"] == pytest.approx(5e-4) and facts["i_rise_1090"] == pytest.approx(2e-4)
 
 
@@ -232,7 +233,7 @@ def test_measure_with_garbled_or_missing_output_fails(tmp_path, monkeypatch, log
     monkeypatch.setattr(spice, "run", fake_run(log, {k: v for k, v in written.items() if v is not None}))
     # unreadable output raises spice's own error, which names the file
     with pytest.raises((DeviceError, spice.SpiceError), match=words):
-        devices.measure(corner(), SWING, 0.5, tmp_path)
+        buffer_facts.measure(corner(), SWING, 0.5, tmp_path)
 
 
 # committed case against a fresh run
@@ -240,5 +241,5 @@ def test_measure_with_garbled_or_missing_output_fails(tmp_path, monkeypatch, log
 @pytest.mark.spice
 def test_committed_case_matches_a_fresh_run_at_tt_27(tmp_path):
     c = config.load(paths.config_file("lidar_pulse"))
-    fresh = devices.measure(c.corners[0], c.vboot, c.l_um, tmp_path / "tt_27")
+    fresh = buffer_facts.measure(c.corners[0], c.vboot, c.l_um, tmp_path / "tt_27")
     assert fresh == pytest.approx(committed()["tt_27"], rel=1e-6)

@@ -2,7 +2,8 @@
 
 import pytest
 
-from predriver import config, devices, paths, spice
+from predriver import config, paths, spice
+from predriver.facts import buffer as buffer_facts
 from predriver.netlist import NFET, PFET
 from predriver.sizing import buffer
 
@@ -15,7 +16,7 @@ TOLERANCE = 0.30  # predicted_edges limit
 
 def inverter(name, out, wf_n, nf_n, wf_p, nf_p, l_um):
     def x(kind, model, body, wf, nf):
-        ad, pd = wf * devices.SD_UM, wf + 2 * devices.SD_UM
+        ad, pd = wf * buffer_facts.SD_UM, wf + 2 * buffer_facts.SD_UM
         return (f"XM{kind}{name} {out} IN {body} {body} {model} W={wf:g} m={nf} L={l_um:g} "
                 f"ad={ad:g} as={ad:g} pd={pd:g} ps={pd:g}")
     return [x("N", NFET, "0", wf_n, nf_n), x("P", PFET, "HB", wf_p, nf_p), f"CL{name} {out} 0 {CLOAD:g}"]
@@ -53,7 +54,7 @@ def predicted(stage, facts):
 def test_stage_edges_agree_with_a_second_simulation(tmp_path):
     lidar = config.load(paths.config_file("lidar_pulse"))
     cases = paths.ROOT / "tests" / "cases" / "devices"
-    facts = {c.name: devices.read(cases / f"{c.name}.json") for c in lidar.corners}
+    facts = {c.name: buffer_facts.read(cases / f"{c.name}.json") for c in lidar.corners}
     final = buffer.stages(lidar, facts)[-1]
     assert (final.wf_n_um, final.nf_n, final.wf_p_um, final.nf_p) == (4.59, 8, 4.74, 17)
 

@@ -4,7 +4,8 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from predriver import config, logic_facts, netlist, paths, predictions, simulate, spice
+from predriver import config, netlist, paths, predictions, simulate, spice
+from predriver.facts import logic as logic_facts
 from predriver.sizing import pulse
 from predriver.spice import SpiceError
 

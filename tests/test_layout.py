@@ -7,14 +7,15 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from predriver import config, devices, paths
+from predriver import config, paths
+from predriver.facts import buffer as buffer_facts
 from predriver.layout import ho_buffer, tech
 from predriver.layout.ho_buffer import SizingError
 from predriver.sizing import buffer
 
 CASES = Path(__file__).resolve().parent / "cases" / "devices"
 LIDAR = config.load(paths.config_file("lidar_pulse"))
-FACTS = {corner.name: devices.read(CASES / f"{corner.name}.json") for corner in LIDAR.corners}
+FACTS = {corner.name: buffer_facts.read(CASES / f"{corner.name}.json") for corner in LIDAR.corners}
 SIZING = {"generated_by": "tests/test_layout.py", "config": LIDAR.name, "cell": "ho_buffer", "l_um": LIDAR.l_um,
           "stages": [dataclasses.asdict(stage) for stage in buffer.stages(LIDAR, FACTS)]}
 

@@ -1,4 +1,4 @@
-"""Tests of predriver.logic_facts on the committed facts of tests/cases/logic_facts/ and on garbled input."""
+"""Tests of predriver.facts.logic on the committed facts of tests/cases/logic_facts/ and on garbled input."""
 
 import json
 import math
@@ -10,8 +10,9 @@ from pathlib import Path
 
 import pytest
 
-from predriver import config, logic_facts, netlist, paths, spice
-from predriver.logic_facts import FACTS, FactError
+from predriver import config, netlist, paths, spice
+from predriver.facts import logic as logic_facts
+from predriver.facts.logic import FACTS, FactError
 
 CASES = Path(__file__).resolve().parent / "cases" / "logic_facts"
 LIDAR = config.load(paths.config_file("lidar_pulse"))

@@ -7,14 +7,15 @@ from pathlib import Path
 
 import pytest
 
-from predriver import config, devices, netlist, paths
+from predriver import config, netlist, paths
+from predriver.facts import buffer as buffer_facts
 from predriver.sizing import buffer
 
 CASES = Path(__file__).resolve().parent / "cases" / "devices"
 LIDAR = config.load(paths.config_file("lidar_pulse"))
 OUT = paths.Outputs("lidar_pulse")
 CELL = "ho_buffer_lidar_pulse"
-FACTS = {corner.name: devices.read(CASES / f"{corner.name}.json") for corner in LIDAR.corners}
+FACTS = {corner.name: buffer_facts.read(CASES / f"{corner.name}.json") for corner in LIDAR.corners}
 CHAIN = buffer.stages(LIDAR, FACTS)
 TEXT = netlist.buffer_netlist(LIDAR, CHAIN, CELL)
 
@@ -73,8 +74,8 @@ def test_junctions_are_those_of_one_finger():
     # 4.93 um gives ad = 2.465 um2 and pd = 5.93 um
     for *_, params in x_lines(TEXT):
         w = float(params["W"])
-        assert float(params["ad"]) == pytest.approx(w * devices.SD_UM, rel=1e-3)
-        assert float(params["pd"]) == pytest.approx(w + 2 * devices.SD_UM, rel=1e-3)
+        assert float(params["ad"]) == pytest.approx(w * buffer_facts.SD_UM, rel=1e-3)
+        assert float(params["pd"]) == pytest.approx(w + 2 * buffer_facts.SD_UM, rel=1e-3)
 
 
 def test_committed_netlist_is_what_the_committed_facts_give():
@@ -158,7 +159,7 @@ def test_joined_netlist_with_a_cell_missing_fails(tmp_path):
 
 
 def receiver_texts():
-    from predriver import receiver_facts
+    from predriver.facts import receiver as receiver_facts
     from predriver.sizing import filter as pulse_filter, latch, level_shift
 
     received = {name: receiver_facts.read(paths.ROOT / "tests" / "cases" / "receiver_facts" / f"{name}.json",
@@ -272,7 +273,7 @@ INV, MAJ3, AND2B = "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__maj3_1", "sky130_
 
 
 def pulse_texts():
-    from predriver import logic_facts, receiver_facts
+    from predriver.facts import logic as logic_facts, receiver as receiver_facts
     from predriver.sizing import filter as pulse_filter, latch, level_shift, pulse
 
     cases = paths.ROOT / "tests" / "cases"
@@ -328,7 +329,7 @@ def test_logic_cell_ports_follow_the_kit(cell):
 
 
 def test_design_cells_are_the_ones_checked_against_the_kit():
-    from predriver import logic_facts
+    from predriver.facts import logic as logic_facts
 
     assert (logic_facts.STAGE, logic_facts.HOLD, logic_facts.EDGE) == (INV, MAJ3, AND2B)
 

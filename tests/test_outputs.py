@@ -6,7 +6,8 @@ import sys
 
 import klayout.db as db
 
-from predriver import config, devices, paths
+from predriver import config, paths
+from predriver.facts import buffer as buffer_facts
 
 RECEIVER_CASES = paths.ROOT / "tests" / "cases" / "receiver_facts"
 LOGIC_CASES = paths.ROOT / "tests" / "cases" / "logic_facts"
@@ -16,7 +17,7 @@ CONFIGS = {"lidar_pulse": paths.config_file("lidar_pulse"),
 
 def seed_facts(root, name):
     loaded = config.load(CONFIGS[name])
-    cache = paths.Outputs(name, root).devices / devices.key(loaded.vboot, loaded.l_um)
+    cache = paths.Outputs(name, root).devices / buffer_facts.key(loaded.vboot, loaded.l_um)
     cache.mkdir(parents=True)
     received = paths.Outputs(name, root).devices / "receiver"
     received.mkdir(parents=True)

@@ -1,4 +1,4 @@
-"""Tests of predriver.receiver_facts and of the corner model lines on hand-made sweeps and the committed facts."""
+"""Tests of predriver.facts.receiver and of the corner model lines on hand-made sweeps and the committed facts."""
 
 import dataclasses
 import json
@@ -9,8 +9,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from predriver import config, paths, receiver_facts, spice
-from predriver.receiver_facts import FactError
+from predriver import config, paths, spice
+from predriver.facts import receiver as receiver_facts
+from predriver.facts.receiver import FactError
 
 CASES = Path(__file__).resolve().parent / "cases" / "receiver_facts"
 LIDAR = config.load(paths.config_file("lidar_pulse"))

@@ -6,13 +6,14 @@ from pathlib import Path
 
 import pytest
 
-from predriver import config, devices, paths
+from predriver import config, paths
+from predriver.facts import buffer as buffer_facts
 from predriver.sizing import buffer
 from predriver.sizing.buffer import SizingError, Stage
 
 CASES = Path(__file__).resolve().parent / "cases" / "devices"
 LIDAR = config.load(paths.config_file("lidar_pulse"))
-FACTS = {corner.name: devices.read(CASES / f"{corner.name}.json") for corner in LIDAR.corners}
+FACTS = {corner.name: buffer_facts.read(CASES / f"{corner.name}.json") for corner in LIDAR.corners}
 
 # made-up facts, A/um and F/um
 MADE_UP = {"i_rise_1090": 2e-4, "i_fall_1090": 5e-4, "i_rise_50": 3e-4, "i_fall_50": 6e-4,

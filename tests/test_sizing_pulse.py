@@ -10,7 +10,8 @@ from pathlib import Path
 import pytest
 
 from predriver import __main__ as command
-from predriver import config, devices, logic_facts, paths, receiver_facts, spice
+from predriver import config, paths, spice
+from predriver.facts import buffer as buffer_facts, logic as logic_facts, receiver as receiver_facts
 from predriver.sizing import buffer, latch, level_shift, pulse
 from predriver.sizing import filter as pulse_filter
 from predriver.sizing.buffer import SizingError
@@ -23,7 +24,7 @@ LIDAR = config.load(paths.config_file("lidar_pulse"))
 NAMES = [corner.name for corner in LIDAR.corners]
 
 # committed facts, sized as python -m predriver size does it
-FACTS = {name: devices.read(CASES / "devices" / f"{name}.json") for name in NAMES}
+FACTS = {name: buffer_facts.read(CASES / "devices" / f"{name}.json") for name in NAMES}
 RECEIVED = {name: receiver_facts.read(CASES / "receiver_facts" / f"{name}.json", LIDAR.vboot, LIDAR.vboot_low)
             for name in NAMES}
 LOGIC = {name: logic_facts.read(CASES / "logic_facts" / f"{name}.json") for name in NAMES}
@@ -343,7 +344,7 @@ def test_committed_design_blanks_nothing():
 def test_size_command_writes_the_committed_lines(tmp_path, monkeypatch):
     # the command reads the committed caches and must not start ngspice
     out = paths.Outputs("lidar_pulse", tmp_path)
-    shutil.copytree(CASES / "devices", out.devices / devices.key(LIDAR.vboot, LIDAR.l_um))
+    shutil.copytree(CASES / "devices", out.devices / buffer_facts.key(LIDAR.vboot, LIDAR.l_um))
     shutil.copytree(CASES / "receiver_facts", out.devices / "receiver")
     shutil.copytree(CASES / "logic_facts", out.devices / "logic")
 

@@ -9,7 +9,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from predriver import config, devices, paths, receiver_facts
+from predriver import config, paths
+from predriver.facts import buffer as buffer_facts, receiver as receiver_facts
 from predriver.sizing import filter as pulse_filter
 from predriver.sizing import latch, level_shift
 from predriver.sizing.buffer import SizingError, Stage
@@ -19,7 +20,7 @@ from cases import hand_sizes  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 LIDAR = config.load(paths.config_file("lidar_pulse"))
-FACTS = {corner.name: devices.read(CASES / "devices" / f"{corner.name}.json") for corner in LIDAR.corners}
+FACTS = {corner.name: buffer_facts.read(CASES / "devices" / f"{corner.name}.json") for corner in LIDAR.corners}
 RECEIVED = {corner.name: receiver_facts.read(CASES / "receiver_facts" / f"{corner.name}.json", LIDAR.vboot,
                                              LIDAR.vboot_low) for corner in LIDAR.corners}
 LENGTHS = receiver_facts.PAIR_LENGTHS_UM

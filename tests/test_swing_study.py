@@ -4,7 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from predriver import config, devices, netlist, paths, receiver_facts, simulate, swing_study
+from predriver import config, netlist, paths, simulate, swing_study
+from predriver.facts import buffer as buffer_facts, receiver as receiver_facts
 from predriver.sizing import level_shift
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -124,7 +125,7 @@ def test_simulated_swing_at_tt_27_and_hs_5_matches_the_prediction(tmp_path):
     """The bench's HB - D at tt_27, nominal supply and HS = 5 V against the sizing's drooped swing: the prediction
     must be neither off by a factor of 2 nor in the wrong sense."""
     names = [corner.name for corner in LIDAR.corners]
-    facts = {name: devices.read(CASES / "devices" / f"{name}.json") for name in names}
+    facts = {name: buffer_facts.read(CASES / "devices" / f"{name}.json") for name in names}
     received = {name: receiver_facts.read(CASES / "receiver_facts" / f"{name}.json", LIDAR.vboot, LIDAR.vboot_low)
                 for name in names}
     shifter = level_shift.size(LIDAR, facts, received, receiver_facts.PAIR_LENGTHS_UM)

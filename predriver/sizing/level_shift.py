@@ -6,7 +6,7 @@ import math
 
 import numpy as np
 
-from ..receiver_facts import FOLLOWER_L_UM, at_supply
+from ..facts.receiver import FOLLOWER_L_UM, at_supply
 from .buffer import SizingError
 
 DRAIN_STEPS = 4000  # Euler steps over the level-shift transient

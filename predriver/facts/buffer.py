@@ -1,12 +1,11 @@
 """Device facts of the g5v0d10v5 pair at each corner, measured with ngspice and cached as JSON."""
 
-import json
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from . import spice
+from .. import spice
+from .cache import cached, table
 
 W_UM = 10.0  # measured device width
 SD_UM = 0.5  # diffusion length beside the gate
@@ -28,7 +27,7 @@ def deck(corner, swing, l_um):
     ramp_up = f"pwl(0 0 1n 0 2n {swing} 3n {swing})"
     ramp_down = f"pwl(0 {swing} 1n {swing} 2n 0 3n 0)"
     return "\n".join([
-        f"* device facts of the g5v0d10v5 pair at {corner.name}, written by predriver.devices",
+        f"* device facts of the g5v0d10v5 pair at {corner.name}, written by predriver.facts.buffer",
         *spice.model_lines(corner),
         "* output characteristics at full gate drive",
         f"Vsup vs 0 {swing}",
@@ -112,36 +111,6 @@ def measure(corner, swing, l_um, folder):
 
 def key(swing, l_um):
     return f"g5v0d10v5_sw{swing:g}V_l{l_um:g}um"
-
-
-def table(path, error, what):
-    """A cached JSON table of facts; a missing, garbled or non-table file raises error."""
-    path = Path(path)
-    try:
-        facts = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise error(f"{what} {path} are missing") from None
-    except json.JSONDecodeError as garbled:
-        raise error(f"{what} {path} are garbled: {garbled}") from None
-    if not isinstance(facts, dict):
-        raise error(f"{what} {path} are not a table")
-    return facts
-
-
-def cached(corners, cache, measure, read, jobs=2):
-    """{corner name: facts}, each corner measured once with measure(corner, folder) into cache/CORNER.json."""
-    cache = Path(cache)
-    wanted = [corner for corner in corners if not (cache / f"{corner.name}.json").is_file()]
-
-    def one(corner):
-        found = measure(corner, cache / "runs" / corner.name)
-        path = cache / f"{corner.name}.json"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(json.dumps(found, indent=1) + "\n")
-
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        list(pool.map(one, wanted))
-    return {corner.name: read(cache / f"{corner.name}.json") for corner in corners}
 
 
 def read(path):

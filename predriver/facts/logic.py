@@ -2,7 +2,9 @@
 
 from pathlib import Path
 
-from . import devices, paths, receiver_facts, spice
+from .. import paths, spice
+from . import receiver
+from .cache import cached, table
 
 STAGE = "sky130_fd_sc_hd__inv_1"
 HOLD = "sky130_fd_sc_hd__maj3_1"
@@ -28,8 +30,8 @@ def deck(corner, config):
     """HI rises at 2 ns and falls at 30 ns. The hold input starts low, so the operating point has y low, and then
     releases each edge. The delayed line input turns SET off at 10 ns and RST off at 38 ns."""
     vdd, side = corner.vdd, config.pulse.stage_cap_side_um
-    pair = receiver_facts.nfet(PAIR_L_UM, config.receiver.pair_w_um)
-    lines = [f"* logic facts at {corner.name}, written by predriver.logic_facts", *spice.model_lines(corner),
+    pair = receiver.nfet(PAIR_L_UM, config.receiver.pair_w_um)
+    lines = [f"* logic facts at {corner.name}, written by predriver.facts.logic", *spice.model_lines(corner),
              f".include {paths.logic_library()}",
              f"Vdd vdd 0 {vdd}", f"Vtop top 0 {config.vboot}",
              f"Vin in 0 pwl(0 0 2n 0 2.2n {vdd} 30n {vdd} 30.2n 0)",
@@ -84,7 +86,7 @@ def measure(corner, config, folder):
 
 
 def read(path):
-    facts = devices.table(path, FactError, "logic facts")
+    facts = table(path, FactError, "logic facts")
     try:
         check(facts)
     except FactError as error:
@@ -94,5 +96,5 @@ def read(path):
 
 def facts(config, cache, jobs=2):
     """{corner name: facts} at every corner of the configuration, measured once into cache/logic/."""
-    return devices.cached(config.corners, Path(cache) / "logic", lambda corner, folder: measure(corner, config, folder),
+    return cached(config.corners, Path(cache) / "logic", lambda corner, folder: measure(corner, config, folder),
                           read, jobs)

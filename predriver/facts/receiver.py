@@ -5,7 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import devices, spice
+from .. import spice
+from .cache import cached, table
 
 W_UM = 10.0
 SD_UM = 0.5
@@ -73,7 +74,7 @@ def supplies(corner, config):
 def deck(corner, config, vdd=None, swing=None):
     vdd = corner.vdd if vdd is None else vdd
     swing = config.vboot if swing is None else swing
-    lines = [f"* receiver facts at {corner.name}, {vdd:g} V and {swing:g} V, written by predriver.receiver_facts",
+    lines = [f"* receiver facts at {corner.name}, {vdd:g} V and {swing:g} V, written by predriver.facts.receiver",
              *spice.model_lines(corner), f"Vtop top 0 {swing}", f"Vg g 0 {vdd}", "Vd d 0 0"]
     for k, length in enumerate(PAIR_LENGTHS_UM):
         lines += [f"Vm{k} d d{k} 0", f"XP{k} d{k} g 0 0 {nfet(length)}"]
@@ -281,7 +282,7 @@ def measure(corner, config, folder):
 
 
 def read(path, swing, low_swing):
-    facts = devices.table(path, FactError, "receiver facts")
+    facts = table(path, FactError, "receiver facts")
     try:
         check(facts, swing, low_swing)
     except FactError as error:
@@ -291,5 +292,5 @@ def read(path, swing, low_swing):
 
 def facts(config, cache, jobs=2):
     """{corner name: facts} at every corner of the configuration, measured once into cache/receiver/."""
-    return devices.cached(config.corners, Path(cache) / "receiver", lambda corner, folder: measure(corner, config, folder),
+    return cached(config.corners, Path(cache) / "receiver", lambda corner, folder: measure(corner, config, folder),
                           lambda path: read(path, config.vboot, config.vboot_low), jobs)

@@ -35,7 +35,7 @@ level-shift gates directly at 1.8 V.
 
 ## Sizing
 
-The functions are in predriver/sizing/pulse.py, and the cell delays in predriver/logic_facts.py. The logic
+The functions are in predriver/sizing/pulse.py, and the cell delays in predriver/facts/logic.py. The logic
 facts are measured once per corner: a line stage's delay for each output edge (in a chain of six stages), and
 the hold gate's and edge gates' delays with the loads they have in the design. The receiver's terms come from
 its own sizing at the same corner (doc/receiver.md).

@@ -4,7 +4,7 @@ The HO buffer drives the external pull-up stage from the RS latch's output. It i
 
 ## Sizing
 
-The HO buffer is a chain of inverters built from g5v0d10v5 devices and powered from HB and HS. The final stage is sized for the HO edge limit into cload, and a taper sized by logical effort drives it from the first stage, whose nfet width is set in the configuration. Every width follows from the equations below and from device facts measured with ngspice at each corner of the specification. The functions are in predriver/sizing/buffer.py and predriver/devices.py.
+The HO buffer is a chain of inverters built from g5v0d10v5 devices and powered from HB and HS. The final stage is sized for the HO edge limit into cload, and a taper sized by logical effort drives it from the first stage, whose nfet width is set in the configuration. Every width follows from the equations below and from device facts measured with ngspice at each corner of the specification. The functions are in predriver/sizing/buffer.py and predriver/facts/buffer.py.
 
 | input | lidar_pulse | source |
 |---|---|---|

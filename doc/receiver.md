@@ -105,7 +105,7 @@ samples at tt, and a 5 V/ns ramp during a pulse lowered it by about 20 mV. The c
 ## Sizing
 
 The functions are in predriver/sizing/level_shift.py, filter.py and latch.py, and the device facts in
-predriver/receiver_facts.py. The facts are measured once per corner, with the corner's res and cap sections
+predriver/facts/receiver.py. The facts are measured once per corner, with the corner's res and cap sections
 swapped into the kit's process section, at the nominal supply (VDD 1.8 V, HB - HS 5 V) and again at the low
 supply (VDD 1.62 V, HB - HS 4.5 V): the pair's drain current per um at VDD gate drive for lengths from 0.5 to
 2 um and Vds from 0 to 10.5 V (body current included), the follower's current per um with its gate on the

@@ -1,6 +1,6 @@
 # Logic facts
 
-The JSON files here are generated and can hold no comment, so this note says so. They were written by `predriver.logic_facts.facts(config, cache)`, which `python -m predriver size lidar_pulse` calls to fill build/lidar_pulse/devices/logic/, with ngspice-45 and sky130A under $PDK_ROOT, and copied here unchanged after that run.
+The JSON files here are generated and can hold no comment, so this note says so. They were written by `predriver.facts.logic.facts(config, cache)`, which `python -m predriver size lidar_pulse` calls to fill build/lidar_pulse/devices/logic/, with ngspice-45 and sky130A under $PDK_ROOT, and copied here unchanged after that run.
 
 There is one file for each corner of configs/lidar_pulse.toml: the seven of signoff/lidar_pulse.limits.toml and the project's own ss_125_low. Each holds eight delays in seconds of the sky130_fd_sc_hd cells that the input stage and pulse generator are built from, measured at the corner's VDD between 50 % crossings.
 

@@ -1,6 +1,6 @@
 # Receiver facts
 
-The JSON files here are generated and can hold no comment, so this note says so. They were written by `predriver.receiver_facts.facts(config, cache)`, which `python -m predriver size lidar_pulse` calls to fill build/lidar_pulse/devices/receiver/, with ngspice-45 and sky130A under $PDK_ROOT, and copied here unchanged after that run. The limiter in that run is the one of configs/lidar_pulse.toml (pair_w = 4 um, 2 um diodes and three 0.42/20 um bias pfets in series from the top rail into REF).
+The JSON files here are generated and can hold no comment, so this note says so. They were written by `predriver.facts.receiver.facts(config, cache)`, which `python -m predriver size lidar_pulse` calls to fill build/lidar_pulse/devices/receiver/, with ngspice-45 and sky130A under $PDK_ROOT, and copied here unchanged after that run. The limiter in that run is the one of configs/lidar_pulse.toml (pair_w = 4 um, 2 um diodes and three 0.42/20 um bias pfets in series from the top rail into REF).
 
 There is one file for each corner of configs/lidar_pulse.toml: the seven of signoff/lidar_pulse.limits.toml and the project's own ss_125_low. Each corner is measured at two supplies with the gate and limiter sizes of the configuration's [receiver] section.
 
