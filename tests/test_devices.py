@@ -42,7 +42,13 @@ def test_committed_facts_read_and_lie_inside_the_bounds():
 def test_committed_facts_are_the_corners_of_the_configuration():
     c = config.load(paths.config_file("lidar_pulse"))
     assert [corner.name for corner in c.corners] == CORNERS
-    assert buffer_facts.key(c.vboot, c.l_um) == "g5v0d10v5_sw5V_l0.5um"  # the key README.md names
+
+
+def test_cache_file_is_named_by_corner_and_key(tmp_path):
+    c = config.load(paths.config_file("lidar_pulse"))
+    path = buffer_facts.path(c.corners[0], c.vboot, c.l_um, tmp_path)
+    assert path.parent == tmp_path / "buffer"
+    assert re.fullmatch(r"tt_27-[0-9a-f]{16}\.json", path.name)
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -139,12 +145,12 @@ def test_garbled_or_non_table_cache_file_fails_naming_it(tmp_path, reader, text,
         read(path)
 
 
-def test_cache_file_without_a_fact_fails(tmp_path):
+def test_cache_file_without_a_fact_fails_naming_it(tmp_path):
     table = json.loads((CASES / "tt_27.json").read_text())
     del table["cd_p"]
     path = tmp_path / "tt_27.json"
     path.write_text(json.dumps(table))
-    with pytest.raises(DeviceError, match="device fact cd_p is missing"):
+    with pytest.raises(DeviceError, match=re.escape(f"{path}: device fact cd_p is missing")):
         buffer_facts.read(path)
 
 
@@ -214,6 +220,19 @@ def corner():
 
 
 GOOD_LOG = "qg_n = -8e-14\nqg_p = 7e-14\nqd_n = -3e-14\nqd_p = 2.5e-14\n"
+
+
+def test_measure_runs_the_one_deck_of_decks(tmp_path, monkeypatch):
+    ran = []
+
+    def run(deck, folder):
+        ran.append(deck)
+        return fake_run(GOOD_LOG, {"nfet_iv.txt": sweep_text(5e-3), "pfet_iv.txt": sweep_text(2e-3)})(deck, folder)
+
+    monkeypatch.setattr(spice, "run", run)
+    buffer_facts.measure(corner(), SWING, 0.5, tmp_path)
+    assert ran == list(buffer_facts.decks(corner(), SWING, 0.5).values())
+    assert ran == [buffer_facts.deck(corner(), SWING, 0.5)]
 
 
 def test_measure_with_good_fake_output_gives_facts(tmp_path, monkeypatch):

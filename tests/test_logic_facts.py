@@ -28,6 +28,12 @@ def good(**change):
     return committed("tt_27") | change
 
 
+def good_low(**change):
+    """The committed tt_27 delays with change made to those at the low supply."""
+    facts = committed("tt_27")
+    return facts | {"low": facts["low"] | change}
+
+
 def corner(name):
     return next(one for one in LIDAR.corners if one.name == name)
 
@@ -38,24 +44,37 @@ def test_committed_facts_cover_every_corner_and_read():
     assert sorted(path.stem for path in CASES.glob("*.json")) == sorted(CORNERS)
     for name in CORNERS:
         facts = committed(name)
-        assert list(facts) == list(FACTS)
-        assert all(logic_facts.SECONDS_MIN <= value <= logic_facts.SECONDS_MAX for value in facts.values()), name
+        assert list(facts) == [*FACTS, "low"]
+        assert list(facts["low"]) == list(FACTS)
+        for one in (facts, facts["low"]):
+            assert all(logic_facts.SECONDS_MIN <= one[fact] <= logic_facts.SECONDS_MAX for fact in FACTS), name
 
 
 def test_committed_inverter_rises_slower_than_it_falls():
     # so the odd hold line is shorter for a rising input, the edge the sizing takes
     for name in CORNERS:
+        for supply in ("nominal", "low"):
+            facts = logic_facts.at_supply(committed(name), supply)
+            assert facts["stage_rise"] > facts["stage_fall"], (name, supply)
+
+
+def test_committed_delays_are_longer_at_the_low_supply():
+    # 1.62 V against 1.8 V: less gate drive in every cell, at every corner
+    for name in CORNERS:
         facts = committed(name)
-        assert facts["stage_rise"] > facts["stage_fall"], name
+        for fact in FACTS:
+            assert facts["low"][fact] > facts[fact], (name, fact)
 
 
 def test_own_corner_differs_from_ss_125_in_its_line_stages():
     # ss_125_low has the low passives and ss_125 the high ones: only the MIM-loaded stages move
-    own, locked = committed("ss_125_low"), committed("ss_125")
-    for name in ("stage_rise", "stage_fall"):
-        assert own[name] < 0.8 * locked[name], name
-    for name in ("hold_rise", "hold_fall", "set_rise", "set_fall", "rst_rise", "rst_fall"):
-        assert own[name] == pytest.approx(locked[name], rel=0.01), name
+    for supply in ("nominal", "low"):
+        own = logic_facts.at_supply(committed("ss_125_low"), supply)
+        locked = logic_facts.at_supply(committed("ss_125"), supply)
+        for name in ("stage_rise", "stage_fall"):
+            assert own[name] < 0.8 * locked[name], (supply, name)
+        for name in ("hold_rise", "hold_fall", "set_rise", "set_fall", "rst_rise", "rst_fall"):
+            assert own[name] == pytest.approx(locked[name], rel=0.01), (supply, name)
 
 
 # bounds of check()
@@ -87,6 +106,76 @@ def test_missing_fact_fails():
         logic_facts.check(facts)
 
 
+# the low supply's table
+
+def test_facts_without_the_low_supply_fail():
+    facts = good()
+    del facts["low"]
+    with pytest.raises(FactError, match="logic facts hold no table for the low supply"):
+        logic_facts.check(facts)
+
+
+@pytest.mark.parametrize("low", [None, [], "low", 1.0e-10], ids=["null", "list", "string", "number"])
+def test_a_low_supply_table_that_is_not_a_table_fails(low):
+    with pytest.raises(FactError, match="logic facts hold no table for the low supply"):
+        logic_facts.check(good(low=low))
+
+
+@pytest.mark.parametrize("name, value", [
+    ("stage_rise", logic_facts.SECONDS_MIN * 0.9999), ("set_fall", logic_facts.SECONDS_MAX * 1.0001),
+    ("hold_fall", -1.5e-10), ("rst_rise", math.nan)])
+def test_a_low_supply_delay_past_its_bound_fails_naming_low(name, value):
+    with pytest.raises(FactError, match=rf"logic fact low\.{name} = .* is outside"):
+        logic_facts.check(good_low(**{name: value}))
+
+
+@pytest.mark.parametrize("name, value", [("stage_rise", logic_facts.SECONDS_MIN),
+                                         ("set_fall", logic_facts.SECONDS_MAX)])
+def test_a_low_supply_delay_at_its_bound_passes(name, value):
+    logic_facts.check(good_low(**{name: value}))
+
+
+@pytest.mark.parametrize("value", ["4.2e-10", None, True], ids=["string", "null", "bool"])
+def test_a_low_supply_delay_that_is_not_a_number_fails_naming_low(value):
+    with pytest.raises(FactError, match=r"logic fact low\.hold_rise = .* is not a number"):
+        logic_facts.check(good_low(hold_rise=value))
+
+
+def test_a_low_supply_table_without_a_delay_fails_naming_low():
+    facts = good()
+    facts["low"] = {name: value for name, value in facts["low"].items() if name != "rst_fall"}
+    with pytest.raises(FactError, match=r"logic fact low\.rst_fall = None is not a number"):
+        logic_facts.check(facts)
+
+
+# at_supply
+
+def test_at_supply_lays_the_low_delays_over_the_nominal_ones():
+    facts = committed("tt_27")
+    assert logic_facts.at_supply(facts, "nominal") is facts
+    low = logic_facts.at_supply(facts, "low")
+    for name in FACTS:
+        assert low[name] == facts["low"][name], name
+        assert facts["low"][name] != facts[name], name  # so a swapped pick shows
+
+
+@pytest.mark.parametrize("supply", ["high", "Low", "", None])
+def test_at_supply_of_an_unknown_supply_fails(supply):
+    with pytest.raises(FactError, match="no logic facts at the supply"):
+        logic_facts.at_supply(committed("tt_27"), supply)
+
+
+@pytest.mark.parametrize("low", [None, "missing"], ids=["null", "missing"])
+def test_at_supply_low_of_delays_without_it_fails(low):
+    facts = good()
+    if low == "missing":
+        del facts["low"]
+    else:
+        facts["low"] = low
+    with pytest.raises(FactError, match="no logic facts at the supply 'low'"):
+        logic_facts.at_supply(facts, "low")
+
+
 # cache files
 
 @pytest.mark.parametrize("name, value, words", [
@@ -107,38 +196,90 @@ def test_facts_file_without_a_fact_fails_naming_file_and_fact(rewritten):
         logic_facts.read(path)
 
 
+def test_facts_file_without_the_low_supply_fails_naming_it(rewritten):
+    path = rewritten(CASES / "tt_27.json", lambda table: table.pop("low"))
+    with pytest.raises(FactError, match=re.escape(f"{path}: logic facts hold no table for the low supply")):
+        logic_facts.read(path)
+
+
+def test_facts_file_with_a_low_supply_delay_past_its_bound_fails_naming_it(rewritten):
+    path = rewritten(CASES / "tt_27.json", lambda table: table["low"].update(set_rise=-1.0e-10))
+    with pytest.raises(FactError, match=re.escape(f"{path}: logic fact low.set_rise = ") + ".* is outside"):
+        logic_facts.read(path)
+
+
 def test_facts_file_reads_the_facts_alone(rewritten):
-    path = rewritten(CASES / "tt_27.json", lambda table: table.update(note="extra"))
-    assert logic_facts.read(path) == committed("tt_27")
+    def extra(table):
+        table.update(note="extra")
+        table["low"].update(note="extra")
+
+    assert logic_facts.read(rewritten(CASES / "tt_27.json", extra)) == committed("tt_27")
 
 
 # measure and cache without ngspice
 
 def fake_log(facts):
-    return "".join(f"{name} = {value:.6e}\n" for name, value in facts.items())
+    return "".join(f"{name} = {facts[name]:.6e}\n" for name in FACTS if name in facts)
 
 
-def test_measure_reads_the_printed_facts(tmp_path, monkeypatch):
-    monkeypatch.setattr(spice, "run", lambda deck, folder: fake_log(committed("tt_27")))
-    assert logic_facts.measure(corner("tt_27"), LIDAR, tmp_path) == pytest.approx(committed("tt_27"), rel=1e-6)
+def fake_run(nominal, low):
+    """spice.run that prints nominal's delays for the nominal deck and low's for the low one."""
+    def run(deck, folder):
+        return fake_log(low if f"Vdd vdd 0 {LIDAR.vdd_low}" in deck.splitlines() else nominal)
+    return run
 
 
-def test_measure_without_a_printed_fact_fails(tmp_path, monkeypatch):
+def test_measure_reads_the_printed_facts_of_each_supply(tmp_path, monkeypatch):
     facts = committed("tt_27")
-    del facts["rst_rise"]
-    monkeypatch.setattr(spice, "run", lambda deck, folder: fake_log(facts))
-    with pytest.raises(spice.SpiceError, match="logic facts at tt_27: no value for rst_rise"):
+    monkeypatch.setattr(spice, "run", fake_run(facts, facts["low"]))
+    found = logic_facts.measure(corner("tt_27"), LIDAR, tmp_path)
+    assert list(found) == [*FACTS, "low"]
+    assert {name: found[name] for name in FACTS} == pytest.approx({name: facts[name] for name in FACTS}, rel=1e-6)
+    assert found["low"] == pytest.approx(facts["low"], rel=1e-6)
+
+
+def test_measure_runs_each_deck_of_decks_in_its_own_folder(tmp_path, monkeypatch):
+    ran = []
+
+    def run(deck, folder):
+        ran.append((deck, Path(folder)))
+        return fake_log(committed("tt_27")["low"])
+
+    monkeypatch.setattr(spice, "run", run)
+    logic_facts.measure(corner("tt_27"), LIDAR, tmp_path)
+    texts = logic_facts.decks(corner("tt_27"), LIDAR)
+    assert ran == [(texts["nominal"], tmp_path / "nominal"), (texts["low"], tmp_path / "low")]
+
+
+@pytest.mark.parametrize("supply, words", [("nominal", "1.8 V and 5 V"), ("low", "1.62 V and 4.5 V")])
+def test_measure_without_a_printed_fact_fails_naming_the_supply(tmp_path, monkeypatch, supply, words):
+    facts = committed("tt_27")
+    short = {name: value for name, value in facts.items() if name != "rst_rise"}
+    monkeypatch.setattr(spice, "run", fake_run(short, facts["low"]) if supply == "nominal"
+                        else fake_run(facts, short))
+    with pytest.raises(spice.SpiceError, match=f"logic facts at tt_27, {words}: no value for rst_rise"):
         logic_facts.measure(corner("tt_27"), LIDAR, tmp_path)
 
 
-def test_measure_of_an_unphysical_delay_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(spice, "run", lambda deck, folder: fake_log(good(set_fall=-3e-8)))
-    with pytest.raises(FactError, match="logic fact set_fall = .* is outside"):
+@pytest.mark.parametrize("supply, words", [("nominal", "set_fall"), ("low", r"low\.set_fall")])
+def test_measure_of_an_unphysical_delay_fails(tmp_path, monkeypatch, supply, words):
+    facts = committed("tt_27")
+    bad = facts | {"set_fall": -3e-8}
+    monkeypatch.setattr(spice, "run", fake_run(bad, facts["low"]) if supply == "nominal" else fake_run(facts, bad))
+    with pytest.raises(FactError, match=f"logic fact {words} = .* is outside"):
         logic_facts.measure(corner("tt_27"), LIDAR, tmp_path)
+
+
+def seed(cache):
+    """The committed facts at the keyed names of a cache, as the tool names them."""
+    for one in LIDAR.corners:
+        path = logic_facts.path(one, LIDAR, cache)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(CASES / f"{one.name}.json", path)
 
 
 def test_facts_read_a_full_cache_without_running(tmp_path, monkeypatch):
-    shutil.copytree(CASES, tmp_path / "logic")
+    seed(tmp_path)
 
     def refuse(deck, folder):
         raise AssertionError("ngspice was started although the cache was full")
@@ -150,18 +291,19 @@ def test_facts_read_a_full_cache_without_running(tmp_path, monkeypatch):
 
 
 def test_facts_measure_only_a_missing_corner_and_write_it_as_committed(tmp_path, monkeypatch):
-    shutil.copytree(CASES, tmp_path / "logic")
-    (tmp_path / "logic" / "tt_27.json").unlink()
+    seed(tmp_path)
+    missing = logic_facts.path(corner("tt_27"), LIDAR, tmp_path)
+    missing.unlink()
     asked = []
 
-    def measure(corner_, config_, folder):
-        asked.append((corner_.name, Path(folder)))
+    def measure(corner_, config_, folder, texts):
+        asked.append((corner_.name, Path(folder), texts))
         return json.loads((CASES / "tt_27.json").read_text())
 
     monkeypatch.setattr(logic_facts, "measure", measure)
     logic_facts.facts(LIDAR, tmp_path)
-    assert asked == [("tt_27", tmp_path / "logic" / "runs" / "tt_27")]
-    assert (tmp_path / "logic" / "tt_27.json").read_text() == (CASES / "tt_27.json").read_text()
+    assert asked == [("tt_27", tmp_path / "logic" / "runs" / missing.stem, logic_facts.decks(corner("tt_27"), LIDAR))]
+    assert missing.read_text() == (CASES / "tt_27.json").read_text()
 
 
 # facts deck
@@ -199,6 +341,25 @@ def test_deck_runs_one_tran_and_prints_every_fact():
     assert [line for line in control if line.startswith("print")] == [f"print {name}" for name in FACTS]
 
 
+def test_decks_are_the_nominal_and_the_low_supply_deck():
+    texts = logic_facts.decks(corner("tt_27"), LIDAR)
+    assert list(texts) == ["nominal", "low"]
+    assert texts["nominal"] == logic_facts.deck(corner("tt_27"), LIDAR)
+    for name, vdd, top in (("nominal", 1.8, 5.0), ("low", 1.62, 4.5)):
+        lines = texts[name].splitlines()
+        assert lines[0] == f"* logic facts at tt_27, {vdd:g} V and {top:g} V, written by predriver.facts.logic"
+        assert f"Vdd vdd 0 {vdd}" in lines and f"Vtop top 0 {top}" in lines, name
+        assert f"Vin in 0 pwl(0 0 2n 0 2.2n {vdd} 30n {vdd} 30.2n 0)" in lines, name
+        assert f"meas tran set_on when v(set)={vdd / 2} rise=1" in lines, name
+
+
+def test_decks_differ_only_in_the_supply_lines():
+    nominal, low = (text.splitlines() for text in logic_facts.decks(corner("tt_27"), LIDAR).values())
+    changed = [(a, b) for a, b in zip(nominal, low) if a != b]
+    assert len(nominal) == len(low)
+    assert all(a.startswith(("*", "Vdd ", "Vtop ", "Vin ", "Vhold ", "Vdel ", "meas tran")) for a, _ in changed)
+
+
 def test_deck_loads_the_edge_gates_with_the_configured_pair():
     # SET and RST drive the level-shift pair's gates, so the edge gates' delays follow the pair's width
     lines = logic_facts.deck(corner("tt_27"), LIDAR).splitlines()
@@ -214,8 +375,33 @@ def test_committed_case_matches_a_fresh_run_at_tt_27(tmp_path):
     fresh = logic_facts.measure(corner("tt_27"), LIDAR, tmp_path / "tt_27")
     case = json.loads((CASES / "tt_27.json").read_text())
     assert list(fresh) == list(case)
+    assert list(fresh["low"]) == list(case["low"])
     for name in FACTS:
         assert fresh[name] == pytest.approx(case[name], rel=1e-6), name
+        assert fresh["low"][name] == pytest.approx(case["low"][name], rel=1e-6), ("low", name)
+
+
+@pytest.mark.spice
+def test_low_supply_stage_delays_against_a_second_deck_at_tt_27(tmp_path):
+    # a chain of five inv_1, each into a 5 um cap_mim_m3_1, one input edge at 1.62 V: d3 falls after d2 rises
+    # and d4 rises after d3 falls, one sample of each delay that the facts deck averages over two edges
+    vdd, side = LIDAR.vdd_low, LIDAR.pulse.stage_cap_side_um
+    lines = ["* second deck for the logic facts at tt_27 and the low supply", *spice.model_lines(corner("tt_27")),
+             f".include {paths.logic_library()}", f"Vdd vdd 0 {vdd}", f"Va d0 0 pwl(0 0 1n 0 1.1n {vdd})"]
+    for k in range(1, 6):
+        lines += [f"X{k} d{k - 1} 0 0 vdd vdd d{k} {logic_facts.STAGE}",
+                  f"XC{k} d{k} 0 {logic_facts.MIM} w={side:g} l={side:g}"]
+    lines += [".control", "tran 5p 12n",
+              f"meas tran t2 when v(d2)={vdd / 2} rise=1", f"meas tran t3 when v(d3)={vdd / 2} fall=1",
+              f"meas tran t4 when v(d4)={vdd / 2} rise=1",
+              "let rise_delay = t4 - t3", "let fall_delay = t3 - t2", "print rise_delay fall_delay",
+              ".endc", ".end", ""]
+    found = spice.measures(spice.run("\n".join(lines), tmp_path / "chain"), ["rise_delay", "fall_delay"])
+    low, nominal = committed("tt_27")["low"], committed("tt_27")
+    assert found["rise_delay"] == pytest.approx(low["stage_rise"], rel=0.02)
+    assert found["fall_delay"] == pytest.approx(low["stage_fall"], rel=0.02)
+    # the nominal delays lie outside that band, so a swapped supply shows
+    assert nominal["stage_rise"] < 0.9 * low["stage_rise"] and nominal["stage_fall"] < 0.9 * low["stage_fall"]
 
 
 def checked_run(folder, corner_, cells):

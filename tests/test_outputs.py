@@ -7,7 +7,7 @@ import sys
 import klayout.db as db
 
 from predriver import config, paths
-from predriver.facts import buffer as buffer_facts
+from predriver.facts import buffer as buffer_facts, logic as logic_facts, receiver as receiver_facts
 
 RECEIVER_CASES = paths.ROOT / "tests" / "cases" / "receiver_facts"
 LOGIC_CASES = paths.ROOT / "tests" / "cases" / "logic_facts"
@@ -16,17 +16,16 @@ CONFIGS = {"lidar_pulse": paths.config_file("lidar_pulse"),
 
 
 def seed_facts(root, name):
+    """The committed facts at the cache files that the tool keys for configuration name."""
     loaded = config.load(CONFIGS[name])
-    cache = paths.Outputs(name, root).devices / buffer_facts.key(loaded.vboot, loaded.l_um)
-    cache.mkdir(parents=True)
-    received = paths.Outputs(name, root).devices / "receiver"
-    received.mkdir(parents=True)
-    logic = paths.Outputs(name, root).devices / "logic"
-    logic.mkdir(parents=True)
+    devices = paths.Outputs(name, root).devices
     for corner in loaded.corners:
-        shutil.copy(paths.DEVICE_CASES / f"{corner.name}.json", cache / f"{corner.name}.json")
-        shutil.copy(RECEIVER_CASES / f"{corner.name}.json", received / f"{corner.name}.json")
-        shutil.copy(LOGIC_CASES / f"{corner.name}.json", logic / f"{corner.name}.json")
+        seeds = {buffer_facts.path(corner, loaded.vboot, loaded.l_um, devices): paths.DEVICE_CASES,
+                 receiver_facts.path(corner, loaded, devices): RECEIVER_CASES,
+                 logic_facts.path(corner, loaded, devices): LOGIC_CASES}
+        for path, cases in seeds.items():
+            path.parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy(cases / f"{corner.name}.json", path)
 
 
 def top_cell(path):

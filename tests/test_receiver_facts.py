@@ -558,6 +558,39 @@ def test_facts_deck_holds_the_configured_limiter_twice():
     assert names == ["XLB0", "XLB1", "XLB2", "XLB0Q", "XLB1Q", "XLB2Q"]
 
 
+def test_facts_deck_measures_the_resistors_at_the_configured_width():
+    # the sizing takes rsh_per_um and c_res_per_um per um of length at the configured width
+    for width in (0.35, 0.69):
+        wide = dataclasses.replace(LIDAR, receiver=dataclasses.replace(LIDAR.receiver, res_w_um=width))
+        resistors = [line.split() for line in receiver_facts.deck(corner("tt_27"), wide).splitlines()
+                     if "sky130_fd_pr__res_high_po" in line]
+        assert len(resistors) == 4
+        assert all(f"w={width:g}" in words for words in resistors)
+
+
+def test_decks_are_the_nominal_and_the_low_supply_deck():
+    texts = receiver_facts.decks(corner("tt_27"), LIDAR)
+    assert list(texts) == ["nominal", "low"]
+    assert texts["nominal"] == receiver_facts.deck(corner("tt_27"), LIDAR)
+    assert texts["low"] == receiver_facts.deck(corner("tt_27"), LIDAR, LIDAR.vdd_low, LIDAR.vboot_low)
+    for name, vdd, swing in (("nominal", 1.8, 5.0), ("low", 1.62, 4.5)):
+        lines = texts[name].splitlines()
+        assert f"Vg g 0 {vdd}" in lines and f"Vtop top 0 {swing}" in lines, name
+
+
+def test_measure_runs_the_nominal_deck_first_in_its_own_folder(tmp_path, monkeypatch):
+    ran = []
+
+    def run(deck, folder):
+        ran.append((deck, Path(folder)))
+        raise spice.SpiceError("stopped")
+
+    monkeypatch.setattr(spice, "run", run)
+    with pytest.raises(spice.SpiceError, match="stopped"):
+        receiver_facts.measure(corner("tt_27"), LIDAR, tmp_path)
+    assert ran == [(receiver_facts.decks(corner("tt_27"), LIDAR)["nominal"], tmp_path / "nominal")]
+
+
 # committed case against fresh runs
 
 @pytest.mark.spice

@@ -344,9 +344,13 @@ def test_committed_design_blanks_nothing():
 def test_size_command_writes_the_committed_lines(tmp_path, monkeypatch):
     # the command reads the committed caches and must not start ngspice
     out = paths.Outputs("lidar_pulse", tmp_path)
-    shutil.copytree(CASES / "devices", out.devices / buffer_facts.key(LIDAR.vboot, LIDAR.l_um))
-    shutil.copytree(CASES / "receiver_facts", out.devices / "receiver")
-    shutil.copytree(CASES / "logic_facts", out.devices / "logic")
+    for corner in LIDAR.corners:
+        seeds = {buffer_facts.path(corner, LIDAR.vboot, LIDAR.l_um, out.devices): CASES / "devices",
+                 receiver_facts.path(corner, LIDAR, out.devices): CASES / "receiver_facts",
+                 logic_facts.path(corner, LIDAR, out.devices): CASES / "logic_facts"}
+        for path, cases in seeds.items():
+            path.parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy(cases / f"{corner.name}.json", path)
 
     def refuse(deck, folder):
         raise AssertionError("ngspice was started although every cache was present")

@@ -5,8 +5,10 @@ from pathlib import Path
 import numpy as np
 
 from .. import spice
+from . import cache as store
 from .cache import cached, table
 
+FOLDER = "buffer"
 W_UM = 10.0  # measured device width
 SD_UM = 0.5  # diffusion length beside the gate
 STEP_V = 0.05  # dc sweep step
@@ -55,6 +57,11 @@ def deck(corner, swing, l_um):
     ])
 
 
+def decks(corner, swing, l_um):
+    """{name: text} of the decks that measure() runs for one corner."""
+    return {"pair": deck(corner, swing, l_um)}
+
+
 def averaged_current(volts, amps, low, high):
     """Current that moves a fixed capacitance from low to high in the same time, (high - low) / integral of dV / I."""
     grid = np.linspace(low, high, 201)
@@ -101,29 +108,34 @@ def check(facts):
             raise DeviceError(f"device fact {name} = {facts[name]:.4g} {UNITS[name]} is outside {low:g} to {high:g}")
 
 
-def measure(corner, swing, l_um, folder):
-    """Facts of one corner, from a run of its deck in its own folder."""
-    log = spice.run(deck(corner, swing, l_um), folder)
+def measure(corner, swing, l_um, folder, texts=None):
+    """Facts of one corner, from a run of its deck (texts, or decks() when not given) in folder."""
+    texts = decks(corner, swing, l_um) if texts is None else texts
+    log = spice.run(texts["pair"], folder)
     charges = spice.measures(log, ["qg_n", "qg_p", "qd_n", "qd_p"], f"device facts at {corner.name}")
     return facts_from(swing, spice.table(Path(folder) / "nfet_iv.txt", 2), spice.table(Path(folder) / "pfet_iv.txt", 2),
                       {"cg_n": charges["qg_n"], "cg_p": charges["qg_p"], "cd_n": charges["qd_n"], "cd_p": charges["qd_p"]})
 
 
-def key(swing, l_um):
-    return f"g5v0d10v5_sw{swing:g}V_l{l_um:g}um"
-
-
 def read(path):
     """Facts of one corner from its cached JSON file."""
     facts = table(path, DeviceError, "device facts")
-    check(facts)
+    try:
+        check(facts)
+    except DeviceError as error:
+        raise DeviceError(f"{path}: {error}") from None
     return {name: float(facts[name]) for name in FACTS}
 
 
+def path(corner, swing, l_um, cache):
+    """The cache file of one corner under cache/buffer/."""
+    return store.path(Path(cache) / FOLDER, corner, decks(corner, swing, l_um))
+
+
 def facts(corners, swing, l_um, cache, jobs=2):
-    """Facts of every corner by name, measured once and cached under cache/KEY/CORNER.json."""
-    def measured(corner, folder):
-        found = measure(corner, swing, l_um, folder)
+    """Facts of every corner by name, measured once and cached under cache/buffer/CORNER-KEY.json."""
+    def measured(corner, texts, folder):
+        found = measure(corner, swing, l_um, folder, texts)
         return {name: found[name] for name in FACTS} | {"units": UNITS}
 
-    return cached(corners, Path(cache) / key(swing, l_um), measured, read, jobs)
+    return cached(corners, Path(cache) / FOLDER, lambda corner: decks(corner, swing, l_um), measured, read, jobs)

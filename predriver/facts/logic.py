@@ -1,11 +1,14 @@
-"""Delays of the sky130_fd_sc_hd cells of the input stage and pulse generator at each corner, with their loads."""
+"""Delays of the sky130_fd_sc_hd cells of the input stage and pulse generator at each corner and supply, with their
+loads."""
 
 from pathlib import Path
 
 from .. import paths, spice
+from . import cache as store
 from . import receiver
 from .cache import cached, table
 
+FOLDER = "logic"
 STAGE = "sky130_fd_sc_hd__inv_1"
 HOLD = "sky130_fd_sc_hd__maj3_1"
 EDGE = "sky130_fd_sc_hd__and2b_1"
@@ -26,14 +29,22 @@ def stage_lines(name, source, output, cap_side_um):
             f"X{name}c {output} 0 {MIM} w={cap_side_um:g} l={cap_side_um:g}"]
 
 
-def deck(corner, config):
+def decks(corner, config):
+    """{supply: text} of the decks that measure() runs for one corner."""
+    return {name: deck(corner, config, vdd, top) for name, vdd, top in receiver.supplies(corner, config)}
+
+
+def deck(corner, config, vdd=None, top=None):
     """HI rises at 2 ns and falls at 30 ns. The hold input starts low, so the operating point has y low, and then
-    releases each edge. The delayed line input turns SET off at 10 ns and RST off at 38 ns."""
-    vdd, side = corner.vdd, config.pulse.stage_cap_side_um
+    releases each edge. The delayed line input turns SET off at 10 ns and RST off at 38 ns. The pair's drains sit
+    at top, HB above HS."""
+    vdd = corner.vdd if vdd is None else vdd
+    top = config.vboot if top is None else top
+    side = config.pulse.stage_cap_side_um
     pair = receiver.nfet(PAIR_L_UM, config.receiver.pair_w_um)
-    lines = [f"* logic facts at {corner.name}, written by predriver.facts.logic", *spice.model_lines(corner),
-             f".include {paths.logic_library()}",
-             f"Vdd vdd 0 {vdd}", f"Vtop top 0 {config.vboot}",
+    lines = [f"* logic facts at {corner.name}, {vdd:g} V and {top:g} V, written by predriver.facts.logic",
+             *spice.model_lines(corner), f".include {paths.logic_library()}",
+             f"Vdd vdd 0 {vdd}", f"Vtop top 0 {top}",
              f"Vin in 0 pwl(0 0 2n 0 2.2n {vdd} 30n {vdd} 30.2n 0)",
              f"Vhold hold 0 pwl(0 0 1n 0 1.2n {vdd} 15n {vdd} 15.2n 0)",
              f"Vdel del 0 pwl(0 0 10n 0 10.2n {vdd} 38n {vdd} 38.2n 0)",
@@ -69,20 +80,49 @@ def deck(corner, config):
     return "\n".join([*lines, ".control", "tran 5p 45n", *measures, ".endc", ".end", ""])
 
 
-def check(facts):
+def check_delays(facts, where=""):
+    """The eight delays at one supply."""
     for name in FACTS:
         value = facts.get(name)
         if isinstance(value, bool) or not isinstance(value, (int, float)):
-            raise FactError(f"logic fact {name} = {value!r} is not a number")
+            raise FactError(f"logic fact {where}{name} = {value!r} is not a number")
         if not SECONDS_MIN <= value <= SECONDS_MAX:
-            raise FactError(f"logic fact {name} = {value:.4g} s is outside {SECONDS_MIN:g} to {SECONDS_MAX:g} s")
+            raise FactError(f"logic fact {where}{name} = {value:.4g} s is outside {SECONDS_MIN:g} to {SECONDS_MAX:g} s")
 
 
-def measure(corner, config, folder):
-    log = spice.run(deck(corner, config), folder)
-    found = spice.measures(log, FACTS, f"logic facts at {corner.name}")
-    check(found)
+def check(facts):
+    """A corner's delays at the nominal supply and those at the low supply under "low"."""
+    check_delays(facts)
+    if not isinstance(facts.get("low"), dict):
+        raise FactError("logic facts hold no table for the low supply")
+    check_delays(facts["low"], "low.")
+
+
+def at_supply(facts_one, supply):
+    """One corner's delays as seen at a supply: the low supply's own delays over the nominal ones."""
+    if supply == "nominal":
+        return facts_one
+    if supply != "low" or not isinstance(facts_one.get("low"), dict):
+        raise FactError(f"no logic facts at the supply {supply!r}")
+    return facts_one | facts_one["low"]
+
+
+def measure_at(corner, text, vdd, top, folder, where=""):
+    log = spice.run(text, folder)
+    found = spice.measures(log, FACTS, f"logic facts at {corner.name}, {vdd:g} V and {top:g} V")
+    check_delays(found, where)
     return found
+
+
+def measure(corner, config, folder, texts=None):
+    """A corner's delays at the nominal supply, with those at the low supply under "low", from a run of each deck of
+    texts (or of decks() when not given) in its own folder."""
+    texts = decks(corner, config) if texts is None else texts
+    (_, vdd, top), (_, vdd_low, top_low) = receiver.supplies(corner, config)
+    facts = measure_at(corner, texts["nominal"], vdd, top, Path(folder) / "nominal")
+    facts["low"] = measure_at(corner, texts["low"], vdd_low, top_low, Path(folder) / "low", "low.")
+    check(facts)
+    return facts
 
 
 def read(path):
@@ -91,10 +131,15 @@ def read(path):
         check(facts)
     except FactError as error:
         raise FactError(f"{path}: {error}") from None
-    return {name: float(facts[name]) for name in FACTS}
+    return {name: float(facts[name]) for name in FACTS} | {"low": {name: float(facts["low"][name]) for name in FACTS}}
+
+
+def path(corner, config, cache):
+    """The cache file of one corner under cache/logic/."""
+    return store.path(Path(cache) / FOLDER, corner, decks(corner, config))
 
 
 def facts(config, cache, jobs=2):
     """{corner name: facts} at every corner of the configuration, measured once into cache/logic/."""
-    return cached(config.corners, Path(cache) / "logic", lambda corner, folder: measure(corner, config, folder),
-                          read, jobs)
+    return cached(config.corners, Path(cache) / FOLDER, lambda corner: decks(corner, config),
+                  lambda corner, texts, folder: measure(corner, config, folder, texts), read, jobs)

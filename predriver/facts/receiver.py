@@ -6,14 +6,15 @@ from pathlib import Path
 import numpy as np
 
 from .. import spice
+from . import cache as store
 from .cache import cached, table
 
+FOLDER = "receiver"
 W_UM = 10.0
 SD_UM = 0.5
 PAIR_LENGTHS_UM = (0.5, 0.6, 0.8, 1.0, 1.2, 1.5, 2.0)
 VDS_MAX = 10.5
 VDS_STEP = 0.1
-RES_W_UM = 0.35
 RES_LENGTHS_UM = (10.0, 20.0)
 MIM_SIDES_UM = (5.0, 10.0)
 FOLLOWER_L_UM = 0.5
@@ -71,6 +72,11 @@ def supplies(corner, config):
     return (("nominal", corner.vdd, config.vboot), ("low", config.vdd_low, config.vboot_low))
 
 
+def decks(corner, config):
+    """{supply: text} of the decks that measure() runs for one corner."""
+    return {name: deck(corner, config, vdd, swing) for name, vdd, swing in supplies(corner, config)}
+
+
 def deck(corner, config, vdd=None, swing=None):
     vdd = corner.vdd if vdd is None else vdd
     swing = config.vboot if swing is None else swing
@@ -79,9 +85,12 @@ def deck(corner, config, vdd=None, swing=None):
     for k, length in enumerate(PAIR_LENGTHS_UM):
         lines += [f"Vm{k} d d{k} 0", f"XP{k} d{k} g 0 0 {nfet(length)}"]
     ramp = f"pwl(0 0 1n 0 2n {swing} 3n {swing})"
+
+    # the resistors at the configured width, because the sizing takes their facts per um of length
+    res_w = config.receiver.res_w_um
     for k, length in enumerate(RES_LENGTHS_UM):
-        lines += [f"Vr{k} r{k} 0 1", f"XR{k} r{k} 0 0 sky130_fd_pr__res_high_po w={RES_W_UM:g} l={length:g}",
-                  f"Vc{k} c{k} 0 {ramp}", f"XRC{k} c{k} c{k} 0 sky130_fd_pr__res_high_po w={RES_W_UM:g} l={length:g}"]
+        lines += [f"Vr{k} r{k} 0 1", f"XR{k} r{k} 0 0 sky130_fd_pr__res_high_po w={res_w:g} l={length:g}",
+                  f"Vc{k} c{k} 0 {ramp}", f"XRC{k} c{k} c{k} 0 sky130_fd_pr__res_high_po w={res_w:g} l={length:g}"]
     for k, side in enumerate(MIM_SIDES_UM):
         lines += [f"Vmim{k} m{k} 0 {ramp}", f"XC{k} m{k} 0 sky130_fd_pr__cap_mim_m3_1 w={side:g} l={side:g}"]
     lines += ["Vin in 0 0", *gate_lines("B", "block", "in", "yb", "top", config),
@@ -254,8 +263,8 @@ def at_supply(facts_one, supply):
     return facts_one | facts_one["low"]
 
 
-def measure_at(corner, config, vdd, swing, folder):
-    log = spice.run(deck(corner, config, vdd, swing), folder)
+def measure_at(corner, text, vdd, swing, folder):
+    log = spice.run(text, folder)
     names = [f"ir{k}" for k in range(len(RES_LENGTHS_UM))] + [f"q_res{k}" for k in range(len(RES_LENGTHS_UM))]
     names += [f"q_mim{k}" for k in range(len(MIM_SIDES_UM))]
     names += ["v_block_at", "v_accept_at", "v_latch_at", "v_ref_at", "i_bias_at", "q_follower"]
@@ -270,11 +279,13 @@ def measure_at(corner, config, vdd, swing, folder):
     return facts_from(swing, rows, resistances, charges, crossings, limiter)
 
 
-def measure(corner, config, folder):
-    """A corner's facts at the nominal supply, with those at the low supply under "low"."""
+def measure(corner, config, folder, texts=None):
+    """A corner's facts at the nominal supply, with those at the low supply under "low", from a run of each deck of
+    texts (or of decks() when not given) in its own folder."""
+    texts = decks(corner, config) if texts is None else texts
     (_, vdd, swing), (_, vdd_low, swing_low) = supplies(corner, config)
-    facts = measure_at(corner, config, vdd, swing, Path(folder) / "nominal")
-    low = measure_at(corner, config, vdd_low, swing_low, Path(folder) / "low")
+    facts = measure_at(corner, texts["nominal"], vdd, swing, Path(folder) / "nominal")
+    low = measure_at(corner, texts["low"], vdd_low, swing_low, Path(folder) / "low")
     facts["low"] = {name: low[name] for name in (*SUPPLY_SCALARS, "pair_vds_step", "pair_i_per_um",
                                                   "follower_step", "follower_i_per_um")}
     check(facts, swing, swing_low)
@@ -290,7 +301,13 @@ def read(path, swing, low_swing):
     return facts
 
 
+def path(corner, config, cache):
+    """The cache file of one corner under cache/receiver/."""
+    return store.path(Path(cache) / FOLDER, corner, decks(corner, config))
+
+
 def facts(config, cache, jobs=2):
     """{corner name: facts} at every corner of the configuration, measured once into cache/receiver/."""
-    return cached(config.corners, Path(cache) / "receiver", lambda corner, folder: measure(corner, config, folder),
-                          lambda path: read(path, config.vboot, config.vboot_low), jobs)
+    return cached(config.corners, Path(cache) / FOLDER, lambda corner: decks(corner, config),
+                  lambda corner, texts, folder: measure(corner, config, folder, texts),
+                  lambda file: read(file, config.vboot, config.vboot_low), jobs)

@@ -36,7 +36,7 @@ For the edge currents Vds runs from 0.1 to 0.9 of the swing, and for the 50 % cu
 
 The gate capacitance is the charge drawn by a gate ramped over the swing in 1 ns with drain and source held, divided by the swing. The drain capacitance is the charge drawn by a drain ramped over the swing with the gate off, divided by the swing, and it contains the junction and the gate-drain overlap. Both charges are integrals of source current from 0.5 ns to 3 ns of one transient run.
 
-A current outside 1 uA/um to 2 mA/um or a capacitance outside 0.05 fF/um to 20 fF/um stops the tool, because it points to a broken deck or parse. The facts are cached as one JSON file per corner under build/NAME/devices/, keyed by swing and gate length (g5v0d10v5_sw5V_l0.5um for lidar_pulse). A corner is measured again only when its file is missing.
+A current outside 1 uA/um to 2 mA/um or a capacitance outside 0.05 fF/um to 20 fF/um stops the tool, because it points to a broken deck or parse. The facts are cached as one JSON file per corner under build/NAME/devices/buffer/, named by the corner and a digest of the deck, the model files it reads and the ngspice program (predriver/facts/cache.py). A changed swing, length, corner section or model file therefore gives a new name, and the corner is measured again.
 
 ### Final stage
 
