@@ -7,18 +7,18 @@ if (half_period lt 30n) | (half_period gt 50n)
   quit 1
 end
 
-tran 100p 160n
+tran 100p 176n
 let mid = 0.5 * vecmax(v(vdd))
 
 * a missing edge keeps its window's end
-let set_on = 18.1n
-let set_off = 86n
-meas tran set_on when v(xdut.set) = $&mid rise=1 from=18.1n to=86n
-meas tran set_off when v(xdut.set) = $&mid fall=1 from=$&set_on to=86n
-let held_on = 124.1n
-let held_off = 155n
-meas tran held_on when v(xdut.y) = $&mid rise=1 from=124.1n to=155n
-meas tran held_off when v(xdut.y) = $&mid fall=1 from=$&held_on to=155n
+let set_on = 22.1n
+let set_off = 94n
+meas tran set_on when v(xdut.set) = $&mid rise=1 from=22.1n to=94n
+meas tran set_off when v(xdut.set) = $&mid fall=1 from=$&set_on to=94n
+let held_on = 136.1n
+let held_off = 176n
+meas tran held_on when v(xdut.y) = $&mid rise=1 from=136.1n to=176n
+meas tran held_off when v(xdut.y) = $&mid fall=1 from=$&held_on to=176n
 
 let tp_ns = (set_off - set_on) * 1e9
 let t_min_ns = (held_off - held_on) * 1e9

@@ -19,6 +19,22 @@ echo "t_accept_ns = $&t_accept_ns"
 echo "t_filter_ns = $&t_filter_ns"
 echo "t_latch_ns = $&t_latch_ns"
 
+* the same three on the reset path, up to the end of the run
+let ok_reset = v(xdut.xpf.okr) - v(hs)
+let r_in = v(xdut.r) - v(hs)
+let t_okr = 120n
+let t_r = 120n
+let t_qr = 120n
+meas tran t_okr when ok_reset = $&half rise=1 from=$&t_rst to=120n
+meas tran t_r when r_in = $&half rise=1 from=$&t_rst to=120n
+meas tran t_qr when q_out = $&half fall=1 from=$&t_rst to=120n
+let t_accept_reset_ns = (t_okr - t_rst) * 1e9
+let t_filter_reset_ns = (t_r - t_okr) * 1e9
+let t_latch_reset_ns = (t_qr - t_r) * 1e9
+echo "t_accept_reset_ns = $&t_accept_reset_ns"
+echo "t_filter_reset_ns = $&t_filter_reset_ns"
+echo "t_latch_reset_ns = $&t_latch_reset_ns"
+
 * level-shift swing, both sides, over the whole run
 let swing_v = vecmax(v(hb) - v(xdut.ds))
 let swing_r = vecmax(v(hb) - v(xdut.dr))

@@ -4,7 +4,8 @@ Design review
 Each row is a finding of the design review of the plan (R1 to R11), of the review of the changed plan
 (C1 to C4), of the second review (S1 to S3), found while building the receiver (P1) or the high side (H1
 and on), of the review of the plan after the high side (D1 to D4), found by the device-voltage check (V1 to
-V3), or of the review of the swing limiter (L1 and on), with its failing case, the fix that the plan now carries and what covers it. Where the part is
+V3), of the review of the swing limiter (L1 and on), or found while the stage models were rebuilt (M1 and on),
+with its failing case, the fix that the plan now carries and what covers it. Where the part is
 not built yet, the last column names the row of ``signoff/pending`` that keeps it open. Severity is high where the block would ship broken or sign-off could not catch the fault,
 medium where a figure or budget would be missed, and low for the way of working.
 
@@ -195,20 +196,53 @@ medium where a figure or budget would be missed, and low for the way of working.
        one's hold and is dropped, the last is held back, and HO is still falling at the read (1.64 V at HS = 0
        and 0.76 V at HS = 5 V against 0.5 V). HO ends equal to HI.
      - medium
-     - Met since the swing limiter (D1) lowered the largest swing and the D node's recovery: the sizing asks 19
-       hold stages instead of 21 and the same case reads 0.020 and 0.011 V. The pulse sizing still takes the
-       logic facts at the corner's VDD only, so the margin at the low supply is observed, not sized.
-     - The crossings report (doc/lidar_pulse/crossings.md, ``make crossings CONFIG=lidar_pulse``), with no miss.
-       Open: the low supply in the pulse sizing, ``unbuilt:tool:sizing``.
+     - The logic and receiver facts are measured at the low supply too, and the pulse and hold lines are sized
+       over every corner at both supplies. The corner ss_125_low_supply (ss, 125 C, high passives, VDD 1.62 V,
+       VCC and HB - HS 4.5 V) is in the specification's run, where T_min is 19.4 ns. The bench was retimed for
+       held widths of up to 20 ns (H5).
+     - Every row at ss_125_low_supply in ``signoff run signoff/lidar_pulse.toml`` (high_side_short_pulse_state
+       under 1 uV there). ``tests/test_sizing_pulse.py`` sizes at both supplies.
    * - H3
      - With the hold gate bypassed, the short pulses give SET and RST as wide as HI itself. On the schematic,
        with no mismatch, the filter drops both or takes both, and the reset comes last, so no row fails at
        tt_27, ss_125 or ff_m40.
      - medium
-     - None on the schematic. The bypass moves t_min_ns on the stage bench from about 10.7 to 1 ns, which the
-       predictions report shows. The block's short-pulse rows under mismatch are the row that must catch it.
-     - ``tests/test_high_side_bench.py`` lists the uncaught bypass as a miss. Open:
+     - None needed now. With the lines sized at both supplies (18 pulse stages) and the retimed bench, the bypass
+       leaves HO at 5.0 V after a short pulse at ff_m40, so high_side_short_pulse_state fails under it. tt_27 and
+       ss_125 still end low, so the block's short-pulse rows under mismatch must still be checked against it.
+     - ``tests/test_high_side_bench.py`` (the short-pulse row catches the bypass, no longer a listed miss). Open:
        ``lidar_pulse:spec:ho_short_pulse_state``.
+   * - H4
+     - At ss, -40 C, high passives and the low supply, a crossing outside the specification's corners, the hd line
+       is about 2.6 times slower than at ff_125, where the lines are sized for Tp of twice the stage times. Tp is
+       17.6 ns and T_min passes 22 ns, so the 20 ns pulse is stretched (pulse error 3.31 ns against 3 ns) and a
+       1 ns pulse after it is swallowed.
+     - medium
+     - None yet. Lines of inv_1 into a res_high_po and a MIM capacitor (5 to 100 kOhm) and inv_1 into MOS
+       capacitors were run at the 16 points of the sizing (one six-stage chain each, outside CI). Their spread
+       stayed at 1.7 to 2.2, because the paired passive corners alone spread an RC by about 1.65, and none gave a
+       T_min under 17 ns. A delay element that tracks the receiver's own RC and stages, or a pulse that the
+       receiver ends, is left for later.
+     - ``make crossings CONFIG=lidar_pulse`` (doc/lidar_pulse/crossings.md). Open: ``unbuilt:study:crossings``.
+   * - H5
+     - With the sizing at the low supply, T_min reaches 19.4 ns at ss_125_low_supply. The sizing's bound of 17 ns on
+       T_min, the 20 ns pulse less the 3 ns error, then stops the build, although a held width up to the pulse
+       itself stretches nothing. The high_side bench left 15.5 ns between short pulses, and its first rise came
+       17 ns after the first fall, so the rise was held back and high_side_delay_on came out 1.0 ns longer than
+       predicted at ss_125 at the low supply.
+     - medium
+     - T_min's bound is the 20 ns test pulse and half a period, while Tp plus the recovery keeps the 17 ns. The
+       high-side drive puts every edge at least 20 ns after the one before and the short pulses 40 ns apart, in a
+       296 ns run. The locked switching bench must leave the same room within its 250 ns.
+     - ``tests/test_sizing_pulse.py`` (each bound just under and just past). ``tests/test_high_side_bench.py``.
+       The high-side rows at ss_125_low_supply. Open for the block: ``lidar_pulse:spec:ho_short_pulse_state``.
+   * - M1
+     - The pair's facts were measured at W = 10 um and taken per um for the 4 um pair, which carries about 6 % more
+       per um (98.5 against 93.9 uA/um at tt_27, VGS 1.8 V, VDS 5 V, L = 0.6 um), so t_LS at HS = 0 came out up to
+       13 % long.
+     - low
+     - The pair is measured at its own width, and its gate sweep too.
+     - ``tests/test_receiver_facts.py`` (the deck names the pair's width). The receiver's prediction report.
    * - D1
      - At HS = 5 V the pair stays saturated and I R_L passes vboot (6.1 V at tt_27, 8.2 V at ff_m40). D falls to
        0.64 V below HS at tt_27 and 0.86 V below HS at ff_m40, HB - D reaches 5.64 and 5.86 V across the gates of
@@ -241,10 +275,16 @@ medium where a figure or budget would be missed, and low for the way of working.
        13 % on extraction, so the locked predicted_delay row would pass 30 %. t_latch is predicted 0.150 against
        0.745 ns and t_LS at HS = 5 V 64 to 70 % short.
      - medium
-     - Stage models of what the stage bench measures: an input-slope term for the latch, the accepting NOR's
-       delay in t_LS, wiring capacitance per net once the layout exists.
-     - Not mended in this change. The prediction reports (doc/lidar_pulse/receiver_predictions.md,
-       high_side_predictions.md) and ``tests/test_predictions.py``. Open: ``lidar_pulse:spec:predicted_delay``,
+     - Stage models of what the stage bench measures (predriver/sizing/receiver.py): t_LS integrates D and the
+       accepting NOR's output with the pair's gate on SET's ramp, t_f counts the latch input, R_f's body and the
+       NOR's pull-up, t_latch integrates QB and Q with the gates' DC current tables, and the HO buffer takes Q's
+       edge. The reset path is modelled and measured on its own. Tp is sized with 5 fF of wiring on every
+       floating net. Worst errors on the schematic at every corner and both supplies, before and after: t_LS
+       76.4 to 6.1 %, t_f 20.5 to 7.9 %, t_latch 79.8 to 5.7 % (reset 5.2 %), receiver delays 24.4 to 2.8 %,
+       high-side delays 22.6 to 4.3 %.
+     - The prediction reports (doc/lidar_pulse/receiver_predictions.md, high_side_predictions.md, ``make
+       predict-lidar_pulse``), ``tests/test_stage_models.py``, ``tests/test_predictions.py``. Wiring per net from
+       the layout is not in the model yet. Open: ``lidar_pulse:spec:predicted_delay``,
        ``lidar_pulse:spec:predicted_edges``.
    * - D4
      - HO's delay differs by 1.18 ns (on) and 1.26 ns (off) between HS = 0 and 5 V at ss_125_low at low supply,

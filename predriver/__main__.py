@@ -9,7 +9,7 @@ import time
 from . import config as configuration
 from . import netlist, paths, predictions, simulate, spice
 from .facts import buffer as buffer_facts, logic as logic_facts, receiver as receiver_facts
-from .sizing import buffer, filter as pulse_filter, latch, level_shift, pulse
+from .sizing import buffer, filter as pulse_filter, latch, level_shift, pulse, receiver
 
 STEPS = ("size", "netlist", "layout", "predict", "all")
 BUFFER = "ho_buffer"
@@ -22,22 +22,44 @@ def banner(text):
 
 def size(config, out):
     facts = buffer_facts.facts(config.corners, config.vboot, config.l_um, cache=out.devices)
+    facts_low = buffer_facts.facts(config.corners, config.vboot_low, config.l_um, cache=out.devices)
     chain = buffer.stages(config, facts)
     predicted = {name: buffer.predict(chain, config.cload, config.vboot, config.input_edge, one)
                  for name, one in facts.items()}
     received = receiver_facts.facts(config, out.devices)
     shifter = level_shift.size(config, facts, received, receiver_facts.PAIR_LENGTHS_UM)
-    filter_ = pulse_filter.size(config, received)
     latch_ = latch.size(config)
+    filter_ = pulse_filter.size(config, latch_, facts, received)
+    parts = (shifter, filter_, latch_, chain)
+    by_supply = {"nominal": facts, "low": facts_low}
+
+    # the receiver on the schematic, as its stage bench drives it
     receiver_predicted = {}
-    for name, one in facts.items():
-        figures = level_shift.predict(config, shifter, one, received[name])
+    for corner in config.corners:
+        name = corner.name
+        figures = level_shift.predict(config, shifter, facts[name], received[name])
         figures |= pulse_filter.predict(config, filter_, received[name])
-        figures |= latch.predict(config, latch_, chain[0], one)
+        for supply in level_shift.SUPPLIES:
+            prefix = level_shift.supply_prefix(supply)
+            found = receiver.figures(config, parts, by_supply[supply][name], received[name], supply,
+                                     receiver.supply_gate_drive(config, corner, supply), receiver.BENCH_EDGE, 0.0)
+            figures |= {prefix + key: value for key, value in found.items()}
         receiver_predicted[name] = figures
-    logic = logic_facts.facts(config, out.devices)
-    generator, terms = pulse.size(config, shifter, facts, received, receiver_predicted, logic)
-    pulse_predicted = {name: pulse.predict(generator, terms[name], logic[name]) for name in facts}
+
+    logic = logic_facts.facts(config, out.devices, shifter.pair_l_um)
+    generator, terms = pulse.size(config, parts, by_supply, received, receiver_predicted, logic)
+
+    # the high side on the schematic: the receiver behind the edge gates, at both supplies
+    pulse_predicted = {}
+    for corner in config.corners:
+        for supply in level_shift.SUPPLIES:
+            point = pulse.point_name(corner.name, supply)
+            lines = logic_facts.at_supply(logic[corner.name], supply)
+            edge = max(lines["set_edge"], lines["rst_edge"])
+            behind = receiver.figures(config, parts, by_supply[supply][corner.name], received[corner.name], supply,
+                                      receiver.supply_gate_drive(config, corner, supply), edge, 0.0)
+            pulse_predicted[point] = pulse.predict(generator, terms[point], lines) | {
+                f"receiver_{key}": value for key, value in behind.items()}
     out.sizing.parent.mkdir(parents=True, exist_ok=True)
     out.sizing.write_text(json.dumps({
         "generated_by": "predriver size", "config": config.name, "cell": paths.cell_name(BUFFER, config.name),
@@ -57,7 +79,7 @@ def size(config, out):
         least, largest = shifter.swing_bounds[supply]
         print(f"  HB - D at the {supply} supply: {min(swings):.3g} to {max(swings):.3g} V predicted, "
               f"bounds {least:.3g} to {largest:.3g} V")
-    slowest = max(pulse_predicted, key=lambda name: pulse_predicted[name]["tp"])
+    slowest = max(pulse_predicted, key=lambda point: pulse_predicted[point]["t_min"])
     print(f"  pulse line {generator.pulse_stages} stages, hold line {generator.hold_stages} stages; at {slowest} "
           f"Tp {pulse_predicted[slowest]['tp'] * 1e9:.3g} ns, T_min {pulse_predicted[slowest]['t_min'] * 1e9:.3g} ns; "
           f"wrote {out.sizing}")
@@ -125,19 +147,22 @@ def predict(config, out):
     report.write_text(predictions.report(config, chain, rows, paths.cell_name(BUFFER, config.name)))
 
     cells = simulate.joined_netlist(out, folder / "receiver_cells.spice")
-    received = simulate.runs(config, out.bench("receiver_stages"), cells, folder / "receiver", simulate.RECEIVER_FIGURES)
+    received = simulate.supply_runs(config, out.bench("receiver_stages"), cells, folder / "receiver",
+                                    simulate.RECEIVER_FIGURES)
     receiver_rows = predictions.receiver_rows(table, received)
     out.report("receiver").write_text(predictions.receiver_report(config, table, receiver_rows))
 
     cells = simulate.joined_netlist(out, folder / "high_side_cells.spice", simulate.HIGH_SIDE_PARTS)
-    switched = simulate.runs(config, out.bench("high_side"), cells, folder / "high_side", simulate.HIGH_SIDE_FIGURES,
-                             jobs=4)
-    staged = simulate.runs(config, out.bench("high_side_stages"), cells, folder / "high_side_stages",
-                           simulate.HIGH_SIDE_STAGE_FIGURES, jobs=4)
-    merged = [(corner, hs, values | more) for (corner, hs, values), (_, _, more) in zip(switched, staged)]
+    switched = simulate.supply_runs(config, out.bench("high_side"), cells, folder / "high_side",
+                                    simulate.HIGH_SIDE_FIGURES)
+    staged = simulate.supply_runs(config, out.bench("high_side_stages"), cells, folder / "high_side_stages",
+                                  simulate.HIGH_SIDE_STAGE_FIGURES)
+    merged = [(corner, supply, hs, values | more)
+              for (corner, supply, hs, values), (_, _, _, more) in zip(switched, staged)]
     high_side_rows = predictions.high_side_rows(table, merged)
-    out.report("high_side").write_text(predictions.high_side_report(config, table, high_side_rows,
-                                                                    pulse.TEST_PULSE - config.pulse_error_limit))
+    ratios = predictions.simulated_ratios(received, staged)
+    out.report("high_side").write_text(predictions.high_side_report(
+        config, table, high_side_rows, pulse.TEST_PULSE - config.pulse_error_limit, ratios))
     predictions.write_csv(out.predictions, rows + receiver_rows + high_side_rows)
     print(f"  wrote {out.predictions}, {report}, {out.report('receiver')} and {out.report('high_side')}")
     for column in ("schematic_error_pct", "extracted_error_pct"):

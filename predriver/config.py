@@ -65,6 +65,7 @@ class Pulse:
     stage_cap_side_um: float  # square MIM on each delay-line inverter
     margin: float  # Tp over t_LS + t_f + t_latch
     recovery_margin: float  # T_min - Tp over the D node's recovery
+    wiring: float  # F, on each floating net of the receiver in the stage times that Tp covers
 
 
 @dataclasses.dataclass(frozen=True)
@@ -195,6 +196,7 @@ def pulse_of(table):
         stage_cap_side_um=round(quantity(table, "stage_cap_side", "m", 0.0, "pulse") * 1e6, 4),
         margin=ratio(table, "margin", 1.0, "pulse"),
         recovery_margin=ratio(table, "recovery_margin", 1.0, "pulse"),
+        wiring=quantity(table, "wiring", "F", 0.0, "pulse"),
     )
 
 

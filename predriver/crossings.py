@@ -51,9 +51,10 @@ def report(config, results):
              f"# high_side_{config.name} at the crossings",
              "",
              f"The bench benches/{config.name}/high_side.sp runs on the schematic at the crossings of the ranges, each "
-             "at nominal supply and at low supply (VDD 1.62 V, HB - HS and VCC 4.5 V). These corners are not "
-             "in the specification. The level shifter's swing is sized at the low supply too, but the logic facts "
-             "and the pulse sizing see the nominal supply only. The limits are the block's "
+             "at nominal supply and at low supply (VDD 1.62 V, HB - HS and VCC 4.5 V). Of these, only ss at 125 C "
+             "with high passives at low supply is a corner of the specification's run (the project's "
+             "ss_125_low_supply). The sizing takes the low supply at every corner of the configuration, for the "
+             "level shifter's swing and for the pulse and hold lines. The limits are the block's "
              f"rows: delays {bounds['delay_on_ns']:g} ns, edges {bounds['rise_ns']:g} ns, pulse error "
              f"{bounds['pulse_error_ns']:g} ns, HO after the short pulses {bounds['after_short_v']:g} V.",
              "",

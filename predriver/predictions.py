@@ -4,7 +4,7 @@ import csv
 from pathlib import Path
 
 FIGURES = (("delay_on", "delay_on_ns"), ("delay_off", "delay_off_ns"), ("rise", "rise_ns"), ("fall", "fall_ns"))
-COLUMNS = ["corner", "hs_v", "figure", "predicted_ns", "schematic_ns", "schematic_error_pct", "extracted_ns",
+COLUMNS = ["corner", "supply", "hs_v", "figure", "predicted_ns", "schematic_ns", "schematic_error_pct", "extracted_ns",
            "extracted_error_pct"]
 
 
@@ -23,7 +23,7 @@ def rows(predicted, schematic, extracted):
     for corner, hs, values in schematic:
         for figure, printed in FIGURES:
             guess = predicted[corner.name][figure] * 1e9
-            row = {"corner": corner.name, "hs_v": hs, "figure": figure, "predicted_ns": guess,
+            row = {"corner": corner.name, "supply": "nominal", "hs_v": hs, "figure": figure, "predicted_ns": guess,
                    "schematic_ns": values[printed], "schematic_error_pct": error_pct(guess, values[printed]),
                    "extracted_ns": "", "extracted_error_pct": ""}
             if extracted and (corner.name, hs) not in by_point:
@@ -101,52 +101,60 @@ def report(config, chain, table, cell):
     return "\n".join(lines)
 
 
-def schematic_rows(corner, hs, guesses, values, figures, part):
+def schematic_rows(corner, supply, hs, guesses, values, figures, part):
     """Rows of one run of a part with no layout yet: predicted (s) against the schematic (ns)."""
     found = []
     for figure, printed in figures:
         guess = guesses[figure] * 1e9
-        found.append({"corner": corner.name, "hs_v": hs, "figure": f"{part}_{figure}", "predicted_ns": guess,
-                      "schematic_ns": values[printed], "schematic_error_pct": error_pct(guess, values[printed]),
-                      "extracted_ns": "", "extracted_error_pct": ""})
+        found.append({"corner": corner.name, "supply": supply, "hs_v": hs, "figure": f"{part}_{figure}",
+                      "predicted_ns": guess, "schematic_ns": values[printed],
+                      "schematic_error_pct": error_pct(guess, values[printed]), "extracted_ns": "",
+                      "extracted_error_pct": ""})
     return found
 
 
 def schematic_table(rows_, figures):
     """Report lines: every row against its schematic run, then the largest error of each figure."""
-    lines = ["| corner | HS (V) | figure | predicted (ns) | schematic (ns) | error (%) |", "|---|---|---|---|---|---|"]
+    lines = ["| corner | supply | HS (V) | figure | predicted (ns) | schematic (ns) | error (%) |",
+             "|---|---|---|---|---|---|---|"]
     for row in rows_:
-        lines.append(f"| {row['corner']} | {row['hs_v']:g} | {row['figure']} | {row['predicted_ns']:.3f} | "
-                     f"{row['schematic_ns']:.3f} | {row['schematic_error_pct']:.1f} |")
+        lines.append(f"| {row['corner']} | {row['supply']} | {row['hs_v']:g} | {row['figure']} | "
+                     f"{row['predicted_ns']:.3f} | {row['schematic_ns']:.3f} | {row['schematic_error_pct']:.1f} |")
     lines.append("")
     for figure in figures:
         row = worst([one for one in rows_ if one["figure"] == figure], "schematic_error_pct")
         if row:
             lines.append(f"- {figure}: largest error {row['schematic_error_pct']:.1f} % at {row['corner']}, "
-                         f"HS = {row['hs_v']:g} V.")
+                         f"{row['supply']} supply, HS = {row['hs_v']:g} V.")
     lines.append("")
     return lines
 
 
 RECEIVER_FIGURES = (("t_ls", "t_accept_ns"), ("t_f", "t_filter_ns"), ("t_latch", "t_latch_ns"),
-                    ("delay_on", "delay_on_ns"), ("delay_off", "delay_off_ns"), ("rise", "rise_ns"), ("fall", "fall_ns"))
+                    ("t_ls_reset", "t_accept_reset_ns"), ("t_f_reset", "t_filter_reset_ns"),
+                    ("t_latch_reset", "t_latch_reset_ns"), ("delay_on", "delay_on_ns"), ("delay_off", "delay_off_ns"),
+                    ("rise", "rise_ns"), ("fall", "fall_ns"))
+SUPPLY_PREFIX = {"nominal": "", "low": "low_"}
 
 
-def receiver_predicted(receiver, buffer, hs):
-    """The receiver's predicted figures at one corner and HS, in s: its stages and the HO buffer behind them."""
-    t_ls = receiver[f"t_ls_hs{hs:g}"]
-    front = t_ls + receiver["t_f"] + receiver["t_latch"]
-    return {"t_ls": t_ls, "t_f": receiver["t_f"], "t_latch": receiver["t_latch"],
-            "delay_on": front + buffer["delay_on"], "delay_off": front + buffer["delay_off"],
-            "rise": buffer["rise"], "fall": buffer["fall"]}
+def receiver_predicted(receiver, supply, hs):
+    """The receiver's predicted figures at one corner, supply and HS, in s. Both sides' level shifters are alike,
+    so a set and a reset share t_LS."""
+    one = {key[len(SUPPLY_PREFIX[supply]):]: value for key, value in receiver.items()
+           if key.startswith(SUPPLY_PREFIX[supply])}
+    t_ls = one[f"t_ls_hs{hs:g}"]
+    return {"t_ls": t_ls, "t_f": one["t_f"], "t_latch": one["t_latch"], "t_ls_reset": t_ls,
+            "t_f_reset": one["t_f_reset"], "t_latch_reset": one["t_latch_reset"],
+            "delay_on": one[f"delay_on_hs{hs:g}"], "delay_off": one[f"delay_off_hs{hs:g}"],
+            "rise": one["rise"], "fall": one["fall"]}
 
 
 def receiver_rows(table, schematic):
-    """Rows of predictions.csv for the receiver from sizing.json's table and [(corner, hs, {figure_ns: ns})]."""
+    """Rows of predictions.csv for the receiver from sizing.json's table and [(corner, supply, hs, {figure_ns: ns})]."""
     found = []
-    for corner, hs, values in schematic:
-        guesses = receiver_predicted(table["receiver_predicted"][corner.name], table["predicted_s"][corner.name], hs)
-        found += schematic_rows(corner, hs, guesses, values, RECEIVER_FIGURES, "receiver")
+    for corner, supply, hs, values in schematic:
+        guesses = receiver_predicted(table["receiver_predicted"][corner.name], supply, hs)
+        found += schematic_rows(corner, supply, hs, guesses, values, RECEIVER_FIGURES, "receiver")
     return found
 
 
@@ -170,10 +178,16 @@ def receiver_report(config, table, rows_):
         + ("inside the window." if shifter["common_mode_blocks"] else "under the window's least, so an HS ramp "
            "does not reach the blocking threshold and the filter has nothing to reject."),
         "",
-        "The predicted figures come from predriver.sizing at the corner's device facts. The schematic figures are the "
-        f"tool's own ngspice runs of benches/{config.name}/receiver_stages.sp on the cells of cells/{config.name}/. t_ls is "
-        "taken from SET to the accepting NOR's output, t_f from there to the latch input at half swing, and t_latch "
-        "from there to Q at half swing. The receiver is not laid out yet, so no extracted run is made.",
+        "The predicted figures come from predriver.sizing.receiver at the corner's device facts, with no wiring, "
+        "because the schematic has none, and with SET and RST on the bench's 0.2 ns ramps. t_LS integrates D and the "
+        "accepting NOR's output together, with the pair's gate following SET. t_f is the filter's RC to half swing, "
+        "with the latch input, half of R_f's body and the accepting NOR's pull-up counted. t_latch integrates QB and "
+        "Q with the DC current tables of the latch's gates, and the HO buffer behind the latch takes Q's edge. The "
+        f"schematic figures are the tool's own ngspice runs of benches/{config.name}/receiver_stages.sp on the cells of "
+        f"cells/{config.name}/, at the nominal supply and at the low one (VDD {config.vdd_low:g} V, HB - HS "
+        f"{config.vboot_low:g} V). t_ls is taken from SET (RST) to the accepting NOR's output, t_f from there to the "
+        "latch input at half swing, and t_latch from there to Q at half swing. The receiver is not laid out yet, so no "
+        "extracted run is made.",
         "",
     ]
     return "\n".join(lines + schematic_table(rows_, [f"receiver_{name}" for name, _ in RECEIVER_FIGURES]))
@@ -183,25 +197,52 @@ HIGH_SIDE_FIGURES = (("delay_on", "delay_on_ns"), ("delay_off", "delay_off_ns"),
                      ("tp", "tp_ns"), ("t_min", "t_min_ns"))
 
 
-def high_side_predicted(receiver, buffer, pulse, hs):
-    """HI to HO at one corner and HS, in s: the hold gate and an edge gate ahead of the receiver."""
-    behind = receiver_predicted(receiver, buffer, hs)
-    return {"delay_on": pulse["front_on"] + behind["delay_on"], "delay_off": pulse["front_off"] + behind["delay_off"],
-            "rise": behind["rise"], "fall": behind["fall"], "tp": pulse["tp"], "t_min": pulse["t_min"]}
+def point_name(name, supply):
+    """A corner at a supply, as the sizing names it."""
+    return name if supply == "nominal" else f"{name}, low supply"
+
+
+def high_side_predicted(pulse, hs):
+    """HI to HO at one corner, supply and HS, in s: the hold gate and an edge gate ahead of the receiver, which the
+    edge gates drive."""
+    return {"delay_on": pulse["front_on"] + pulse[f"receiver_delay_on_hs{hs:g}"],
+            "delay_off": pulse["front_off"] + pulse[f"receiver_delay_off_hs{hs:g}"],
+            "rise": pulse["receiver_rise"], "fall": pulse["receiver_fall"], "tp": pulse["tp"], "t_min": pulse["t_min"]}
 
 
 def high_side_rows(table, simulated):
-    """Rows of predictions.csv for the high side from sizing.json's table and [(corner, hs, {figure_ns: ns})]."""
+    """Rows of predictions.csv for the high side from sizing.json's table and [(corner, supply, hs, {figure_ns: ns})]."""
     found = []
-    for corner, hs, values in simulated:
-        guesses = high_side_predicted(table["receiver_predicted"][corner.name], table["predicted_s"][corner.name],
-                                      table["pulse_predicted"][corner.name], hs)
-        found += schematic_rows(corner, hs, guesses, values, HIGH_SIDE_FIGURES, "high_side")
+    for corner, supply, hs, values in simulated:
+        guesses = high_side_predicted(table["pulse_predicted"][point_name(corner.name, supply)], hs)
+        found += schematic_rows(corner, supply, hs, guesses, values, HIGH_SIDE_FIGURES, "high_side")
     return found
 
 
-def high_side_report(config, table, rows_, room):
-    """The generated report of the pulse generator's sizing and the high side's predictions."""
+def simulated_ratios(received, staged):
+    """Tp over the simulated stage times at each corner and supply: SET's width from the high side's stage bench
+    against the slower of a set and a reset through the receiver's stage bench, at the slower HS."""
+    stages, widths, covered = {}, {}, ({}, {})
+    for corner, supply, hs, values in received:
+        total = max(values["t_accept_ns"] + values["t_filter_ns"] + values["t_latch_ns"],
+                    values["t_accept_reset_ns"] + values["t_filter_reset_ns"] + values["t_latch_reset_ns"])
+        key = point_name(corner.name, supply)
+        stages[key] = max(stages.get(key, 0.0), total)
+        covered[0].setdefault(key, set()).add(hs)
+    for corner, supply, hs, values in staged:
+        key = point_name(corner.name, supply)
+        widths[key] = min(widths.get(key, float("inf")), values["tp_ns"])
+        covered[1].setdefault(key, set()).add(hs)
+    if covered[0] != covered[1]:
+        differ = sorted(key for key in set(covered[0]) | set(covered[1])
+                        if covered[0].get(key) != covered[1].get(key))
+        raise ValueError(f"the stage runs and the pulse runs differ in their HS values at {', '.join(differ)}")
+    return {key: widths[key] / stages[key] for key in stages}
+
+
+def high_side_report(config, table, rows_, room, ratios):
+    """The generated report of the pulse generator's sizing and the high side's predictions. ratios holds Tp over
+    the simulated stage times at each corner and supply."""
     generator = table["pulse"]
     lines = [
         f"<!-- generated by predriver.predictions (python -m predriver predict {config.name}); rebuild with make predict-{config.name} -->",
@@ -213,21 +254,29 @@ def high_side_report(config, table, rows_, room):
         f"direction plus a fresh t_f + t_latch. T_min must exceed Tp by {config.pulse.recovery_margin:g} times the D "
         f"node's recovery, and neither Tp plus the recovery nor T_min may pass {room * 1e9:g} ns.",
         "",
-        "The sizing figures below are predictions at each corner's facts (predriver.sizing.pulse). Tp is SET's width and "
-        "T_min the held width of a short HI pulse. Blanking is computed with the part of C_D tied to GND, the only part "
-        "that an HS ramp drags.",
+        "The sizing figures below are predictions at each corner's facts (predriver.sizing.pulse), at the nominal supply "
+        f"and at the low one (VDD {config.vdd_low:g} V, HB - HS {config.vboot_low:g} V). The receiver's stage times "
+        f"are the slower of a set and a reset, with {config.receiver.wire_c * 1e15:g} fF of wiring on every floating "
+        "net and SET's edge from the edge gates. Tp is SET's width and T_min the held width of a short HI pulse. "
+        "Blanking is computed with the part of C_D tied to GND, the only part that an HS ramp drags. The last column "
+        "is Tp from the high side's stage bench over t_accept + t_filter + t_latch from the receiver's stage bench, "
+        "the slower side at the slower HS.",
         "",
         "| corner | t_LS + t_f + t_latch (ns) | Tp (ns) | Tp ratio | blanking rise, fall (ns) | recovery (ns) | "
-        "Tp + recovery (ns) | T_min (ns) | T_min - Tp (ns) |",
-        "|---|---|---|---|---|---|---|---|---|",
+        "Tp + recovery (ns) | T_min (ns) | T_min - Tp (ns) | Tp over the simulated stages |",
+        "|---|---|---|---|---|---|---|---|---|---|",
     ]
     for name, one in table["pulse_predicted"].items():
         total = one["t_ls"] + one["t_f"] + one["t_latch"]
+        simulated = f"{ratios[name]:.2f}" if name in ratios else "not run"
         lines.append(f"| {name} | {total * 1e9:.3f} | {one['tp'] * 1e9:.3f} | {one['tp_ratio']:.2f} | "
                      f"{one['blank_rise'] * 1e9:.3g}, {one['blank_fall'] * 1e9:.3g} | {one['recovery'] * 1e9:.3f} | "
                      f"{(one['tp'] + one['recovery']) * 1e9:.3f} | {one['t_min'] * 1e9:.3f} | "
-                     f"{(one['t_min'] - one['tp']) * 1e9:.3f} |")
+                     f"{(one['t_min'] - one['tp']) * 1e9:.3f} | {simulated} |")
+    least = min(ratios, key=ratios.get)
     lines += [
+        "",
+        f"The least ratio of Tp to the simulated stage times is {ratios[least]:.2f}, at {least}.",
         "",
         f"The schematic figures are the tool's own ngspice runs of benches/{config.name}/high_side.sp and "
         f"high_side_stages.sp on the cells of cells/{config.name}/. The high side is not laid out yet, so no extracted "

@@ -8,7 +8,8 @@ from . import config as configuration
 from . import netlist, paths, spice
 
 BUFFER_FIGURES = ("rise_ns", "fall_ns", "delay_on_ns", "delay_off_ns")
-RECEIVER_FIGURES = BUFFER_FIGURES + ("t_accept_ns", "t_filter_ns", "t_latch_ns")
+RECEIVER_FIGURES = BUFFER_FIGURES + ("t_accept_ns", "t_filter_ns", "t_latch_ns", "t_accept_reset_ns",
+                                     "t_filter_reset_ns", "t_latch_reset_ns")
 HIGH_SIDE_FIGURES = ("delay_on_ns", "delay_off_ns", "rise_ns", "fall_ns", "pulse_error_ns", "after_short_v")
 HIGH_SIDE_STAGE_FIGURES = ("tp_ns", "t_min_ns")
 RECEIVER_PARTS = ("ho_buffer", "level_shifter", "pulse_filter", "rs_latch", "receiver")
@@ -51,17 +52,28 @@ def buffer_runs(config, bench_path, netlist_path, folder, hs_values=(0.0, 5.0), 
     return runs(config, bench_path, netlist_path, folder, BUFFER_FIGURES, hs_values, jobs)
 
 
-def runs(config, bench_path, netlist_path, folder, figures, hs_values=(0.0, 5.0), jobs=2):
-    """[(corner, hs, figures)] of a bench at every corner and HS."""
+def runs(config, bench_path, netlist_path, folder, figures, hs_values=(0.0, 5.0), jobs=2, supply="nominal"):
+    """[(corner, hs, figures)] of a bench at every corner and HS, at one supply."""
     points = [(corner, hs) for corner in config.corners for hs in hs_values]
 
     def one(point):
         corner, hs = point
-        return corner, hs, run_bench(bench_path, netlist_path, corner, bench_params(config, corner, hs),
-                                     Path(folder) / f"{corner.name}_hs{hs:g}", figures)
+        where = Path(folder) / (f"{corner.name}_hs{hs:g}" if supply == "nominal" else
+                                f"{corner.name}_{supply}_supply_hs{hs:g}")
+        return corner, hs, run_bench(bench_path, netlist_path, corner, bench_params(config, corner, hs, supply), where,
+                                     figures)
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         return list(pool.map(one, points))
+
+
+def supply_runs(config, bench_path, netlist_path, folder, figures, jobs=2):
+    """[(corner, supply, hs, figures)] of a bench at every corner, at both supplies and at HS = 0 and HB - HS."""
+    found = []
+    for supply, swing in (("nominal", config.vboot), ("low", config.vboot_low)):
+        found += [(corner, supply, hs, values) for corner, hs, values in
+                  runs(config, bench_path, netlist_path, folder, figures, (0.0, swing), jobs, supply)]
+    return found
 
 
 def study_main(argv, module, run, report, file_name):

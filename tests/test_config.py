@@ -31,20 +31,21 @@ def fails(path, *words):
 def test_lidar_pulse_loads():
     c = config.load(LIDAR)
     assert c.name == "lidar_pulse"
-    assert c.cload == pytest.approx(10e-12, rel=1e-12)
-    assert c.freq == pytest.approx(10e6, rel=1e-12)
+    assert c.cload == pytest.approx(10e-12, rel=1e-12, abs=0)
+    assert c.freq == pytest.approx(10e6, rel=1e-12, abs=0)
     assert (c.vcc, c.vboot) == (pytest.approx(5.0), pytest.approx(5.0))
     assert c.vdd == pytest.approx(1.8)
     assert (c.vdd_low, c.vboot_low) == (pytest.approx(1.62), pytest.approx(4.5))
-    assert c.edge_limit == pytest.approx(4e-9)  # ho_rise max
+    assert c.edge_limit == pytest.approx(4e-9, rel=1e-12, abs=0)  # ho_rise max
     assert c.l_um == pytest.approx(0.5) and c.first_wn_um == pytest.approx(1.0) and c.finger_max_um == pytest.approx(5.0)
-    assert c.input_edge == pytest.approx(0.4e-9)
+    assert c.input_edge == pytest.approx(0.4e-9, rel=1e-12, abs=0)
     assert [corner.name for corner in c.corners] == CORNERS
     r = c.receiver
     assert r.pair_w_um == 4.0
     assert (r.limiter_diode_w_um, r.limiter_diode_l_um) == (2.0, 0.5)
     assert (r.limiter_bias_w_um, r.limiter_bias_l_um, r.limiter_bias_count) == (0.42, 20.0, 3)
     assert (r.clamp_margin, r.ref_droop) == (pytest.approx(0.3), pytest.approx(0.15))
+    assert c.pulse.wiring == pytest.approx(5e-15, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("case, words", [
@@ -76,7 +77,7 @@ def test_bad_case_fails_on_its_one_key_only(tmp_path, case, broken, restored):
 def test_heavy_load_is_lidar_pulse_at_50_pf():
     heavy, lidar = config.load(CASES / "heavy_load.toml"), config.load(LIDAR)
     assert heavy.name == "heavy_load"
-    assert heavy.cload == pytest.approx(50e-12, rel=1e-12)
+    assert heavy.cload == pytest.approx(50e-12, rel=1e-12, abs=0)
     assert (heavy.vdd_low, heavy.vboot_low) == (lidar.vdd_low, lidar.vboot_low)
     assert heavy.receiver == lidar.receiver
     assert heavy.pulse == lidar.pulse
@@ -115,7 +116,7 @@ def test_each_quantity_at_its_bound_or_garbled_fails(tmp_path, old, new, key):
     ('input_edge = "0.4 ns"', 'input_edge = "1 fs"', "input_edge", 1e-15),
 ])
 def test_each_quantity_just_past_its_bound_loads(tmp_path, old, new, attribute, value):
-    assert getattr(config.load(variant(tmp_path, old, new)), attribute) == pytest.approx(value, rel=1e-9)
+    assert getattr(config.load(variant(tmp_path, old, new)), attribute) == pytest.approx(value, rel=1e-9, abs=0)
 
 
 # the low supply and the swing limiter
@@ -128,12 +129,16 @@ NEW_KEYS = [
     ('limiter_bias_l = "20 um"', "receiver.limiter_bias_l", "limiter_bias_l_um", "um", 1e-4),
     ('clamp_margin = "0.3 V"', "receiver.clamp_margin", "clamp_margin", "V", 1e-6),
     ('ref_droop = "0.15 V"', "receiver.ref_droop", "ref_droop", "V", 1e-6),
+    ('wiring = "5 fF"', "pulse.wiring", "wiring", "F", 1e-18),
 ]
 
 
 def loaded_value(path, attribute):
     loaded = config.load(path)
-    return getattr(loaded, attribute) if hasattr(loaded, attribute) else getattr(loaded.receiver, attribute)
+    for part in (loaded, loaded.receiver, loaded.pulse):
+        if hasattr(part, attribute):
+            return getattr(part, attribute)
+    raise AttributeError(attribute)
 
 
 @pytest.mark.parametrize("line, key, attribute, unit, least", NEW_KEYS, ids=[row[1] for row in NEW_KEYS])
@@ -155,7 +160,7 @@ def test_new_key_just_past_its_bound_loads(tmp_path, line, key, attribute, unit,
     # a hair above zero; the widths and lengths are rounded to 1e-4 um, so 1e-4 um is their least
     name = line.split(" = ")[0]
     path = variant(tmp_path, line, f'{name} = "{least:g} {unit}"')
-    assert loaded_value(path, attribute) == pytest.approx(least, rel=1e-9)
+    assert loaded_value(path, attribute) == pytest.approx(least, rel=1e-9, abs=0)
 
 
 # the limiter's bias pfets in series, a whole number
@@ -223,12 +228,26 @@ def test_a_value_that_is_not_finite_fails(tmp_path, old, new, key):
 
 
 def test_own_corners_agree_with_the_signoff_configuration():
+    # signoff's own corners at the nominal supply are the configuration's own corners; those at the low supply
+    # (ss_125_low_supply) are a corner of the configuration run at vdd_low with HB - HS and VCC at vboot_low,
+    # which the sizing covers at every corner
     signoff = config.read_toml(paths.ROOT / "signoff" / "lidar_pulse.toml", "signoff configuration")
     locked = {entry["name"] for entry in config.read_toml(paths.ROOT / "signoff" / "lidar_pulse.limits.toml", "spec")["corner"]}
     own = [entry for entry in signoff.get("corner", []) if entry["name"] not in locked]
     loaded = config.load(LIDAR)
+    at_low = [entry for entry in own if float(entry["params"]["vboot"]) == loaded.vboot_low]
+    nominal = [entry for entry in own if entry not in at_low]
     assert [(c.name, c.process, c.temp, c.vdd, c.res, c.cap) for c in loaded.corners if c.name not in locked] == \
-        [(e["name"], e["process"], float(e["temp"]), float(e["vdd"]), e["res"], e["cap"]) for e in own]
+        [(e["name"], e["process"], float(e["temp"]), float(e["vdd"]), e["res"], e["cap"]) for e in nominal]
+    assert all(float(e["params"]["vboot"]) == loaded.vboot and float(e["params"]["vcc"]) == loaded.vcc
+               for e in nominal)
+
+    assert [entry["name"] for entry in at_low] == ["ss_125_low_supply"]
+    kinds = {(c.process, c.temp, c.res, c.cap) for c in loaded.corners}
+    for entry in at_low:
+        assert (float(entry["vdd"]), float(entry["params"]["vcc"])) == (loaded.vdd_low, loaded.vboot_low), entry["name"]
+        assert (entry["process"], float(entry["temp"]), entry["res"], entry["cap"]) in kinds, entry["name"]
+        assert (float(entry["params"]["cload"]), float(entry["params"]["freq"])) == (loaded.cload, loaded.freq)
 
 
 def test_an_own_corner_without_its_temperature_fails(tmp_path):

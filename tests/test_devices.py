@@ -14,6 +14,7 @@ from predriver.facts.buffer import DeviceError
 from predriver.sizing import buffer
 
 CASES = Path(__file__).resolve().parent / "cases" / "devices"
+LOW_CASES = Path(__file__).resolve().parent / "cases" / "devices_low"
 SPICE_CASES = Path(__file__).resolve().parent / "cases" / "spice"
 CORNERS = ["tt_27", "tt_m40", "tt_125", "ss_m40", "ss_125", "ff_m40", "ff_125", "ss_125_low"]
 CURRENTS = ("i_fall_1090", "i_rise_1090", "i_fall_50", "i_rise_50")
@@ -21,6 +22,10 @@ CURRENTS = ("i_fall_1090", "i_rise_1090", "i_fall_50", "i_rise_50")
 
 def committed():
     return {name: buffer_facts.read(CASES / f"{name}.json") for name in CORNERS}
+
+
+def committed_low():
+    return {name: buffer_facts.read(LOW_CASES / f"{name}.json") for name in CORNERS}
 
 
 def good(**change):
@@ -49,6 +54,34 @@ def test_cache_file_is_named_by_corner_and_key(tmp_path):
     path = buffer_facts.path(c.corners[0], c.vboot, c.l_um, tmp_path)
     assert path.parent == tmp_path / "buffer"
     assert re.fullmatch(r"tt_27-[0-9a-f]{16}\.json", path.name)
+
+
+def test_committed_low_swing_facts_cover_every_corner_and_read():
+    assert sorted(path.stem for path in LOW_CASES.glob("*.json")) == sorted(CORNERS)
+    facts = committed_low()
+    assert all(set(one) == set(buffer_facts.FACTS) for one in facts.values())
+    assert (LOW_CASES / "ss_125_low.json").read_bytes() == (LOW_CASES / "ss_125.json").read_bytes()
+
+
+def test_committed_low_swing_facts_carry_less_current_and_about_the_same_charge():
+    # 4.5 V of gate drive against 5 V, with a threshold near 0.8 V: a square-law device keeps (3.7 / 4.2)^2 = 0.78
+    # of its current and a velocity-saturated one 3.7 / 4.2 = 0.88, so the ratio lies between; the charges per
+    # volt move by a few % only
+    nominal, low = committed(), committed_low()
+    for name in CORNERS:
+        for fact in CURRENTS:
+            assert 0.75 < low[name][fact] / nominal[name][fact] < 0.9, (name, fact)
+        for fact in ("cg_n", "cg_p", "cd_n", "cd_p"):
+            assert low[name][fact] == pytest.approx(nominal[name][fact], rel=0.03, abs=0), (name, fact)
+        assert low[name]["i_fall_1090"] > low[name]["i_rise_1090"], name
+
+
+def test_low_swing_cache_file_is_keyed_apart_from_the_nominal_one(tmp_path):
+    c = config.load(paths.config_file("lidar_pulse"))
+    nominal = buffer_facts.path(c.corners[0], c.vboot, c.l_um, tmp_path)
+    low = buffer_facts.path(c.corners[0], c.vboot_low, c.l_um, tmp_path)
+    assert low != nominal and low.parent == nominal.parent
+    assert re.fullmatch(r"tt_27-[0-9a-f]{16}\.json", low.name)
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -181,11 +214,11 @@ def test_facts_from_sweeps_by_hand():
     n_rows = [[v, 5e-3] for v in VOLTS]
     p_rows = [[v, 1e-3 * (SWING - v) + 1e-12] for v in VOLTS]
     facts = buffer_facts.facts_from(SWING, n_rows, p_rows, CHARGES)
-    assert facts["i_fall_1090"] == pytest.approx(5e-4, rel=1e-6)
-    assert facts["i_fall_50"] == pytest.approx(5e-4, rel=1e-6)
-    assert facts["i_rise_1090"] == pytest.approx(1.8205e-4, rel=2e-3)
-    assert facts["i_rise_50"] == pytest.approx(3.6067e-4, rel=2e-3)
-    assert [facts[name] for name in CHARGES] == pytest.approx([1.6e-15, 1.4e-15, 0.6e-15, 0.5e-15], rel=1e-9)
+    assert facts["i_fall_1090"] == pytest.approx(5e-4, rel=1e-6, abs=0)
+    assert facts["i_fall_50"] == pytest.approx(5e-4, rel=1e-6, abs=0)
+    assert facts["i_rise_1090"] == pytest.approx(1.8205e-4, rel=2e-3, abs=0)
+    assert facts["i_rise_50"] == pytest.approx(3.6067e-4, rel=2e-3, abs=0)
+    assert [facts[name] for name in CHARGES] == pytest.approx([1.6e-15, 1.4e-15, 0.6e-15, 0.5e-15], rel=1e-9, abs=0)
 
 
 def test_sweep_not_monotonic_fails():
@@ -261,4 +294,13 @@ def test_measure_with_garbled_or_missing_output_fails(tmp_path, monkeypatch, log
 def test_committed_case_matches_a_fresh_run_at_tt_27(tmp_path):
     c = config.load(paths.config_file("lidar_pulse"))
     fresh = buffer_facts.measure(c.corners[0], c.vboot, c.l_um, tmp_path / "tt_27")
-    assert fresh == pytest.approx(committed()["tt_27"], rel=1e-6)
+    assert fresh == pytest.approx(committed()["tt_27"], rel=1e-6, abs=0)
+
+
+@pytest.mark.spice
+def test_committed_low_swing_case_matches_a_fresh_run_at_tt_27(tmp_path):
+    c = config.load(paths.config_file("lidar_pulse"))
+    fresh = buffer_facts.measure(c.corners[0], c.vboot_low, c.l_um, tmp_path / "tt_27")
+    assert fresh == pytest.approx(committed_low()["tt_27"], rel=1e-6, abs=0)
+    # the 5 V facts lie outside that band, so a swapped swing shows
+    assert fresh["i_fall_50"] < 0.9 * committed()["tt_27"]["i_fall_50"]

@@ -14,6 +14,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 LIDAR = config.load(paths.config_file("lidar_pulse"))
 TT = config.Corner("tt_27", "tt", 27.0, 1.8)
 BASE = dataclasses.replace(LIDAR, corners=(TT,))
+PAIR_L_UM = 0.6  # the logic decks' pair, as sized for lidar_pulse
 
 
 @dataclasses.dataclass(frozen=True)
@@ -23,19 +24,25 @@ class Kind:
     case: Path
     error: type
 
-    def facts(self, configuration, root):
+    def facts(self, configuration, root, length=PAIR_L_UM):
         if self.module is buffer_facts:
             return buffer_facts.facts(configuration.corners, configuration.vboot, configuration.l_um, root, jobs=1)
+        if self.module is logic_facts:
+            return logic_facts.facts(configuration, root, length, jobs=1)
         return self.module.facts(configuration, root, jobs=1)
 
-    def path(self, corner, configuration, root):
+    def path(self, corner, configuration, root, length=PAIR_L_UM):
         if self.module is buffer_facts:
             return buffer_facts.path(corner, configuration.vboot, configuration.l_um, root)
+        if self.module is logic_facts:
+            return logic_facts.path(corner, configuration, root, length)
         return self.module.path(corner, configuration, root)
 
-    def decks(self, corner, configuration):
+    def decks(self, corner, configuration, length=PAIR_L_UM):
         if self.module is buffer_facts:
             return buffer_facts.decks(corner, configuration.vboot, configuration.l_um)
+        if self.module is logic_facts:
+            return logic_facts.decks(corner, configuration, length)
         return self.module.decks(corner, configuration)
 
     def read(self, path, configuration):
@@ -130,6 +137,11 @@ def config_change(**change):
     return lambda configuration, kit_root: dataclasses.replace(configuration, **change)
 
 
+def pair_length(configuration, kit_root):
+    """The logic decks' pair at another length, with the configuration as it was."""
+    return configuration, 1.0
+
+
 def logic_cells(configuration, kit_root):
     path = kit_root.parents[1] / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
     path.write_text(path.read_text() + "* one more line\n")
@@ -147,14 +159,15 @@ CHANGES = {
     "buffer": SHARED | {"length": config_change(l_um=0.6), "supply": config_change(vboot=5.5)},
     "receiver": SHARED | {
         "resistor-width": receiver_sizes(res_w_um=0.5), "gate-width": receiver_sizes(block_wn_um=0.5),
-        "limiter-length": receiver_sizes(limiter_bias_l_um=10.0), "low-supply": config_change(vdd_low=1.7),
+        "limiter-length": receiver_sizes(limiter_bias_l_um=10.0), "pair-width": receiver_sizes(pair_w_um=5.0),
+        "latch-width": receiver_sizes(latch_wp_um=5.0), "low-supply": config_change(vdd_low=1.7),
         "corner-supply": corner_change(vdd=1.9)},
     "logic": SHARED | {
         "pair-width": receiver_sizes(pair_w_um=5.0), "line-cap": config_change(pulse=dataclasses.replace(
             LIDAR.pulse, stage_cap_side_um=6.0)),
         "low-supply": config_change(vdd_low=1.7), "low-top": config_change(vboot_low=4.4),
         "nominal-top": config_change(vboot=5.5), "corner-supply": corner_change(vdd=1.9),
-        "logic-cells": logic_cells},
+        "logic-cells": logic_cells, "pair-length": pair_length},
 }
 CASES_OF_CHANGES = [(kind, change) for kind, changes in CHANGES.items() for change in changes]
 
@@ -168,9 +181,10 @@ def test_a_changed_input_misses_the_cache(kit, measured, tmp_path, kind, change)
     assert [name for name, _, _ in log] == ["tt_27"] and first.is_file()
 
     changed = CHANGES[kind][change](BASE, kit)
-    kind_.facts(changed, tmp_path / "devices")
+    changed, length = changed if isinstance(changed, tuple) else (changed, PAIR_L_UM)
+    kind_.facts(changed, tmp_path / "devices", length)
     assert [name for name, _, _ in log] == ["tt_27", "tt_27"]
-    second = kind_.path(changed.corners[0], changed, tmp_path / "devices")
+    second = kind_.path(changed.corners[0], changed, tmp_path / "devices", length)
     assert second != first and second.is_file()
     assert second.parent == first.parent == tmp_path / "devices" / kind
 
@@ -234,8 +248,8 @@ def test_logic_measure_runs_both_keyed_decks_in_order(kit, monkeypatch, tmp_path
         return "".join(f"{name} = {delays[name]:.6e}\n" for name in logic_facts.FACTS)
 
     monkeypatch.setattr(spice, "run", run)
-    logic_facts.facts(BASE, tmp_path / "devices", jobs=1)
-    texts = logic_facts.decks(TT, BASE)
+    logic_facts.facts(BASE, tmp_path / "devices", PAIR_L_UM, jobs=1)
+    texts = logic_facts.decks(TT, BASE, PAIR_L_UM)
     assert ran == [(texts["nominal"], "nominal"), (texts["low"], "low")]
 
 
@@ -333,7 +347,7 @@ def test_a_deck_naming_a_relative_path_fails():
 def test_a_missing_logic_library_fails_the_key(kit, tmp_path):
     (kit.parents[1] / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice").unlink()
     with pytest.raises(RuntimeError, match="logic cell netlists .* are missing"):
-        logic_facts.path(TT, BASE, tmp_path)
+        logic_facts.path(TT, BASE, tmp_path, PAIR_L_UM)
 
 
 # the key itself

@@ -28,21 +28,21 @@ PULSE_ERROR_NS = 3.0
 AFTER_SHORT_V = 0.5
 
 # windows at 10 MHz
-ON_WINDOW_NS = 50.0  # HI up at 18.1 ns to HI down at 68.1 ns
-OFF_WINDOW_NS = 17.9  # HI down at 68.1 ns to 86 ns
+ON_WINDOW_NS = 50.0  # HI up at 22.1 ns to HI down at 72.1 ns
+OFF_WINDOW_NS = 21.9  # HI down at 72.1 ns to 94 ns
 NO_PULSE_ERROR_NS = 20.0  # a missing edge
 
-# hand figures of pulse.predict on tests/cases/logic_facts/tt_27.json, 14 and 19 stages:
-# tp is 7 falls and 7 rises of the line plus SET's fall less its rise, 7.0224 ns, and t_min is 10 falls and
-# 9 rises plus the hold gate's fall, 9.7091 ns
-PREDICTED = {"tp_ns": 7.0 * 0.4159165 + 7.0 * 0.584391 + 0.14173 - 0.121454,
-             "t_min_ns": 10.0 * 0.4159165 + 9.0 * 0.584391 + 0.29045}
+# hand figures of pulse.predict on tests/cases/logic_facts/tt_27.json, 18 and 23 stages:
+# tp is 9 falls and 9 rises of the line plus SET's fall less its rise, 9.0216 ns, and t_min is 12 falls and
+# 11 rises plus the hold gate's fall, 11.7097 ns
+PREDICTED = {"tp_ns": 9.0 * 0.4159165 + 9.0 * 0.584391 + 0.14547 - 0.126683,
+             "t_min_ns": 12.0 * 0.4159165 + 11.0 * 0.584391 + 0.29045}
 AGREEMENT_PCT = 10.0
 LONG_Y_NS = 20.0 + 0.29045 - 0.168384  # the hold gate's fall less its rise
 
 SWITCHING = {"on_ns": 5.0, "off_ns": 5.0, "edge_ns": 2.0, "pulse_ns": 20.0,
              "left1": 0.0, "left2": 0.0, "left3": 0.0, "left4": 0.0}
-STAGES = {"set_at_ns": 18.5, "set_ns": 7.0, "y_at_ns": 124.5, "y_ns": 10.7}
+STAGES = {"set_at_ns": 22.5, "set_ns": 7.0, "y_at_ns": 136.5, "y_ns": 10.7}
 NEVER_NS = 500.0  # past the run's end
 
 SET_GATE = "XS DEL IN GND GND VDD VDD SET sky130_fd_sc_hd__and2b_1"
@@ -127,7 +127,7 @@ def test_the_sizing_predicts_tp_and_t_min_from_the_committed_facts():
         sum(logic_facts.STAGE in line for line in OUT.schematic("pulse_generator").read_text().splitlines()),
         sum(logic_facts.STAGE in line for line in OUT.schematic("input_stage").read_text().splitlines()),
         LIDAR.pulse.stage_cap_side_um)
-    assert (generator.pulse_stages, generator.hold_stages) == (14, 19)
+    assert (generator.pulse_stages, generator.hold_stages) == (18, 23)
 
     # the receiver's terms only feed tp_ratio, which no bench prints
     found = pulse.predict(generator, {"t_ls": 1.0, "t_f": 0.0, "t_latch": 0.0},
@@ -183,10 +183,9 @@ def test_a_bypassed_hold_gate_still_drives_ho(cells):
         assert found["pulse_error_ns"] < PULSE_ERROR_NS, name
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="without the hold gate SET and RST are as wide as the HI pulse and, with no mismatch, alike: "
-                          "the filter drops a short SET, or takes both and the RST, which comes last, clears HO before the read")
 def test_the_short_pulse_row_catches_a_bypassed_hold_gate(cells):
+    # without the hold gate SET and RST are as wide as the HI pulse; with the 18-stage pulse line a short pulse
+    # leaves HO high at ff_m40 (5 V at the read in the run made with this change), while tt_27 and ss_125 end low
     left = {name: cells(f"bypass_{name}")["after_short_v"] for name in BYPASS_CORNERS}
     assert max(left.values()) > AFTER_SHORT_V, left
 
@@ -198,7 +197,7 @@ def test_the_short_pulse_row_catches_a_bypassed_hold_gate(cells):
     (15.1, 15.1, 4.1, 10e6),
     (3.0, 7.0, 0.5, 10e6),
     (7.0, 3.0, 0.5, 10e6),
-    (5.0, 6.0, 2.0, 16.6e6),  # HI falls at 48.2 ns
+    (5.0, 6.0, 2.0, 16.6e6),  # HI falls at 52.2 ns
 ])
 def test_the_high_side_bench_reads_known_edges(tmp_path, on_ns, off_ns, edge_ns, freq):
     found = switching(tmp_path, on_ns=on_ns, off_ns=off_ns, edge_ns=edge_ns, freq=freq)
@@ -212,7 +211,7 @@ def test_the_high_side_bench_reads_known_edges(tmp_path, on_ns, off_ns, edge_ns,
 
 @pytest.mark.parametrize("freq, on_window_ns, off_window_ns", [
     (10e6, ON_WINDOW_NS, OFF_WINDOW_NS),
-    (16.6e6, 0.5e9 / 16.6e6, 86.0 - 18.1 - 0.5e9 / 16.6e6),
+    (16.6e6, 0.5e9 / 16.6e6, 94.0 - 22.1 - 0.5e9 / 16.6e6),
 ])
 def test_ho_that_never_rises_prints_its_windows(tmp_path, freq, on_window_ns, off_window_ns):
     found = switching(tmp_path, on_ns=NEVER_NS, off_ns=NEVER_NS + 100.0, freq=freq)
@@ -269,10 +268,11 @@ def test_after_short_v_is_the_greatest_read(tmp_path, levels, greatest):
 @pytest.mark.parametrize("params, tp_ns, t_min_ns", [
     ({}, 7.0, 10.7),
     ({"set_ns": 3.0, "y_ns": 14.0}, 3.0, 14.0),
-    ({"set_at_ns": NEVER_NS}, 86.0 - 18.1, 10.7),  # window 18.1 to 86 ns
-    ({"set_ns": NEVER_NS}, 86.0 - 18.5, 10.7),
-    ({"y_at_ns": NEVER_NS}, 7.0, 155.0 - 124.1),  # window 124.1 to 155 ns
-    ({"y_ns": NEVER_NS}, 7.0, 155.0 - 124.5),
+    ({"set_at_ns": NEVER_NS}, 94.0 - 22.1, 10.7),  # window 22.1 to 94 ns
+    ({"set_ns": NEVER_NS}, 94.0 - 22.5, 10.7),
+    ({"y_at_ns": NEVER_NS}, 7.0, 176.0 - 136.1),  # window 136.1 to 176 ns
+    ({"y_ns": NEVER_NS}, 7.0, 176.0 - 136.5),
+    ({"y_ns": 20.0}, 7.0, 20.0),  # the longest held width the sizing allows ends inside its window
 ])
 def test_the_stage_bench_reads_known_widths(tmp_path, params, tp_ns, t_min_ns):
     found = stages(tmp_path, **params)

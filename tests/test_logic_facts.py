@@ -11,13 +11,15 @@ from pathlib import Path
 import pytest
 
 from predriver import config, netlist, paths, spice
-from predriver.facts import logic as logic_facts
+from predriver.facts import logic as logic_facts, receiver as receiver_facts
 from predriver.facts.logic import FACTS, FactError
 
 CASES = Path(__file__).resolve().parent / "cases" / "logic_facts"
 LIDAR = config.load(paths.config_file("lidar_pulse"))
 CORNERS = [corner.name for corner in LIDAR.corners]
 BARRED = "sky130_fd_sc_hd__dlygate4sd3_1"
+# the pair's length in cells/lidar_pulse/level_shifter_lidar_pulse.spice, at which the committed facts were taken
+PAIR_L_UM = 0.6
 
 
 def committed(name):
@@ -36,6 +38,9 @@ def good_low(**change):
 
 def corner(name):
     return next(one for one in LIDAR.corners if one.name == name)
+
+
+TEXTS = logic_facts.decks(corner("tt_27"), LIDAR, PAIR_L_UM)
 
 
 # committed facts
@@ -73,8 +78,27 @@ def test_own_corner_differs_from_ss_125_in_its_line_stages():
         locked = logic_facts.at_supply(committed("ss_125"), supply)
         for name in ("stage_rise", "stage_fall"):
             assert own[name] < 0.8 * locked[name], (supply, name)
-        for name in ("hold_rise", "hold_fall", "set_rise", "set_fall", "rst_rise", "rst_fall"):
-            assert own[name] == pytest.approx(locked[name], rel=0.01), (supply, name)
+        for name in ("hold_rise", "hold_fall", "set_rise", "set_fall", "rst_rise", "rst_fall", "set_edge",
+                     "rst_edge"):
+            assert own[name] == pytest.approx(locked[name], rel=0.01, abs=0), (supply, name)
+
+
+def test_committed_facts_are_at_the_committed_pair():
+    # the edge gates' load is the level-shift pair as the committed cell draws it
+    cell = paths.Outputs("lidar_pulse").schematic("level_shifter").read_text().splitlines()
+    pairs = [dict(word.split("=") for word in line.split()[6:]) for line in cell if line.startswith(("XMS ", "XMR "))]
+    assert len(pairs) == 2
+    assert all(float(one["L"]) == PAIR_L_UM and float(one["W"]) == LIDAR.receiver.pair_w_um for one in pairs)
+
+
+def test_committed_edges_are_those_of_an_edge_gate_into_the_pair():
+    # SET and RST come from like and2b_1 gates into like loads, so their edges agree within 2 %, and a 10-90 %
+    # edge into one pair gate lies between 50 and 250 ps at every corner and supply
+    for name in CORNERS:
+        for supply in ("nominal", "low"):
+            facts = logic_facts.at_supply(committed(name), supply)
+            assert facts["set_edge"] == pytest.approx(facts["rst_edge"], rel=0.02, abs=0), (name, supply)
+            assert 50e-12 < facts["set_edge"] < 250e-12 and 50e-12 < facts["rst_edge"] < 250e-12, (name, supply)
 
 
 # bounds of check()
@@ -103,6 +127,50 @@ def test_missing_fact_fails():
     facts = good()
     del facts["rst_fall"]
     with pytest.raises(FactError, match="logic fact rst_fall = None is not a number"):
+        logic_facts.check(facts)
+
+
+# the edges of SET and RST, checked as every other fact
+
+def test_facts_hold_both_edges():
+    assert FACTS[-2:] == ("set_edge", "rst_edge")
+
+
+@pytest.mark.parametrize("name", ["set_edge", "rst_edge"])
+@pytest.mark.parametrize("value", [logic_facts.SECONDS_MIN, logic_facts.SECONDS_MAX])
+def test_an_edge_at_its_bound_passes(name, value):
+    logic_facts.check(good(**{name: value}))
+    logic_facts.check(good_low(**{name: value}))
+
+
+@pytest.mark.parametrize("name", ["set_edge", "rst_edge"])
+@pytest.mark.parametrize("value", [logic_facts.SECONDS_MIN * 0.9999, logic_facts.SECONDS_MAX * 1.0001, 0.0, -1.1e-10,
+                                   math.nan, math.inf])
+def test_an_edge_past_its_bound_fails_at_either_supply(name, value):
+    with pytest.raises(FactError, match=f"logic fact {name} = .* is outside"):
+        logic_facts.check(good(**{name: value}))
+    with pytest.raises(FactError, match=rf"logic fact low\.{name} = .* is outside"):
+        logic_facts.check(good_low(**{name: value}))
+
+
+@pytest.mark.parametrize("name", ["set_edge", "rst_edge"])
+@pytest.mark.parametrize("value", ["1.1e-10", None, True, [1.1e-10]], ids=["string", "null", "bool", "list"])
+def test_an_edge_that_is_not_a_number_fails_at_either_supply(name, value):
+    with pytest.raises(FactError, match=f"logic fact {name} = .* is not a number"):
+        logic_facts.check(good(**{name: value}))
+    with pytest.raises(FactError, match=rf"logic fact low\.{name} = .* is not a number"):
+        logic_facts.check(good_low(**{name: value}))
+
+
+@pytest.mark.parametrize("name", ["set_edge", "rst_edge"])
+def test_a_missing_edge_fails_at_either_supply(name):
+    facts = good()
+    del facts[name]
+    with pytest.raises(FactError, match=f"logic fact {name} = None is not a number"):
+        logic_facts.check(facts)
+    facts = good()
+    facts["low"] = {key: value for key, value in facts["low"].items() if key != name}
+    with pytest.raises(FactError, match=rf"logic fact low\.{name} = None is not a number"):
         logic_facts.check(facts)
 
 
@@ -208,6 +276,15 @@ def test_facts_file_with_a_low_supply_delay_past_its_bound_fails_naming_it(rewri
         logic_facts.read(path)
 
 
+@pytest.mark.parametrize("where", ["top", "low"])
+@pytest.mark.parametrize("name", ["set_edge", "rst_edge"])
+def test_facts_file_without_an_edge_fails_naming_it(rewritten, where, name):
+    path = rewritten(CASES / "tt_27.json", lambda table: (table if where == "top" else table["low"]).pop(name))
+    label = name if where == "top" else f"low.{name}"
+    with pytest.raises(FactError, match=re.escape(f"{path}: logic fact {label} = None is not a number")):
+        logic_facts.read(path)
+
+
 def test_facts_file_reads_the_facts_alone(rewritten):
     def extra(table):
         table.update(note="extra")
@@ -232,10 +309,10 @@ def fake_run(nominal, low):
 def test_measure_reads_the_printed_facts_of_each_supply(tmp_path, monkeypatch):
     facts = committed("tt_27")
     monkeypatch.setattr(spice, "run", fake_run(facts, facts["low"]))
-    found = logic_facts.measure(corner("tt_27"), LIDAR, tmp_path)
+    found = logic_facts.measure(corner("tt_27"), LIDAR, tmp_path, TEXTS)
     assert list(found) == [*FACTS, "low"]
-    assert {name: found[name] for name in FACTS} == pytest.approx({name: facts[name] for name in FACTS}, rel=1e-6)
-    assert found["low"] == pytest.approx(facts["low"], rel=1e-6)
+    assert {name: found[name] for name in FACTS} == pytest.approx({name: facts[name] for name in FACTS}, rel=1e-6, abs=0)
+    assert found["low"] == pytest.approx(facts["low"], rel=1e-6, abs=0)
 
 
 def test_measure_runs_each_deck_of_decks_in_its_own_folder(tmp_path, monkeypatch):
@@ -246,8 +323,8 @@ def test_measure_runs_each_deck_of_decks_in_its_own_folder(tmp_path, monkeypatch
         return fake_log(committed("tt_27")["low"])
 
     monkeypatch.setattr(spice, "run", run)
-    logic_facts.measure(corner("tt_27"), LIDAR, tmp_path)
-    texts = logic_facts.decks(corner("tt_27"), LIDAR)
+    logic_facts.measure(corner("tt_27"), LIDAR, tmp_path, TEXTS)
+    texts = logic_facts.decks(corner("tt_27"), LIDAR, PAIR_L_UM)
     assert ran == [(texts["nominal"], tmp_path / "nominal"), (texts["low"], tmp_path / "low")]
 
 
@@ -258,7 +335,18 @@ def test_measure_without_a_printed_fact_fails_naming_the_supply(tmp_path, monkey
     monkeypatch.setattr(spice, "run", fake_run(short, facts["low"]) if supply == "nominal"
                         else fake_run(facts, short))
     with pytest.raises(spice.SpiceError, match=f"logic facts at tt_27, {words}: no value for rst_rise"):
-        logic_facts.measure(corner("tt_27"), LIDAR, tmp_path)
+        logic_facts.measure(corner("tt_27"), LIDAR, tmp_path, TEXTS)
+
+
+@pytest.mark.parametrize("supply, words", [("nominal", "1.8 V and 5 V"), ("low", "1.62 V and 4.5 V")])
+@pytest.mark.parametrize("name", ["set_edge", "rst_edge"])
+def test_measure_without_a_printed_edge_fails_naming_it_and_the_supply(tmp_path, monkeypatch, supply, words, name):
+    facts = committed("tt_27")
+    short = {key: value for key, value in facts.items() if key != name}
+    monkeypatch.setattr(spice, "run", fake_run(short, facts["low"]) if supply == "nominal"
+                        else fake_run(facts, {key: value for key, value in facts["low"].items() if key != name}))
+    with pytest.raises(spice.SpiceError, match=f"logic facts at tt_27, {words}: no value for {name}"):
+        logic_facts.measure(corner("tt_27"), LIDAR, tmp_path, TEXTS)
 
 
 @pytest.mark.parametrize("supply, words", [("nominal", "set_fall"), ("low", r"low\.set_fall")])
@@ -267,13 +355,13 @@ def test_measure_of_an_unphysical_delay_fails(tmp_path, monkeypatch, supply, wor
     bad = facts | {"set_fall": -3e-8}
     monkeypatch.setattr(spice, "run", fake_run(bad, facts["low"]) if supply == "nominal" else fake_run(facts, bad))
     with pytest.raises(FactError, match=f"logic fact {words} = .* is outside"):
-        logic_facts.measure(corner("tt_27"), LIDAR, tmp_path)
+        logic_facts.measure(corner("tt_27"), LIDAR, tmp_path, TEXTS)
 
 
 def seed(cache):
     """The committed facts at the keyed names of a cache, as the tool names them."""
     for one in LIDAR.corners:
-        path = logic_facts.path(one, LIDAR, cache)
+        path = logic_facts.path(one, LIDAR, cache, PAIR_L_UM)
         path.parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(CASES / f"{one.name}.json", path)
 
@@ -285,14 +373,14 @@ def test_facts_read_a_full_cache_without_running(tmp_path, monkeypatch):
         raise AssertionError("ngspice was started although the cache was full")
 
     monkeypatch.setattr(spice, "run", refuse)
-    found = logic_facts.facts(LIDAR, tmp_path)
+    found = logic_facts.facts(LIDAR, tmp_path, PAIR_L_UM)
     assert list(found) == CORNERS
     assert found == {name: committed(name) for name in CORNERS}
 
 
 def test_facts_measure_only_a_missing_corner_and_write_it_as_committed(tmp_path, monkeypatch):
     seed(tmp_path)
-    missing = logic_facts.path(corner("tt_27"), LIDAR, tmp_path)
+    missing = logic_facts.path(corner("tt_27"), LIDAR, tmp_path, PAIR_L_UM)
     missing.unlink()
     asked = []
 
@@ -301,8 +389,8 @@ def test_facts_measure_only_a_missing_corner_and_write_it_as_committed(tmp_path,
         return json.loads((CASES / "tt_27.json").read_text())
 
     monkeypatch.setattr(logic_facts, "measure", measure)
-    logic_facts.facts(LIDAR, tmp_path)
-    assert asked == [("tt_27", tmp_path / "logic" / "runs" / missing.stem, logic_facts.decks(corner("tt_27"), LIDAR))]
+    logic_facts.facts(LIDAR, tmp_path, PAIR_L_UM)
+    assert asked == [("tt_27", tmp_path / "logic" / "runs" / missing.stem, logic_facts.decks(corner("tt_27"), LIDAR, PAIR_L_UM))]
     assert missing.read_text() == (CASES / "tt_27.json").read_text()
 
 
@@ -310,7 +398,7 @@ def test_facts_measure_only_a_missing_corner_and_write_it_as_committed(tmp_path,
 
 @pytest.mark.parametrize("name", ["tt_27", "ss_125"])
 def test_deck_holds_one_corner_and_the_kit_cells(name):
-    lines = logic_facts.deck(corner(name), LIDAR).splitlines()
+    lines = logic_facts.deck(corner(name), LIDAR, PAIR_L_UM).splitlines()
     models = spice.model_lines(corner(name))
     start = lines.index(models[0])
     assert lines[start:start + len(models)] == models
@@ -322,7 +410,7 @@ def test_deck_holds_one_corner_and_the_kit_cells(name):
 
 
 def test_deck_instances_only_the_design_cells_with_the_kit_ports():
-    text = logic_facts.deck(corner("tt_27"), LIDAR)
+    text = logic_facts.deck(corner("tt_27"), LIDAR, PAIR_L_UM)
     assert BARRED not in text
     used = set(re.findall(r"sky130_fd_sc_hd__\w+", text))
     assert used == {logic_facts.STAGE, logic_facts.HOLD, logic_facts.EDGE}
@@ -335,16 +423,16 @@ def test_deck_instances_only_the_design_cells_with_the_kit_ports():
 
 
 def test_deck_runs_one_tran_and_prints_every_fact():
-    lines = logic_facts.deck(corner("tt_27"), LIDAR).splitlines()
+    lines = logic_facts.deck(corner("tt_27"), LIDAR, PAIR_L_UM).splitlines()
     control = lines[lines.index(".control"):lines.index(".endc")]
     assert [line for line in control if line.startswith("tran")] == ["tran 5p 45n"]
     assert [line for line in control if line.startswith("print")] == [f"print {name}" for name in FACTS]
 
 
 def test_decks_are_the_nominal_and_the_low_supply_deck():
-    texts = logic_facts.decks(corner("tt_27"), LIDAR)
+    texts = logic_facts.decks(corner("tt_27"), LIDAR, PAIR_L_UM)
     assert list(texts) == ["nominal", "low"]
-    assert texts["nominal"] == logic_facts.deck(corner("tt_27"), LIDAR)
+    assert texts["nominal"] == logic_facts.deck(corner("tt_27"), LIDAR, PAIR_L_UM)
     for name, vdd, top in (("nominal", 1.8, 5.0), ("low", 1.62, 4.5)):
         lines = texts[name].splitlines()
         assert lines[0] == f"* logic facts at tt_27, {vdd:g} V and {top:g} V, written by predriver.facts.logic"
@@ -354,15 +442,58 @@ def test_decks_are_the_nominal_and_the_low_supply_deck():
 
 
 def test_decks_differ_only_in_the_supply_lines():
-    nominal, low = (text.splitlines() for text in logic_facts.decks(corner("tt_27"), LIDAR).values())
+    nominal, low = (text.splitlines() for text in logic_facts.decks(corner("tt_27"), LIDAR, PAIR_L_UM).values())
     changed = [(a, b) for a, b in zip(nominal, low) if a != b]
     assert len(nominal) == len(low)
     assert all(a.startswith(("*", "Vdd ", "Vtop ", "Vin ", "Vhold ", "Vdel ", "meas tran")) for a, _ in changed)
 
 
+def test_decks_measure_each_edge_from_10_to_90_percent_of_its_supply():
+    for name, vdd in (("nominal", 1.8), ("low", 1.62)):
+        lines = TEXTS[name].splitlines()
+        control = lines[lines.index(".control"):lines.index(".endc")]
+        for node in ("set", "rst"):
+            for level in (10, 90):
+                found = [line for line in control if line.startswith(f"meas tran {node}_{level} ")]
+                assert len(found) == 1, (name, node, level)
+                match = re.fullmatch(rf"meas tran {node}_{level} when v\({node}\)=(\S+) rise=1", found[0])
+                assert match and float(match[1]) == pytest.approx(level / 100 * vdd, rel=1e-9, abs=0), found[0]
+            assert f"let {node}_edge = {node}_90 - {node}_10" in control, (name, node)
+
+
+@pytest.mark.parametrize("length", [0.5, 1.0, 2.0])
+def test_decks_take_the_pair_length_in_the_pair_lines_alone(length):
+    texts = logic_facts.decks(corner("tt_27"), LIDAR, length)
+    for name in ("nominal", "low"):
+        changed = [(a, b) for a, b in zip(TEXTS[name].splitlines(), texts[name].splitlines(), strict=True) if a != b]
+        assert [a.split()[0] for a, _ in changed] == ["XMS", "XMR"], name
+        for _, line in changed:
+            assert line.split()[5:] == receiver_facts.nfet(length, LIDAR.receiver.pair_w_um).split(), name
+            assert f"L={length:g}" in line.split()
+
+
+def test_a_changed_pair_length_misses_the_cache(tmp_path, monkeypatch):
+    seed(tmp_path)
+    asked = []
+
+    def measure(corner_, config_, folder, texts):
+        asked.append((corner_.name, texts))
+        return json.loads((CASES / f"{corner_.name}.json").read_text())
+
+    monkeypatch.setattr(logic_facts, "measure", measure)
+    logic_facts.facts(LIDAR, tmp_path, PAIR_L_UM)
+    assert asked == []
+    logic_facts.facts(LIDAR, tmp_path, 1.0)
+    assert [name for name, _ in asked] == CORNERS
+    assert all(texts == logic_facts.decks(corner(name), LIDAR, 1.0) for name, texts in asked)
+    for one in LIDAR.corners:
+        assert logic_facts.path(one, LIDAR, tmp_path, 1.0) != logic_facts.path(one, LIDAR, tmp_path, PAIR_L_UM)
+        assert logic_facts.path(one, LIDAR, tmp_path, 1.0).is_file()
+
+
 def test_deck_loads_the_edge_gates_with_the_configured_pair():
     # SET and RST drive the level-shift pair's gates, so the edge gates' delays follow the pair's width
-    lines = logic_facts.deck(corner("tt_27"), LIDAR).splitlines()
+    lines = logic_facts.deck(corner("tt_27"), LIDAR, PAIR_L_UM).splitlines()
     pairs = [line.split() for line in lines if line.startswith(("XMS ", "XMR "))]
     assert [words[:5] for words in pairs] == [["XMS", "top", "set", "0", "0"], ["XMR", "top", "rst", "0", "0"]]
     assert all(f"W={LIDAR.receiver.pair_w_um:g}" in words for words in pairs)
@@ -372,13 +503,13 @@ def test_deck_loads_the_edge_gates_with_the_configured_pair():
 
 @pytest.mark.spice
 def test_committed_case_matches_a_fresh_run_at_tt_27(tmp_path):
-    fresh = logic_facts.measure(corner("tt_27"), LIDAR, tmp_path / "tt_27")
+    fresh = logic_facts.measure(corner("tt_27"), LIDAR, tmp_path / "tt_27", TEXTS)
     case = json.loads((CASES / "tt_27.json").read_text())
     assert list(fresh) == list(case)
     assert list(fresh["low"]) == list(case["low"])
     for name in FACTS:
-        assert fresh[name] == pytest.approx(case[name], rel=1e-6), name
-        assert fresh["low"][name] == pytest.approx(case["low"][name], rel=1e-6), ("low", name)
+        assert fresh[name] == pytest.approx(case[name], rel=1e-6, abs=0), name
+        assert fresh["low"][name] == pytest.approx(case["low"][name], rel=1e-6, abs=0), ("low", name)
 
 
 @pytest.mark.spice
@@ -398,10 +529,30 @@ def test_low_supply_stage_delays_against_a_second_deck_at_tt_27(tmp_path):
               ".endc", ".end", ""]
     found = spice.measures(spice.run("\n".join(lines), tmp_path / "chain"), ["rise_delay", "fall_delay"])
     low, nominal = committed("tt_27")["low"], committed("tt_27")
-    assert found["rise_delay"] == pytest.approx(low["stage_rise"], rel=0.02)
-    assert found["fall_delay"] == pytest.approx(low["stage_fall"], rel=0.02)
+    assert found["rise_delay"] == pytest.approx(low["stage_rise"], rel=0.02, abs=0)
+    assert found["fall_delay"] == pytest.approx(low["stage_fall"], rel=0.02, abs=0)
     # the nominal delays lie outside that band, so a swapped supply shows
     assert nominal["stage_rise"] < 0.9 * low["stage_rise"] and nominal["stage_fall"] < 0.9 * low["stage_fall"]
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("supply", ["nominal", "low"])
+def test_set_edge_against_a_second_deck_at_tt_27(tmp_path, supply):
+    # one and2b_1 with A_N low and B on a 0.2 ns ramp, into the pair at its committed size with its drain on the
+    # top rail; the facts deck drives B from the hold gate instead, whose slower edge moves SET's edge by about 1 %
+    (_, vdd, top), = [one for one in receiver_facts.supplies(corner("tt_27"), LIDAR) if one[0] == supply]
+    lines = [f"* second deck for the SET edge at tt_27, {vdd:g} V", *spice.model_lines(corner("tt_27")),
+             f".include {paths.logic_library()}", f"Vdd vdd 0 {vdd}", f"Vtop top 0 {top}",
+             f"Vb b 0 pwl(0 0 1n 0 1.2n {vdd})", f"XS 0 b 0 0 vdd vdd set {logic_facts.EDGE}",
+             f"XMS top set 0 0 {receiver_facts.nfet(PAIR_L_UM, LIDAR.receiver.pair_w_um)}",
+             ".control", "tran 2p 4n", f"meas tran s10 when v(set)={0.1 * vdd} rise=1",
+             f"meas tran s90 when v(set)={0.9 * vdd} rise=1", "let edge = s90 - s10", "print edge", ".endc", ".end", ""]
+    found = spice.measures(spice.run("\n".join(lines), tmp_path / "edge"), ["edge"])["edge"]
+    facts = logic_facts.at_supply(committed("tt_27"), supply)
+    assert found == pytest.approx(facts["set_edge"], rel=0.03, abs=0)
+    # the other supply's edge lies outside that band, so a swapped supply shows
+    other = logic_facts.at_supply(committed("tt_27"), "low" if supply == "nominal" else "nominal")
+    assert abs(other["set_edge"] / facts["set_edge"] - 1) > 0.1
 
 
 def checked_run(folder, corner_, cells):

@@ -12,10 +12,12 @@ from predriver.facts import buffer as buffer_facts
 from predriver.sizing import buffer
 
 CASES = Path(__file__).resolve().parent / "cases" / "devices"
+LOW_CASES = Path(__file__).resolve().parent / "cases" / "devices_low"
 LIDAR = config.load(paths.config_file("lidar_pulse"))
 OUT = paths.Outputs("lidar_pulse")
 CELL = "ho_buffer_lidar_pulse"
 FACTS = {corner.name: buffer_facts.read(CASES / f"{corner.name}.json") for corner in LIDAR.corners}
+FACTS_LOW = {corner.name: buffer_facts.read(LOW_CASES / f"{corner.name}.json") for corner in LIDAR.corners}
 CHAIN = buffer.stages(LIDAR, FACTS)
 TEXT = netlist.buffer_netlist(LIDAR, CHAIN, CELL)
 
@@ -74,8 +76,8 @@ def test_junctions_are_those_of_one_finger():
     # 4.93 um gives ad = 2.465 um2 and pd = 5.93 um
     for *_, params in x_lines(TEXT):
         w = float(params["W"])
-        assert float(params["ad"]) == pytest.approx(w * buffer_facts.SD_UM, rel=1e-3)
-        assert float(params["pd"]) == pytest.approx(w + 2 * buffer_facts.SD_UM, rel=1e-3)
+        assert float(params["ad"]) == pytest.approx(w * buffer_facts.SD_UM, rel=1e-3, abs=0)
+        assert float(params["pd"]) == pytest.approx(w + 2 * buffer_facts.SD_UM, rel=1e-3, abs=0)
 
 
 def test_committed_netlist_is_what_the_committed_facts_give():
@@ -167,9 +169,11 @@ def receiver_texts():
     shifter = level_shift.size(LIDAR, FACTS, received, receiver_facts.PAIR_LENGTHS_UM)
     cells = {part: f"{part}_lidar_pulse" for part in ("ho_buffer", "level_shifter", "pulse_filter", "rs_latch",
                                                       "receiver")}
+    latch_ = latch.size(LIDAR)
+    filter_ = pulse_filter.size(LIDAR, latch_, FACTS, received)
     return {"level_shifter": netlist.level_shifter_netlist(LIDAR, shifter, cells["level_shifter"]),
-            "pulse_filter": netlist.pulse_filter_netlist(LIDAR, pulse_filter.size(LIDAR, received), cells["pulse_filter"]),
-            "rs_latch": netlist.rs_latch_netlist(LIDAR, latch.size(LIDAR), cells["rs_latch"]),
+            "pulse_filter": netlist.pulse_filter_netlist(LIDAR, filter_, cells["pulse_filter"]),
+            "rs_latch": netlist.rs_latch_netlist(LIDAR, latch_, cells["rs_latch"]),
             "receiver": netlist.receiver_netlist(LIDAR, cells)}
 
 
@@ -281,11 +285,13 @@ def pulse_texts():
                 for name in FACTS}
     logic = {name: logic_facts.read(cases / "logic_facts" / f"{name}.json") for name in FACTS}
     shifter = level_shift.size(LIDAR, FACTS, received, receiver_facts.PAIR_LENGTHS_UM)
-    filter_, latch_ = pulse_filter.size(LIDAR, received), latch.size(LIDAR)
+    latch_ = latch.size(LIDAR)
+    filter_ = pulse_filter.size(LIDAR, latch_, FACTS, received)
+    # the pulse sizing reads the swings of these and works out the receiver's stage times itself
     predicted = {name: level_shift.predict(LIDAR, shifter, FACTS[name], received[name])
-                 | pulse_filter.predict(LIDAR, filter_, received[name])
-                 | latch.predict(LIDAR, latch_, CHAIN[0], FACTS[name]) for name in FACTS}
-    generator, _ = pulse.size(LIDAR, shifter, FACTS, received, predicted, logic)
+                 | pulse_filter.predict(LIDAR, filter_, received[name]) for name in FACTS}
+    generator, _ = pulse.size(LIDAR, (shifter, filter_, latch_, CHAIN), {"nominal": FACTS, "low": FACTS_LOW},
+                              received, predicted, logic)
     cells = {part: f"{part}_lidar_pulse" for part in ("input_stage", "pulse_generator", "receiver", "high_side")}
     return generator, {"input_stage": netlist.input_stage_netlist(LIDAR, generator, cells["input_stage"]),
                        "pulse_generator": netlist.pulse_generator_netlist(LIDAR, generator, cells["pulse_generator"]),
@@ -368,8 +374,10 @@ def test_edge_gates_take_the_pulse_line_and_its_input():
 
 
 def test_committed_lines_are_an_even_pulse_line_and_an_odd_hold_line():
+    # the counts of build/lidar_pulse/sizing.json, which python -m predriver size lidar_pulse wrote from the
+    # committed facts
     generator, _ = pulse_texts()
-    assert (generator.pulse_stages, generator.hold_stages) == (14, 19)
+    assert (generator.pulse_stages, generator.hold_stages) == (18, 23)
     assert generator.pulse_stages % 2 == 0 and generator.hold_stages % 2 == 1
 
 

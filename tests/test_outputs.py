@@ -11,18 +11,22 @@ from predriver.facts import buffer as buffer_facts, logic as logic_facts, receiv
 
 RECEIVER_CASES = paths.ROOT / "tests" / "cases" / "receiver_facts"
 LOGIC_CASES = paths.ROOT / "tests" / "cases" / "logic_facts"
+LOW_CASES = paths.ROOT / "tests" / "cases" / "devices_low"
+PAIR_L_UM = 0.6
 CONFIGS = {"lidar_pulse": paths.config_file("lidar_pulse"),
            "heavy_load": paths.ROOT / "tests" / "cases" / "configs" / "heavy_load.toml"}
 
 
 def seed_facts(root, name):
-    """The committed facts at the cache files that the tool keys for configuration name."""
+    """The committed facts at the cache files that the tool keys for configuration name. The logic facts are keyed
+    on the pair's sized length, which both configurations size alike, as the committed level shifter has it."""
     loaded = config.load(CONFIGS[name])
     devices = paths.Outputs(name, root).devices
     for corner in loaded.corners:
         seeds = {buffer_facts.path(corner, loaded.vboot, loaded.l_um, devices): paths.DEVICE_CASES,
+                 buffer_facts.path(corner, loaded.vboot_low, loaded.l_um, devices): LOW_CASES,
                  receiver_facts.path(corner, loaded, devices): RECEIVER_CASES,
-                 logic_facts.path(corner, loaded, devices): LOGIC_CASES}
+                 logic_facts.path(corner, loaded, devices, PAIR_L_UM): LOGIC_CASES}
         for path, cases in seeds.items():
             path.parent.mkdir(parents=True, exist_ok=True)
             shutil.copy(cases / f"{corner.name}.json", path)
@@ -51,6 +55,9 @@ def test_two_configurations_side_by_side(tmp_path):
     assert top_cell(lidar.gds("ho_buffer")) == ["ho_buffer_lidar_pulse"]
     assert top_cell(heavy.gds("ho_buffer")) == ["ho_buffer_heavy_load"]
     assert "ho_buffer_heavy_load" in heavy.bench("buffer").read_text()
+
+    # every fact came from a seeded file, so no run folder was made
+    assert not [path for path in tmp_path.rglob("runs") if path.is_dir()]
 
     written = [path.relative_to(tmp_path) for path in tmp_path.rglob("*") if path.is_file()]
     for path in written:

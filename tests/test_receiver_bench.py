@@ -14,6 +14,9 @@ CASES = paths.ROOT / "tests" / "cases" / "receiver"
 PARTS = ("ho_buffer", "level_shifter", "pulse_filter", "rs_latch", "receiver")
 FIGURES = ("delay_on_ns", "delay_off_ns", "rise_ns", "fall_ns")
 SLEW_FIGURES = ("false_toggles", "ho_glitch_v", "ho_final_set_v", "ho_final_rst_v")
+STAGE_FIGURES = simulate.RECEIVER_FIGURES
+SET_STAGES = ("t_accept_ns", "t_filter_ns", "t_latch_ns")
+RESET_STAGES = ("t_accept_reset_ns", "t_filter_reset_ns", "t_latch_reset_ns")
 ON_WINDOW_NS = 50.0  # SET at 10.1 ns to RST at 60.1 ns
 OFF_WINDOW_NS = 59.9  # RST at 60.1 ns to the end at 120 ns
 DELAY_NS = 15.0
@@ -59,6 +62,15 @@ def test_the_latch_starts_reset_where_its_operating_point_is_metastable(tmp_path
     slow = next(corner for corner in LIDAR.corners if corner.name == "ss_125")
     found = run("receiver", receiver(tmp_path), tmp_path / "run", FIGURES, slow)
     assert 1.0 < found["delay_on_ns"] < DELAY_NS
+
+
+def test_the_stage_bench_times_both_paths_of_the_committed_receiver(tmp_path):
+    # each stage takes time, and each path's stages end before HO crosses half swing, the buffer's delay later
+    found = run("receiver_stages", receiver(tmp_path), tmp_path / "run", STAGE_FIGURES)
+    print(f"receiver stages at {CORNER.name}: {found}")
+    assert all(found[name] > 0.0 for name in SET_STAGES + RESET_STAGES), found
+    assert sum(found[name] for name in SET_STAGES) < found["delay_on_ns"] < DELAY_NS
+    assert sum(found[name] for name in RESET_STAGES) < found["delay_off_ns"] < DELAY_NS
 
 
 def test_the_receiver_holds_through_the_ramps(tmp_path):
@@ -121,6 +133,62 @@ def test_the_slew_bench_counts_toggles(tmp_path, params, toggles, glitch_v):
     assert found["false_toggles"] == toggles
     if glitch_v is not None:
         assert found["ho_glitch_v"] == pytest.approx(glitch_v, abs=0.01)
+
+
+# stage times of the stage stand-in, each its own value, so a swapped read shows
+STAGE_TIMES = {"accept_ns": 0.6, "filter_ns": 2.3, "latch_ns": 1.1, "accept_reset_ns": 0.8, "filter_reset_ns": 2.9,
+               "latch_reset_ns": 1.4}
+NEVER_NS = 500.0  # past the run's end
+
+
+def stage_run(tmp_path, **params):
+    return stand_in("receiver_stages", CASES / "stages_stand_in.spice", STAGE_TIMES | params, tmp_path,
+                    STAGE_FIGURES)
+
+
+@pytest.mark.parametrize("params", [
+    {},
+    {"accept_ns": 0.8, "accept_reset_ns": 0.6, "latch_ns": 1.4, "latch_reset_ns": 1.1},  # the sides swapped
+    {"filter_ns": 5.0, "filter_reset_ns": 0.4},
+])
+def test_the_stage_bench_reads_known_stage_times_on_both_paths(tmp_path, params):
+    times = STAGE_TIMES | params
+    found = stage_run(tmp_path, **params)
+    for figure, name in zip(SET_STAGES + RESET_STAGES, times):
+        assert found[figure] == pytest.approx(times[name], abs=0.01), figure
+    # HO follows Q, so each delay is its path's three stages
+    assert found["delay_on_ns"] == pytest.approx(times["accept_ns"] + times["filter_ns"] + times["latch_ns"],
+                                                 abs=0.01)
+    assert found["delay_off_ns"] == pytest.approx(
+        times["accept_reset_ns"] + times["filter_reset_ns"] + times["latch_reset_ns"], abs=0.01)
+
+
+@pytest.mark.parametrize("missing, expected", [
+    ("accept_reset_ns", (OFF_WINDOW_NS, 0.0, 0.0)),  # OK never rises: its window, and nothing after it
+    ("filter_reset_ns", (0.8, OFF_WINDOW_NS - 0.8, 0.0)),
+    ("latch_reset_ns", (0.8, 2.9, OFF_WINDOW_NS - 0.8 - 2.9)),
+])
+def test_a_receiver_that_never_resets_prints_its_window(tmp_path, missing, expected):
+    # the reset path's three figures add up to its window from RST to the end of the run, so a sum that the
+    # predictions compare against can't pass
+    found = stage_run(tmp_path, **{missing: NEVER_NS})
+    print(f"never resets at {missing}: {found}")
+    assert [found[name] for name in RESET_STAGES] == pytest.approx(list(expected), abs=0.01)
+    assert sum(found[name] for name in RESET_STAGES) == pytest.approx(OFF_WINDOW_NS, abs=0.01)
+    assert found["delay_off_ns"] == pytest.approx(OFF_WINDOW_NS, abs=0.01)
+    # the set path reads as before
+    assert [found[name] for name in SET_STAGES] == pytest.approx([0.6, 2.3, 1.1], abs=0.01)
+
+
+@pytest.mark.parametrize("missing, expected", [
+    ("accept_ns", (ON_WINDOW_NS, 0.0, 0.0)),
+    ("filter_ns", (0.6, ON_WINDOW_NS - 0.6, 0.0)),
+    ("latch_ns", (0.6, 2.3, ON_WINDOW_NS - 0.6 - 2.3)),
+])
+def test_a_receiver_that_never_sets_prints_its_window(tmp_path, missing, expected):
+    found = stage_run(tmp_path, **{missing: NEVER_NS})
+    assert [found[name] for name in SET_STAGES] == pytest.approx(list(expected), abs=0.01)
+    assert found["delay_on_ns"] == pytest.approx(ON_WINDOW_NS, abs=0.01)
 
 
 SWITCHING = ("receiver", "switching_stand_in.spice", {"on_ns": 5.0, "off_ns": 5.0, "edge_ns": 2.0}, FIGURES)

@@ -61,7 +61,7 @@ def test_final_stage_own_drains_alone_missing_the_target_fails():
 
 def test_step_edge_target_by_hand():
     # 4 ns / 1.5 - 0.25 x 0.4 ns = 2.6667 - 0.1 = 2.5667 ns
-    assert buffer.step_edge_target(4e-9, 1.5, 0.4e-9) == pytest.approx(2.5667e-9, rel=1e-4)
+    assert buffer.step_edge_target(4e-9, 1.5, 0.4e-9) == pytest.approx(2.5667e-9, rel=1e-4, abs=0)
 
 
 def test_step_edge_target_fails_when_the_input_edge_leaves_no_time():
@@ -146,8 +146,8 @@ def test_stage_step_by_hand():
     # rise: 40 pC / (100 um x 2e-4 A/um) = 2 ns, 50 %: 25 pC / (100 um x 3e-4 A/um) = 0.8333 ns
     # fall: 40 pC / (40 um x 5e-4 A/um) = 2 ns, 50 %: 25 pC / (40 um x 6e-4 A/um) = 1.0417 ns
     final = stage("s2", "n1", "OUT", 40.0, 100.0)
-    assert buffer.stage_step(final, 10e-12, 5.0, MADE_UP, True) == pytest.approx((0.8333e-9, 2e-9), rel=1e-4)
-    assert buffer.stage_step(final, 10e-12, 5.0, MADE_UP, False) == pytest.approx((1.0417e-9, 2e-9), rel=1e-4)
+    assert buffer.stage_step(final, 10e-12, 5.0, MADE_UP, True) == pytest.approx((0.8333e-9, 2e-9), rel=1e-4, abs=0)
+    assert buffer.stage_step(final, 10e-12, 5.0, MADE_UP, False) == pytest.approx((1.0417e-9, 2e-9), rel=1e-4, abs=0)
 
 
 def test_predict_two_stages_by_hand():
@@ -164,10 +164,23 @@ def test_predict_two_stages_by_hand():
     #   delay_off = 0.19375 + 0.1 + 0.42292 + 0.14125 = 0.85792 ns, fall = 0.812 + 0.14125 = 0.95325 ns
     chain = [stage("s1", "IN", "n1", 1.0, 2.0), stage("s2", "n1", "OUT", 10.0, 20.0)]
     found = buffer.predict(chain, 1e-12, 5.0, 0.4e-9, MADE_UP)
-    assert found["delay_on"] == pytest.approx(0.83467e-9, rel=1e-4)
-    assert found["rise"] == pytest.approx(1.133e-9, rel=1e-4)
-    assert found["delay_off"] == pytest.approx(0.85792e-9, rel=1e-4)
-    assert found["fall"] == pytest.approx(0.95325e-9, rel=1e-4)
+    assert found["delay_on"] == pytest.approx(0.83467e-9, rel=1e-4, abs=0)
+    assert found["rise"] == pytest.approx(1.133e-9, rel=1e-4, abs=0)
+    assert found["delay_off"] == pytest.approx(0.85792e-9, rel=1e-4, abs=0)
+    assert found["fall"] == pytest.approx(0.95325e-9, rel=1e-4, abs=0)
+
+
+def test_predict_two_stages_at_the_low_supply_by_hand():
+    # the same chain at 4.5 V, as the receiver's figures drive it at the low supply: every step term is 0.9 of its
+    # value at 5 V and every input-slope term is still 0.25 x its input edge
+    # IN rising: s1 0.174375 ns and edge 0.3348 ns, so s2 sees 0.4348 ns; s2 0.380625 ns and edge 0.9135 ns
+    #   delay_on = 0.174375 + 0.1 + 0.380625 + 0.1087 = 0.7637 ns, rise = 0.9135 + 0.1087 = 1.0222 ns
+    # IN falling: s1 edge 0.4185 ns, so s2 sees 0.5185 ns; s2 edge 0.7308 ns
+    #   delay_off = 0.174375 + 0.1 + 0.380625 + 0.129625 = 0.784625 ns, fall = 0.7308 + 0.129625 = 0.860425 ns
+    chain = [stage("s1", "IN", "n1", 1.0, 2.0), stage("s2", "n1", "OUT", 10.0, 20.0)]
+    found = buffer.predict(chain, 1e-12, 4.5, 0.4e-9, MADE_UP)
+    assert found == pytest.approx({"delay_on": 0.7637e-9, "rise": 1.0222e-9, "delay_off": 0.784625e-9,
+                                   "fall": 0.860425e-9}, rel=1e-9, abs=0)
 
 
 def test_predict_is_positive_and_a_larger_load_is_slower():

@@ -13,7 +13,7 @@ from predriver import config, paths
 from predriver.facts import buffer as buffer_facts, receiver as receiver_facts
 from predriver.sizing import filter as pulse_filter
 from predriver.sizing import latch, level_shift
-from predriver.sizing.buffer import SizingError, Stage
+from predriver.sizing.buffer import SizingError
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from cases import hand_sizes  # noqa: E402
@@ -145,8 +145,8 @@ def test_load_resistance_by_hand():
 
 def test_mim_capacitance_by_hand():
     # 2 fF/um2 x 25 um2 + 0.1 fF/um x 20 um = 52 fF; 7 um: 98 + 2.8 = 100.8 fF
-    assert level_shift.mim_capacitance(5.0, made_up()) == pytest.approx(52e-15, rel=1e-12)
-    assert level_shift.mim_capacitance(7.0, made_up()) == pytest.approx(100.8e-15, rel=1e-12)
+    assert level_shift.mim_capacitance(5.0, made_up()) == pytest.approx(52e-15, rel=1e-12, abs=0)
+    assert level_shift.mim_capacitance(7.0, made_up()) == pytest.approx(100.8e-15, rel=1e-12, abs=0)
     assert pulse_filter.filter_capacitance(7.0, made_up()) == level_shift.mim_capacitance(7.0, made_up())
 
 
@@ -158,20 +158,20 @@ def test_ground_and_drain_capacitance_by_hand():
     #   accepting NOR 1 um x 1.6 + 6 um x 1.4 = 10.0 fF
     #   1.1 + 1.8 + 12.32 + 10.0 = 25.22 fF, and 23.42 fF without a follower
     # drain: 5.06 + 25.22 = 30.28 fF
-    assert level_shift.ground_capacitance(HAND, 22.0, MOS, made_up()) == pytest.approx(5.06e-15, rel=1e-9)
-    assert level_shift.floating_capacitance(HAND, 3.0, MOS) == pytest.approx(25.22e-15, rel=1e-9)
-    assert level_shift.floating_capacitance(HAND, 0.0, MOS) == pytest.approx(23.42e-15, rel=1e-9)
-    assert level_shift.drain_capacitance(HAND, 22.0, 3.0, MOS, made_up()) == pytest.approx(30.28e-15, rel=1e-9)
+    assert level_shift.ground_capacitance(HAND, 22.0, MOS, made_up()) == pytest.approx(5.06e-15, rel=1e-9, abs=0)
+    assert level_shift.floating_capacitance(HAND, 3.0, MOS) == pytest.approx(25.22e-15, rel=1e-9, abs=0)
+    assert level_shift.floating_capacitance(HAND, 0.0, MOS) == pytest.approx(23.42e-15, rel=1e-9, abs=0)
+    assert level_shift.drain_capacitance(HAND, 22.0, 3.0, MOS, made_up()) == pytest.approx(30.28e-15, rel=1e-9, abs=0)
 
 
 def test_time_constant_min_by_hand():
     # 1.5 x 1.2 V / 5 V/ns = 0.36 ns
-    assert level_shift.time_constant_min(1.2, 5e9, 1.5) == pytest.approx(0.36e-9, rel=1e-12)
+    assert level_shift.time_constant_min(1.2, 5e9, 1.5) == pytest.approx(0.36e-9, rel=1e-12, abs=0)
 
 
 def test_time_constant_max_by_hand():
     # 1 ns / ln(3.08 / (3.08 - 2.2)) = 1 ns / ln 3.5 = 0.79824 ns
-    assert level_shift.time_constant_max(1e-9, 3.08, 2.2) == pytest.approx(0.79824e-9, rel=1e-4)
+    assert level_shift.time_constant_max(1e-9, 3.08, 2.2) == pytest.approx(0.79824e-9, rel=1e-4, abs=0)
 
 
 @pytest.mark.parametrize("swing", [2.2, 2.1999, 1.0])
@@ -182,15 +182,15 @@ def test_time_constant_max_with_a_swing_short_of_the_switching_depth_fails(swing
 
 def test_time_constant_max_just_above_the_switching_depth_passes():
     # ln(2.2001 / 0.0001) = 10.0, so 0.1 ns
-    assert level_shift.time_constant_max(1e-9, 2.2001, 2.2) == pytest.approx(1e-9 / math.log(22001), rel=1e-9)
+    assert level_shift.time_constant_max(1e-9, 2.2001, 2.2) == pytest.approx(1e-9 / math.log(22001), rel=1e-9, abs=0)
 
 
 def test_pair_current_interpolates_by_hand():
     # 1e-5 A/um x V^2 on 0.1 V steps: at 0.15 V halfway between 0.1 and 0.4 uA/um = 0.25 uA/um
     one = made_up([1e-5 * (0.1 * k) ** 2 for k in range(STEPS)])
-    assert level_shift.pair_current(one, 0.5, 0.15) == pytest.approx(2.5e-7, rel=1e-9)
+    assert level_shift.pair_current(one, 0.5, 0.15) == pytest.approx(2.5e-7, rel=1e-9, abs=0)
     # the step comes from the facts: 0.2 V steps put 0.3 V halfway between rows 1 and 2
-    assert level_shift.pair_current(one | {"pair_vds_step": 0.2}, 0.5, 0.3) == pytest.approx(2.5e-7, rel=1e-9)
+    assert level_shift.pair_current(one | {"pair_vds_step": 0.2}, 0.5, 0.3) == pytest.approx(2.5e-7, rel=1e-9, abs=0)
 
 
 def test_pair_current_at_a_length_without_facts_fails():
@@ -201,11 +201,11 @@ def test_pair_current_at_a_length_without_facts_fails():
 def test_follower_current_interpolates_by_hand():
     # 1e-4 A/um x V^2 on 0.05 V steps: at 0.075 V halfway between 0.25 and 1 uA/um = 0.625 uA/um
     one = made_up(follower=[1e-4 * (0.05 * k) ** 2 for k in range(FOLLOWER_ROWS)])
-    assert level_shift.follower_current(one, 0.075) == pytest.approx(6.25e-7, rel=1e-9)
+    assert level_shift.follower_current(one, 0.075) == pytest.approx(6.25e-7, rel=1e-9, abs=0)
     # the step comes from the facts: 0.1 V steps put 0.15 V halfway between rows 1 and 2
-    assert level_shift.follower_current(one | {"follower_step": 0.1}, 0.15) == pytest.approx(6.25e-7, rel=1e-9)
+    assert level_shift.follower_current(one | {"follower_step": 0.1}, 0.15) == pytest.approx(6.25e-7, rel=1e-9, abs=0)
     # on a row: 1 V is row 20, 1e-4 A/um; past the sweep's ends the end rows hold
-    assert level_shift.follower_current(one, 1.0) == pytest.approx(1e-4, rel=1e-9)
+    assert level_shift.follower_current(one, 1.0) == pytest.approx(1e-4, rel=1e-9, abs=0)
     assert level_shift.follower_current(one, 6.0) == pytest.approx(2.5e-3, rel=1e-9)
     assert level_shift.follower_current(one, -0.5) == 0.0
 
@@ -294,28 +294,6 @@ def test_settled_swing_is_vboot_when_the_follower_cannot_hold_d_above_hs(hs):
     assert level_shift.settled_swing(dead, sizes, 20e3, hs, 5.0) == 5.0
 
 
-def test_level_shift_delay_against_the_closed_form():
-    # a constant 0.1 mA/um: W = 2 um, R = 20 kohm, so dV = 4 V, and C = 30 fF, so R C = 0.6 ns
-    # t_LS = 0.6 ns x ln(4 / (4 - 2.2)) = 0.4791 ns, at HS = 0 and 5 V alike; the follower, off from 2 V over HS
-    # up, stays off while D falls to 2.8 V over HS
-    one = made_up(constant(1e-4), follower=falling(1e-4, 2.0))
-    for hs in (0.0, 5.0):
-        delay = level_shift.level_shift_delay(one, (2.0, 0.5, 2.0), 20e3, 30e-15, hs, 5.0, 2.2)
-        assert delay == pytest.approx(0.6e-9 * math.log(4.0 / 1.8), rel=0.02)
-
-
-def test_level_shift_delay_of_a_swing_short_of_the_depth_is_infinite():
-    # dV = 4 V never reaches 4.1 V
-    bare = made_up(constant(1e-4), follower=[0.0] * FOLLOWER_ROWS)
-    assert level_shift.level_shift_delay(bare, (2.0, 0.5, 2.0), 20e3, 30e-15, 0.0, 5.0, 4.1) == math.inf
-    # dV = 4 V would pass 3.5 V, but a 2 um follower of 1e-3 A/V/um below 2 V holds D at
-    # 5 - y + 40 (2 - y) = 4, y = 81 / 41 = 1.97561 V, a swing of 3.02439 V
-    held = made_up(constant(1e-4), follower=falling(1e-3, 2.0))
-    assert level_shift.settled_swing(held, (2.0, 0.5, 2.0), 20e3, 0.0, 5.0) == pytest.approx(5 - 81 / 41, rel=1e-6)
-    assert level_shift.level_shift_delay(bare, (2.0, 0.5, 2.0), 20e3, 30e-15, 0.0, 5.0, 3.5) < math.inf
-    assert level_shift.level_shift_delay(held, (2.0, 0.5, 2.0), 20e3, 30e-15, 0.0, 5.0, 3.5) == math.inf
-
-
 # pair 4 um, L 0.5 um, R_L 22 um, a 4 um follower and C_REF 5 um square
 HAND_SHIFTER = level_shift.LevelShift(4.0, 0.5, 22.0, 4.0, 5.0, {"nominal": [3.08, 4.8], "low": [2.8, 4.3]},
                                       (0.0, 1.0), 0.0, 0.0, False)
@@ -326,26 +304,21 @@ def test_level_shift_predict_by_hand():
     # nominal: pair constant 50 uA/um x 4 um x 23 kohm = 4.6 V; follower 4 um x 1e-4 A/V/um x (1 - y), 9.2 x (1 - y)
     #   5 - y + 9.2 (1 - y) = 4.6, so y = 9.6 / 10.2 = 0.94118 V and the swing 4.05882 V at both HS
     #   C_REF = 52 fF, droop 4 um x 1.3 fC/um / 52 fF = 0.1 V: y = (9.6 - 0.92) / 10.2 = 0.85098 V, swing 4.14902 V
-    #   t_LS: the follower is off while D falls to 2.8 V over HS, so 0.71024 ns x ln(4.6 / 2.4) = 0.46207 ns
     # low: 45 uA/um gives 4.14 V; 4.5 - y + 9.2 (1 - y) = 4.14, y = 9.56 / 10.2 = 0.93725 V, swing 3.56275 V
     #   droop 4 um x 1.04 fC/um / 52 fF = 0.08 V: y = (9.56 - 0.736) / 10.2 = 0.86510 V, swing 3.63490 V
-    #   t_LS to the low supply's 2.0 V: 0.71024 ns x ln(4.14 / 2.14) = 0.46868 ns
     # ramp 1 ns: 5 V/ns x 23 kohm x 5.06 fF x (1 - exp(-1 / 0.71024)) = 0.5819 V x 0.75536 = 0.43955 V
     one = made_up(constant(5e-5), falling(1e-4, 1.0), v_accept=2.2,
                   low=made_up_low(constant(4.5e-5), falling(1e-4, 1.0, LOW_FOLLOWER_ROWS)))
     found = level_shift.predict(HAND, HAND_SHIFTER, MOS, one)
-    assert set(found) == {"t_ls_hs0", "t_ls_hs5", "swing_hs0", "swing_hs5", "swing_drooped_hs0", "swing_drooped_hs5",
-                          "ref_droop", "i_bias", "low_t_ls_hs0", "low_t_ls_hs4.5", "low_swing_hs0", "low_swing_hs4.5",
-                          "low_swing_drooped_hs0", "low_swing_drooped_hs4.5", "low_ref_droop", "low_i_bias",
-                          "common_mode_drop"}
+    assert set(found) == {"swing_hs0", "swing_hs5", "swing_drooped_hs0", "swing_drooped_hs5", "ref_droop", "i_bias",
+                          "low_swing_hs0", "low_swing_hs4.5", "low_swing_drooped_hs0", "low_swing_drooped_hs4.5",
+                          "low_ref_droop", "low_i_bias", "common_mode_drop"}
     for hs in ("0", "5"):
         assert found[f"swing_hs{hs}"] == pytest.approx(4.05882, rel=1e-5)
         assert found[f"swing_drooped_hs{hs}"] == pytest.approx(4.14902, rel=1e-5)
-        assert found[f"t_ls_hs{hs}"] == pytest.approx(0.46207e-9, rel=0.02)
     for hs in ("0", "4.5"):
         assert found[f"low_swing_hs{hs}"] == pytest.approx(3.56275, rel=1e-5)
         assert found[f"low_swing_drooped_hs{hs}"] == pytest.approx(3.63490, rel=1e-5)
-        assert found[f"low_t_ls_hs{hs}"] == pytest.approx(0.46868e-9, rel=0.02)
     assert (found["ref_droop"], found["low_ref_droop"]) == pytest.approx((0.1, 0.08), rel=1e-9)
     assert (found["i_bias"], found["low_i_bias"]) == (4e-6, 3e-6)
     assert found["common_mode_drop"] == pytest.approx(0.43955, rel=1e-4)
@@ -487,75 +460,54 @@ def test_size_at_a_pair_length_without_facts_fails():
 
 def test_filter_parts_by_hand():
     # 2 fF/um2 x 25 um2 + 0.1 fF/um x 20 um = 52 fF; 1000 ohm + 58 um x 1000 ohm/um = 59 kohm
-    assert pulse_filter.filter_capacitance(5.0, made_up()) == pytest.approx(52e-15, rel=1e-12)
+    assert pulse_filter.filter_capacitance(5.0, made_up()) == pytest.approx(52e-15, rel=1e-12, abs=0)
     assert pulse_filter.filter_resistance(58.0, made_up()) == pytest.approx(59e3, rel=1e-12)
     # 5 V / 5 V/ns = 1 ns, times 1.5 = 1.5 ns; gap 2.2 - 1.2 = 1.0 V
-    assert pulse_filter.glitch_duration(5.0, 5e9) == pytest.approx(1e-9, rel=1e-12)
-    assert pulse_filter.filter_delay_min(1.5, 1e-9) == pytest.approx(1.5e-9, rel=1e-12)
+    assert pulse_filter.glitch_duration(5.0, 5e9) == pytest.approx(1e-9, rel=1e-12, abs=0)
+    assert pulse_filter.filter_delay_min(1.5, 1e-9) == pytest.approx(1.5e-9, rel=1e-12, abs=0)
     assert pulse_filter.threshold_gap(made_up()) == pytest.approx(1.0, rel=1e-12)
 
 
-def test_filter_delay_by_hand():
-    # 60 kohm x 50 fF x ln(5 / 2.5) = 3 ns x 0.69315 = 2.0794 ns
-    assert pulse_filter.filter_delay(60e3, 50e-15, 5.0, 2.5) == pytest.approx(3e-9 * math.log(2), rel=1e-12)
+HAND_LATCH = latch.size(HAND)  # NOR2 1 / 4 um, set input 1 x 1.6 + 4 x 1.4 = 7.2 fF
 
 
-@pytest.mark.parametrize("v_latch", [0.0, -0.1, 5.0, 5.1])
-def test_filter_delay_with_the_latch_threshold_outside_the_swing_fails(v_latch):
-    with pytest.raises(SizingError, match="lies outside the swing"):
-        pulse_filter.filter_delay(60e3, 50e-15, 5.0, v_latch)
-
-
-def filter_delay_at(length, one, cf_side=5.0, vboot=5.0):
-    return pulse_filter.filter_delay(pulse_filter.filter_resistance(length, one),
-                                     pulse_filter.filter_capacitance(cf_side, one), vboot, one["v_latch"])
+def set_side_delay(length, one, configuration=HAND, latch_=HAND_LATCH, mos=MOS):
+    """t_f of the set side as filter.size() weighs it: no pull-up and no wiring."""
+    trial = pulse_filter.Filter(configuration.receiver.cf_side_um, length, 0.0)
+    tau = pulse_filter.side_time_constants(configuration, trial, latch_, mos, one, 0.0, 0.0)[0]
+    return pulse_filter.filter_delay(tau)
 
 
 @pytest.mark.parametrize("binding", ["a", "b"])
 def test_filter_size_by_hand_in_both_orders(binding):
-    # target 1.5 ns; C_f = 52 fF
-    # v_latch 2.5 V: (1000 + 1000 L) x 52 fF x ln 2 >= 1.5 ns, L >= 40.62 um, so 41.0 um
-    # v_latch 2.0 V: ln 2.5 gives L >= 30.48 um, so 30.5 um
-    slow, fast = made_up(v_latch=2.5), made_up(v_latch=2.0)
-    corners = {"a": slow, "b": fast} if binding == "a" else {"a": fast, "b": slow}
-    for order in (corners, dict(reversed(corners.items()))):
-        sized = pulse_filter.size(HAND, order)
-        assert sized.res_l_um == 41.0
+    # target 1.5 ns, so tau_f >= 1.5 ns / ln 2 = 2.16404 ns; C = 52 fF C_f + 7.2 fF + half of 0.03 fF/um x L
+    # 1000 ohm/um: 36.5 kohm x 59.7325 fF = 2.18024 ns at 35.5 um, 36.0 kohm x 59.725 fF = 2.15010 ns at 35 um
+    # 800 ohm/um: 36.2 kohm x 59.86 fF = 2.16693 ns at 44 um, 35.8 kohm x 59.8525 fF = 2.14272 ns at 43.5 um
+    # the lower sheet resistance binds at 44 um
+    long, short = made_up(rsh_per_um=800.0), made_up()
+    corners = {"a": long, "b": short} if binding == "a" else {"a": short, "b": long}
+    for order in both_orders(corners):
+        sized = pulse_filter.size(HAND, HAND_LATCH, {"a": MOS, "b": MOS}, order)
+        assert sized.res_l_um == 44.0
         assert sized.cf_side_um == 5.0
-        assert sized.t_f_min == pytest.approx(1.5e-9, rel=1e-12)
-        assert filter_delay_at(41.0, slow) >= 1.5e-9 > filter_delay_at(40.5, slow)
+        assert sized.t_f_min == pytest.approx(1.5e-9, rel=1e-12, abs=0)
+    assert set_side_delay(44.0, long) == pytest.approx(2.16693e-9 * math.log(2), rel=1e-5, abs=0)
+    assert set_side_delay(44.0, long) >= 1.5e-9 > set_side_delay(43.5, long)
+    assert set_side_delay(35.5, short) >= 1.5e-9 > set_side_delay(35.0, short)
+    assert pulse_filter.size(HAND, HAND_LATCH, {"b": MOS}, {"b": short}).res_l_um == 35.5
 
 
 def test_filter_size_with_the_blocking_threshold_not_shallower_fails():
     corners = {"a": made_up(), "b": made_up(v_block=2.2, v_accept=2.2)}
     with pytest.raises(SizingError, match="at b the blocking threshold is not shallower"):
-        pulse_filter.size(HAND, corners)
+        pulse_filter.size(HAND, HAND_LATCH, {"a": MOS, "b": MOS}, corners)
 
 
 def test_filter_size_without_a_long_enough_resistor_fails():
-    # 0.05 V/ns gives 150 ns, which needs 4.2 Mohm against 401 kohm at 400 um
+    # 0.05 V/ns gives 150 ns, which needs tau_f of 216 ns against 401 kohm x 65.2 fF = 26.1 ns at 400 um
     slow = dataclasses.replace(HAND, receiver=dataclasses.replace(RECEIVER, slew=5e7))
     with pytest.raises(SizingError, match="no filter resistor up to 400 um gives t_f of 150 ns"):
-        pulse_filter.size(slow, {"a": made_up()})
-
-
-# latch
-
-def test_gate_delay_by_hand():
-    # 0.5 x 5 V x 20 fF / (2 um x 0.3 mA/um) = 83.33 ps
-    assert latch.gate_delay(20e-15, 2.0, 3e-4, 5.0) == pytest.approx(83.333e-12, rel=1e-4)
-
-
-def test_latch_predict_by_hand():
-    # NOR3 pfets 1.5 x 4 = 6 um
-    # QB falls: NOR3 input 1 x 1.6 + 6 x 1.4 = 10 fF, own 2 x 0.6 + 4 x 0.5 = 3.2 fF
-    #   0.5 x 5 V x 13.2 fF / (1 um x 0.6 mA/um) = 55.0 ps
-    # Q rises: NOR2 input 1 x 1.6 + 4 x 1.4 = 7.2 fF, buffer 1 x 1.6 + 2.19 x 1.4 = 4.666 fF,
-    #   own 3 x 0.6 + 6 x 0.5 = 4.8 fF, 16.666 fF through 6 / 3 = 2 um at 0.3 mA/um: 69.44 ps
-    assert latch.nor3_pfet_width(4.0) == 6.0
-    first = Stage("s1", "IN", "n1", 1.0, 2.19, 1.0, 1, 2.19, 1)
-    found = latch.predict(HAND, latch.Latch(1.0, 4.0), first, MOS)
-    assert found["t_latch"] == pytest.approx(55.0e-12 + 69.442e-12, rel=1e-4)
+        pulse_filter.size(slow, HAND_LATCH, {"a": MOS}, {"a": made_up()})
 
 
 # sized design from the committed facts
@@ -565,13 +517,14 @@ def sized(configuration=LIDAR):
 
 
 SHIFTER = sized()
+LATCH = latch.size(LIDAR)
 
 
 def test_committed_facts_give_the_built_design():
-    shifter, filter_ = SHIFTER, pulse_filter.size(LIDAR, RECEIVED)
+    shifter, filter_ = SHIFTER, pulse_filter.size(LIDAR, LATCH, FACTS, RECEIVED)
     assert (shifter.pair_w_um, shifter.pair_l_um, shifter.res_l_um) == (4.0, 0.6, 18.0)
     assert (shifter.follower_w_um, shifter.ref_cap_side_um) == (8.0, 10.0)
-    assert (filter_.cf_side_um, filter_.res_l_um) == (5.0, 58.0)
+    assert (filter_.cf_side_um, filter_.res_l_um) == (5.0, 50.0)
 
     # the deepest accepting threshold is ss_m40's at both supplies: 2.235018 V x 1.4 = 3.12903 V nominal and
     # 2.070098 V x 1.4 = 2.89814 V low; the largest swings are 5 - 0.3 = 4.7 V and 4.5 - 0.3 = 4.2 V
@@ -588,7 +541,7 @@ def test_committed_load_is_the_largest_inside_the_window():
     # adds 8 um x 0.638 fF/um = 5.1 fF to C_D at ss_125, which binds: 22.012 kohm x 34.246 fF = 0.7538 ns at
     # 18 um, and 24.338 kohm x 34.331 fF = 0.8356 ns at 20 um, where ff_m40's 0.8021 ns passes the top too
     high = SHIFTER.window[1]
-    assert high == pytest.approx(0.79824e-9, rel=1e-4)
+    assert high == pytest.approx(0.79824e-9, rel=1e-4, abs=0)
 
     def tau(name, res_l):
         return (level_shift.load_resistance(res_l, RECEIVED[name])
@@ -597,8 +550,8 @@ def test_committed_load_is_the_largest_inside_the_window():
     assert all(tau(name, 18.0) <= high for name in RECEIVED)
     assert max(RECEIVED, key=lambda name: tau(name, 18.0)) == "ss_125"
     assert [name for name in RECEIVED if tau(name, 20.0) > high] == ["ss_125", "ff_m40"]
-    assert tau("ss_125", 18.0) == pytest.approx(0.7538e-9, rel=1e-4)
-    assert tau("ss_125", 20.0) == pytest.approx(0.8356e-9, rel=1e-4)
+    assert tau("ss_125", 18.0) == pytest.approx(0.7538e-9, rel=1e-4, abs=0)
+    assert tau("ss_125", 20.0) == pytest.approx(0.8356e-9, rel=1e-4, abs=0)
     assert level_shift.largest_load(LIDAR, FACTS, RECEIVED, SHIFTER.follower_w_um, high) == 18.0
 
 
@@ -650,23 +603,24 @@ def test_committed_follower_is_the_least_that_keeps_the_upper_bound():
             lower, upper = misses_at(narrower, length)
             assert lower or upper, (narrower, length)
         assert [length for length in LENGTHS if not misses_at(narrower, length)[0]] == [0.5, 0.6], narrower
-    # at 0.6 um the 6 um follower (R_L 18 um, C_REF 7 um) lets ff_125 reach 4.718 V drooped at HS = 5 V, past 4.7 V
+    # at 0.6 um the 6 um follower (R_L 18 um, C_REF 7 um) lets ff_125 reach 4.728 V drooped at HS = 5 V, past 4.7 V
     _, upper = misses_at(widths[2], 0.6)
     assert [(name, supply, hs) for name, supply, hs, *_ in upper] == [("ff_125", "nominal", 5.0)]
-    assert upper[0][4] == pytest.approx(4.718, abs=1e-3)
+    assert upper[0][4] == pytest.approx(4.728, abs=1e-3)
 
 
 def test_committed_pair_length_is_the_longest_that_keeps_dv_min():
-    # with the 8 um follower, 0.6 um keeps every swing inside; 0.8 um misses dV_min at the low supply (ss_m40
-    # 2.633 V and ss_125_low 2.355 V at HS = 0, under 2.898 V) and nothing else, and 0.5 um lets the drooped
-    # swing past the largest (tt_125 and ff_125 at HS = 5 V, 4.72 and 4.77 V nominal, 4.22 V low at ff_125)
+    # with the 8 um follower, 0.6 um keeps every swing inside; 0.8 um misses dV_min at HS = 0 (ss_m40 2.790 V and
+    # ss_125_low 2.324 V at the low supply, under 2.898 V, and ss_125_low 3.100 V at the nominal one, under
+    # 3.129 V) and nothing else, and 0.5 um lets the drooped swing past the largest (tt_125 and ff_125 at HS = 5 V,
+    # 4.71 and 4.77 V nominal, 4.22 V low at ff_125)
     assert misses_at(SHIFTER.follower_w_um, SHIFTER.pair_l_um) == ([], [])
     longer = LENGTHS[LENGTHS.index(SHIFTER.pair_l_um) + 1]
     lower, upper = misses_at(SHIFTER.follower_w_um, longer)
     assert upper == []
-    assert {(name, supply, hs) for name, supply, hs, *_ in lower} == {("ss_m40", "low", 0.0),
-                                                                      ("ss_125_low", "low", 0.0)}
-    assert [point[3] for point in lower] == pytest.approx([2.633, 2.355], abs=1e-3)
+    assert [(name, supply, hs) for name, supply, hs, *_ in lower] == [
+        ("ss_m40", "low", 0.0), ("ss_125_low", "nominal", 0.0), ("ss_125_low", "low", 0.0)]
+    assert [point[3] for point in lower] == pytest.approx([2.790, 3.100, 2.324], abs=1e-3)
     shorter_lower, shorter_upper = misses_at(SHIFTER.follower_w_um, LENGTHS[0])
     assert shorter_lower == []
     assert [(name, supply, hs) for name, supply, hs, *_ in shorter_upper] == [
@@ -685,12 +639,21 @@ def test_committed_predictions_keep_every_swing_inside_its_bounds():
 
 
 def test_committed_filter_meets_its_target_and_one_step_shorter_misses():
-    filter_ = pulse_filter.size(LIDAR, RECEIVED)
-    vboot = LIDAR.vboot
-    assert all(filter_delay_at(filter_.res_l_um, one, filter_.cf_side_um, vboot) >= filter_.t_f_min
-               for one in RECEIVED.values())
+    # ss_m40 binds, with the least C_f: at 50 um R_f 40.658 kohm into 45.484 fF C_f, 7.168 fF of NOR2 input and
+    # half of 1.447 fF of body, 53.376 fF, so tau_f 2.17013 ns and t_f 1.50422 ns; at 49.5 um 40.259 kohm x
+    # 53.368 fF = 2.14857 ns and t_f 1.48927 ns, under 1.5 ns
+    filter_ = pulse_filter.size(LIDAR, LATCH, FACTS, RECEIVED)
+
+    def delay(length, name):
+        return set_side_delay(length, RECEIVED[name], LIDAR, LATCH, FACTS[name])
+
+    assert filter_.t_f_min == pytest.approx(1.5e-9, rel=1e-12, abs=0)
+    assert all(delay(filter_.res_l_um, name) >= filter_.t_f_min for name in RECEIVED)
+    assert min(RECEIVED, key=lambda name: delay(filter_.res_l_um, name)) == "ss_m40"
+    assert delay(50.0, "ss_m40") == pytest.approx(1.50422e-9, rel=1e-5, abs=0)
     shorter = filter_.res_l_um - pulse_filter.LENGTH_STEP_UM
-    assert any(filter_delay_at(shorter, one, filter_.cf_side_um, vboot) < filter_.t_f_min for one in RECEIVED.values())
+    assert [name for name in RECEIVED if delay(shorter, name) < filter_.t_f_min] == ["ss_m40"]
+    assert delay(shorter, "ss_m40") == pytest.approx(1.48927e-9, rel=1e-5, abs=0)
 
 
 @pytest.mark.xfail(strict=True, reason="the R_L C window is empty (design review P1): R_L C_g is 0.076 to 0.117 ns "
@@ -729,7 +692,7 @@ def test_committed_size_fails_when_the_clamp_margin_crosses_the_bounds(margin, l
 def test_committed_size_fails_when_no_follower_keeps_the_upper_bound(margin):
     # D - HS must stay over the margin; a follower on REF (1.35 to 2.11 V over HS) holds D a threshold or more
     # under REF, so no width keeps 1 V: at the 40 um follower (R_L 10 um, C_REF 20 um) tt_27 still swings
-    # 4.07 V settled and 4.11 V drooped at HS = 0, past 5 - 1 = 4 V
+    # 4.06 V settled and 4.10 V drooped at HS = 0, past 5 - 1 = 4 V
     with pytest.raises(SizingError) as error:
         sized(with_receiver(clamp_margin=margin))
     message = str(error.value)
@@ -737,7 +700,7 @@ def test_committed_size_fails_when_no_follower_keeps_the_upper_bound(margin):
     assert "is not under the largest swing" not in message
     assert re.search(r"at \w+, (nominal|low) supply, HS = [\d.]+ V$", message), message
     if margin == 1.0:
-        assert message.endswith("inside 3.13 to 4 V: 4.07 V settled, 4.11 V with REF drooped at tt_27, nominal supply, "
+        assert message.endswith("inside 3.13 to 4 V: 4.06 V settled, 4.1 V with REF drooped at tt_27, nominal supply, "
                                 "HS = 0 V")
 
 
@@ -764,8 +727,8 @@ def test_narrowed_pair_fails_below_the_width_that_swings_dv_min():
     # R_L = 18 um and the 8 um follower, as size() picks there:
     # dV_min / R_L + W_f I_f(D) = W I_p(D) at D = vboot - dV_min, so W = (dV_min / R_L + W_f I_f(D)) / I_p(D),
     # largest over the corners and supplies; ss_125_low at the low supply binds with D = 4.5 - 2.898137 =
-    # 1.601863 V, R_L = 16.502 kohm, I_p = 62.175 uA/um and the follower off (7 pA/um), so
-    # W = 2.898137 V / 16.502 kohm / 62.175 uA/um = 175.62 uA / 62.175 uA/um = 2.8246 um
+    # 1.601863 V, R_L = 16.502 kohm, I_p = 60.731 uA/um (measured on the 4 um pair) and the follower off
+    # (7 pA/um), so W = 2.898137 V / 16.502 kohm / 60.731 uA/um = 175.62 uA / 60.731 uA/um = 2.8917 um
     shifter = SHIFTER
     need = {}
     for name, one in RECEIVED.items():
@@ -781,7 +744,7 @@ def test_narrowed_pair_fails_below_the_width_that_swings_dv_min():
     print(f"pair width boundary: {low:.3f} to {high:.3f} um (bisection), {need[weakest]:.3f} um by hand at {weakest}")
 
     assert weakest == ("ss_125_low", "low")
-    assert need[weakest] == pytest.approx(2.8246, abs=0.001)
+    assert need[weakest] == pytest.approx(2.8917, abs=0.001)
     assert high - low <= 0.01
     assert low - 0.01 <= need[weakest] <= high + 0.01
     boundary = sized(with_receiver(pair_w_um=high))

@@ -140,7 +140,7 @@ def test_simulated_swing_at_tt_27_and_hs_5_matches_the_prediction(tmp_path):
                                swing_study.FIGURES)
     print(f"tt_27, nominal supply, HS = 5 V: HB - D {found['swing_v']:.4f} V simulated, {expected:.4f} V predicted; "
           f"D - HS {found['d_above_hs_v']:.4f} V")
-    assert found["swing_v"] == pytest.approx(expected, rel=0.03)
+    assert found["swing_v"] == pytest.approx(expected, rel=0.03, abs=0)
     assert found["d_above_hs_v"] == pytest.approx(LIDAR.vboot - expected, abs=0.1)
     assert found["d_above_hs_v"] == pytest.approx(LIDAR.vboot - found["swing_v"], abs=0.1)
     least, largest = shifter.swing_bounds["nominal"]

@@ -13,9 +13,9 @@ STAGE = "sky130_fd_sc_hd__inv_1"
 HOLD = "sky130_fd_sc_hd__maj3_1"
 EDGE = "sky130_fd_sc_hd__and2b_1"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
-PAIR_L_UM = 0.5  # least length, because the pair is sized after these facts
 CHAIN = 6
-FACTS = ("stage_rise", "stage_fall", "hold_rise", "hold_fall", "set_rise", "set_fall", "rst_rise", "rst_fall")
+FACTS = ("stage_rise", "stage_fall", "hold_rise", "hold_fall", "set_rise", "set_fall", "rst_rise", "rst_fall",
+         "set_edge", "rst_edge")
 SECONDS_MIN, SECONDS_MAX = 1e-12, 20e-9
 
 
@@ -29,19 +29,20 @@ def stage_lines(name, source, output, cap_side_um):
             f"X{name}c {output} 0 {MIM} w={cap_side_um:g} l={cap_side_um:g}"]
 
 
-def decks(corner, config):
-    """{supply: text} of the decks that measure() runs for one corner."""
-    return {name: deck(corner, config, vdd, top) for name, vdd, top in receiver.supplies(corner, config)}
+def decks(corner, config, pair_l_um):
+    """{supply: text} of the decks that measure() runs for one corner, the edge gates loaded by the pair at its
+    sized length."""
+    return {name: deck(corner, config, pair_l_um, vdd, top) for name, vdd, top in receiver.supplies(corner, config)}
 
 
-def deck(corner, config, vdd=None, top=None):
+def deck(corner, config, pair_l_um, vdd=None, top=None):
     """HI rises at 2 ns and falls at 30 ns. The hold input starts low, so the operating point has y low, and then
     releases each edge. The delayed line input turns SET off at 10 ns and RST off at 38 ns. The pair's drains sit
     at top, HB above HS."""
     vdd = corner.vdd if vdd is None else vdd
     top = config.vboot if top is None else top
     side = config.pulse.stage_cap_side_um
-    pair = receiver.nfet(PAIR_L_UM, config.receiver.pair_w_um)
+    pair = receiver.nfet(pair_l_um, config.receiver.pair_w_um)
     lines = [f"* logic facts at {corner.name}, {vdd:g} V and {top:g} V, written by predriver.facts.logic",
              *spice.model_lines(corner), f".include {paths.logic_library()}",
              f"Vdd vdd 0 {vdd}", f"Vtop top 0 {top}",
@@ -66,6 +67,8 @@ def deck(corner, config, vdd=None, top=None):
         f"meas tran set_off when v(set)={half} fall=1",
         f"meas tran rst_on when v(rst)={half} rise=1",
         f"meas tran rst_off when v(rst)={half} fall=1",
+        *[f"meas tran {name}_{level} when v({name})={level / 100 * vdd} rise=1" for name in ("set", "rst")
+          for level in (10, 90)],
         # d3 is inverted: its output falls while in goes up, and rises while in goes down
         "let stage_rise = 0.5 * ((d4_up - d3_up) + (d3_down - d2_down))",
         "let stage_fall = 0.5 * ((d3_up - d2_up) + (d4_down - d3_down))",
@@ -75,6 +78,8 @@ def deck(corner, config, vdd=None, top=None):
         "let set_fall = set_off - del_up",
         "let rst_rise = rst_on - y_down",
         "let rst_fall = rst_off - del_down",
+        "let set_edge = set_90 - set_10",
+        "let rst_edge = rst_90 - rst_10",
         *[f"print {name}" for name in FACTS],
     ]
     return "\n".join([*lines, ".control", "tran 5p 45n", *measures, ".endc", ".end", ""])
@@ -114,10 +119,9 @@ def measure_at(corner, text, vdd, top, folder, where=""):
     return found
 
 
-def measure(corner, config, folder, texts=None):
+def measure(corner, config, folder, texts):
     """A corner's delays at the nominal supply, with those at the low supply under "low", from a run of each deck of
-    texts (or of decks() when not given) in its own folder."""
-    texts = decks(corner, config) if texts is None else texts
+    texts in its own folder."""
     (_, vdd, top), (_, vdd_low, top_low) = receiver.supplies(corner, config)
     facts = measure_at(corner, texts["nominal"], vdd, top, Path(folder) / "nominal")
     facts["low"] = measure_at(corner, texts["low"], vdd_low, top_low, Path(folder) / "low", "low.")
@@ -134,12 +138,12 @@ def read(path):
     return {name: float(facts[name]) for name in FACTS} | {"low": {name: float(facts["low"][name]) for name in FACTS}}
 
 
-def path(corner, config, cache):
+def path(corner, config, cache, pair_l_um):
     """The cache file of one corner under cache/logic/."""
-    return store.path(Path(cache) / FOLDER, corner, decks(corner, config))
+    return store.path(Path(cache) / FOLDER, corner, decks(corner, config, pair_l_um))
 
 
-def facts(config, cache, jobs=2):
+def facts(config, cache, pair_l_um, jobs=2):
     """{corner name: facts} at every corner of the configuration, measured once into cache/logic/."""
-    return cached(config.corners, Path(cache) / FOLDER, lambda corner: decks(corner, config),
+    return cached(config.corners, Path(cache) / FOLDER, lambda corner: decks(corner, config, pair_l_um),
                   lambda corner, texts, folder: measure(corner, config, folder, texts), read, jobs)

@@ -20,10 +20,17 @@ MIM_SIDES_UM = (5.0, 10.0)
 FOLLOWER_L_UM = 0.5
 FOLLOWER_STEP = 0.05  # V, source sweep of the follower
 KNEE_V = 0.4  # the follower's source steps from the top rail to this, for its gate charge
+GATE_STEP = 0.25  # V, both sweeps of the gate tables
+PAIR_GATE_STEPS = 36  # steps of the pair's gate sweep from 0 to VDD, so it ends on VDD at either supply
+# (name, driven input, input count) of the gates whose output current the stage models integrate: the accepting
+# NOR on D, the latch's NOR2 on S, and its NOR3 on QB (Q rising) and on R (Q falling)
+STAGE_GATES = (("accept", 0, 2), ("latch_set", 0, 2), ("latch_rise", 2, 3), ("latch_reset", 0, 3))
 SCALARS = ("rsh_per_um", "r_heads", "c_res_per_um", "c_mim_area", "c_mim_perimeter", "v_block", "v_accept",
            "v_latch")
 # facts that move with the supply, measured again at the low one under the key "low"
 SUPPLY_SCALARS = ("v_block", "v_accept", "v_latch", "v_ref", "i_bias", "q_follower")
+SUPPLY_TABLES = ("pair_vds_step", "pair_i_per_um", "follower_step", "follower_i_per_um", "gate_step",
+                 *[f"{name}_i" for name, _, _ in STAGE_GATES], "pair_gate_step", "pair_gate_vds", "pair_gate_i_per_um")
 
 
 class FactError(Exception):
@@ -67,6 +74,38 @@ def limiter_lines(config, ref, top, sense, suffix):
             f"XLD1{suffix} {ref} {ref} {ref}_0 0 {diode}"]
 
 
+def stage_gate_lines(name, driven, count, wn, wp, output, top):
+    """A NOR as the netlister draws it, its pfets in reverse input order from top, one input on node sin and the
+    others at 0."""
+    lines = [f"X{name}n{k} {output} {'sin' if k == driven else 0} 0 0 {nfet(0.5, wn)}" for k in range(count)]
+    upper = top
+    for k in reversed(range(count)):
+        lower = output if k == 0 else f"{name}_m{k}"
+        lines.append(f"X{name}p{k} {lower} {'sin' if k == driven else 0} {upper} {top} {pfet(0.5, wp)}")
+        upper = lower
+    return lines
+
+
+def stage_lines(config, vdd, swing):
+    """Decks lines and control lines of the stage models' tables: each gate's output current over its input and
+    output, and the pair's current over its gate at the two drain biases where a pulse starts."""
+    sizes = config.receiver
+    widths = {"accept": (sizes.accept_wn_um, sizes.accept_wp_um), "latch_set": (sizes.latch_wn_um, sizes.latch_wp_um)}
+    widths["latch_rise"] = widths["latch_reset"] = (sizes.latch_wn_um, round(1.5 * sizes.latch_wp_um, 2))
+    lines = ["Vsin sin 0 0", "Vsout sout 0 0"]
+    for name, driven, count in STAGE_GATES:
+        lines += [f"Vo{name} sout o{name} 0", *stage_gate_lines(name, driven, count, *widths[name], f"o{name}", "top")]
+    lines += ["Vpg pg 0 0", f"Vpd0 pd0 0 {swing}", f"Vpd1 pd1 0 {2 * swing}"]
+    for k, length in enumerate(PAIR_LENGTHS_UM):
+        lines += [f"Vpa{k} pd0 pa{k} 0", f"XPA{k} pa{k} pg 0 0 {nfet(length, sizes.pair_w_um)}",
+                  f"Vpb{k} pd1 pb{k} 0", f"XPB{k} pb{k} pg 0 0 {nfet(length, sizes.pair_w_um)}"]
+    control = [f"dc Vsin 0 {swing} {GATE_STEP} Vsout 0 {swing} {GATE_STEP}",
+               "wrdata gates.txt " + " ".join(f"i(Vo{name})" for name, _, _ in STAGE_GATES),
+               f"dc Vpg 0 {vdd} {vdd / PAIR_GATE_STEPS:.6g}",
+               "wrdata pair_gate.txt " + " ".join(f"i(Vpa{k}) i(Vpb{k})" for k in range(len(PAIR_LENGTHS_UM)))]
+    return lines, control
+
+
 def supplies(corner, config):
     """(name, vdd, vboot) of each supply the facts are measured at."""
     return (("nominal", corner.vdd, config.vboot), ("low", config.vdd_low, config.vboot_low))
@@ -82,8 +121,9 @@ def deck(corner, config, vdd=None, swing=None):
     swing = config.vboot if swing is None else swing
     lines = [f"* receiver facts at {corner.name}, {vdd:g} V and {swing:g} V, written by predriver.facts.receiver",
              *spice.model_lines(corner), f"Vtop top 0 {swing}", f"Vg g 0 {vdd}", "Vd d 0 0"]
+    # the pair at its own width, because narrow devices carry more per um
     for k, length in enumerate(PAIR_LENGTHS_UM):
-        lines += [f"Vm{k} d d{k} 0", f"XP{k} d{k} g 0 0 {nfet(length)}"]
+        lines += [f"Vm{k} d d{k} 0", f"XP{k} d{k} g 0 0 {nfet(length, config.receiver.pair_w_um)}"]
     ramp = f"pwl(0 0 1n 0 2n {swing} 3n {swing})"
 
     # the resistors at the configured width, because the sizing takes their facts per um of length
@@ -102,9 +142,12 @@ def deck(corner, config, vdd=None, swing=None):
               *limiter_lines(config, "refq", "top", "tq", "Q"), "Cq refq 0 1n", "Vqg refq qg 0",
               f"Vqs qs 0 pwl(0 {swing} 1n {swing} 2n {KNEE_V} 3n {KNEE_V})",
               f"XLQ top qg qs 0 {nfet(FOLLOWER_L_UM)}"]
+    stage, stage_control = stage_lines(config, vdd, swing)
+    lines += stage
     currents = " ".join(f"i(Vm{k})" for k in range(len(PAIR_LENGTHS_UM)))
     lines += [
         ".control",
+        *stage_control,
         "op",
         *[f"let ir{k} = i(Vr{k})" for k in range(len(RES_LENGTHS_UM))],
         *[f"print ir{k}" for k in range(len(RES_LENGTHS_UM))],
@@ -130,8 +173,8 @@ def deck(corner, config, vdd=None, swing=None):
     return "\n".join(lines)
 
 
-def pair_table(rows):
-    """{length: [current per um at each Vds step]} from the wrdata rows of the pair sweep."""
+def pair_table(rows, width_um):
+    """{length: [current per um at each Vds step]} from the wrdata rows of the pair sweep at width_um."""
     array = np.array(rows)
     volts = array[:, 0]
     expected = np.arange(0, VDS_MAX + VDS_STEP / 2, VDS_STEP)
@@ -139,7 +182,7 @@ def pair_table(rows):
         raise FactError("the pair sweep does not run from 0 to 10.5 V in 0.1 V steps")
     table = {}
     for k, length in enumerate(PAIR_LENGTHS_UM):
-        current = array[:, 2 * k + 1] / W_UM
+        current = array[:, 2 * k + 1] / width_um
         if np.any(current[1:] <= 0):
             raise FactError(f"the pair at L = {length:g} um carries no current")
         table[f"{length:g}"] = [float(value) for value in current]
@@ -156,15 +199,47 @@ def follower_table(rows, swing):
     return [float(value) for value in array[:, 1] / W_UM]
 
 
+def swept(column, stop, step, what):
+    """Stops unless a sweep column runs from 0 to stop in step."""
+    expected = np.arange(0, stop + step / 2, step)
+    if len(column) != len(expected) or np.max(np.abs(np.asarray(column) - expected)) > 1e-6:
+        raise FactError(f"the {what} sweep does not run from 0 to {stop:g} V in {step:g} V steps")
+
+
+def gate_tables(rows, swing):
+    """{NAME_i: [[current into the output at each input step] for each output step]} from the rows of the gate
+    sweep, whose input is the inner sweep."""
+    array = np.array(rows)
+    points = round(swing / GATE_STEP) + 1
+    if array.shape[0] != points * points:
+        raise FactError(f"the gate sweep holds {array.shape[0]} rows where {points} x {points} were written")
+    for block in range(points):
+        swept(array[block * points:(block + 1) * points, 0], swing, GATE_STEP, "gate input")
+    found = {"gate_step": GATE_STEP}
+    for k, (name, _, _) in enumerate(STAGE_GATES):
+        found[f"{name}_i"] = (-array[:, 2 * k + 1]).reshape(points, points).tolist()
+    return found
+
+
+def pair_gate_table(rows, vdd, swing, width_um):
+    """The pair's current per um over its gate, at Vds = swing and 2 swing, one pair of lists per length."""
+    array = np.array(rows)
+    step = vdd / PAIR_GATE_STEPS
+    swept(array[:, 0], vdd, step, "pair gate")
+    columns = {f"{length:g}": [(array[:, 4 * k + 1] / width_um).tolist(), (array[:, 4 * k + 3] / width_um).tolist()]
+               for k, length in enumerate(PAIR_LENGTHS_UM)}
+    return {"pair_gate_step": step, "pair_gate_vds": [swing, 2 * swing], "pair_gate_i_per_um": columns}
+
+
 def limiter_from(swing, rows, v_ref, i_bias, q_follower):
     """The limiter's facts at one supply: REF above HS, the bias current and the follower per um."""
     return {"follower_step": FOLLOWER_STEP, "follower_i_per_um": follower_table(rows, swing), "v_ref": v_ref,
             "i_bias": abs(i_bias), "q_follower": abs(q_follower) / W_UM}
 
 
-def facts_from(swing, rows, resistances, charges, crossings, limiter):
-    """The facts of one corner from its sweeps, resistances (ohm), charges (C), input crossings (V above 0) and
-    the limiter's facts."""
+def facts_from(swing, rows, resistances, charges, crossings, limiter, stages, pair_w_um):
+    """The facts of one corner from its sweeps, resistances (ohm), charges (C), input crossings (V above 0), the
+    limiter's facts and the stage models' tables."""
     r_short, r_long = resistances
     rsh_per_um = (r_long - r_short) / (RES_LENGTHS_UM[1] - RES_LENGTHS_UM[0])
     q_res = [abs(q) for q in charges["res"]]
@@ -175,7 +250,7 @@ def facts_from(swing, rows, resistances, charges, crossings, limiter):
     c_mim_area = (q_mim[1] - c_mim_perimeter * p1) / a1
     facts = {
         "pair_vds_step": VDS_STEP,
-        "pair_i_per_um": pair_table(rows),
+        "pair_i_per_um": pair_table(rows, pair_w_um),
         "rsh_per_um": rsh_per_um,
         "r_heads": r_short - rsh_per_um * RES_LENGTHS_UM[0],
         "c_res_per_um": c_res_per_um,
@@ -185,7 +260,7 @@ def facts_from(swing, rows, resistances, charges, crossings, limiter):
         "v_block": swing - crossings["block"],
         "v_accept": swing - crossings["accept"],
         "v_latch": swing - crossings["latch"],
-    } | limiter
+    } | limiter | stages
     check_supply(facts, swing)
     check(facts, swing)
     return facts
@@ -226,6 +301,30 @@ def check_supply(facts, swing, where=""):
         raise FactError(f"receiver fact {where}follower_i_per_um: the follower carries no current with its source "
                         f"at HS ({column[0]:.3g} A/um)")
 
+    # the stage models' tables: a low input pulls a NOR's output up and a high one pulls it down
+    step = positive_step(facts, "gate_step", where)
+    points = round(swing / step) + 1
+    for name, _, _ in STAGE_GATES:
+        grid = facts.get(f"{name}_i")
+        if not isinstance(grid, list) or len(grid) != points or not all(currents(row, points) for row in grid):
+            raise FactError(f"receiver fact {where}{name}_i is not {points} x {points} currents")
+        if not (grid[0][0] > 0 > grid[-1][-1]):
+            raise FactError(f"receiver fact {where}{name}_i: the gate does not pull its output up with its input "
+                            f"low and down with it high")
+    step = positive_step(facts, "pair_gate_step", where)
+    biases = facts.get("pair_gate_vds")
+    if not currents(biases, 2) or not 0 < biases[0] < biases[1]:
+        raise FactError(f"receiver fact {where}pair_gate_vds = {biases!r} is not two rising drain biases")
+    table = facts.get("pair_gate_i_per_um")
+    if not isinstance(table, dict) or sorted(table, key=float) != [f"{length:g}" for length in PAIR_LENGTHS_UM]:
+        raise FactError(f"receiver fact {where}pair_gate_i_per_um does not hold every pair length")
+    for length, columns in table.items():
+        if (not isinstance(columns, list) or len(columns) != 2
+                or not all(currents(column, len(columns[0])) and column[-1] > 0 for column in columns)
+                or len(columns[0]) < 3):
+            raise FactError(f"receiver fact {where}pair_gate_i_per_um at L = {length} um is not two columns of "
+                            f"currents that end positive")
+
 
 def positive_step(facts, name, where):
     step = facts.get(name)
@@ -263,7 +362,7 @@ def at_supply(facts_one, supply):
     return facts_one | facts_one["low"]
 
 
-def measure_at(corner, text, vdd, swing, folder):
+def measure_at(corner, config, text, vdd, swing, folder):
     log = spice.run(text, folder)
     names = [f"ir{k}" for k in range(len(RES_LENGTHS_UM))] + [f"q_res{k}" for k in range(len(RES_LENGTHS_UM))]
     names += [f"q_mim{k}" for k in range(len(MIM_SIDES_UM))]
@@ -276,7 +375,11 @@ def measure_at(corner, text, vdd, swing, folder):
     rows = spice.table(Path(folder) / "pair_iv.txt", 2 * len(PAIR_LENGTHS_UM))
     limiter = limiter_from(swing, spice.table(Path(folder) / "follower_iv.txt", 2), found["v_ref_at"],
                            found["i_bias_at"], found["q_follower"])
-    return facts_from(swing, rows, resistances, charges, crossings, limiter)
+    pair_w = config.receiver.pair_w_um
+    stages = gate_tables(spice.table(Path(folder) / "gates.txt", 2 * len(STAGE_GATES)), swing)
+    stages |= pair_gate_table(spice.table(Path(folder) / "pair_gate.txt", 4 * len(PAIR_LENGTHS_UM)), vdd, swing,
+                              pair_w)
+    return facts_from(swing, rows, resistances, charges, crossings, limiter, stages, pair_w)
 
 
 def measure(corner, config, folder, texts=None):
@@ -284,10 +387,9 @@ def measure(corner, config, folder, texts=None):
     texts (or of decks() when not given) in its own folder."""
     texts = decks(corner, config) if texts is None else texts
     (_, vdd, swing), (_, vdd_low, swing_low) = supplies(corner, config)
-    facts = measure_at(corner, texts["nominal"], vdd, swing, Path(folder) / "nominal")
-    low = measure_at(corner, texts["low"], vdd_low, swing_low, Path(folder) / "low")
-    facts["low"] = {name: low[name] for name in (*SUPPLY_SCALARS, "pair_vds_step", "pair_i_per_um",
-                                                  "follower_step", "follower_i_per_um")}
+    facts = measure_at(corner, config, texts["nominal"], vdd, swing, Path(folder) / "nominal")
+    low = measure_at(corner, config, texts["low"], vdd_low, swing_low, Path(folder) / "low")
+    facts["low"] = {name: low[name] for name in (*SUPPLY_SCALARS, *SUPPLY_TABLES)}
     check(facts, swing, swing_low)
     return facts
 

@@ -4,10 +4,13 @@ import dataclasses
 import math
 
 from .buffer import SizingError
+from .gate import gate_current
+from .latch import reset_input_capacitance, set_input_capacitance
 from .level_shift import load_resistance, mim_capacitance
 
 LENGTH_STEP_UM = 0.5
 MAX_RES_L_UM = 400.0
+PULL_UP_PROBE_V = 0.5  # below the top rail, where the accepting NOR's output resistance is read
 
 
 @dataclasses.dataclass(frozen=True)
@@ -42,14 +45,37 @@ def filter_resistance(res_l_um, receiver_facts_one):
     return load_resistance(res_l_um, receiver_facts_one)
 
 
-def filter_delay(r_f, c_f, vboot, v_latch):
-    """t_f: C_f charges through R_f from HS until the latch input crosses, vboot - v_latch above HS."""
-    if not 0 < v_latch < vboot:
-        raise SizingError(f"a latch threshold {v_latch:.3g} V below HB lies outside the swing")
-    return r_f * c_f * math.log(vboot / v_latch)
+def pull_up_resistance(receiver_facts_one, d_above_hs, vboot):
+    """The accepting NOR's output resistance near the top rail, with D settled at d_above_hs."""
+    current = gate_current(receiver_facts_one["accept_i"], receiver_facts_one["gate_step"], d_above_hs,
+                           vboot - PULL_UP_PROBE_V)
+    if not current > 0:
+        raise SizingError(f"the accepting NOR drives no current with D {d_above_hs:.3g} V above HS")
+    return PULL_UP_PROBE_V / current
 
 
-def size(config, receiver_facts):
+def filter_time_constant(r_f, r_up, c_f, c_input, c_body, wire):
+    """tau_f = (R_f + R_up) (C_f + C_in + C_body / 2 + wiring), C_in the latch input and C_body R_f's body."""
+    return (r_f + r_up) * (c_f + c_input + 0.5 * c_body + wire)
+
+
+def filter_delay(tau):
+    """t_f: the filter node reaches half swing after OK steps up, tau ln 2."""
+    return tau * math.log(2)
+
+
+def side_time_constants(config, filter_, latch_, facts_one, receiver_facts_one, r_up, wire):
+    """tau_f of the set side (into the latch's NOR2) and of the reset side (into its NOR3)."""
+    r_f = filter_resistance(filter_.res_l_um, receiver_facts_one)
+    c_f = filter_capacitance(filter_.cf_side_um, receiver_facts_one)
+    c_body = filter_.res_l_um * receiver_facts_one["c_res_per_um"]
+    return (filter_time_constant(r_f, r_up, c_f, set_input_capacitance(latch_, facts_one), c_body, wire),
+            filter_time_constant(r_f, r_up, c_f, reset_input_capacitance(latch_, facts_one), c_body, wire))
+
+
+def size(config, latch_, facts, receiver_facts):
+    """The shortest R_f whose t_f meets its least at every corner. The set side, the lighter, binds, and neither the
+    pull-up's resistance nor wiring is counted, because both only lengthen t_f."""
     sizes = config.receiver
     for name, one in receiver_facts.items():
         if threshold_gap(one) <= 0:
@@ -57,14 +83,14 @@ def size(config, receiver_facts):
     target = filter_delay_min(sizes.filter_margin, glitch_duration(config.vboot, sizes.slew))
     length = LENGTH_STEP_UM
     while length <= MAX_RES_L_UM:
-        if all(filter_delay(filter_resistance(length, one), filter_capacitance(sizes.cf_side_um, one), config.vboot,
-                            one["v_latch"]) >= target for one in receiver_facts.values()):
-            return Filter(sizes.cf_side_um, length, target)
+        trial = Filter(sizes.cf_side_um, length, target)
+        if all(filter_delay(side_time_constants(config, trial, latch_, facts[name], one, 0.0, 0.0)[0]) >= target
+               for name, one in receiver_facts.items()):
+            return trial
         length += LENGTH_STEP_UM
     raise SizingError(f"no filter resistor up to {MAX_RES_L_UM:g} um gives t_f of {target * 1e9:.3g} ns")
 
 
 def predict(config, filter_, receiver_facts_one):
-    r_f = filter_resistance(filter_.res_l_um, receiver_facts_one)
-    c_f = filter_capacitance(filter_.cf_side_um, receiver_facts_one)
-    return {"t_f": filter_delay(r_f, c_f, config.vboot, receiver_facts_one["v_latch"]), "r_f": r_f, "c_f": c_f}
+    return {"r_f": filter_resistance(filter_.res_l_um, receiver_facts_one),
+            "c_f": filter_capacitance(filter_.cf_side_um, receiver_facts_one)}

@@ -8,8 +8,10 @@ import numpy as np
 
 from ..facts.receiver import FOLLOWER_L_UM, at_supply
 from .buffer import SizingError
+from .gate import gate_current
 
-DRAIN_STEPS = 4000  # Euler steps over the level-shift transient
+STEP = 0.5e-12  # s, Euler step of D and OK
+WINDOW = 5e-9  # s, longest t_LS integrated
 LENGTH_STEPS = 200  # load lengths tried, from MIN_RES_L_UM up
 MIN_RES_L_UM = 2.0
 MAX_RES_L_UM = 400.0
@@ -78,10 +80,10 @@ def mim_capacitance(side_um, receiver_facts_one):
     return receiver_facts_one["c_mim_area"] * side_um ** 2 + receiver_facts_one["c_mim_perimeter"] * 4 * side_um
 
 
-def ground_capacitance(config, res_l_um, facts_one, receiver_facts_one):
+def ground_capacitance(config, res_l_um, facts_one, receiver_facts_one, wire=None):
     """C_g: the part of C_D tied to GND (pair drain, load body, wiring), which a ramp of HS drags."""
-    return (config.receiver.pair_w_um * facts_one["cd_n"] + res_l_um * receiver_facts_one["c_res_per_um"]
-            + config.receiver.wire_c)
+    wire = config.receiver.wire_c if wire is None else wire
+    return config.receiver.pair_w_um * facts_one["cd_n"] + res_l_um * receiver_facts_one["c_res_per_um"] + wire
 
 
 def floating_capacitance(config, follower_w_um, facts_one):
@@ -94,10 +96,18 @@ def floating_capacitance(config, follower_w_um, facts_one):
     return clamps + follower + block + accept
 
 
-def drain_capacitance(config, res_l_um, follower_w_um, facts_one, receiver_facts_one):
+def drain_capacitance(config, res_l_um, follower_w_um, facts_one, receiver_facts_one, wire=None):
     """C_D of one D node."""
-    return (ground_capacitance(config, res_l_um, facts_one, receiver_facts_one)
+    return (ground_capacitance(config, res_l_um, facts_one, receiver_facts_one, wire)
             + floating_capacitance(config, follower_w_um, facts_one))
+
+
+def accepting_capacitance(config, filter_res_l_um, facts_one, receiver_facts_one, wire=None):
+    """C at OK: the accepting NOR's own drains, the near half of R_f's body and wiring."""
+    sizes = config.receiver
+    wire = sizes.wire_c if wire is None else wire
+    return (2 * sizes.accept_wn_um * facts_one["cd_n"] + sizes.accept_wp_um * facts_one["cd_p"]
+            + 0.5 * filter_res_l_um * receiver_facts_one["c_res_per_um"] + wire)
 
 
 def time_constant_min(v_block, slew, margin):
@@ -106,7 +116,7 @@ def time_constant_min(v_block, slew, margin):
 
 
 def time_constant_max(hs_share, swing, v_sw):
-    """Largest R_L C_D: t_LS at HS = 0 stays inside its share of the mismatch budget."""
+    """Largest R_L C_D at one supply: t_LS at HS = 0 stays inside its share of the mismatch budget."""
     if swing <= v_sw:
         raise SizingError(f"a swing of {swing:.3g} V never reaches the switching depth {v_sw:.3g} V")
     return hs_share / math.log(swing / (swing - v_sw))
@@ -143,11 +153,11 @@ def reference_capacitor_side(follower_w_um, receiver_facts, limit):
                       f"with a {follower_w_um:g} um follower")
 
 
-def drain_current(receiver_facts_one, shifter_sizes, r_load, hs, top, drain, droop=0.0):
-    """Net current into D: the load and the follower from HB, less the pair to GND."""
+def drain_current(receiver_facts_one, shifter_sizes, r_load, hs, top, drain, droop=0.0, share=1.0):
+    """Net current into D: the load and the follower from HB, less the pair to GND at a share of its full drive."""
     pair_w, pair_l, follower_w = shifter_sizes
     return ((top - drain) / r_load + follower_w * follower_current(receiver_facts_one, drain - hs + droop)
-            - pair_w * pair_current(receiver_facts_one, pair_l, drain))
+            - share * pair_w * pair_current(receiver_facts_one, pair_l, drain))
 
 
 def settled_swing(receiver_facts_one, shifter_sizes, r_load, hs, vboot, droop=0.0):
@@ -165,15 +175,40 @@ def settled_swing(receiver_facts_one, shifter_sizes, r_load, hs, vboot, droop=0.
     return top - 0.5 * (low + high)
 
 
-def level_shift_delay(receiver_facts_one, shifter_sizes, r_load, c_drain, hs, vboot, depth):
-    """t_LS: time for D to fall from HB to depth below it, C_D dD/dt = net current into D."""
+def set_gate(vdd, rise, t):
+    """SET t after its edge starts, a linear ramp from 0 to VDD in rise."""
+    if rise <= 0:
+        return vdd
+    return vdd * min(max(t / rise, 0.0), 1.0)
+
+
+def pair_drive_share(receiver_facts_one, pair_l_um, vgs, vdd, vds):
+    """The pair's current at gate voltage vgs over its current at VDD, at the drain bias vds where a pulse starts."""
+    table = receiver_facts_one["pair_gate_i_per_um"].get(f"{pair_l_um:g}")
+    if table is None:
+        raise SizingError(f"no pair gate facts at L = {pair_l_um:g} um")
+    gates = np.arange(len(table[0])) * receiver_facts_one["pair_gate_step"]
+    biases = receiver_facts_one["pair_gate_vds"]
+    shares = [float(np.interp(vgs, gates, column)) / float(np.interp(vdd, gates, column)) for column in table]
+    return float(np.interp(vds, biases, shares))
+
+
+def level_shift_delay(receiver_facts_one, shifter_sizes, r_load, c_drain, hs, vboot, vdd, rise, c_ok, r_f):
+    """t_LS: SET at half to OK at half swing. C_D dD/dt is the load and follower less the pair, whose gate follows
+    SET's ramp, and C_OK dOK/dt is the accepting NOR's current at D less what R_f takes."""
+    pair_l = shifter_sizes[1]
     top = hs + vboot
-    step = 20 * r_load * c_drain / DRAIN_STEPS
-    drain = top
-    for n in range(DRAIN_STEPS):
-        if top - drain >= depth:
-            return n * step
-        drain += drain_current(receiver_facts_one, shifter_sizes, r_load, hs, top, drain) / c_drain * step
+    table, step = receiver_facts_one["accept_i"], receiver_facts_one["gate_step"]
+    drain, output, t = top, 0.0, 0.0
+    while t < WINDOW:
+        share = pair_drive_share(receiver_facts_one, pair_l, set_gate(vdd, rise, t), vdd, top)
+        into_drain = drain_current(receiver_facts_one, shifter_sizes, r_load, hs, top, drain, share=share)
+        into_output = gate_current(table, step, drain - hs, output) - output / r_f
+        drain += into_drain / c_drain * STEP
+        output += into_output / c_ok * STEP
+        t += STEP
+        if output >= 0.5 * vboot:
+            return t - 0.5 * rise
     return math.inf
 
 
@@ -244,9 +279,9 @@ def size(config, facts, receiver_facts, lengths):
                               f"{largest:.3g} V")
     if not lengths:
         raise SizingError("no pair lengths to choose from")
-    v_sw = switching_depth(receiver_facts)
     low = time_constant_min(blocking_depth(receiver_facts), sizes.slew, sizes.window_margin)
-    high = time_constant_max(sizes.hs_share, bounds["nominal"][0], v_sw)
+    high = min(time_constant_max(sizes.hs_share, bounds[supply][0], switching_depth(receiver_facts, supply))
+               for supply in SUPPLIES)
 
     follower_w, length, res_l, ref_side = limiter_fit(config, facts, receiver_facts, lengths, bounds, high)
     r_typ = load_resistance(res_l, receiver_facts[typical])
@@ -258,8 +293,8 @@ def size(config, facts, receiver_facts, lengths):
 
 
 def predict(config, shifter, facts_one, receiver_facts_one):
-    """t_LS, the settled swing and the swing with REF drooped at each supply and HS, REF's droop and bias current,
-    and the common-mode drop of the fastest ramp, at one corner."""
+    """The settled swing and the swing with REF drooped at each supply and HS, REF's droop and bias current, and the
+    common-mode drop of the fastest ramp, at one corner."""
     shifter_sizes = (shifter.pair_w_um, shifter.pair_l_um, shifter.follower_w_um)
     r_load = load_resistance(shifter.res_l_um, receiver_facts_one)
     c_drain = drain_capacitance(config, shifter.res_l_um, shifter.follower_w_um, facts_one, receiver_facts_one)
@@ -273,8 +308,6 @@ def predict(config, shifter, facts_one, receiver_facts_one):
         found[f"{prefix}ref_droop"] = droop
         found[f"{prefix}i_bias"] = seen["i_bias"]
         for hs in (0.0, vboot):
-            found[f"{prefix}t_ls_hs{hs:g}"] = level_shift_delay(seen, shifter_sizes, r_load, c_drain, hs, vboot,
-                                                                seen["v_accept"])
             found[f"{prefix}swing_hs{hs:g}"] = settled_swing(seen, shifter_sizes, r_load, hs, vboot)
             found[f"{prefix}swing_drooped_hs{hs:g}"] = settled_swing(seen, shifter_sizes, r_load, hs, vboot, droop)
     ramp = config.vboot / config.receiver.slew

@@ -4,8 +4,12 @@ a delay line of Tp that turns each edge into a SET or RST pulse."""
 import dataclasses
 import math
 
+from ..facts.logic import at_supply as logic_at_supply
+from ..facts.receiver import at_supply
+from . import receiver
 from .buffer import SizingError
-from .level_shift import drain_capacitance, ground_capacitance, load_resistance
+from .level_shift import SUPPLIES, drain_capacitance, ground_capacitance, load_resistance, supply_prefix, supply_swing
+from .receiver import supply_gate_drive
 
 TEST_PULSE = 20e-9  # s, the long HI pulse of the switching bench
 MAX_STAGES = 200
@@ -104,47 +108,70 @@ def set_width(count, logic_one):
     return line_delay(count, logic_one) + logic_one["set_fall"] - logic_one["set_rise"]
 
 
-def corner_terms(config, shifter, facts_one, receiver_facts_one, predicted_one):
-    """The receiver's figures at one corner that the pulse width must cover."""
-    r_load = load_resistance(shifter.res_l_um, receiver_facts_one)
-    c_drain = drain_capacitance(config, shifter.res_l_um, shifter.follower_w_um, facts_one, receiver_facts_one)
-    c_drag = ground_capacitance(config, shifter.res_l_um, facts_one, receiver_facts_one)
-    swings = [predicted_one[f"swing_hs{hs:g}"] for hs in (0.0, config.vboot)]
-    v_block, v_sw = receiver_facts_one["v_block"], receiver_facts_one["v_accept"]
+def point_name(name, supply):
+    """A corner at a supply, as the sizing names it."""
+    return name if supply == "nominal" else f"{name}, low supply"
+
+
+def corner_terms(config, parts, facts_one, receiver_facts_one, predicted_one, logic_one, vdd, supply):
+    """The receiver's figures at one corner and supply that the pulse width must cover: the slower of a set and a
+    reset, with the wiring allowance on every floating net and SET's edge as the edge gates give it."""
+    shifter = parts[0]
+    seen, vboot = at_supply(receiver_facts_one, supply), supply_swing(config, supply)
+    set_edge = max(logic_one["set_edge"], logic_one["rst_edge"])
+    sized = receiver.figures(config, parts, facts_one, receiver_facts_one, supply, vdd, set_edge, config.pulse.wiring)
+    r_load = load_resistance(shifter.res_l_um, seen)
+    # the recovery and the drag take D's own wiring, as the level shifter's sizing does; the allowance above covers
+    # the stage times that Tp must outlast
+    c_drain = drain_capacitance(config, shifter.res_l_um, shifter.follower_w_um, facts_one, seen, config.receiver.wire_c)
+    c_drag = ground_capacitance(config, shifter.res_l_um, facts_one, seen, config.receiver.wire_c)
+    prefix = supply_prefix(supply)
+    swings = [predicted_one[f"{prefix}swing_hs{hs:g}"] for hs in (0.0, vboot)]
+    v_block, v_sw = seen["v_block"], seen["v_accept"]
     slew = config.receiver.slew
     return {
-        "t_ls": max(predicted_one["t_ls_hs0"], predicted_one[f"t_ls_hs{config.vboot:g}"]),
-        "t_f": predicted_one["t_f"],
-        "t_latch": predicted_one["t_latch"],
-        "blank_rise": rising_blanking(slew, r_load, c_drag, v_block, config.vboot),
-        "blank_fall": falling_blanking(slew, r_load, c_drag, min(swings), v_sw, config.vboot),
+        "t_ls": max(sized["t_ls_hs0"], sized[f"t_ls_hs{vboot:g}"]),
+        "t_f": max(sized["t_f"], sized["t_f_reset"]),
+        "t_latch": max(sized["t_latch"], sized["t_latch_reset"]),
+        "blank_rise": rising_blanking(slew, r_load, c_drag, v_block, vboot),
+        "blank_fall": falling_blanking(slew, r_load, c_drag, min(swings), v_sw, vboot),
         "recovery": recovery_time(r_load, c_drain, max(swings), v_block),
     }
 
 
-def size(config, shifter, facts, receiver_facts, receiver_predicted, logic):
-    terms = {name: corner_terms(config, shifter, facts[name], receiver_facts[name], receiver_predicted[name])
-             for name in facts}
-    needed = {name: pulse_width_needed(config.pulse.margin, one["t_ls"], one["t_f"], one["t_latch"],
-                                       max(one["blank_rise"], one["blank_fall"])) for name, one in terms.items()}
-    count_pulse = pulse_stages(needed, logic)
-    count_hold = hold_stages(count_pulse, {name: one["recovery"] for name, one in terms.items()},
-                             config.pulse.recovery_margin, logic)
+def size(config, parts, facts, receiver_facts, receiver_predicted, logic):
+    """The pulse and hold lines over every corner at both supplies. facts and logic are {supply: {corner: facts}}."""
+    terms, lines = {}, {}
+    for corner in config.corners:
+        for supply in SUPPLIES:
+            point = point_name(corner.name, supply)
+            lines[point] = logic_at_supply(logic[corner.name], supply)
+            terms[point] = corner_terms(config, parts, facts[supply][corner.name], receiver_facts[corner.name],
+                                        receiver_predicted[corner.name], lines[point],
+                                        supply_gate_drive(config, corner, supply), supply)
+    needed = {point: pulse_width_needed(config.pulse.margin, one["t_ls"], one["t_f"], one["t_latch"],
+                                        max(one["blank_rise"], one["blank_fall"])) for point, one in terms.items()}
+    count_pulse = pulse_stages(needed, lines)
+    count_hold = hold_stages(count_pulse, {point: one["recovery"] for point, one in terms.items()},
+                             config.pulse.recovery_margin, lines)
 
-    # the 20 ns pulse must end after its set has recovered, and must not be stretched
+    # the 20 ns pulse must end after its set has recovered, with the pulse row's error to spare, and must not be
+    # stretched; a held width of up to the pulse itself stretches nothing
     room = TEST_PULSE - config.pulse_error_limit
-    for name in facts:
-        t_p, t_min = set_width(count_pulse, logic[name]), max(held_widths(count_hold, logic[name]))
-        if t_p + terms[name]["recovery"] > room:
-            raise SizingError(f"at {name} Tp {t_p * 1e9:.3g} ns and the recovery {terms[name]['recovery'] * 1e9:.3g} ns "
+    for point, one in terms.items():
+        t_p, t_min = set_width(count_pulse, lines[point]), max(held_widths(count_hold, lines[point]))
+        if t_p + one["recovery"] > room:
+            raise SizingError(f"at {point} Tp {t_p * 1e9:.3g} ns and the recovery {one['recovery'] * 1e9:.3g} ns "
                               f"pass {room * 1e9:.3g} ns")
-        if t_min > room or t_min > 0.5 / config.freq:
-            raise SizingError(f"at {name} T_min {t_min * 1e9:.3g} ns passes {room * 1e9:.3g} ns or half a period")
+        if t_min > TEST_PULSE or t_min > 0.5 / config.freq:
+            raise SizingError(f"at {point} T_min {t_min * 1e9:.3g} ns passes {TEST_PULSE * 1e9:.3g} ns or half a "
+                              "period")
     return PulseGenerator(count_pulse, count_hold, config.pulse.stage_cap_side_um), terms
 
 
 def predict(generator, terms_one, logic_one):
-    """Tp (SET's width), T_min (the held width of a short HI pulse), and the front end's delays at one corner."""
+    """Tp (SET's width), T_min (the held width of a short HI pulse), and the front end's delays at one corner and
+    supply."""
     t_p = line_delay(generator.pulse_stages, logic_one)
     high, low = held_widths(generator.hold_stages, logic_one)
     return {

@@ -55,9 +55,10 @@ ref_droop = "0.15 V"
 
 [pulse]
 stage_cap_side = "5 um"  # the line's MIM loads follow the cap corner, as C_f does
-# the receiver's stage model runs up to 28 % short of its bench (doc/lidar_pulse/receiver_predictions.md)
 margin = 2.0
 recovery_margin = 2.0
+# wiring that the layout will add to each floating net, in the stage times that Tp covers
+wiring = "5 fF"
 
 # ss hot with low passives: the weakest pair into the smallest R_L
 [[corner]]

@@ -43,7 +43,7 @@ specification stand on `signoff/pending`.
 | `make check-guard-NAME` | the guard-ring check on every GDS in `build/NAME/` |
 | `make check-voltages-NAME` | the device-voltage check (`python -m predriver.checks.device_voltages NAME [--jobs N] [--report]`): the receiver, receiver_slew and high_side benches at every corner on the schematic, every device's largest gate, drain-source and junction voltages against its SKY130 rating; prints its report, and `--report`, run outside CI, writes it to `doc/NAME/device_voltages.md` |
 | `make extract-NAME` | `signoff extract` of the HO buffer into `build/NAME/extracted/` |
-| `make predict-NAME` | extracts, then writes predictions beside simulations of the HO buffer, the receiver and the high side to `build/NAME/predictions.csv` and `doc/NAME/` |
+| `make predict-NAME` | extracts, then writes predictions beside simulations of the HO buffer, and of the receiver's and high side's stages and delays at both supplies, to `build/NAME/predictions.csv` and `doc/NAME/` |
 | `make signoff-NAME` | `signoff run signoff/NAME.toml`, whole |
 | `make unit` | the unit tests alone |
 | `make crossings CONFIG=NAME` | the high side's bench at the crossings of process, temperature, passives and supply, into `doc/NAME/crossings.md` (outside CI) |

@@ -19,7 +19,7 @@ The HO buffer is a chain of inverters built from g5v0d10v5 devices and powered f
 
 ### Device facts
 
-The facts are given per um of width and are measured once per corner.
+The facts are given per um of width and are measured once per corner, at the swing vboot and again at the low supply's swing (vboot_low), which the receiver's figures at that supply read.
 
 | fact | unit | quantity |
 |---|---|---|

@@ -104,21 +104,25 @@ samples at tt, and a 5 V/ns ramp during a pulse lowered it by about 20 mV. The c
 
 ## Sizing
 
-The functions are in predriver/sizing/level_shift.py, filter.py and latch.py, and the device facts in
-predriver/facts/receiver.py. The facts are measured once per corner, with the corner's res and cap sections
+The functions are in predriver/sizing/level_shift.py, filter.py, latch.py and receiver.py, and the device facts
+in predriver/facts/receiver.py. The facts are measured once per corner, with the corner's res and cap sections
 swapped into the kit's process section, at the nominal supply (VDD 1.8 V, HB - HS 5 V) and again at the low
 supply (VDD 1.62 V, HB - HS 4.5 V): the pair's drain current per um at VDD gate drive for lengths from 0.5 to
-2 um and Vds from 0 to 10.5 V (body current included), the follower's current per um with its gate on the
-limiter's REF and its source swept from HS to HB, REF itself, the diodes' bias current, the follower's gate
-charge as its source steps from HB to 0.4 V over HS, res_high_po resistance per um and of its heads, its body
-capacitance per um, cap_mim_m3_1 capacitance per area and perimeter, and the three gate thresholds.
+2 um and Vds from 0 to 10.5 V (body current included), measured at the pair's own width because a 4 um device
+carries about 6 % more per um than a 10 um one; the pair's current over its gate at Vds = vboot and 2 vboot;
+the follower's current per um with its gate on the limiter's REF and its source swept from HS to HB, REF itself,
+the diodes' bias current, the follower's gate charge as its source steps from HB to 0.4 V over HS, res_high_po
+resistance per um and of its heads, its body capacitance per um, cap_mim_m3_1 capacitance per area and
+perimeter, the three gate thresholds, and the DC output current of the accepting NOR and of the latch's gates
+over a 0.25 V grid of input and output voltage. The facts are cached under a digest of the decks, the model files
+they read and ngspice, so a changed size, supply, corner or model file measures anew.
 
     V_sw(supply) = max over corners of the accepting depth              (2.24 V at 5 V, 2.07 V at 4.5 V)
     dV_min(supply) = swing_margin * V_sw(supply)                         (1.4, so 3.13 and 2.90 V)
     dV_max(supply) = vboot(supply) - clamp_margin                        (0.3 V, so 4.70 and 4.20 V)
     C_D = C_g + clamps + follower source + blocking and accepting gate inputs
     C_g = W_pair * cd_n + l_R * c_res + wire_c                          (tied to GND)
-    R_L C_D <= hs_share / ln(dV_min / (dV_min - V_sw))                  (1 ns, so 0.80 ns)
+    R_L C_D <= hs_share / ln(dV_min / (dV_min - V_sw)) at each supply   (1 ns, so 0.80 ns)
     R_L C_g >= window_margin * V_b / SR                                 (1.5, 5 V/ns, so 0.42 ns)
     0 = (HB - D) / R_L + W_F I_F(D - HS + droop) - W_pair I_pair(D)     (settled D)
     droop = W_F q_F / C_REF <= ref_droop                                (0.15 V)
@@ -129,13 +133,38 @@ narrowest of a list of widths, and the pair's length the longest of the measured
 swing HB - D stays at or above dV_min and the swing with REF drooped stays at or below dV_max at every corner,
 at both supplies and at HS = 0 and vboot. The settled D solves the load line of the load, the follower and the
 pair, and a miss of either bound stops the sizing with the corner, supply and HS that missed. C_REF is the
-smallest square MIM that keeps REF's droop under its limit. t_LS is the time for D to fall to the accepting
-depth, from an Euler integration of C_D dD/dt with the same three currents, at both HS values.
+smallest square MIM that keeps REF's droop under its limit.
 
-    t_f = R_f C_f ln(vboot / v_latch) >= filter_margin * vboot / SR (1.5 ns at every corner)
+    t_f = (R_f + R_up) (C_f + C_in + C_body / 2 + wiring) ln 2 >= filter_margin * vboot / SR
 
-C_f is a 5 um square MIM capacitor, and R_f is the shortest res_high_po that meets t_f at every corner.
-The latch delay is predicted as two gate step responses from the buffer's device facts.
+C_f is a 5 um square MIM capacitor, and R_f is the shortest res_high_po for which the set side's t_f, with no
+pull-up resistance R_up and no wiring, meets 1.5 ns at every corner. C_in is the latch input that the side
+drives (the NOR2 on S, the NOR3 on R), and C_body the body of R_f.
+
+### Stage models
+
+The stage models give what the receiver's stage bench measures, between half-swing crossings:
+
+| figure | from | to | model |
+|---|---|---|---|
+| t_LS | SET | the accepting NOR's output OK | D and OK integrated together |
+| t_f | OK | the filter node S (R on the reset side) | the RC of the filter to half swing |
+| t_latch | S (R) | Q | QB and Q integrated together (Q alone for a reset) |
+
+t_LS integrates C_D dD/dt, the load and the follower less the pair, together with C_OK dOK/dt, the accepting
+NOR's current at (D, OK) from its table less what R_f takes. The pair's current follows SET's ramp through its
+gate table, so a slow SET edge counts. At HS = 5 V the pair starts at Vds = 10 V, where its body current makes D
+fall about three times as fast as at HS = 0. t_f counts the accepting NOR's pull-up at the settled D in series
+with R_f, the latch input, half of R_f's body and the wiring. t_latch integrates QB through the NOR2 driven by
+the exponential on S, and Q through the NOR3 driven by QB, from the gates' tables. The NOR3's two inner nodes
+hang below Q on conducting pfets and rise with it, so they count whole while Q rises. An inner node between two
+conducting pfets moves half as far as the output, so the NOR2's inner node counts half while QB falls, and the
+NOR3's inner node next to Q counts half while Q falls. The HO buffer behind the latch takes Q's edge, as the
+10-90 % edge of a ramp with Q's slope at half swing.
+
+Two sets of figures are kept. The predictions of the schematic (sizing.json, receiver_predicted) have no wiring
+and SET on the receiver bench's 0.2 ns ramp. The figures that the pulse width covers (predriver/sizing/pulse.py)
+have the [pulse] wiring allowance on every floating net and SET's edge from the edge gates.
 
 | quantity | lidar_pulse |
 |---|---|
@@ -145,12 +174,13 @@ The latch delay is predicted as two gate step responses from the buffer's device
 | diodes, bias | 2 / 0.5 um each, three pfets 0.42 / 20 um in series |
 | C_REF | MIM 10 x 10 um, REF's droop 0.06 to 0.08 V |
 | REF - HS | 1.39 V (ff_125) to 2.11 V (ss_m40) at the nominal supply |
-| R_f, C_f | res_high_po 0.35 x 58 um (59 kOhm), MIM 5 x 5 um (53 fF) at tt_27 |
+| R_f, C_f | res_high_po 0.35 x 50 um (50.7 kOhm), MIM 5 x 5 um (53 fF) at tt_27 |
 | R_L C_D, R_L C_g at tt_27 | 0.64 ns, 0.09 ns |
-| HB - D predicted, settled to drooped | 3.97 to 4.64 V (nominal supply), 3.12 to 4.08 V (low supply) |
+| HB - D predicted, settled to drooped | 3.96 to 4.65 V (nominal supply), 3.13 to 4.09 V (low supply) |
 
 tests/test_sizing_receiver.py finds by bisection on the committed facts how far the pair can be narrowed before
-it no longer swings dV_min: 2.82 um, set by ss_125_low at the low supply.
+it no longer swings dV_min: 2.89 um, set by ss_125_low at the low supply (the pair facts are now measured
+at its own width).
 
 ### The R_L C window
 
@@ -169,22 +199,23 @@ would make the filter carry the row, but it weakens the design, so it is not don
 
 benches/receiver.sp drives a set pulse at 10 ns and a reset pulse half a period later, each 8 ns wide with
 0.2 ns edges, and holds RST high through the operating point, because the latch has no power-up reset in a
-bench that starts with HB - HS applied. It prints delay_on_ns, delay_off_ns, rise_ns and fall_ns, and the
-stage times t_accept_ns, t_filter_ns and t_latch_ns. benches/receiver_slew.sp ramps HS at {slew} V/ns with HO
+bench that starts with HB - HS applied. It prints delay_on_ns, delay_off_ns, rise_ns and fall_ns.
+benches/receiver_stages.sp, the tool's own, adds the stage times t_accept_ns, t_filter_ns and t_latch_ns of
+the set path and the same three of the reset path (t_accept_reset_ns and so on). benches/receiver_slew.sp ramps HS at {slew} V/ns with HO
 held high and held low, and starts a rising ramp 0.5 ns into a set pulse and a falling ramp 0.5 ns into a
 reset pulse. It prints false_toggles and ho_glitch_v. Every measure prints a failing figure when its edge never
 comes.
 
-| row | figure | limit | worst on the schematic (signoff run) |
+| row | figure | limit | worst on the schematic (signoff sim, --schematic) |
 |---|---|---|---|
-| receiver_delay_on | receiver.delay_on_ns | 8 ns | 6.38 ns at ss_125, HS = 0 V |
-| receiver_delay_off | receiver.delay_off_ns | 8 ns | 7.06 ns at ss_125, HS = 0 V |
-| receiver_rise | receiver.rise_ns | 4 ns | 2.60 ns at ss_125_low, HS = 0 V |
-| receiver_fall | receiver.fall_ns | 4 ns | 2.66 ns at ss_125, HS = 0 V |
+| receiver_delay_on | receiver.delay_on_ns | 8 ns | 6.18 ns at ss_125_low_supply, HS = 0 V |
+| receiver_delay_off | receiver.delay_off_ns | 8 ns | 6.73 ns at ss_125_low_supply, HS = 0 V |
+| receiver_rise | receiver.rise_ns | 4 ns | 2.81 ns at ss_125_low_supply, HS = 0 V |
+| receiver_fall | receiver.fall_ns | 4 ns | 2.79 ns at ss_125_low_supply, HS = 0 V |
 | receiver_slew_immunity | receiver_slew.false_toggles | 0 | 0 at every corner |
 
 The 8 ns delay share leaves 7 ns of the block's 15 ns for the input stage and the pulse generator. The rows run
-at the eight corners (the locked seven and the project's ss_125_low) and at HS = 0 and 5 V. The receiver has no
+at the nine corners (the locked seven, the project's ss_125_low and ss_125_low_supply) and at HS = 0 and 5 V. The receiver has no
 layout yet, so signoff judges the schematic in each row's item ROW/schematic, and the main items stand on
 signoff/pending under the locked row lidar_pulse:spec:receiver_* until the receiver is laid out.
 
@@ -195,10 +226,11 @@ gate, drain and junction voltages against the kit's ratings. It runs in `make te
 ## Predictions
 
 doc/lidar_pulse/receiver_predictions.md sets each predicted figure beside the tool's own schematic run
-(`make predict-lidar_pulse`). The delays come within 25 % and the edges within 5 %. t_LS at HS = 5 V and t_latch
-are predicted 4 to 5 times too short: the bench's t_accept includes the accepting NOR's own delay, which the prediction leaves out, and the
-latch model takes a step input where the latch sees the slow R_f C_f ramp. Both are listed as weaknesses of
-the model.
+(`make predict-lidar_pulse`) at every corner, both supplies and both HS values. In that run every stage time
+comes within 8 % (t_LS 6.1 %, t_f 6.5 % and 7.9 % on the reset side, t_latch 5.7 % and 5.2 %), the delays
+within 3 % and the edges within 5 %. The models err short on t_f, by 3 to 8 %, which the wiring allowance
+in the pulse sizing covers. Before the stage models, t_LS at HS = 5 V was predicted up to 76 % short and t_latch
+up to 80 % short.
 
 ## Planted fault
 

@@ -10,4 +10,4 @@ These files serve tests/test_high_side_bench.py. The stand-ins are included in p
 | cut_high_side.spice | a subcircuit line with three of its six ports |
 | not_spice.spice | a file that is not SPICE |
 
-The stand-ins place their edges from the drive's timeline in benches/high_side_drive.sp. HI crosses vdd/2 at 18.1 ns, 18.1 ns plus half a period and 86.1 ns, and high_side.sp reads HO - HS at 154.5, 185.5, 216.5 and 247.5 ns. An edge placed past the end of the run never comes. A change to the timeline must be copied here.
+The stand-ins and hold_gate.sp place their edges and windows from the drive's timeline in benches/high_side_drive.sp. HI crosses vdd/2 at 22.1 ns, 22.1 ns plus half a period and 94.1 ns, the short pulses start at 136, 176, 216 and 256 ns, and high_side.sp reads HO - HS at 175.5, 215.5, 255.5 and 295.5 ns. high_side.sp runs to 296 ns and high_side_stages.sp to 176 ns, and an edge placed past the end of the run never comes. A change to the timeline must be copied here.
