@@ -219,23 +219,52 @@ medium where a figure or budget would be missed, and low for the way of working.
        1 ns pulse after it is swallowed.
      - medium
      - None yet. Lines of inv_1 into a res_high_po and a MIM capacitor (5 to 100 kOhm) and inv_1 into MOS
-       capacitors were run at the 16 points of the sizing (one six-stage chain each, outside CI). Their spread
-       stayed at 1.7 to 2.2, because the paired passive corners alone spread an RC by about 1.65, and none gave a
-       T_min under 17 ns. A delay element that tracks the receiver's own RC and stages, or a pulse that the
-       receiver ends, is left for later.
+       capacitors were run at the 16 points of the sizing, one six-stage chain each, from scratch decks outside the
+       project that were not kept. Their spread stayed at 1.7 to 2.2, because the paired passive corners alone
+       spread an RC by about 1.65, and none gave a T_min under 17 ns. A delay element that tracks the receiver's
+       own RC and stages, or a pulse that the receiver ends, is left for later.
      - ``make crossings CONFIG=lidar_pulse`` (doc/lidar_pulse/crossings.md). Open: ``unbuilt:study:crossings``.
    * - H5
      - With the sizing at the low supply, T_min reaches 19.4 ns at ss_125_low_supply. The sizing's bound of 17 ns on
        T_min, the 20 ns pulse less the 3 ns error, then stops the build, although a held width up to the pulse
-       itself stretches nothing. The high_side bench left 15.5 ns between short pulses, and its first rise came
-       17 ns after the first fall, so the rise was held back and high_side_delay_on came out 1.0 ns longer than
-       predicted at ss_125 at the low supply.
+       itself stretches nothing. The high_side bench left 31 ns between short pulses (room for held widths of
+       15.5 ns) and its first rise came 17 ns after the first fall. On that timeline the current cells at
+       ss_125_low_supply, HS = 0, swallow the 1 ns and 3 ns pulses while high_side_short_pulse_state still passes
+       (0.019 V), and high_side_delay_on reads 9.26 ns against 6.54 ns predicted (run of the review).
      - medium
      - T_min's bound is the 20 ns test pulse and half a period, while Tp plus the recovery keeps the 17 ns. The
        high-side drive puts every edge at least 20 ns after the one before and the short pulses 40 ns apart, in a
-       296 ns run. The locked switching bench must leave the same room within its 250 ns.
+       296 ns run (5.1 s of one core at ss_125_low_supply). The locked switching bench can't leave the same room
+       within the plan's 250 ns: with short pulses two held widths apart it needs about 10 T_min + 80 ns, 274 ns at
+       19.4 ns, and only T_min up to about 17 ns fits. Either its run grows past the plan's budget or the lines'
+       spread shrinks (H4); this is left to the switching bench.
      - ``tests/test_sizing_pulse.py`` (each bound just under and just past). ``tests/test_high_side_bench.py``.
-       The high-side rows at ss_125_low_supply. Open for the block: ``lidar_pulse:spec:ho_short_pulse_state``.
+       The high-side rows at ss_125_low_supply. Open: ``lidar_pulse:spec:ho_short_pulse_state``, whose reason
+       names the conflict.
+   * - M2
+     - Behind the edge gates, t_LS at HS = 5 V is predicted 17 to 21 % short (ff_125, ff_m40, tt_27 and ss_125 at
+       the low supply; 0.101 against 0.123 ns at ff_m40), and 10 % short at HS = 0. The logic facts time SET's edge
+       with the pair's drain held at a DC source, so they miss the load of D's fall through the pair's gate-drain
+       capacitance: in the high side at ff_125, HS = 5 V, SET's edge is 146 ps against the fact's 110 ps, with a
+       long tail. On the receiver bench's ideal ramp the same model is within 6.1 %.
+     - medium
+     - Not mended. Tp takes t_LS at HS = 0, so the shortfall is 0.04 to 0.06 ns of 3 to 5 ns of stage time, and
+       the high side's delays are predicted within 4.3 %. The edge facts should be measured with the pair's drain on
+       its load and D's capacitance, at both drain biases.
+     - ``tests/test_sizing_pulse.py`` lists the shortfall as a miss (a probe of t_LS inside the high side at ff_m40,
+       HS = 5 V).
+   * - M3
+     - Two wiring figures stand for the same floating nets: the stage times that Tp covers take 5 fF on each net
+       ([pulse] wiring), the level shifter's window, the recovery and the blanking take D's own 2 fF (wire_c). With
+       5 fF on D, R_L C_D is 0.820 ns at ss_125 against the window's top of 0.798 ns, though the HS share that the
+       top protects still holds (0.48 ns against 1 ns). The hd lines carry no wiring in the sizing, and at
+       ss_125_low_supply T_min is 19.4 ns under its 20 ns bound, a room of about 2 to 2.6 fF on each line node at
+       0.29 ns per fF per node.
+     - low
+     - None yet. The 5 fF is room for the layout's wiring and for the stage models, which run up to 8 % short on
+       t_f; D's own 2 fF is the figure the level shifter's layout is to be held to. The lines' wiring goes into the
+       sizing once the input stage and pulse generator are laid out.
+     - Open: ``unbuilt:cell:level_shifter``, ``unbuilt:cell:pulse_generator``, whose reasons name the figures.
    * - M1
      - The pair's facts were measured at W = 10 um and taken per um for the 4 um pair, which carries about 6 % more
        per um (98.5 against 93.9 uA/um at tt_27, VGS 1.8 V, VDS 5 V, L = 0.6 um), so t_LS at HS = 0 came out up to

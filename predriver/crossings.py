@@ -51,10 +51,11 @@ def report(config, results):
              f"# high_side_{config.name} at the crossings",
              "",
              f"The bench benches/{config.name}/high_side.sp runs on the schematic at the crossings of the ranges, each "
-             "at nominal supply and at low supply (VDD 1.62 V, HB - HS and VCC 4.5 V). Of these, only ss at 125 C "
-             "with high passives at low supply is a corner of the specification's run (the project's "
-             "ss_125_low_supply). The sizing takes the low supply at every corner of the configuration, for the "
-             "level shifter's swing and for the pulse and hold lines. The limits are the block's "
+             "at nominal supply and at low supply (VDD 1.62 V, HB - HS and VCC 4.5 V). At the nominal supply "
+             "ff_125_low, ss_125_high and ss_125_low are the corners ff_125, ss_125 and ss_125_low of the "
+             "specification's run, and ss_125_high at the low supply is its ss_125_low_supply. The sizing takes the "
+             "low supply at every corner of the configuration, for the level shifter's swing and for the pulse and "
+             "hold lines. The limits are the block's "
              f"rows: delays {bounds['delay_on_ns']:g} ns, edges {bounds['rise_ns']:g} ns, pulse error "
              f"{bounds['pulse_error_ns']:g} ns, HO after the short pulses {bounds['after_short_v']:g} V.",
              "",
@@ -68,7 +69,11 @@ def report(config, results):
                      f"{figures['after_short_v']:.3g} | {', '.join(missed) or 'none'} |")
     failed = [f"{corner} at {supply} supply, HS {hs:g} V" for corner, supply, hs, figures in results
               if misses(figures, bounds)]
-    lines += ["", "Runs that miss a limit: " + ("; ".join(failed) if failed else "none") + ".", ""]
+    lines += ["", "Runs that miss a limit: " + ("; ".join(failed) if failed else "none") + "."]
+    if failed:
+        lines += ["", "Each miss stands on signoff/pending under unbuilt:study:crossings, and doc/high_side.md (section "
+                      "Crossings) gives its cause."]
+    lines.append("")
     return "\n".join(lines)
 
 

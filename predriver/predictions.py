@@ -252,11 +252,12 @@ def high_side_report(config, table, rows_, room, ratios):
         f"{generator['hold_stages']}, each stage an inv_1 into a {generator['cap_side_um']:g} um square cap_mim_m3_1. "
         f"Tp must be at least {config.pulse.margin:g} times t_LS + t_f + t_latch and cover the blanking of either ramp "
         f"direction plus a fresh t_f + t_latch. T_min must exceed Tp by {config.pulse.recovery_margin:g} times the D "
-        f"node's recovery, and neither Tp plus the recovery nor T_min may pass {room * 1e9:g} ns.",
+        f"node's recovery. Tp plus the recovery may not pass {room * 1e9:g} ns, nor T_min the 20 ns test pulse or half "
+        "a period.",
         "",
         "The sizing figures below are predictions at each corner's facts (predriver.sizing.pulse), at the nominal supply "
         f"and at the low one (VDD {config.vdd_low:g} V, HB - HS {config.vboot_low:g} V). The receiver's stage times "
-        f"are the slower of a set and a reset, with {config.receiver.wire_c * 1e15:g} fF of wiring on every floating "
+        f"are the slower of a set and a reset, with {config.pulse.wiring * 1e15:g} fF of room on every floating "
         "net and SET's edge from the edge gates. Tp is SET's width and T_min the held width of a short HI pulse. "
         "Blanking is computed with the part of C_D tied to GND, the only part that an HS ramp drags. The last column "
         "is Tp from the high side's stage bench over t_accept + t_filter + t_latch from the receiver's stage bench, "

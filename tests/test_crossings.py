@@ -49,7 +49,8 @@ def test_report_names_every_run_that_misses():
     results = [("ss_m40_high", "nominal", 0.0, MET), ("ff_125_low", "low", 5.0, MET | {"delay_off_ns": 15.2})]
     text = crossings.report(LIDAR, results)
     assert "| ff_125_low | low | 5 |" in text and "delay_off_ns |" in text
-    assert text.rstrip().endswith("Runs that miss a limit: ff_125_low at low supply, HS 5 V.")
+    assert "Runs that miss a limit: ff_125_low at low supply, HS 5 V." in text
+    assert text.rstrip().endswith("doc/high_side.md (section Crossings) gives its cause.")
     assert crossings.report(LIDAR, results[:1]).rstrip().endswith("Runs that miss a limit: none.")
 
 

@@ -638,3 +638,29 @@ def test_hold_stages_hold_a_low_level_as_long_as_a_high_one(rise, fall):
     # 5 stages give 2.1 ns for one input edge and 1.9 ns for the other, 7 stages 2.9 and 2.7 ns
     logic = {"a": {"stage_rise": rise, "stage_fall": fall}}
     assert pulse.hold_stages(2, {"a": 0.6e-9}, 2.0, logic) == 7
+
+
+# t_LS behind the edge gates
+
+@pytest.mark.spice
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="the logic facts time SET's edge with the pair's drain held at a DC source, so the edge "
+                          "lacks the load of D's fall through the pair's gate-drain capacitance; at HS = 5 V the "
+                          "design's SET is slower, with a long tail, and t_LS behind the edge gates comes out about "
+                          "20 % short (design review M2)")
+def test_t_ls_behind_the_edge_gates_is_predicted_within_15_percent_at_hs_5(tmp_path):
+    from predriver import netlist, simulate
+
+    corner = next(one for one in LIDAR.corners if one.name == "ff_m40")
+    lines = logic_facts.at_supply(LOGIC["ff_m40"], "nominal")
+    edge = max(lines["set_edge"], lines["rst_edge"])
+    predicted = receiver.figures(LIDAR, PARTS, FACTS["ff_m40"], RECEIVED["ff_m40"], "nominal", corner.vdd, edge,
+                                 0.0)["t_ls_hs5"]
+    cells = simulate.joined_netlist(paths.Outputs("lidar_pulse"), tmp_path / "cells.spice", simulate.HIGH_SIDE_PARTS)
+    bench = tmp_path / "probe.sp"
+    bench.write_text("* set-path probe of high_side_lidar_pulse\nXDUT HI HO VDD HB HS 0 high_side_lidar_pulse\n"
+                     ".include tests/cases/high_side/set_path_probe.sp\n.end\n")
+    found = simulate.run_bench(bench, cells, corner, simulate.bench_params(LIDAR, corner, 5.0), tmp_path / "run",
+                               ("t_ls_ns",))
+    assert found["t_ls_ns"] < 50, "the probe found no set"
+    assert predicted * 1e9 == pytest.approx(found["t_ls_ns"], rel=0.15, abs=0)

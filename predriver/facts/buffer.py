@@ -6,7 +6,7 @@ import numpy as np
 
 from .. import spice
 from . import cache as store
-from .cache import cached, table
+from .cache import cached, checked_table
 
 FOLDER = "buffer"
 W_UM = 10.0  # measured device width
@@ -119,11 +119,7 @@ def measure(corner, swing, l_um, folder, texts=None):
 
 def read(path):
     """Facts of one corner from its cached JSON file."""
-    facts = table(path, DeviceError, "device facts")
-    try:
-        check(facts)
-    except DeviceError as error:
-        raise DeviceError(f"{path}: {error}") from None
+    facts = checked_table(path, DeviceError, "device facts", check)
     return {name: float(facts[name]) for name in FACTS}
 
 

@@ -30,6 +30,16 @@ def table(path, error, what):
     return facts
 
 
+def checked_table(path, error, what, check):
+    """A cached table that check() accepts; its complaint is raised again with the file's name."""
+    facts = table(path, error, what)
+    try:
+        check(facts)
+    except error as complaint:
+        raise error(f"{path}: {complaint}") from None
+    return facts
+
+
 def words(text):
     return [word.strip("\"'") for word in text.split()]
 

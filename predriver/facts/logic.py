@@ -6,7 +6,7 @@ from pathlib import Path
 from .. import paths, spice
 from . import cache as store
 from . import receiver
-from .cache import cached, table
+from .cache import cached, checked_table
 
 FOLDER = "logic"
 STAGE = "sky130_fd_sc_hd__inv_1"
@@ -130,11 +130,7 @@ def measure(corner, config, folder, texts):
 
 
 def read(path):
-    facts = table(path, FactError, "logic facts")
-    try:
-        check(facts)
-    except FactError as error:
-        raise FactError(f"{path}: {error}") from None
+    facts = checked_table(path, FactError, "logic facts", check)
     return {name: float(facts[name]) for name in FACTS} | {"low": {name: float(facts["low"][name]) for name in FACTS}}
 
 

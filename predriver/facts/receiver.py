@@ -7,7 +7,7 @@ import numpy as np
 
 from .. import spice
 from . import cache as store
-from .cache import cached, table
+from .cache import cached, checked_table
 
 FOLDER = "receiver"
 W_UM = 10.0
@@ -395,12 +395,7 @@ def measure(corner, config, folder, texts=None):
 
 
 def read(path, swing, low_swing):
-    facts = table(path, FactError, "receiver facts")
-    try:
-        check(facts, swing, low_swing)
-    except FactError as error:
-        raise FactError(f"{path}: {error}") from None
-    return facts
+    return checked_table(path, FactError, "receiver facts", lambda facts: check(facts, swing, low_swing))
 
 
 def path(corner, config, cache):

@@ -57,7 +57,8 @@ ref_droop = "0.15 V"
 stage_cap_side = "5 um"  # the line's MIM loads follow the cap corner, as C_f does
 margin = 2.0
 recovery_margin = 2.0
-# wiring that the layout will add to each floating net, in the stage times that Tp covers
+# room on each floating net in the stage times that Tp covers, for the layout's wiring and the stage
+# models, which run up to 8 % short on t_f (doc/lidar_pulse/receiver_predictions.md)
 wiring = "5 fF"
 
 # ss hot with low passives: the weakest pair into the smallest R_L

@@ -40,8 +40,9 @@ facts are measured per corner at the nominal supply and again at the low one (VD
 for each output edge (in a chain of six stages), the hold gate's and edge gates' delays with the loads they have
 in the design, and the 10-90 % edges of SET and RST at the level-shift pair's gate, the pair at its sized length.
 The receiver's terms come from its stage models (doc/receiver.md) at the same corner and supply, with SET's
-edge from these facts and 5 fF of wiring on every floating net ([pulse] wiring), the room the layout will take.
-Each term is the slower of a set and a reset.
+edge from these facts and 5 fF on every floating net ([pulse] wiring), room for the layout's wiring and for the
+models, which run up to 8 % short on t_f. Each term is the slower of a set and a reset. The recovery and the
+blanking take D's own wiring of 2 fF (wire_c), as the level shifter's sizing does (design review M3).
 
     Tp >= margin * (t_LS + t_f + t_latch)                           (margin 2, each term at the same point)
     Tp >= t_LS + t_f + B + t_f + t_latch     where B > 0             (a ramp that starts as the filter completes)
@@ -65,8 +66,9 @@ the receiver's stage times spread by about 1.6, so the fast points bind. ff_125 
 stage times is 2.13 there (16 stages would give 1.89), and T_min exceeds Tp plus twice the recovery by only
 0.26 ns. T_min then reaches 19.4 ns at ss_125 at the low supply, and 15.8 ns at its nominal supply. Lines of
 inv_1 into a res_high_po and a MIM capacitor, and inv_1 into MOS capacitors, were tried at every corner and
-both supplies outside CI (one ngspice run of a six-stage chain per point). None cut the spread enough to bring
-T_min under 17 ns, because the paired passive corners alone spread an RC by about 1.65. The report
+both supplies, one ngspice run of a six-stage chain per point from scratch decks that the project does not
+keep. None cut the spread enough to bring T_min under 17 ns, because the paired passive corners alone spread an
+RC by about 1.65. The report
 doc/lidar_pulse/high_side_predictions.md gives every point, and beside Tp its ratio to the stage times that the
 stage benches simulate.
 
@@ -98,9 +100,11 @@ outside 10 to 16.7 MHz does not fit the timeline and stops the run. benches/high
 drive and gives SET's width (tp_ns) and the held width of the 1 ns pulse (t_min_ns) for the predictions.
 
 The timeline was 31 ns between short pulses, room for held widths of up to 15.5 ns, and the rise came 17 ns
-after the first fall. With the sizing at the low supply T_min reaches 19.4 ns, and the first rise was then held
-back by about 1 ns at ss_125 at the low supply, where high_side_delay_on came out 1.0 ns longer than its
-prediction.
+after the first fall. With the sizing at the low supply T_min reaches 19.4 ns. On the old timeline the first rise
+is then held back at ss_125_low_supply, where high_side_delay_on reads 9.26 ns against 6.54 ns predicted, and the
+1 ns and 3 ns pulses are swallowed while the short-pulse row still passes (0.019 V). The locked switching bench
+will need the same room, which its plan of 250 ns can't hold (design review H5). The run takes 5.1 s of one core
+at ss_125_low_supply.
 
 ## Results
 

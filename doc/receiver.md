@@ -162,6 +162,11 @@ conducting pfets moves half as far as the output, so the NOR2's inner node count
 NOR3's inner node next to Q counts half while Q falls. The HO buffer behind the latch takes Q's edge, as the
 10-90 % edge of a ramp with Q's slope at half swing.
 
+SET's edge in the design comes from the logic facts, which time it with the pair's drain held at a DC source.
+Behind the edge gates the pair's gate-drain capacitance loads SET while D falls, so SET is slower and has a long
+tail, and t_LS at HS = 5 V comes out about 20 % short there (design review M2). On the receiver bench's linear
+ramp the model holds within 6.1 %.
+
 Two sets of figures are kept. The predictions of the schematic (sizing.json, receiver_predicted) have no wiring
 and SET on the receiver bench's 0.2 ns ramp. The figures that the pulse width covers (predriver/sizing/pulse.py)
 have the [pulse] wiring allowance on every floating net and SET's edge from the edge gates.
