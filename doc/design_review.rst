@@ -53,8 +53,9 @@ medium where a figure or budget would be missed, and low for the way of working.
      - high
      - Tp meets its margin over t_LS + t_f + t_latch at every corner. An input stage swallows or stretches
        short pulses, so set and reset always come as a pair.
-     - ``predriver/sizing/pulse.py`` sizes Tp at all eight corners, each term at its own corner (least ratio
-       2.19 at ff_m40 against a margin of 2), and the hold gate stretches a short HI pulse to T_min
+     - ``predriver/sizing/pulse.py`` sizes Tp at all eight corners and both supplies, each term at its own point
+       (least ratio 2.13 at ff_125 against a margin of 2, and 2.21 against the simulated stage times,
+       doc/lidar_pulse/high_side_predictions.md), and the hold gate stretches a short HI pulse to T_min
        (doc/high_side.md). The high_side bench's pulses of 1, 2, 3 and 5 ns run at every corner and both HS
        values (row high_side_short_pulse_state, on the schematic). ``tests/test_sizing_pulse.py``. Open: the
        block's rows ``lidar_pulse:spec:ho_short_pulse_state``, ``lidar_pulse:spec:lo_short_pulse_state`` and the
@@ -129,8 +130,9 @@ medium where a figure or budget would be missed, and low for the way of working.
      - dV_min is taken over process, temperature, passives and low supply at the D node's final bias. The
        project adds the corner ss_125 with low res and cap, and the crossings run the switching bench.
      - ``predriver/sizing/level_shift.py`` takes dV_min and the settled swing at every corner with the
-       project's corner ss_125_low (low res and cap), which is the weakest (3.40 V of swing). The receiver rows
-       run at the eight corners. The low supply is not in the device facts yet: ``unbuilt:study:crossings``.
+       project's corner ss_125_low (low res and cap), which is the weakest (HB - D of 3.97 V at the nominal supply
+       and 3.14 V at the low one, doc/lidar_pulse/swing_study.md). The receiver rows
+       run at the nine corners, ss_125_low_supply included, and the facts hold the low supply at every corner.
    * - C3
      - At HS = 5 V each pulse starts at Vds = 10 V, where body current is about ten times the channel
        current. D crosses HB - 2.5 V after 2.17 ns at HS = 0 and 0.35 ns at HS = 5 V (tt, 27 C), about 2 ns of
