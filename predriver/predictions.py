@@ -3,6 +3,9 @@
 import csv
 from pathlib import Path
 
+from .sizing.level_shift import supply_prefix
+from .sizing.pulse import point_name
+
 FIGURES = (("delay_on", "delay_on_ns"), ("delay_off", "delay_off_ns"), ("rise", "rise_ns"), ("fall", "fall_ns"))
 COLUMNS = ["corner", "supply", "hs_v", "figure", "predicted_ns", "schematic_ns", "schematic_error_pct", "extracted_ns",
            "extracted_error_pct"]
@@ -134,14 +137,13 @@ RECEIVER_FIGURES = (("t_ls", "t_accept_ns"), ("t_f", "t_filter_ns"), ("t_latch",
                     ("t_ls_reset", "t_accept_reset_ns"), ("t_f_reset", "t_filter_reset_ns"),
                     ("t_latch_reset", "t_latch_reset_ns"), ("delay_on", "delay_on_ns"), ("delay_off", "delay_off_ns"),
                     ("rise", "rise_ns"), ("fall", "fall_ns"))
-SUPPLY_PREFIX = {"nominal": "", "low": "low_"}
 
 
 def receiver_predicted(receiver, supply, hs):
     """The receiver's predicted figures at one corner, supply and HS, in s. Both sides' level shifters are alike,
     so a set and a reset share t_LS."""
-    one = {key[len(SUPPLY_PREFIX[supply]):]: value for key, value in receiver.items()
-           if key.startswith(SUPPLY_PREFIX[supply])}
+    prefix = supply_prefix(supply)
+    one = {key[len(prefix):]: value for key, value in receiver.items() if key.startswith(prefix)}
     t_ls = one[f"t_ls_hs{hs:g}"]
     return {"t_ls": t_ls, "t_f": one["t_f"], "t_latch": one["t_latch"], "t_ls_reset": t_ls,
             "t_f_reset": one["t_f_reset"], "t_latch_reset": one["t_latch_reset"],
@@ -195,11 +197,6 @@ def receiver_report(config, table, rows_):
 
 HIGH_SIDE_FIGURES = (("delay_on", "delay_on_ns"), ("delay_off", "delay_off_ns"), ("rise", "rise_ns"), ("fall", "fall_ns"),
                      ("tp", "tp_ns"), ("t_min", "t_min_ns"))
-
-
-def point_name(name, supply):
-    """A corner at a supply, as the sizing names it."""
-    return name if supply == "nominal" else f"{name}, low supply"
 
 
 def high_side_predicted(pulse, hs):

@@ -6,6 +6,7 @@ from pathlib import Path
 
 from . import config as configuration
 from . import netlist, paths, spice
+from .sizing.level_shift import SUPPLIES, supply_swing
 
 BUFFER_FIGURES = ("rise_ns", "fall_ns", "delay_on_ns", "delay_off_ns")
 RECEIVER_FIGURES = BUFFER_FIGURES + ("t_accept_ns", "t_filter_ns", "t_latch_ns", "t_accept_reset_ns",
@@ -70,9 +71,10 @@ def runs(config, bench_path, netlist_path, folder, figures, hs_values=(0.0, 5.0)
 def supply_runs(config, bench_path, netlist_path, folder, figures, jobs=2):
     """[(corner, supply, hs, figures)] of a bench at every corner, at both supplies and at HS = 0 and HB - HS."""
     found = []
-    for supply, swing in (("nominal", config.vboot), ("low", config.vboot_low)):
+    for supply in SUPPLIES:
+        hs_values = (0.0, supply_swing(config, supply))
         found += [(corner, supply, hs, values) for corner, hs, values in
-                  runs(config, bench_path, netlist_path, folder, figures, (0.0, swing), jobs, supply)]
+                  runs(config, bench_path, netlist_path, folder, figures, hs_values, jobs, supply)]
     return found
 
 

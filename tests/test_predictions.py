@@ -5,6 +5,7 @@ import math
 import pytest
 
 from predriver import config, paths, predictions
+from predriver.sizing.buffer import SizingError
 
 CORNER = config.load(paths.config_file("lidar_pulse")).corners[0]  # tt_27
 PREDICTED = {"tt_27": {"delay_on": 1.0e-9, "delay_off": 1.2e-9, "rise": 2.0e-9, "fall": 2.4e-9}}
@@ -158,7 +159,7 @@ def test_receiver_predicted_at_an_hs_the_supply_was_not_sized_at_fails(supply, h
 
 @pytest.mark.parametrize("supply", ["high", "Low", ""])
 def test_receiver_predicted_at_an_unknown_supply_fails(supply):
-    with pytest.raises(KeyError):
+    with pytest.raises(SizingError, match=f"no supply {supply!r}"):
         predictions.receiver_predicted(RECEIVER, supply, 0.0)
 
 
