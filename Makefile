@@ -5,11 +5,11 @@ PYTHON := $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
 CONFIGS := $(sort $(basename $(notdir $(wildcard configs/*.toml))))
 SIGNOFF_CONFIGS := $(sort $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))))
 
-.PHONY: all test unit check-guard check-voltages signoff predict venv crossings
+.PHONY: all test unit check-guard check-voltages signoff predict venv crossings matching mc
 .PHONY: $(CONFIGS) $(addprefix layout-,$(CONFIGS)) $(addprefix check-guard-,$(CONFIGS))
 .PHONY: $(addprefix check-voltages-,$(CONFIGS))
 .PHONY: $(addprefix netlist-,$(CONFIGS))
-.PHONY: $(addprefix extract-,$(CONFIGS)) $(addprefix predict-,$(CONFIGS)) $(addprefix signoff-,$(SIGNOFF_CONFIGS))
+.PHONY: $(addprefix extract-,$(CONFIGS)) $(addprefix predict-,$(CONFIGS)) $(addprefix predict-bench-,$(CONFIGS)) $(addprefix signoff-,$(SIGNOFF_CONFIGS))
 
 all: $(CONFIGS)
 
@@ -52,10 +52,29 @@ $(addprefix predict-,$(CONFIGS)): predict-%: extract-%
 
 predict: $(addprefix predict-,$(CONFIGS))
 
-# the high side's bench at the crossings of process, temperature, passives and supply, outside CI
+# the predict bench, which signoff runs at each corner in $SIGNOFF_DIR
+$(addprefix predict-bench-,$(CONFIGS)): predict-bench-%:
+	@$(PYTHON) -m predriver.predict_bench $*
+
+# the high side's bench and the block's switching bench at the crossings of process, temperature, passives and
+# supply, outside CI
 crossings:
 	$(if $(CONFIG),,$(error name a configuration: make crossings CONFIG=lidar_pulse))
 	$(PYTHON) -m predriver.crossings $(CONFIG)
+	$(PYTHON) -m predriver.block_crossings $(CONFIG)
+
+# the matching study of HO's and LO's delays, outside CI
+matching:
+	$(if $(CONFIG),,$(error name a configuration: make matching CONFIG=lidar_pulse))
+	$(PYTHON) -m predriver.matching_study $(CONFIG)
+
+# the mismatch rows over 300 samples at tt_27, outside CI; the report goes to doc/NAME/monte_carlo.md
+mc:
+	$(if $(CONFIG),,$(error name a configuration: make mc CONFIG=lidar_pulse))
+	@mkdir -p build/$(CONFIG)
+	@start=$$(date +%s); \
+	signoff sim signoff/$(CONFIG).toml switching --schematic --samples 300 --corner tt_27 > build/$(CONFIG)/mc.txt || exit 1; \
+	$(PYTHON) -m predriver.monte_carlo $(CONFIG) build/signoff/$(CONFIG).sim.switching/spec/switching $$(( $$(date +%s) - start ))
 
 unit: $(VENV)/installed
 	$(VENV)/bin/python -m pytest -q -rx tests

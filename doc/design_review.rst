@@ -3,7 +3,8 @@ Design review
 
 Each row is a finding of the design review of the plan (R1 to R11), of the review of the changed plan
 (C1 to C4), of the second review (S1 to S3), found while building the receiver (P1) or the high side (H1
-and on), of the review of the plan after the high side (D1 to D4), found by the device-voltage check (V1 to
+and on), of the review of the plan after the high side (D1 to D4), found while building the low side and the
+whole block (B1 and on), found by the device-voltage check (V1 to
 V3), of the review of the swing limiter (L1 and on), or found while the stage models were rebuilt (M1 and on),
 with its failing case, the fix that the plan now carries and what covers it. Where the part is
 not built yet, the last column names the row of ``signoff/pending`` that keeps it open. Severity is high where the block would ship broken or sign-off could not catch the fault,
@@ -142,7 +143,7 @@ medium where a figure or budget would be missed, and low for the way of working.
        mismatch budget and caps R_L C_D.
      - t_LS at HS = 0 and 5 V from an integration with the measured drain current, body current included
        (doc/lidar_pulse/receiver_predictions.md). The receiver's delay at ss_125 is 6.57 ns at HS = 0 V and
-       6.09 ns at HS = 5 V (signoff run of receiver_delay_on/schematic). Open: ``lidar_pulse:spec:delay_mismatch``.
+       6.09 ns at HS = 5 V (signoff run of receiver_delay_on/schematic). The block's skew holds it (D4).
    * - C4
      - The least-energy pair needs about 54 uA, which a nfet_g5v0d10v5 at the least width gives, so the fault
        "level-shift device narrowed" has no width left to remove.
@@ -238,11 +239,14 @@ medium where a figure or budget would be missed, and low for the way of working.
        high-side drive puts every edge at least 20 ns after the one before and the short pulses 40 ns apart, in a
        296 ns run (5.1 s of one core at ss_125_low_supply). The locked switching bench can't leave the same room
        within the plan's 250 ns: with short pulses two held widths apart it needs about 10 T_min + 80 ns, 274 ns at
-       19.4 ns, and only T_min up to about 17 ns fits. Either its run grows past the plan's budget or the lines'
-       spread shrinks (H4); this is left to the switching bench.
+       19.4 ns, and only T_min up to about 17 ns fits. The switching bench keeps the plan's 250 ns: its short
+       pulses come 28 ns apart, a pulse inside a hold is swallowed as the input stage is meant to do, and HO and
+       LO are read once, 25 ns after the last pulse. The reads before each next pulse stay in the high side's
+       own row high_side_short_pulse_state on the high_side bench.
      - ``tests/test_sizing_pulse.py`` (each bound just under and just past). ``tests/test_high_side_bench.py``.
-       The high-side rows at ss_125_low_supply. Open: ``lidar_pulse:spec:ho_short_pulse_state``, whose reason
-       names the conflict.
+       The high-side rows at ss_125_low_supply. The block's ho_short_pulse_state and lo_short_pulse_state on
+       the schematic (0.017 V and 0.008 V at worst). Open until the layout: ``lidar_pulse:spec:ho_short_pulse_state``,
+       whose reason names the single read.
    * - M2
      - Behind the edge gates, t_LS at HS = 5 V is predicted 17 to 21 % short (ff_125, ff_m40, tt_27 and ss_125 at
        the low supply; 0.101 against 0.123 ns at ff_m40), and 10 % short at HS = 0. The logic facts time SET's edge
@@ -327,7 +331,76 @@ medium where a figure or budget would be missed, and low for the way of working.
        the same depth at both HS values: the receiver's largest difference between HS = 0 and vboot fell from
        1.10 (on) and 1.17 ns (off) to 0.53 and 0.55 ns, at ss_125_low at low supply.
      - The swing study (doc/lidar_pulse/swing_study.md) gives the receiver's delays at both HS values, both
-       supplies and every corner. Open: ``lidar_pulse:spec:delay_mismatch``, ``unbuilt:cell:low_side_path``.
+       supplies and every corner. The matching study (``make matching CONFIG=lidar_pulse``,
+       doc/lidar_pulse/matching_study.md) gives each term of the skew at every corner, supply, HS and edge. The
+       rows delay_mismatch (worst 0.54 ns at ss_125_low, HS = 5 V, nine corners) and delay_mismatch_mc (worst
+       0.27 ns over 30 samples at tt_27) hold it on the schematic (``signoff sim signoff/lidar_pulse.toml
+       switching --schematic``), and ``make mc`` over 300 samples (doc/lidar_pulse/monte_carlo.md). Open until
+       the block is laid out: ``lidar_pulse:spec:delay_mismatch``, ``lidar_pulse:spec:delay_mismatch_mc``.
+   * - B1
+     - With VDD, VCC and HB - HS applied at t = 0, the operating point of the hold gate's maj3_1 loop and of the
+       latch can be metastable. At ss_125_low_supply, mismatch sample 16 of the switching bench, and in the
+       sizing's block run at ss_125 at the low supply, a set or a missing reset came before the first edge.
+     - medium
+     - The switching bench and the block run raise every supply from 0 in 1 ns with both inputs low. From VDD
+       = 0 the hold gate starts low, and the under-voltage detector resets the latch. A real power-up is the
+       startup bench's case.
+     - benches/switching.sp, predriver/facts/block.py. Open: ``lidar_pulse:spec:startup_state``,
+       ``unbuilt:row:lo_startup_state``.
+   * - B2
+     - The level-up from VDD to VCC has no counterpart on the high side. It takes 0.34 to 0.63 ns on the rising
+       edge and 0.13 to 0.24 ns on the falling one in the sizing's block run, 11 to 21 % of the 3 ns limit, and
+       its model runs 0.14 to 0.26 ns short.
+     - low
+     - The pull-ups are the least width and lose to the pull-downs by a factor of 3, so the term is as small as
+       contention allows. The line is centred on the simulated block, not on the model, so the model's error does
+       not reach the skew.
+     - doc/lidar_pulse/matching_study.md (predicted and simulated level-up at every point).
+       ``tests/test_sizing_low_side.py``.
+   * - B3
+     - One trim of R_f's copy can't centre both edges. After the trim LO is up to 0.35 ns late on a rising edge
+       and 0.30 ns early on a falling one, because the filter's copy discharges through the accepting gate's
+       nfet on the falling edge and the latch's copy passes two gates where a reset passes one.
+     - low
+     - None. The trim minimizes the larger error over both edges, and the worst skew is 0.54 ns of 3 ns. A
+       second knob, the width of the driver's pfet, which acts on the falling edge alone, was tried in the
+       sizing and removed. Its reach is small, because R_L's copy and not the driver sets DL's time constant.
+     - The rows delay_mismatch and delay_mismatch_mc on the schematic. doc/low_side.md, section Sizing.
+   * - B4
+     - A planted fault that stops HO from switching (ls_narrowed, pulse_covers_t_ls_only) also stops the
+       sizing's block run from finding an edge. A sizing that stops there leaves the fault's build broken, and a
+       crash is no catch.
+     - medium
+     - The block run counts missing crossings. A run with one is left out of the centring with a printed note,
+       and the netlist is still written, so sign-off judges the block.
+     - The faults ls_narrowed (``spec:ho_delay_on/schematic``) and pulse_covers_t_ls_only
+       (``spec:ho_pulse/schematic``). ``tests/test_block_facts.py``.
+   * - B5
+     - The LO prediction runs 5 to 11 % short of the switching bench (the level-up and the line's copy), against
+       2 to 3 % on HO.
+     - low
+     - None needed for the 30 % rows. The level-up's model counts no overlap of the two node swings and no
+       gate drive ramp. The latch copy takes the set's model on both edges, although on the falling edge QBL
+       rises through the NOR2's series pfets and QL falls through the NOR3's nfet, and the line's model leaves
+       out the driver's output resistance.
+     - The predict bench on the schematic (``signoff sim signoff/lidar_pulse.toml predict --schematic``), worst
+       9.7 % on the delays and 3.1 % on the edges. ``tests/test_predict_bench.py``. Open until the layout:
+       ``lidar_pulse:spec:predicted_delay``, ``lidar_pulse:spec:predicted_edges``.
+   * - B6
+     - The device-voltage check does not run the switching bench. Run once with it outside CI, it finds the
+       inner nodes of the 20 um long series stacks (the absent-VDD detector's and the latch's pfet loads, the
+       limiter's bias, the latch's nfet sink) at -42 V and up to 47 V at tt_125 while the supplies rise from 0 in
+       1 ns, with gear integration and 10 ps steps alike and still -19 V with a 10 ns ramp. It also finds the
+       level-up's nodes below GND where the input edges couple through the pull-downs' gate-drain capacitance:
+       MUN1's drain junction forward by up to 0.69 V (ss_m40, HS = 5 V) against 0.3 V, and MUP2's gate at
+       5.69 V against 5.5 V.
+     - medium
+     - None yet. No 5 V circuit can drive a node to -42 V. Two 0.42/20 um pfet_g5v0d10v5 in series with their
+       gates at GND reach -42 V alone under the same ramp (tests/cases/model/long_pfet_ramp.sp, tt at 125 C), and
+       -0.65 V at L = 4 um, so the finding is the kit model's at long channels under a fast ramp, and the check
+       can't judge those runs until it is understood. The level-up's
+       undershoot is real and needs a clamp or a slower edge at its gates.
+     - Open: ``unbuilt:cell:low_side_path``, which names both findings.
    * - V1
      - The inner node of each accepting NOR's pfet stack floats while both pfets are off. At every pulse of the
        other side its blocking output rises by 5 V and kicks that node above HB through the off pfet's overlap,

@@ -8,12 +8,13 @@ import time
 
 from . import config as configuration
 from . import netlist, paths, predictions, simulate, spice
-from .facts import buffer as buffer_facts, logic as logic_facts, receiver as receiver_facts
-from .sizing import buffer, filter as pulse_filter, latch, level_shift, pulse, receiver
+from .facts import block as block_facts, buffer as buffer_facts, logic as logic_facts, receiver as receiver_facts
+from .sizing import buffer, filter as pulse_filter, latch, level_shift, low_side, pulse, receiver
 
 STEPS = ("size", "netlist", "layout", "predict", "all")
 BUFFER = "ho_buffer"
-PARTS = ("level_shifter", "pulse_filter", "rs_latch", "receiver", "input_stage", "pulse_generator", "high_side")
+PARTS = ("level_shifter", "pulse_filter", "rs_latch", "receiver", "input_stage", "pulse_generator", "high_side",
+         "low_side", "predriver")
 
 
 def banner(text):
@@ -60,6 +61,41 @@ def size(config, out):
                                       receiver.supply_gate_drive(config, corner, supply), edge, 0.0)
             pulse_predicted[point] = pulse.predict(generator, terms[point], lines) | {
                 f"receiver_{key}": value for key, value in behind.items()}
+
+    # the low side: the level-up's pfets against the pair copy's pull at each corner and supply
+    contention = [(shifter.pair_w_um * level_shift.pair_current(receiver_facts.at_supply(received[name], supply),
+                                                                shifter.pair_l_um, 0.5 * swing),
+                   by_supply[supply][name]["i_rise_50"])
+                  for name in received for supply, swing in (("nominal", config.vboot), ("low", config.vboot_low))]
+    untrimmed = low_side.size(config, shifter, filter_, latch_, contention)
+
+    # the line centred between HO's simulated delays at both HS values, at every corner, supply and edge; each pass
+    # runs the block with the line of the pass before, because the trim's sensitivity is a model
+    cells = {part: paths.cell_name(part, config.name) for part in (BUFFER, *PARTS)}
+    low = untrimmed
+    for _ in range(low_side.CENTRING_PASSES):
+        texts = cell_texts(config, cells, chain, shifter, filter_, latch_, generator, low)
+        simulated = block_facts.facts(config, out.devices, "\n".join(texts.values()), cells["predriver"])
+        points = low_side.centring_points(config, shifter, filter_, latch_, low, by_supply, received, simulated)
+        for corner, run in low_side.missed_runs(simulated):
+            print(f"  note: an edge of HO, LO or the level-up never came in the block run at {corner}, {run}, so "
+                  "that corner and supply are left out of the line's centring")
+        if low is untrimmed:
+            untrimmed_errors = [point["line"] - point["centre"] for point in points]
+        # with no run that gave every edge, the line stays untrimmed and sign-off judges the block
+        trim = low_side.trim_length(points, low_side.TRIM_SHARE_MAX * filter_.res_l_um) if points else 0.0
+        simulated_errors = low_side.centring_errors(points, low.trim_um)
+        low = low_side.centred(low, trim)
+    centring = low_side.centring_errors(points, trim)
+    errors = {"predicted": centring, "last_simulated": simulated_errors, "untrimmed": untrimmed_errors}
+    errors = {key: max(values, key=abs) if values else None for key, values in errors.items()}
+    low_predicted = {}
+    for corner in config.corners:
+        for supply, swing in (("nominal", config.vboot), ("low", config.vboot_low)):
+            point = pulse.point_name(corner.name, supply)
+            low_predicted[point] = low_side.predict(config, shifter, filter_, latch_, low, chain,
+                                                    by_supply[supply][corner.name], received[corner.name], supply,
+                                                    swing, pulse_predicted[point])
     out.sizing.parent.mkdir(parents=True, exist_ok=True)
     out.sizing.write_text(json.dumps({
         "generated_by": "predriver size", "config": config.name, "cell": paths.cell_name(BUFFER, config.name),
@@ -67,6 +103,8 @@ def size(config, out):
         "level_shift": dataclasses.asdict(shifter), "filter": dataclasses.asdict(filter_),
         "latch": dataclasses.asdict(latch_), "receiver_predicted": receiver_predicted,
         "pulse": dataclasses.asdict(generator), "pulse_predicted": pulse_predicted,
+        "low_side": dataclasses.asdict(low), "low_predicted": low_predicted, "block_simulated_s": simulated,
+        "centring_error_s": errors,
     }, indent=1) + "\n")
     print(f"  {len(chain)} stages; final nfet {chain[-1].wn_um:g} um, pfet {chain[-1].wp_um:g} um")
     print(f"  pair {shifter.pair_w_um:g}/{shifter.pair_l_um:g} um, R_L {shifter.res_l_um:g} um, "
@@ -80,6 +118,10 @@ def size(config, out):
         print(f"  HB - D at the {supply} supply: {min(swings):.3g} to {max(swings):.3g} V predicted, "
               f"bounds {least:.3g} to {largest:.3g} V")
     slowest = max(pulse_predicted, key=lambda point: pulse_predicted[point]["t_min"])
+    shown = {key: "no run to centre at" if value is None else f"{value * 1e9:.3g} ns" for key, value in errors.items()}
+    print(f"  R_f copy {low.filter_res_l_um:g} um ({trim:g} um trimmed); largest line less centre "
+          f"{shown['predicted']} predicted, {shown['last_simulated']} in the last pass's run, {shown['untrimmed']} "
+          "untrimmed")
     print(f"  pulse line {generator.pulse_stages} stages, hold line {generator.hold_stages} stages; at {slowest} "
           f"Tp {pulse_predicted[slowest]['tp'] * 1e9:.3g} ns, T_min {pulse_predicted[slowest]['t_min'] * 1e9:.3g} ns; "
           f"wrote {out.sizing}")
@@ -95,23 +137,29 @@ def read_sizing(out):
     return table, [buffer.Stage(**stage) for stage in table["stages"]]
 
 
-def write_netlist(config, out):
-    table, chain = read_sizing(out)
-    cell = table["cell"]
-    cells = {part: paths.cell_name(part, config.name) for part in (BUFFER, *PARTS)}
-    shifter = level_shift.LevelShift(**{key: tuple(value) if key == "window" else value
-                                        for key, value in table["level_shift"].items()})
-    filter_ = pulse_filter.Filter(**table["filter"])
-    latch_ = latch.Latch(**table["latch"])
-    generator = pulse.PulseGenerator(**table["pulse"])
-    texts = {BUFFER: netlist.buffer_netlist(config, chain, cell),
+def cell_texts(config, cells, chain, shifter, filter_, latch_, generator, low):
+    """{part: netlist text} of every cell of the block."""
+    return {BUFFER: netlist.buffer_netlist(config, chain, cells[BUFFER]),
              "level_shifter": netlist.level_shifter_netlist(config, shifter, cells["level_shifter"]),
              "pulse_filter": netlist.pulse_filter_netlist(config, filter_, cells["pulse_filter"]),
              "rs_latch": netlist.rs_latch_netlist(config, latch_, cells["rs_latch"]),
              "receiver": netlist.receiver_netlist(config, cells),
              "input_stage": netlist.input_stage_netlist(config, generator, cells["input_stage"]),
              "pulse_generator": netlist.pulse_generator_netlist(config, generator, cells["pulse_generator"]),
-             "high_side": netlist.high_side_netlist(config, cells)}
+             "high_side": netlist.high_side_netlist(config, cells),
+             "low_side": netlist.low_side_netlist(config, shifter, low, cells),
+             "predriver": netlist.predriver_netlist(config, cells)}
+
+
+def write_netlist(config, out):
+    table, chain = read_sizing(out)
+    cell = table["cell"]
+    cells = {part: paths.cell_name(part, config.name) for part in (BUFFER, *PARTS)}
+    shifter = level_shift.LevelShift(**{key: tuple(value) if key == "window" else value
+                                        for key, value in table["level_shift"].items()})
+    texts = cell_texts(config, cells, chain, shifter, pulse_filter.Filter(**table["filter"]),
+                       latch.Latch(**table["latch"]), pulse.PulseGenerator(**table["pulse"]),
+                       low_side.LowSide(**table["low_side"]))
     written = [netlist.write(out.schematic(part), text) for part, text in texts.items()]
     written.append(netlist.write(out.bench("buffer"), netlist.instance_deck("buffer", config.name,
                                                                           f"XDUT IN OUT HB HS 0 {cell}")))
@@ -121,6 +169,8 @@ def write_netlist(config, out):
     for bench in ("high_side", "high_side_stages"):
         written.append(netlist.write(out.bench(bench), netlist.instance_deck(
             bench, config.name, f"XDUT HI HO VDD HB HS 0 {cells['high_side']}")))
+    written.append(netlist.write(out.bench("switching"), netlist.instance_deck(
+        "switching", config.name, f"XDUT HI LI HO LO VDD VCC HB HS 0 {cells['predriver']}")))
     print("  wrote " + ", ".join(map(str, written)))
 
 
@@ -190,7 +240,7 @@ def main(argv=None):
             action(config, out)
             banner(f"{action.__name__} {config.name}: done in {time.monotonic() - started:.1f} s")
     except (configuration.ConfigError, buffer_facts.DeviceError, receiver_facts.FactError, logic_facts.FactError,
-            spice.SpiceError, buffer.SizingError, FileNotFoundError, ValueError, RuntimeError) as error:
+            block_facts.FactError, spice.SpiceError, buffer.SizingError, FileNotFoundError, ValueError, RuntimeError) as error:
         print(f"predriver {args.step} {args.config}: FAILED: {error}", file=sys.stderr)
         return 1
     return 0

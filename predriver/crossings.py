@@ -19,26 +19,36 @@ ROWS = {"delay_on_ns": "ho_delay_on", "delay_off_ns": "ho_delay_off", "rise_ns":
         "pulse_error_ns": "ho_pulse", "after_short_v": "ho_short_pulse_state"}
 
 
-def run(config, out, jobs=3):
-    folder = out.build / "crossings"
-    cells = simulate.joined_netlist(out, folder / "high_side_cells.spice", simulate.HIGH_SIDE_PARTS)
+def bench_runs(config, out, bench, parts, figures, name, jobs=3):
+    """[(corner, supply, hs, figures)] of a bench on the schematic at every crossing, both supplies and both HS."""
+    folder = out.build / name
+    cells = simulate.joined_netlist(out, folder / f"{bench}_cells.spice", parts)
     points = [(corner, supply, hs) for corner in CROSSINGS for supply in SUPPLIES for hs in (0.0, config.vboot)]
 
     def one(point):
         corner, supply, hs = point
         where = folder / f"{corner.name}_{supply}_hs{hs:g}"
-        return corner.name, supply, hs, simulate.run_bench(out.bench("high_side"), cells, corner,
+        return corner.name, supply, hs, simulate.run_bench(out.bench(bench), cells, corner,
                                                            simulate.bench_params(config, corner, hs, supply), where,
-                                                           simulate.HIGH_SIDE_FIGURES)
+                                                           figures)
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         return list(pool.map(one, points))
 
 
-def limits(config):
-    """The locked specification's max for each figure, in the bench's printed unit."""
+def run(config, out, jobs=3):
+    return bench_runs(config, out, "high_side", simulate.HIGH_SIDE_PARTS, simulate.HIGH_SIDE_FIGURES, "crossings",
+                      jobs)
+
+
+def row_limits(config, rows):
+    """The locked specification's max for each figure of {figure: row}, in the bench's printed unit."""
     spec = configuration.read_toml(config.spec_path, "specification")
-    return {figure: configuration.limit_of(spec, row, config.spec_path) for figure, row in ROWS.items()}
+    return {figure: configuration.limit_of(spec, row, config.spec_path) for figure, row in rows.items()}
+
+
+def limits(config):
+    return row_limits(config, ROWS)
 
 
 def misses(figures, bounds):

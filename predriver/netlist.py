@@ -249,3 +249,54 @@ def high_side_netlist(config, cells):
             f"XPG Y SET RST VDD GND {cells['pulse_generator']}",
             f"XRX SET RST HO HB HS GND {cells['receiver']}"]
     return "\n".join(cell_lines(cells["high_side"], "HI HO VDD HB HS GND", body, config.name))
+
+
+def low_side_netlist(config, shifter, low, cells):
+    """LI through the input stage and copies of the edge gates, the level-up to VCC, then copies of the receiver's
+    slow stages on VCC and GND into the LO buffer. The copies of C_D are the devices that load a D node, each held
+    off."""
+    from .sizing import latch as latch_sizing, low_side as low_sizing
+
+    sizes = config.receiver
+    res_w = f"w={sizes.res_w_um:g}"
+    body = [f"XIN LI Y VDD GND {cells['input_stage']}",
+            logic_cell("ES", logic_facts.EDGE, ["GND", "Y"], "EL"),
+            logic_cell("ER", logic_facts.EDGE, ["Y", "VDD"], "ELB")]
+
+    # level-up; its output is held low while VDD is absent
+    body += [mos("MUN1", NFET, "UB", "EL", "GND", "GND", low.shift_w_um, low.shift_l_um),
+             mos("MUN2", NFET, "U", "ELB", "GND", "GND", low.shift_w_um, low.shift_l_um),
+             mos("MUP1", PFET, "UB", "U", "VCC", "VCC", low.pull_up_w_um, low.pull_up_l_um),
+             mos("MUP2", PFET, "U", "UB", "VCC", "VCC", low.pull_up_w_um, low.pull_up_l_um),
+             mos("MUH", NFET, "U", "ABSENT", "GND", "GND", *low_sizing.HOLD_N),
+             mos("MUD", NFET, "ABSENT", "VDD", "GND", "GND", *low_sizing.DETECT_N)]
+    load_w, load_l, load_n = low_sizing.DETECT_LOAD
+    nodes = ["VCC"] + [f"absent_k{k}" for k in range(1, load_n)] + ["ABSENT"]
+    body += [mos(f"MUL{k}", PFET, nodes[k + 1], "GND", nodes[k], "VCC", load_w, load_l) for k in range(load_n)]
+
+    # R_L into the devices of a D node
+    body += [*inverter("MDV", "U", "DRV", "VCC", "GND", low.driver_wn_um, low.driver_wp_um),
+             f"XRL DRV DL GND {RES} {res_w} l={low.res_l_um:g}",
+             mos("MDP", NFET, "DL", "GND", "GND", "GND", shifter.pair_w_um, shifter.pair_l_um),
+             mos("MDF", NFET, "VCC", "GND", "DL", "GND", shifter.follower_w_um, level_shift_sizing.FOLLOWER_L_UM),
+             mos("MDCL", NFET, "DL", "GND", "GND", "GND", sizes.clamp_w_um, 0.5),
+             mos("MDCH", PFET, "DL", "VCC", "VCC", "VCC", sizes.clamp_w_um, 0.5),
+             *inverter("MDB", "DL", "dl_block", "VCC", "GND", sizes.block_wn_um, sizes.block_wp_um,
+                       ln_um=sizes.block_ln_um)]
+
+    # accepting gate, filter and latch gates
+    body += [*nor("MA", ["DL", "GND"], "OKL", "VCC", "GND", sizes.accept_wn_um, sizes.accept_wp_um),
+             f"XRF OKL FL GND {RES} {res_w} l={low.filter_res_l_um:g}",
+             f"XCF FL GND {MIM} w={low.cf_side_um:g} l={low.cf_side_um:g}",
+             *nor("ML2", ["FL", "GND"], "QBL", "VCC", "GND", low.latch_wn_um, low.latch_wp_um),
+             *nor("ML3", ["GND", "GND", "QBL"], "QL", "VCC", "GND", low.latch_wn_um,
+                  latch_sizing.nor3_pfet_width(low.latch_wp_um)),
+             *inverter("MLQ", "QL", "ql_load", "VCC", "GND", low.latch_wn_um, low.latch_wp_um),
+             f"XLO QL LO VCC GND GND {cells['ho_buffer']}"]
+    return "\n".join(cell_lines(cells["low_side"], "LI LO VDD VCC GND", body, config.name))
+
+
+def predriver_netlist(config, cells):
+    body = [f"XHI HI HO VDD HB HS GND {cells['high_side']}",
+            f"XLI LI LO VDD VCC GND {cells['low_side']}"]
+    return "\n".join(cell_lines(cells["predriver"], "HI LI HO LO VDD VCC HB HS GND", body, config.name))

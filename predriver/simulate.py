@@ -15,6 +15,7 @@ HIGH_SIDE_FIGURES = ("delay_on_ns", "delay_off_ns", "rise_ns", "fall_ns", "pulse
 HIGH_SIDE_STAGE_FIGURES = ("tp_ns", "t_min_ns")
 RECEIVER_PARTS = ("ho_buffer", "level_shifter", "pulse_filter", "rs_latch", "receiver")
 HIGH_SIDE_PARTS = RECEIVER_PARTS + ("input_stage", "pulse_generator", "high_side")
+BLOCK_PARTS = HIGH_SIDE_PARTS + ("low_side", "predriver")
 
 
 def joined_netlist(out, path, parts=RECEIVER_PARTS):

@@ -410,3 +410,99 @@ def test_high_side_cells_carry_no_m_on_an_own_subcircuit():
             if line.startswith("X") and "sky130_fd_pr__" not in line:
                 assert line.split()[-1] in ours | {INV, MAJ3, AND2B}, line
                 assert " m=" not in line, line
+
+
+# low side and the whole block
+
+LOW_PARTS = ("ho_buffer", "input_stage", "pulse_generator", "receiver", "high_side", "low_side", "predriver")
+LOW_CELLS = {part: f"{part}_lidar_pulse" for part in LOW_PARTS}
+
+
+def hand_low_side(trim_um):
+    from predriver.sizing import filter as pulse_filter, latch, low_side
+
+    # R_f 60 um, C_f 7 um square and the latch gates 1.5/3.5 um, beside the level shifter of hand_shifter()
+    untrimmed = low_side.size(LIDAR, hand_shifter(), pulse_filter.Filter(7.0, 60.0, 1.5e-9), latch.Latch(1.5, 3.5),
+                              [(1.25e-4, 1e-4)])
+    return low_side.centred(untrimmed, trim_um)
+
+
+def committed_low_side():
+    """The low side that python -m predriver size gives from the committed facts, both centring passes replayed."""
+    from predriver.facts import block as block_facts, receiver as receiver_facts
+    from predriver.sizing import filter as pulse_filter, latch, level_shift, low_side
+
+    cases = paths.ROOT / "tests" / "cases"
+    received = {name: receiver_facts.read(cases / "receiver_facts" / f"{name}.json", LIDAR.vboot, LIDAR.vboot_low)
+                for name in FACTS}
+    shifter = level_shift.size(LIDAR, FACTS, received, receiver_facts.PAIR_LENGTHS_UM)
+    latch_ = latch.size(LIDAR)
+    filter_ = pulse_filter.size(LIDAR, latch_, FACTS, received)
+    by_supply = {"nominal": FACTS, "low": FACTS_LOW}
+    contention = [(shifter.pair_w_um * level_shift.pair_current(receiver_facts.at_supply(received[name], supply),
+                                                                 shifter.pair_l_um, 0.5 * swing),
+                   by_supply[supply][name]["i_rise_50"])
+                  for name in FACTS for supply, swing in (("nominal", LIDAR.vboot), ("low", LIDAR.vboot_low))]
+    low = low_side.size(LIDAR, shifter, filter_, latch_, contention)
+    for pass_name in ("pass1", "pass2"):
+        simulated = {name: block_facts.read(cases / "block_facts" / pass_name / f"{name}.json") for name in FACTS}
+        points = low_side.centring_points(LIDAR, shifter, filter_, latch_, low, by_supply, received, simulated)
+        low = low_side.centred(low, low_side.trim_length(points, low_side.TRIM_SHARE_MAX * filter_.res_l_um))
+    return shifter, low
+
+
+def test_low_side_and_block_ports():
+    low_text = netlist.low_side_netlist(LIDAR, hand_shifter(), hand_low_side(12.5), LOW_CELLS)
+    block_text = netlist.predriver_netlist(LIDAR, LOW_CELLS)
+    assert ports_of(low_text) == {"low_side_lidar_pulse": ["LI", "LO", "VDD", "VCC", "GND"]}
+    assert ports_of(block_text) == {"predriver_lidar_pulse": ["HI", "LI", "HO", "LO", "VDD", "VCC", "HB", "HS", "GND"]}
+    assert low_text.rstrip().splitlines()[-1] == ".ends low_side_lidar_pulse"
+
+
+def test_block_instances_match_the_ports_of_their_cells():
+    ports = (ports_of(netlist.high_side_netlist(LIDAR, LOW_CELLS))
+             | ports_of(netlist.low_side_netlist(LIDAR, hand_shifter(), hand_low_side(0.0), LOW_CELLS)))
+    lines = words_of(netlist.predriver_netlist(LIDAR, LOW_CELLS))
+    assert [words[1:] for words in lines] == [["HI", "HO", "VDD", "HB", "HS", "GND", "high_side_lidar_pulse"],
+                                              ["LI", "LO", "VDD", "VCC", "GND", "low_side_lidar_pulse"]]
+    for words in lines:
+        assert len(words) - 2 == len(ports[words[-1]]), words
+
+
+def test_low_side_instances_of_own_cells_carry_no_m():
+    texts = [netlist.low_side_netlist(LIDAR, hand_shifter(), hand_low_side(12.5), LOW_CELLS),
+             netlist.predriver_netlist(LIDAR, LOW_CELLS)]
+    own = [words for text in texts for words in words_of(text) if words[-1] in LOW_CELLS.values()]
+    assert sorted(words[-1] for words in own) == ["high_side_lidar_pulse", "ho_buffer_lidar_pulse",
+                                                  "input_stage_lidar_pulse", "low_side_lidar_pulse"]
+    assert not [words for words in own if any(word.lower().startswith("m=") for word in words)]
+    for text in texts:
+        for words in words_of(text):
+            assert words[-1] in set(LOW_CELLS.values()) | {AND2B} or "sky130_fd_pr__" in " ".join(words), words
+
+
+def test_low_side_copies_take_the_high_sides_sizes():
+    # R_L 24 um and the pair 3/0.6 um of hand_shifter(), R_f 60 um less a 12.5 um trim, C_f 7 um square
+    found = {words[0]: words for words in words_of(netlist.low_side_netlist(LIDAR, hand_shifter(), hand_low_side(12.5),
+                                                                             LOW_CELLS))}
+    assert found["XRL"] == ["XRL", "DRV", "DL", "GND", netlist.RES, "w=0.35", "l=24"]
+    assert found["XRF"] == ["XRF", "OKL", "FL", "GND", netlist.RES, "w=0.35", "l=47.5"]
+    assert found["XCF"] == ["XCF", "FL", "GND", netlist.MIM, "w=7", "l=7"]
+
+    def size(name):
+        params = dict(word.split("=") for word in found[name][6:])
+        return float(params["W"]), float(params["L"])
+
+    assert size("XMUN1") == size("XMUN2") == size("XMDP") == (3.0, 0.6)
+    assert size("XMDF")[0] == 6.0
+    assert size("XML2N0") == (1.5, 0.5) and size("XML2P0") == (3.5, 0.5)
+
+
+def test_committed_low_side_cells_are_what_the_committed_facts_give():
+    # the 2026-12-23 sizing: 11 um off the 50 um R_f copy and 0.7 um pull-ups
+    shifter, low = committed_low_side()
+    assert (low.trim_um, low.filter_res_l_um, low.pull_up_l_um) == (11.0, 39.0, 0.7)
+    texts = {"low_side": netlist.low_side_netlist(LIDAR, shifter, low, LOW_CELLS),
+             "predriver": netlist.predriver_netlist(LIDAR, LOW_CELLS)}
+    for part, text in texts.items():
+        assert OUT.schematic(part).read_text() == text, f"{OUT.schematic(part)} differs: rebuild with make lidar_pulse"

@@ -32,15 +32,30 @@ def seed_facts(root, name):
             shutil.copy(cases / f"{corner.name}.json", path)
 
 
+def size_with_block_runs(root, name, monkeypatch, seed_block_runs):
+    """One sizing in this process with ngspice barred, which leaves the committed block runs at the cache files of
+    both centring passes of configuration name; the block's figures don't bear on these tests."""
+    from predriver import __main__ as command, spice
+
+    def refuse(deck, folder):
+        raise AssertionError("ngspice was started although every cache was present")
+
+    with monkeypatch.context() as patch:
+        patch.setattr(spice, "run", refuse)
+        seed_block_runs()
+        command.size(config.load(CONFIGS[name]), paths.Outputs(name, root))
+
+
 def top_cell(path):
     layout = db.Layout()
     layout.read(str(path))
     return [cell.name for cell in layout.top_cells()]
 
 
-def test_two_configurations_side_by_side(tmp_path):
+def test_two_configurations_side_by_side(tmp_path, monkeypatch, seed_block_runs):
     for name in CONFIGS:
         seed_facts(tmp_path, name)
+        size_with_block_runs(tmp_path, name, monkeypatch, seed_block_runs)
     runs = [subprocess.Popen([sys.executable, "-m", "predriver", "all", str(path), "--out", str(tmp_path)],
                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
             for path in CONFIGS.values()]

@@ -490,7 +490,7 @@ def test_committed_design_blanks_nothing():
     assert all(one["blank_rise"] == one["blank_fall"] == 0.0 for one in terms.values())
 
 
-def test_size_command_writes_the_committed_lines(tmp_path, monkeypatch):
+def test_size_command_writes_the_committed_lines(tmp_path, monkeypatch, seed_block_runs):
     # the command reads the committed caches and must not start ngspice
     out = paths.Outputs("lidar_pulse", tmp_path)
     low = low_facts()
@@ -503,6 +503,8 @@ def test_size_command_writes_the_committed_lines(tmp_path, monkeypatch):
             path.parent.mkdir(parents=True, exist_ok=True)
             shutil.copy(cases / f"{corner.name}.json", path)
 
+    seed_block_runs()
+
     def refuse(deck, folder):
         raise AssertionError("ngspice was started although every cache was present")
 
@@ -511,6 +513,7 @@ def test_size_command_writes_the_committed_lines(tmp_path, monkeypatch):
     table = json.loads(out.sizing.read_text())
     assert table["pulse"] == {"pulse_stages": 18, "hold_stages": 23, "cap_side_um": 5.0}
     assert table["filter"]["res_l_um"] == 50.0
+    assert (table["low_side"]["trim_um"], table["low_side"]["filter_res_l_um"]) == (11.0, 39.0)
     generator, terms = sized()
     for corner in LIDAR.corners:
         for supply in level_shift.SUPPLIES:

@@ -94,3 +94,10 @@ def size(config, latch_, facts, receiver_facts):
 def predict(config, filter_, receiver_facts_one):
     return {"r_f": filter_resistance(filter_.res_l_um, receiver_facts_one),
             "c_f": filter_capacitance(filter_.cf_side_um, receiver_facts_one)}
+
+
+def filter_node_capacitance(config, filter_, latch_, facts_one, receiver_facts_one):
+    """The set side's filter node: C_f, the latch's NOR2 input and half of R_f's body."""
+    c_f = filter_capacitance(filter_.cf_side_um, receiver_facts_one)
+    c_body = filter_.res_l_um * receiver_facts_one["c_res_per_um"]
+    return c_f + set_input_capacitance(latch_, facts_one) + 0.5 * c_body

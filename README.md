@@ -12,12 +12,12 @@ its layout and its reports, and `signoff` judges the result. The topology follow
 check fails, or when a signoff run ends in SIGNOFF FAIL or SIGNOFF ERROR. A run that ends in SIGNOFF OPEN passes,
 and the open list `signoff/pending` is printed at the end.
 
-Today the configuration lidar_pulse has its high side from HI to HO. The HO buffer is laid out and signed
-off. The level shifter with its swing limiter, the pulse filter and the RS latch (doc/receiver.md) and the
-input stage and pulse generator of sky130_fd_sc_hd cells (doc/high_side.md) are sized, netlisted and held to
-their own rows on the schematic.
-Every other part, the configurations motor_predriver and bias_switch and every row of the block's
-specification stand on `signoff/pending`.
+Today the configuration lidar_pulse has the whole block on the schematic. The HO buffer is laid out and
+signed off. The level shifter with its swing limiter, the pulse filter and the RS latch (doc/receiver.md), the
+input stage and pulse generator of sky130_fd_sc_hd cells (doc/high_side.md) and the low side with its delay
+line and LO buffer (doc/low_side.md) are sized and netlisted. The block predriver_lidar_pulse meets its
+switching and prediction rows on the schematic. Its layout, its slew, idle and startup benches, the
+configurations motor_predriver and bias_switch and every row that waits for them stand on `signoff/pending`.
 
 ## Tools
 
@@ -46,7 +46,10 @@ specification stand on `signoff/pending`.
 | `make predict-NAME` | extracts, then writes predictions beside simulations of the HO buffer, and of the receiver's and high side's stages and delays at both supplies, to `build/NAME/predictions.csv` and `doc/NAME/` |
 | `make signoff-NAME` | `signoff run signoff/NAME.toml`, whole |
 | `make unit` | the unit tests alone |
-| `make crossings CONFIG=NAME` | the high side's bench at the crossings of process, temperature, passives and supply, into `doc/NAME/crossings.md` (outside CI) |
+| `make crossings CONFIG=NAME` | the high side's bench and the block's switching bench at the crossings of process, temperature, passives and supply, into `doc/NAME/crossings.md` and `doc/NAME/block_crossings.md` (outside CI) |
+| `make matching CONFIG=NAME` | the matching study: each term of HO's delay less LO's, predicted at every corner, supply and HS, beside the switching bench, into `doc/NAME/matching_study.md` (outside CI) |
+| `make mc CONFIG=NAME` | the switching bench over 300 mismatch samples at tt_27 through `signoff sim`, with its report in `doc/NAME/monte_carlo.md` (outside CI) |
+| `make predict-bench-NAME` | the predict bench, which signoff runs at each corner as the command of its bench predict |
 | `python -m predriver.slew_study NAME` | the receiver's slew bench with and without C_f at every corner, into `doc/NAME/slew_study.md` |
 | `python -m predriver.swing_study NAME` | the level shifter's swing (HB - D and D - HS) at every corner, at the nominal and the low supply and at both HS values, beside the sizing's prediction, into `doc/NAME/swing_study.md` |
 

@@ -139,7 +139,10 @@ A removed or opened MIM takes at most one stage's load, and a quarter of its are
 Tp at least twice the stage times and T_min past Tp by more than one recovery. The block keeps working with one
 MIM missing in either line, and the draw row for the line capacitors is closed. RST is high only while DEL is
 high, so its gate powered from DEL has the same logic, and only its rise is slower. That shift falls on the high
-side alone, so it stays open until the block's delay_mismatch row can bound it.
+side alone. With the fault in a copy of the cells, the block's switching bench at ff_125, ff_m40 and
+ss_125_low_supply (`signoff sim signoff/lidar_pulse.toml switching --schematic`, outside CI) gives a worst skew
+of 0.67 ns against 0.50 ns without it, at ss_125_low_supply and HS = 0, so delay_mismatch bounds it at 3 ns and
+the draw row is closed.
 
 ## Crossings
 
