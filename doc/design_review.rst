@@ -226,7 +226,9 @@ medium where a figure or budget would be missed, and low for the way of working.
        project that were not kept. Their spread stayed at 1.7 to 2.2, because the paired passive corners alone
        spread an RC by about 1.65, and none gave a T_min under 17 ns. A delay element that tracks the receiver's
        own RC and stages, or a pulse that the receiver ends, is left for later.
-     - ``make crossings CONFIG=lidar_pulse`` (doc/lidar_pulse/crossings.md). Open: ``unbuilt:study:crossings``.
+     - ``make crossings CONFIG=lidar_pulse`` (doc/lidar_pulse/crossings.md), and the whole block's switching bench
+       at the same crossings (doc/lidar_pulse/block_crossings.md), which misses there alone: pulse errors of 3.32
+       ns on HO and 3.05 ns on LO, and HO - HS still 0.76 V at the end read. Open: ``unbuilt:study:crossings``.
    * - H5
      - With the sizing at the low supply, T_min reaches 19.4 ns at ss_125_low_supply. The sizing's bound of 17 ns on
        T_min, the 20 ns pulse less the 3 ns error, then stops the build, although a held width up to the pulse
@@ -383,8 +385,8 @@ medium where a figure or budget would be missed, and low for the way of working.
        gate drive ramp. The latch copy takes the set's model on both edges, although on the falling edge QBL
        rises through the NOR2's series pfets and QL falls through the NOR3's nfet, and the line's model leaves
        out the driver's output resistance.
-     - The predict bench on the schematic (``signoff sim signoff/lidar_pulse.toml predict --schematic``), worst
-       9.7 % on the delays and 3.1 % on the edges. ``tests/test_predict_bench.py``. Open until the layout:
+     - The predict bench on the schematic at the nine corners (``signoff run`` in .ci/run), worst 10.9 % on the
+       delays (ss_125_low) and 4.3 % on the edges (ff_m40). ``tests/test_predict_bench.py``. Open until the layout:
        ``lidar_pulse:spec:predicted_delay``, ``lidar_pulse:spec:predicted_edges``.
    * - B6
      - The device-voltage check does not run the switching bench. Run once with it outside CI, it finds the

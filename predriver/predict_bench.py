@@ -1,6 +1,5 @@
-"""The predict bench, a command that signoff runs once for each corner: the sizing's HI to HO and LI to LO delays
-and edges (build/NAME/sizing.json) against the switching bench run on signoff's netlist of the block, at HS = 0 and
-HB - HS. It prints delay_error_pct and edge_error_pct, and exits non-zero when a run or a figure is missing."""
+"""The predict bench, which signoff runs as a command at each corner: the sizing's HI to HO and LI to LO delays and
+edges beside the switching bench on signoff's netlist of the block."""
 
 import json
 import math
@@ -50,9 +49,9 @@ def supply_of(config, corner_name, vdd, vboot, process=None, temp=None, res=None
 
 def predicted(table, point, hs):
     """The sizing's figures at one point and HS, in ns."""
-    def value(table_, key, where):
+    def value(where, key):
         try:
-            number = table_[where][point][key]
+            number = table[where][point][key]
         except (KeyError, TypeError):
             raise BenchError(f"the sizing holds no prediction '{key}' in {where} at {point}, HS {hs:g} V") from None
         if isinstance(number, bool) or not isinstance(number, (int, float)) or not math.isfinite(number) \
@@ -60,17 +59,12 @@ def predicted(table, point, hs):
             raise BenchError(f"the sizing's {where}.{key} at {point}, HS {hs:g} V is {number!r} s")
         return number
 
-    def high(key):
-        return value(table, key, "pulse_predicted")
-
-    def low(key):
-        return value(table, key, "low_predicted")
-
-    found = {"ho_delay_on": high("front_on") + high(f"receiver_delay_on_hs{hs:g}"),
-             "ho_delay_off": high("front_off") + high(f"receiver_delay_off_hs{hs:g}"),
-             "ho_rise": high("receiver_rise"), "ho_fall": high("receiver_fall"),
-             "lo_delay_on": low("delay_on"), "lo_delay_off": low("delay_off"), "lo_rise": low("rise"),
-             "lo_fall": low("fall")}
+    high, low = "pulse_predicted", "low_predicted"
+    found = {"ho_delay_on": value(high, "front_on") + value(high, f"receiver_delay_on_hs{hs:g}"),
+             "ho_delay_off": value(high, "front_off") + value(high, f"receiver_delay_off_hs{hs:g}"),
+             "ho_rise": value(high, "receiver_rise"), "ho_fall": value(high, "receiver_fall"),
+             "lo_delay_on": value(low, "delay_on"), "lo_delay_off": value(low, "delay_off"),
+             "lo_rise": value(low, "rise"), "lo_fall": value(low, "fall")}
     return {name: number * 1e9 for name, number in found.items()}
 
 

@@ -78,9 +78,9 @@ with V_acc the depth at which the accepting gate switches and R_f' the trimmed c
 buffer take the high side's predictions, and the latch copy takes the set's model on both edges. The predict
 bench (predriver/predict_bench.py, `make predict-bench-NAME`) runs the switching bench on signoff's netlist at
 each corner and both HS values and compares these with HO's and LO's simulated delays and edges. On the
-schematic it gives at most 9.7 % on the delays and 3.1 % on the edges (`signoff sim signoff/lidar_pulse.toml
-predict --schematic`, ss_125_low_supply and tt_27). The LO delay runs short by 5 to 11 %, mostly in the
-level-up, whose model runs 0.14 to 0.26 ns short of the block run's figure.
+schematic it gives at most 10.9 % on the delays (ss_125_low) and 4.3 % on the edges (ff_m40) over the nine
+corners (`signoff run` in .ci/run of 2026-12-23). The LO delay runs short by 5 to 11 %, mostly in the level-up
+and the line's copy, against 2 to 3 % on HO.
 
 ## Matching
 
@@ -136,7 +136,8 @@ the run. The transient is 250 ns at a 100 ps maximum step, and a run takes about
 ## Results
 
 `signoff sim signoff/lidar_pulse.toml switching --schematic --samples 0` at the nine corners and HS = 0 and
-5 V, and `--corner tt_27 --samples 30` for the mismatch rows:
+5 V, and `--corner tt_27 --samples 30` for the mismatch rows, and the predict bench in the `signoff run` of
+.ci/run:
 
 | row | limit | worst | where |
 |---|---|---|---|
@@ -154,8 +155,8 @@ the run. The transient is 250 ns at a 100 ps maximum step, and a run takes about
 | lo_pulse | 3 ns | 0.35 ns | ff_m40, HS = 5 V |
 | ho_short_pulse_state | 0.5 V | 0.017 V | ss_125, HS = 0 |
 | lo_short_pulse_state | 0.5 V | 0.008 V | ss_125, HS = 5 V |
-| predicted_delay | 30 % | 9.7 % | ss_125_low_supply |
-| predicted_edges | 30 % | 3.1 % | tt_27 |
+| predicted_delay | 30 % | 10.9 % | ss_125_low |
+| predicted_edges | 30 % | 4.3 % | ff_m40 |
 
 The block is not laid out yet, so each row's item ROW/schematic holds the schematic, and the item ROW stands on
 signoff/pending until the layout exists. `make mc CONFIG=lidar_pulse` runs the mismatch rows over 300 samples
