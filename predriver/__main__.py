@@ -62,33 +62,21 @@ def size(config, out):
             pulse_predicted[point] = pulse.predict(generator, terms[point], lines) | {
                 f"receiver_{key}": value for key, value in behind.items()}
 
-    # the low side: the level-up's pfets against the pair copy's pull at each corner and supply
-    contention = [(shifter.pair_w_um * level_shift.pair_current(receiver_facts.at_supply(received[name], supply),
-                                                                shifter.pair_l_um, 0.5 * swing),
-                   by_supply[supply][name]["i_rise_50"])
-                  for name in received for supply, swing in (("nominal", config.vboot), ("low", config.vboot_low))]
-    untrimmed = low_side.size(config, shifter, filter_, latch_, contention)
-
-    # the line centred between HO's simulated delays at both HS values, at every corner, supply and edge; each pass
-    # runs the block with the line of the pass before, because the trim's sensitivity is a model
+    # the low side, its line centred between HO's simulated delays at both HS values
+    untrimmed = low_side.size(config, shifter, filter_, latch_,
+                              low_side.contention(config, shifter, received, by_supply))
     cells = {part: paths.cell_name(part, config.name) for part in (BUFFER, *PARTS)}
-    low = untrimmed
-    for _ in range(low_side.CENTRING_PASSES):
+
+    def run_block(low):
         texts = cell_texts(config, cells, chain, shifter, filter_, latch_, generator, low)
         simulated = block_facts.facts(config, out.devices, "\n".join(texts.values()), cells["predriver"])
-        points = low_side.centring_points(config, shifter, filter_, latch_, low, by_supply, received, simulated)
         for corner, run in low_side.missed_runs(simulated):
             print(f"  note: an edge of HO, LO or the level-up never came in the block run at {corner}, {run}, so "
                   "that corner and supply are left out of the line's centring")
-        if low is untrimmed:
-            untrimmed_errors = [point["line"] - point["centre"] for point in points]
-        # with no run that gave every edge, the line stays untrimmed and sign-off judges the block
-        trim = low_side.trim_length(points, low_side.TRIM_SHARE_MAX * filter_.res_l_um) if points else 0.0
-        simulated_errors = low_side.centring_errors(points, low.trim_um)
-        low = low_side.centred(low, trim)
-    centring = low_side.centring_errors(points, trim)
-    errors = {"predicted": centring, "last_simulated": simulated_errors, "untrimmed": untrimmed_errors}
-    errors = {key: max(values, key=abs) if values else None for key, values in errors.items()}
+        return simulated
+
+    low, simulated, errors = low_side.centre_line(config, shifter, filter_, latch_, untrimmed, by_supply, received,
+                                                  run_block)
     low_predicted = {}
     for corner in config.corners:
         for supply, swing in (("nominal", config.vboot), ("low", config.vboot_low)):
@@ -119,7 +107,7 @@ def size(config, out):
               f"bounds {least:.3g} to {largest:.3g} V")
     slowest = max(pulse_predicted, key=lambda point: pulse_predicted[point]["t_min"])
     shown = {key: "no run to centre at" if value is None else f"{value * 1e9:.3g} ns" for key, value in errors.items()}
-    print(f"  R_f copy {low.filter_res_l_um:g} um ({trim:g} um trimmed); largest line less centre "
+    print(f"  R_f copy {low.filter_res_l_um:g} um ({low.trim_um:g} um trimmed); largest line less centre "
           f"{shown['predicted']} predicted, {shown['last_simulated']} in the last pass's run, {shown['untrimmed']} "
           "untrimmed")
     print(f"  pulse line {generator.pulse_stages} stages, hold line {generator.hold_stages} stages; at {slowest} "

@@ -439,15 +439,14 @@ def committed_low_side():
     latch_ = latch.size(LIDAR)
     filter_ = pulse_filter.size(LIDAR, latch_, FACTS, received)
     by_supply = {"nominal": FACTS, "low": FACTS_LOW}
-    contention = [(shifter.pair_w_um * level_shift.pair_current(receiver_facts.at_supply(received[name], supply),
-                                                                 shifter.pair_l_um, 0.5 * swing),
-                   by_supply[supply][name]["i_rise_50"])
-                  for name in FACTS for supply, swing in (("nominal", LIDAR.vboot), ("low", LIDAR.vboot_low))]
-    low = low_side.size(LIDAR, shifter, filter_, latch_, contention)
-    for pass_name in ("pass1", "pass2"):
-        simulated = {name: block_facts.read(cases / "block_facts" / pass_name / f"{name}.json") for name in FACTS}
-        points = low_side.centring_points(LIDAR, shifter, filter_, latch_, low, by_supply, received, simulated)
-        low = low_side.centred(low, low_side.trim_length(points, low_side.TRIM_SHARE_MAX * filter_.res_l_um))
+    untrimmed = low_side.size(LIDAR, shifter, filter_, latch_, low_side.contention(LIDAR, shifter, received, by_supply))
+    passes = iter(["pass1", "pass2"])
+
+    def run_block(low):
+        chosen = next(passes)
+        return {name: block_facts.read(cases / "block_facts" / chosen / f"{name}.json") for name in FACTS}
+
+    low, _, _ = low_side.centre_line(LIDAR, shifter, filter_, latch_, untrimmed, by_supply, received, run_block)
     return shifter, low
 
 

@@ -43,9 +43,7 @@ HAND_RECEIVED = {"pair_vds_step": 0.5,
 
 def contention():
     """The level-up's points of contention as python -m predriver size lists them."""
-    return [(SHIFTER.pair_w_um * level_shift.pair_current(receiver_facts.at_supply(RECEIVED[name], supply),
-                                                           SHIFTER.pair_l_um, 0.5 * swing),
-             BY_SUPPLY[supply][name]["i_rise_50"]) for name in NAMES for supply, swing in SUPPLIES]
+    return low_side.contention(LIDAR, SHIFTER, RECEIVED, BY_SUPPLY)
 
 
 @functools.cache

@@ -8,7 +8,7 @@ from ..facts.receiver import at_supply, supplies
 from .buffer import SizingError
 from .filter import filter_delay, filter_node_capacitance, filter_resistance, pull_up_resistance
 from .latch import q_capacitance, qb_capacitance, set_delay
-from .level_shift import drain_capacitance, load_resistance, pair_current
+from .level_shift import SUPPLIES, drain_capacitance, load_resistance, pair_current, supply_swing
 
 # the level-up's cross-coupled pfets lose to its pull-downs by this much at the weakest gate drive
 CONTENTION_RATIO = 3.0
@@ -55,6 +55,15 @@ def pull_up_length(pull_down_current, pfet_current_per_um, l_um, ratio):
         raise SizingError(f"the level-up's pfet drives {pfet_current_per_um!r} A/um")
     length = l_um * PULL_UP_W_UM * pfet_current_per_um / pull_up_current_max(pull_down_current, ratio)
     return max(l_um, math.ceil(round(length / LENGTH_GRID_UM, 6)) * LENGTH_GRID_UM)
+
+
+def contention(config, shifter, receiver_facts, facts):
+    """[(pull-down current, pfet current per um)] at every corner and supply: the pair copy at the logic's gate drive
+    with half of VCC across it, and the buffer's pfet. facts are the buffer's device facts {supply: {corner: facts}}."""
+    return [(shifter.pair_w_um * pair_current(at_supply(receiver_facts[name], supply), shifter.pair_l_um,
+                                              0.5 * supply_swing(config, supply)),
+             facts[supply][name]["i_rise_50"])
+            for name in receiver_facts for supply in SUPPLIES]
 
 
 def size(config, shifter, filter_, latch_, contention):
@@ -123,6 +132,25 @@ def trim_length(points, most_um):
         raise SizingError("no point to centre the line at")
     trims = [round(k * TRIM_GRID_UM, 4) for k in range(math.floor(round(most_um / TRIM_GRID_UM, 6)) + 1)]
     return min(trims, key=lambda trim: (round(largest_error(points, trim), 15), trim))
+
+
+def centre_line(config, shifter, filter_, latch_, untrimmed, facts, receiver_facts, run_block):
+    """The line after CENTRING_PASSES runs of the block, each with the line of the pass before, because the trim's
+    sensitivity is a model. run_block(low) gives the block's facts {corner: {run: figures}} with that line. Returns
+    the line, the last block facts and the largest centring error (untrimmed, in the last pass's run, and predicted),
+    each None where no run gave every edge, in which case the line stays untrimmed."""
+    low, untrimmed_errors = untrimmed, None
+    for _ in range(CENTRING_PASSES):
+        simulated = run_block(low)
+        points = centring_points(config, shifter, filter_, latch_, low, facts, receiver_facts, simulated)
+        if low is untrimmed:
+            untrimmed_errors = [point["line"] - point["centre"] for point in points]
+        trim = trim_length(points, TRIM_SHARE_MAX * filter_.res_l_um) if points else 0.0
+        last_errors = centring_errors(points, low.trim_um)
+        low = centred(low, trim)
+    errors = {"untrimmed": untrimmed_errors, "last_simulated": last_errors,
+              "predicted": centring_errors(points, low.trim_um)}
+    return low, simulated, {key: max(values, key=abs) if values else None for key, values in errors.items()}
 
 
 def centred(low, trim_um):
