@@ -27,8 +27,9 @@ medium where a figure or budget would be missed, and low for the way of working.
        nodes past the threshold and the filter carries the row. The slew bench runs without C_f before the
        fault is written. If nothing fails, the fault is listed as a miss.
      - Run: ``python -m predriver.slew_study lidar_pulse`` (doc/lidar_pulse/slew_study.md) at every corner, 5
-       and 1 V/ns, with and without C_f. No run toggles HO, so the fault is not written (see P1).
-       Open: ``unbuilt:faults:filter_cap_removed``, ``lidar_pulse:spec:slew_immunity``.
+       and 1 V/ns, with and without C_f. No run toggles HO, and with the filter capacitors left out of a copy of
+       the cells the slew, slew_in_pulse and slew_slow benches pass at every corner, so the fault is not written
+       (see P1 and D2). Open: ``unbuilt:faults:filter_cap_removed``.
    * - R2
      - N = round(ln F / ln 4) takes both parities over 1, 10 and 50 pF, so one configuration's HO is
        inverted. F under 2 gives N = 0 and a division by zero.
@@ -121,8 +122,9 @@ medium where a figure or budget would be missed, and low for the way of working.
        Own rows ramp both ways at several rates from several points inside set and reset pulses.
      - ``predriver/sizing/pulse.py`` computes the blanking of rising and falling ramps with C_g (see P1) and
        sizes Tp to cover the longer one from the worst start plus a fresh t_f + t_latch. For lidar_pulse both
-       are 0 at every corner (doc/lidar_pulse/high_side_predictions.md). ``tests/test_sizing_pulse.py``. Open:
-       the in-pulse ramp rows, ``unbuilt:row:slew_in_pulse``.
+       are 0 at every corner (doc/lidar_pulse/high_side_predictions.md). ``tests/test_sizing_pulse.py``. The rows
+       slew_immunity (four in-pulse ramps on the block) and high_side_slew_in_pulse (rising and falling 5 V/ns ramps
+       from 0.5 to 13 ns after set and reset edges) pass at every corner on the schematic.
    * - C2
      - The ss pair is weaker hot than cold at 1.8 V gate drive (1.24 against 1.00 mA). At ss, 125 C with low
        passives the swing is 0.78 of its ss, -40 C value, and 0.61 at low supply, so a margin chosen at
@@ -158,7 +160,8 @@ medium where a figure or budget would be missed, and low for the way of working.
      - high
      - Tp covers the blanking plus a fresh t_f + t_latch, so a blanked set or reset passes again within its
        pulse.
-     - Not built: ``unbuilt:row:slew_in_pulse``, ``unbuilt:cell:rs_latch``.
+     - The rows slew_immunity and high_side_slew_in_pulse at every corner on the schematic. No ramp blanks the
+       filter at the schematic's C_g, so no bench yet shows a blanked pulse taken again: ``unbuilt:cell:rs_latch``.
    * - S2
      - A low side that copies the receiver's latch has no reset of its own, so LO can start high after VCC
        comes up with LI low.
@@ -172,7 +175,9 @@ medium where a figure or budget would be missed, and low for the way of working.
      - high
      - The blocking threshold is shallower than the accepting one at every corner and sample, and rejection
        is held from 0.3 to 5 V/ns.
-     - Not built: ``unbuilt:row:slew_slow_ramps``, ``unbuilt:cell:pulse_filter``.
+     - The rows high_side_slew_slow_ramps (0.3, 0.7, 1 and 2 V/ns, both directions, HO held high and low) at every
+       corner and high_side_slew_slow_ramps_mc over 30 samples at tt_27, slew_immunity and slew_immunity_mc at
+       5 V/ns, all on the schematic. Open for the layout: ``unbuilt:cell:pulse_filter``.
    * - P1
      - The window's lower bound V_b / SR is put on R_L C_D, but only C_g, the part of C_D tied to GND, is dragged
        by an HS ramp. Here C_g is 14 % of C_D, so the drop of a 5 V/ns ramp is 0.31 to 0.42 V against blocking
@@ -304,9 +309,12 @@ medium where a figure or budget would be missed, and low for the way of working.
      - The layout's C_g budget is set by blanking (a drop that reaches the blocking depth starts near 14 fF in
        total at ff_125) and by the C_D that the low-side copy must equal. C_f's worth is the imbalance it
        tolerates. The fault filter_cap_removed stays a listed miss with these runs as its analysis.
-     - Not built yet: the stress study that gives the blanking onset per corner and the imbalance at first toggle
-       with and without C_f waits for the level shifter's layout. Open: ``unbuilt:faults:filter_cap_removed``,
-       ``unbuilt:cell:level_shifter``.
+     - The stress study (doc/lidar_pulse/slew_study.md, ``python -m predriver.slew_study lidar_pulse``, outside
+       CI): blanking onset 21.1 to 33.6 fF added on both nodes over the corners and supplies, no toggle with
+       400 fF on both, first toggle with 182 fF on one node with C_f and 68 fF without it. The budget it bounds is
+       the sizing's ``ground_budget_f`` in build/NAME/sizing.json (11.5 fF on both nodes, 32.1 fF on one, doc/receiver.md),
+       held by ``tests/test_sizing_receiver.py`` against the study's onset. The extraction is held to it once the
+       level shifter is laid out: ``unbuilt:cell:level_shifter``, ``unbuilt:faults:filter_cap_removed``.
    * - D3
      - HI to HO delay_off is predicted 25.2 % short at ss_125_low on the schematic, and the buffer slowed 8 to
        13 % on extraction, so the locked predicted_delay row would pass 30 %. t_latch is predicted 0.150 against
@@ -403,6 +411,15 @@ medium where a figure or budget would be missed, and low for the way of working.
        can't judge those runs until it is understood. The level-up's
        undershoot is real and needs a clamp or a slower edge at its gates.
      - Open: ``unbuilt:cell:low_side_path``, which names both findings.
+   * - B7
+     - A HI edge 1 ns after the supplies come up reaches SET 6.6 ns late at ss_125: the front end gives a reset
+       pulse of its own as the supplies rise (RST from 4.0 to 8.7 ns) and holds its level, so a first slew bench
+       with its first edge at 2 ns read the late HO as a false toggle.
+     - low
+     - The slew benches start their first HI edge 20 ns after the supplies, past the longest held width. The
+       startup bench must state how soon after power-up an edge passes.
+     - The slew, slew_in_pulse and slew_slow benches (SET 0.47 ns after the edge at 20 ns at ss_125_low_supply).
+       Open: ``lidar_pulse:spec:startup_state``.
    * - V1
      - The inner node of each accepting NOR's pfet stack floats while both pfets are off. At every pulse of the
        other side its blocking output rises by 5 V and kicks that node above HB through the off pfet's overlap,

@@ -84,6 +84,7 @@ def size(config, out):
             low_predicted[point] = low_side.predict(config, shifter, filter_, latch_, low, chain,
                                                     by_supply[supply][corner.name], received[corner.name], supply,
                                                     swing, pulse_predicted[point])
+    budget = level_shift.ground_budget(config, shifter, facts, received)
     out.sizing.parent.mkdir(parents=True, exist_ok=True)
     out.sizing.write_text(json.dumps({
         "generated_by": "predriver size", "config": config.name, "cell": paths.cell_name(BUFFER, config.name),
@@ -92,7 +93,7 @@ def size(config, out):
         "latch": dataclasses.asdict(latch_), "receiver_predicted": receiver_predicted,
         "pulse": dataclasses.asdict(generator), "pulse_predicted": pulse_predicted,
         "low_side": dataclasses.asdict(low), "low_predicted": low_predicted, "block_simulated_s": simulated,
-        "centring_error_s": errors,
+        "centring_error_s": errors, "ground_budget_f": budget,
     }, indent=1) + "\n")
     print(f"  {len(chain)} stages; final nfet {chain[-1].wn_um:g} um, pfet {chain[-1].wp_um:g} um")
     print(f"  pair {shifter.pair_w_um:g}/{shifter.pair_l_um:g} um, R_L {shifter.res_l_um:g} um, "
@@ -113,6 +114,8 @@ def size(config, out):
     print(f"  pulse line {generator.pulse_stages} stages, hold line {generator.hold_stages} stages; at {slowest} "
           f"Tp {pulse_predicted[slowest]['tp'] * 1e9:.3g} ns, T_min {pulse_predicted[slowest]['t_min'] * 1e9:.3g} ns; "
           f"wrote {out.sizing}")
+    print(f"  layout budget to GND on each D node: {budget['both_nodes'] * 1e15:.3g} fF on both before a ramp blanks "
+          f"the filter, {budget['one_node'] * 1e15:.3g} fF on one alone before its drop reaches the accepting depth")
     if not shifter.common_mode_blocks:
         print(f"  note: R_L C_g {shifter.common_mode_constant * 1e9:.3g} ns is under the window's least "
               f"{shifter.window[0] * 1e9:.3g} ns, so an HS ramp does not block the filter")
@@ -151,14 +154,15 @@ def write_netlist(config, out):
     written = [netlist.write(out.schematic(part), text) for part, text in texts.items()]
     written.append(netlist.write(out.bench("buffer"), netlist.instance_deck("buffer", config.name,
                                                                           f"XDUT IN OUT HB HS 0 {cell}")))
-    for bench in ("receiver", "receiver_stages", "receiver_slew"):
+    for bench in ("receiver", "receiver_stages", "receiver_slew", "receiver_common_mode"):
         written.append(netlist.write(out.bench(bench), netlist.instance_deck(
             bench, config.name, f"XDUT SET RST HO HB HS 0 {cells['receiver']}")))
-    for bench in ("high_side", "high_side_stages"):
+    for bench in ("high_side", "high_side_stages", "slew_in_pulse", "slew_slow"):
         written.append(netlist.write(out.bench(bench), netlist.instance_deck(
             bench, config.name, f"XDUT HI HO VDD HB HS 0 {cells['high_side']}")))
-    written.append(netlist.write(out.bench("switching"), netlist.instance_deck(
-        "switching", config.name, f"XDUT HI LI HO LO VDD VCC HB HS 0 {cells['predriver']}")))
+    for bench in ("switching", "slew"):
+        written.append(netlist.write(out.bench(bench), netlist.instance_deck(
+            bench, config.name, f"XDUT HI LI HO LO VDD VCC HB HS 0 {cells['predriver']}")))
     print("  wrote " + ", ".join(map(str, written)))
 
 

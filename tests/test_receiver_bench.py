@@ -223,3 +223,48 @@ def test_a_garbled_or_missing_receiver_voids_the_run(tmp_path, dut, message):
 def test_a_stand_in_without_its_parameters_voids_the_run(tmp_path):
     with pytest.raises(SpiceError, match="Undefined parameter"):
         stand_in("receiver_slew", CASES / "slew_stand_in.spice", {}, tmp_path, SLEW_FIGURES)
+
+
+# common-mode bench: HO held low through the first common-mode pulse, set at 40 ns, held high through the second
+
+KEPT = {"state1": 0, "state2": 1, "state3": 1}
+
+
+@pytest.mark.parametrize("states, lost", [
+    ({}, 0),
+    ({"state1": 1}, 1),
+    ({"state2": 0, "state3": 0}, 2),
+    ({"state3": 0}, 1),
+    ({"state1": 1, "state2": 0, "state3": 0}, 3),
+])
+def test_the_common_mode_bench_counts_each_lost_state(tmp_path, states, lost):
+    found = stand_in("receiver_common_mode", CASES / "common_mode_stand_in.spice", KEPT | states, tmp_path,
+                     ("lost_states",))
+    assert found["lost_states"] == lost
+
+
+@pytest.mark.parametrize("tp, voids", [(18.9e-9, False), (19.1e-9, True), (0.0, True)])
+def test_the_common_mode_pulse_is_bounded_by_its_timeline(tmp_path, tp, voids):
+    params = KEPT | {"tp": tp}
+    if voids:
+        with pytest.raises(SpiceError, match="outside the bench's timeline"):
+            stand_in("receiver_common_mode", CASES / "common_mode_stand_in.spice", params, tmp_path, ("lost_states",))
+    else:
+        assert stand_in("receiver_common_mode", CASES / "common_mode_stand_in.spice", params, tmp_path,
+                        ("lost_states",))["lost_states"] == 0
+
+
+def test_a_missing_receiver_voids_the_common_mode_run(tmp_path):
+    with pytest.raises(SpiceError, match="Could not find include file"):
+        stand_in("receiver_common_mode", CASES / "missing.spice", KEPT, tmp_path, ("lost_states",))
+
+
+def test_the_committed_receiver_keeps_its_state_under_a_common_mode_drop(tmp_path):
+    assert run("receiver_common_mode", receiver(tmp_path), tmp_path / "run", ("lost_states",))["lost_states"] == 0
+
+
+@pytest.mark.parametrize("device", ["XMBSP ", "XMBRP "])
+def test_a_filter_without_a_blocking_pfet_loses_a_state_under_a_common_mode_drop(tmp_path, device):
+    # draws of unbuilt:draw:filter_common_mode_path; the study finds the quarter-width pfet and the clamps harmless
+    found = run("receiver_common_mode", receiver(tmp_path, device, 1), tmp_path / "run", ("lost_states",))
+    assert found["lost_states"] >= 1

@@ -1,6 +1,7 @@
 """Tests of the level-shift, filter and latch sizing against hand calculations and the committed facts."""
 
 import dataclasses
+import json
 import math
 import re
 import sys
@@ -757,3 +758,60 @@ def test_committed_design_reports_that_a_ramp_does_not_block():
 
 def test_follower_length_of_the_netlist_is_the_one_its_facts_were_measured_at():
     assert level_shift.FOLLOWER_L_UM == receiver_facts.FOLLOWER_L_UM
+
+
+# the layout's budget of capacitance to GND on the D nodes
+
+def test_the_ramp_drop_against_a_hand_calculation():
+    # 5 V/ns into 20 kOhm with 3 fF to GND of 30 fF: 0.3 V times 1 - exp(-1 / 0.6)
+    drop = level_shift.ramp_drop(5e9, 5.0, 20e3, 3e-15, 30e-15)
+    assert drop == pytest.approx(0.3 * (1 - math.exp(-1 / 0.6)), rel=1e-9)
+    # an instant step shares the charge: 5 V C_g / C_D
+    assert level_shift.ramp_drop(5e15, 5.0, 20e3, 3e-15, 30e-15) == pytest.approx(0.5, rel=1e-4)
+
+
+@pytest.mark.parametrize("depth", [0.8, 1.2, 2.2])
+def test_the_drop_onset_is_the_least_added_capacitance(depth):
+    added = level_shift.drop_onset(5e9, 5.0, 20e3, 3e-15, 30e-15, depth)
+    assert level_shift.ramp_drop(5e9, 5.0, 20e3, 3e-15 + added, 30e-15 + added) >= depth
+    below = added - 0.01e-15
+    assert level_shift.ramp_drop(5e9, 5.0, 20e3, 3e-15 + below, 30e-15 + below) < depth
+
+
+def test_a_drop_already_past_its_depth_needs_nothing_added():
+    assert level_shift.drop_onset(5e9, 5.0, 20e3, 3e-15, 30e-15, 0.1) == 0.0
+
+
+def test_a_depth_that_no_capacitance_reaches_fails():
+    with pytest.raises(SizingError, match="does not drop D"):
+        level_shift.drop_onset(5e9, 5.0, 20e3, 3e-15, 30e-15, 5.1)
+
+
+def test_the_ground_budget_is_the_least_over_corners_and_supplies():
+    shifter = level_shift.size(LIDAR, FACTS, RECEIVED, LENGTHS)
+    budget = level_shift.ground_budget(LIDAR, shifter, FACTS, RECEIVED)
+    assert len(budget["points"]) == 2 * len(LIDAR.corners)
+    for key in ("both_nodes", "one_node"):
+        assert budget[key] == min(one[key] for one in budget["points"].values())
+    # the accepting depth lies past the blocking one, so one node alone takes more
+    assert all(one["one_node"] > one["both_nodes"] > 0 for one in budget["points"].values())
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_ground_budget_takes_the_weakest_corner_in_either_order(order):
+    names = list(FACTS)[::order]
+    facts = {name: FACTS[name] for name in names}
+    shifter = level_shift.size(LIDAR, FACTS, RECEIVED, LENGTHS)
+    weak = dict(RECEIVED)
+    weak[names[-1]] = RECEIVED[names[-1]] | {"v_block": 0.5 * RECEIVED[names[-1]]["v_block"]}
+    budget = level_shift.ground_budget(LIDAR, shifter, facts, weak)
+    assert budget["both_nodes"] == budget["points"][f"{names[-1]}, nominal"]["both_nodes"]
+
+
+def test_the_budget_onset_against_the_stress_study():
+    # the study's simulated onset at tt_27 (25 fF) lies 1.5 times above the sizing's, because the blocking inverter
+    # needs a deeper drop in 1 ns than its DC depth; a doubled or halved onset falls outside
+    case = json.loads((CASES / "slew_study" / "onset_tt_27.json").read_text())
+    modelled = level_shift.drop_onset(LIDAR.receiver.slew, LIDAR.vboot, case["r_l"], case["c_g"], case["c_d"],
+                                      case["v_b"])
+    assert modelled <= case["added_c"] < 2 * modelled

@@ -314,3 +314,48 @@ def predict(config, shifter, facts_one, receiver_facts_one):
     tau = r_load * c_drain
     found["common_mode_drop"] = config.receiver.slew * r_load * c_ground * (1 - math.exp(-ramp / tau))
     return found
+
+
+ONSET_TOP = 1e-12  # F, most capacitance added in the search for a drop's onset
+ONSET_STEPS = 40
+
+
+def ramp_drop(slew, step, r_load, c_ground, c_drain):
+    """HB - D at the end of an HS ramp of step volts: SR R_L C_g (1 - exp(-t_ramp / R_L C_D))."""
+    return slew * r_load * c_ground * (1 - math.exp(-step / slew / (r_load * c_drain)))
+
+
+def drop_onset(slew, step, r_load, c_ground, c_drain, depth):
+    """Capacitance added from a D node to GND at which the ramp's drop first reaches depth below HB."""
+    if ramp_drop(slew, step, r_load, c_ground, c_drain) >= depth:
+        return 0.0
+    if ramp_drop(slew, step, r_load, c_ground + ONSET_TOP, c_drain + ONSET_TOP) < depth:
+        raise SizingError(f"a ramp of {step:.3g} V does not drop D by {depth:.3g} V with {ONSET_TOP * 1e15:.3g} fF "
+                          "added")
+    low, high = 0.0, ONSET_TOP
+    for _ in range(ONSET_STEPS):
+        middle = 0.5 * (low + high)
+        if ramp_drop(slew, step, r_load, c_ground + middle, c_drain + middle) >= depth:
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+def ground_budget(config, shifter, facts, receiver_facts):
+    """Capacitance to GND that the layout may add, at every corner and supply of the fastest ramp: on both D nodes
+    before the drop reaches the blocking depth (no blanking), and on one node before its drop reaches the accepting
+    depth (no false set or reset, whatever C_f holds off). The schematic's devices, without wiring, are the base."""
+    sizes = config.receiver
+    points = {}
+    for name, facts_one in facts.items():
+        for supply in SUPPLIES:
+            seen = at_supply(receiver_facts[name], supply)
+            r_load = load_resistance(shifter.res_l_um, seen)
+            c_ground = ground_capacitance(config, shifter.res_l_um, facts_one, seen, 0.0)
+            c_drain = drain_capacitance(config, shifter.res_l_um, shifter.follower_w_um, facts_one, seen, 0.0)
+            points[f"{name}, {supply}"] = {
+                "both_nodes": drop_onset(sizes.slew, config.vboot, r_load, c_ground, c_drain, seen["v_block"]),
+                "one_node": drop_onset(sizes.slew, config.vboot, r_load, c_ground, c_drain, seen["v_accept"])}
+    return {"both_nodes": min(one["both_nodes"] for one in points.values()),
+            "one_node": min(one["one_node"] for one in points.values()), "points": points}

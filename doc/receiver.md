@@ -191,14 +191,79 @@ at its own width).
 
 The plan puts the lower bound of the window on R_L C_D. Only C_g, the part of C_D tied to GND, is dragged by
 an HS ramp: the clamps and the filter's gates sit in the deep n-well and move with HS. The common-mode drop of
-a ramp is therefore SR R_L C_g (1 - exp(-t_ramp / R_L C_D)), which stayed at 0.31 to 0.42 V at 5 V/ns before
-the limiter was added (R_L C_g of 0.09 ns at tt_27, before and after), against blocking depths of 1.02 to 1.38 V. Meeting R_L C_g >= 0.42 ns would take R_L C_D near 3 ns, four times the
-bound that the mismatch budget sets, so the window is empty and the sizing keeps the upper bound. The filter
-then rejects nothing at any ramp rate, and removing C_f changes no figure. The slew study
-(doc/lidar_pulse/slew_study.md, `python -m predriver.slew_study lidar_pulse`) ran the slew bench at every
-corner at 5 and 1 V/ns with and without the filter capacitors, and no run toggled HO. The fault
-filter_cap_removed is therefore not written, and signoff/pending carries it. Adding capacitance from D to GND
-would make the filter carry the row, but it weakens the design, so it is not done.
+a ramp is therefore SR R_L C_g (1 - exp(-t_ramp / R_L C_D)), which stays at 0.31 to 0.42 V at 5 V/ns (R_L C_g of
+0.09 ns at tt_27) against blocking depths of 1.02 to 1.38 V. At any rate it stays near vboot C_g / C_D (about 0.5 V on the
+schematic). A run at 300 V/ns outside the study dropped D by 0.49 to 0.56 V over the corners, up to 14 %
+above it.
+Meeting R_L C_g >= 0.42 ns would take R_L C_D near 3 ns, four times the bound that the mismatch budget sets, so
+the window is empty and the sizing keeps the upper bound. No ramp on the schematic reaches the blocking depth,
+so the filter blanks nothing. Capacitance from D to GND is not added to make the filter carry the slew rows,
+because it weakens the design.
+
+## Slew immunity
+
+Two properties hold HO through HS ramps. A ramp drags both D nodes by the same amount, and the blocking inverters
+switch at a shallower depth than the accepting NORs, so a common-mode drop of any depth blocks both NORs before
+either accepts. A difference between the two nodes (unequal C_g, mismatch) must outlast t_f before the latch sees
+it. The own bench benches/receiver_common_mode.sp shows the first property at full depth: it pulses SET and RST
+together with HO held low and then held high, which pulls both D nodes down at once, and prints lost_states.
+
+The block and the high side are held to HS ramps by three benches, each starting its first HI edge 20 ns after
+the supplies, because the front end gives a reset pulse of its own as they come up and passes no edge for about
+9 ns. benches/slew.sp (the locked bench, on the block) starts a 5 V ramp at 5 V/ns 1 ns after each of four HI
+edges, which is inside the pulse at every corner, in the four combinations of set or reset and rising or falling,
+and ramps HS up and down with HO held high, held low and held high again in between. benches/slew_in_pulse.sp (own,
+on the high side) starts the same four in-pulse ramps lag after their edges, from 0.5 to 13 ns. That spans the
+pulse's start (the front end takes 0.26 to 0.48 ns), the moment the filter would complete (2.8 to 4.5 ns after the
+edge over the corners) and the pulse's last third at every corner (from 4.8 ns at ff_125 to 10.4 ns at
+ss_125_low_supply). benches/slew_slow.sp (own, on the high side) ramps HS up and then down at 0.3 to 2 V/ns with HO
+held high or held low. Each run takes about 3.4 s of one core on the block (slew at ss_125_low_supply).
+
+| row | figure | limit | on the schematic (signoff sim --schematic) |
+|---|---|---|---|
+| slew_immunity | slew.false_toggles | 0 | 0 at every corner |
+| slew_immunity_mc | slew.false_toggles | 0 | 0 in each of 30 samples at tt_27 |
+| slew_glitch (stretch) | slew.ho_glitch_v | 1 V | 0.021 V at ss_125_low_supply |
+| high_side_slew_in_pulse | slew_in_pulse.wrong_states | 0 | 0 at every corner and lag |
+| high_side_slew_slow_ramps | slew_slow.false_toggles | 0 | 0 at every corner, rate and state |
+| high_side_slew_slow_ramps_mc | slew_slow.false_toggles | 0 | 0 in each of 30 samples at tt_27, every rate and state |
+
+The layout adds capacitance to GND on each D node (the pair's drain wire into the deep n-well, a load body over
+GND). The sizing (predriver/sizing/level_shift.py, ground_budget) gives the layout two budgets, from the ramp's
+drop above with the schematic's devices as the base, at every corner and both supplies of a 5 V ramp at 5 V/ns:
+
+| budget (build/NAME/sizing.json, ground_budget_f) | meaning | lidar_pulse |
+|---|---|---|
+| both_nodes | capacitance added on both nodes before the drop reaches the blocking depth, so no ramp blanks the filter | 11.5 fF (ss_125, low supply) |
+| one_node | capacitance added on one node alone before its drop reaches the accepting depth, so no imbalance can pass a set or reset, whatever C_f holds off | 32.1 fF (ss_125, low supply) |
+
+Both are on the safe side of the stress study (doc/lidar_pulse/slew_study.md, `python -m predriver.slew_study
+lidar_pulse`, outside CI), which adds capacitance to GND on the D nodes of a copy of the receiver netlist. There a
+5 V/ns ramp first took a blocking output past mid-rail with 21.1 to 33.6 fF added on both nodes (tt_125 and
+ff_125 at the low supply the least), about 1.5 times the sizing's onset, because the weak blocking inverter needs a
+deeper drop in 1 ns than its DC depth. With 2, 3 and 4 times the schematic's C_g no ramp of 1 to 100 V/ns blanked
+either side, and the pulse width covers the sizing's blanking at every corner. With up to 400 fF on both nodes no
+ramp toggled HO, with or without C_f, and with nothing added no rate up to 300 V/ns toggled HO.
+
+C_f buys imbalance. HO first toggled with 182 to 221 fF on one node with C_f (the least at ff_125, a false set on a
+rising ramp) and with 68 to 79 fF without it (the least at ss_125), about 2.7 times as much. Falling ramps toggled
+nothing up to 400 fF. The one_node budget keeps the layout under both.
+
+The fault filter_cap_removed is not written. With the filter capacitors left out of a copy of the cells, the
+slew, slew_in_pulse and slew_slow benches give no false toggle and no wrong state at any of the nine corners
+(signoff sim --schematic on that copy), because at 5 V/ns nothing but an imbalance of tens of fF, which no
+schematic holds, reaches the accepting depth. It stays on signoff/pending with these runs as its analysis.
+
+The stress study also ran the draws of the filter's common-mode path. Without a blocking pfet (MBSP or MBRP) the
+blocking output can't rise, so SET and RST together pass both sides and HO loses its state at every corner; the
+row receiver_common_mode fails under each (tests/test_receiver_bench.py). With a blocking pfet a quarter wide
+(1 um) HO kept its state under SET and RST together and under 400 fF on both nodes, and the one-node imbalance at
+first toggle moved by 3 % at most (198 against 201 fF at tt_27), so the device is harmless at that width. D then came within 0.17 V of HS at
+ff_125 against 0.35 V, still short of the clamp. Without
+a D clamp nfet (MCLS or MCLR) nothing changed: the limiter's follower held D at least 0.34 V above HS in the
+study's runs of that fault (set pulses with 5 V/ns ramps inside, SET and RST together), so the clamp never
+conducts there. It stays for the laid-out cell, where a D node carries more C_g
+than the schematic.
 
 ## Benches and rows
 
@@ -218,6 +283,7 @@ comes.
 | receiver_rise | receiver.rise_ns | 4 ns | 2.81 ns at ss_125_low_supply, HS = 0 V |
 | receiver_fall | receiver.fall_ns | 4 ns | 2.79 ns at ss_125_low_supply, HS = 0 V |
 | receiver_slew_immunity | receiver_slew.false_toggles | 0 | 0 at every corner |
+| receiver_common_mode | receiver_common_mode.lost_states | 0 | 0 at every corner |
 
 The 8 ns delay share leaves 7 ns of the block's 15 ns for the input stage and the pulse generator. The rows run
 at the nine corners (the locked seven, the project's ss_125_low and ss_125_low_supply) and at HS = 0 and 5 V. The receiver has no
