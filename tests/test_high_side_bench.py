@@ -1,6 +1,8 @@
 """Tests of benches/high_side.sp and benches/high_side_stages.sp on the committed high side, cut copies and stand-ins."""
 
+import sys
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import pytest
 
@@ -8,6 +10,9 @@ from predriver import config, netlist, paths, predictions, simulate, spice
 from predriver.facts import logic as logic_facts
 from predriver.sizing import pulse
 from predriver.spice import SpiceError
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from cases import joined  # noqa: E402
 
 pytestmark = pytest.mark.spice
 
@@ -63,13 +68,7 @@ CELL_RUNS = {
 
 def high_side(folder, old=None, new=None):
     """The committed high side in one file, with one line replaced."""
-    path = simulate.joined_netlist(OUT, folder / "high_side.spice", simulate.HIGH_SIDE_PARTS)
-    if old:
-        lines = path.read_text().splitlines()
-        if lines.count(old) != 1:
-            raise ValueError(f"{old!r} is {lines.count(old)} lines of the joined high side, not one")
-        path.write_text("\n".join(new if line == old else line for line in lines) + "\n")
-    return path
+    return joined.with_line_replaced(OUT, folder / "high_side.spice", simulate.HIGH_SIDE_PARTS, old, new)
 
 
 def run_cells(folder, bench, corner_name, old, new, figures):

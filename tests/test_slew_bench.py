@@ -1,11 +1,16 @@
 """Tests of benches/slew.sp, slew_in_pulse.sp and slew_slow.sp on a stand-in and on the committed cells."""
 
+import sys
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import pytest
 
 from predriver import config, netlist, paths, simulate, spice
 from predriver.spice import SpiceError
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from cases import joined  # noqa: E402
 
 pytestmark = pytest.mark.spice
 
@@ -187,11 +192,7 @@ KIT_RUNS = {
 
 
 def kit_run(folder, bench, parts, cut, figures):
-    path = simulate.joined_netlist(OUT, folder / "cells.spice", parts)
-    if cut:
-        lines = path.read_text().splitlines()
-        assert lines.count(cut[0]) == 1, cut[0]
-        path.write_text("\n".join(cut[1] if line == cut[0] else line for line in lines) + "\n")
+    path = joined.with_line_replaced(OUT, folder / "cells.spice", parts, *(cut or ()))
     corner = CORNERS["tt_27"]
     return simulate.run_bench(OUT.bench(bench), path, corner, simulate.bench_params(LIDAR, corner, 0.0),
                               folder / "run", figures)
