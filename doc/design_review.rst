@@ -168,7 +168,9 @@ medium where a figure or budget would be missed, and low for the way of working.
      - high
      - The low side is a delay line that holds no state, and the level-up holds its output low while VDD is
        absent. A row of the project's own holds LO low after a VCC ramp.
-     - Not built: ``unbuilt:cell:low_side_path``, ``unbuilt:row:lo_startup_state``.
+     - The row low_side_startup_state on the startup bench (VCC up in 10 ns with VDD up, and in 10 us with VDD
+       absent), met at the nine corners on the schematic, LO at 0.19 uV at most (doc/block.md). Open for the
+       layout: ``lidar_pulse:spec:low_side_*``.
    * - S3
      - A slower ramp (0.7 V/ns) can hold both D nodes longer than t_f between the blocking and the accepting
        threshold, so both set and reset pass.
@@ -405,21 +407,61 @@ medium where a figure or budget would be missed, and low for the way of working.
        MUN1's drain junction forward by up to 0.69 V (ss_m40, HS = 5 V) against 0.3 V, and MUP2's gate at
        5.69 V against 5.5 V.
      - medium
-     - None yet. No 5 V circuit can drive a node to -42 V. Two 0.42/20 um pfet_g5v0d10v5 in series with their
-       gates at GND reach -42 V alone under the same ramp (tests/cases/model/long_pfet_ramp.sp, tt at 125 C), and
-       -0.65 V at L = 4 um, so the finding is the kit model's at long channels under a fast ramp, and the check
-       can't judge those runs until it is understood. The level-up's
-       undershoot is real and needs a clamp or a slower edge at its gates.
-     - Open: ``unbuilt:cell:low_side_path``, which names both findings.
+     - No 5 V circuit can drive a node to -42 V. Two 0.42/20 um pfet_g5v0d10v5 in series with their gates at GND
+       reach -42 V alone under the same ramp (tests/cases/model/long_pfet_ramp.sp, tt at 125 C), -12.7 V at
+       L = 8 um, -0.65 V at L = 4 um and none at 2 um: the quasi-static charge model of a long channel asks its
+       inner node for the whole channel's charge at once. Every 20 um device of the stacks is now five 0.42/4 um
+       devices in series, which carry the same DC current within 2 % at five corners, and a 40-device nfet sink
+       and a 15-device pfet stack stay within 0 and 4.67 V under a 1 ns ramp. The level-up's undershoot is real
+       and needs a clamp or a slower edge at its gates. It is not mended, because either moves the line's
+       centring.
+     - The device-voltage check now runs the switching, slew, idle and startup benches at every corner
+       (doc/lidar_pulse/device_voltages.md). No node of the 4 um stacks passes a gate, drain-source or reverse
+       rating (largest gate-drain 5.005 V). Open: ``unbuilt:cell:low_side_path`` with MUN1's drain junction
+       forward at 0.685 V, MUP2's gate at 5.685 V (switching, ss_m40, HS = 5 V) and the low side's other
+       entries; ``unbuilt:cell:top_block`` with the forward bias at the startup bench's power-down (B9).
    * - B7
      - A HI edge 1 ns after the supplies come up reaches SET 6.6 ns late at ss_125: the front end gives a reset
        pulse of its own as the supplies rise (RST from 4.0 to 8.7 ns) and holds its level, so a first slew bench
        with its first edge at 2 ns read the late HO as a false toggle.
      - low
-     - The slew benches start their first HI edge 20 ns after the supplies, past the longest held width. The
-       startup bench must state how soon after power-up an edge passes.
-     - The slew, slew_in_pulse and slew_slow benches (SET 0.47 ns after the edge at 20 ns at ss_125_low_supply).
+     - The slew benches start their first HI edge 20 ns after the supplies, past the longest held width. The idle
+       bench's first edge comes at 10 ns, and the startup bench's late set 2 ns after a 10 ns ramp of HB - HS
+       with VDD already up; both pass at every corner.
+     - The slew, slew_in_pulse and slew_slow benches (SET 0.47 ns after the edge at 20 ns at ss_125_low_supply). The
+       idle bench (idle_current) and the startup bench (ho_late_set_v equal to vboot at the nine corners,
+       doc/block.md).
        Open: ``lidar_pulse:spec:startup_state``.
+   * - B8
+     - The swing limiter's reference and the long stacks settle for about 150 ns after power-up and after each
+       pulse, longer than the idle bench's 60 ns, so a read taken 21 ns after an edge holds their tail. An
+       earlier timeline read the low state 19 ns after the reset edge at ss_125_low_supply and took in the end of
+       the reset pulse (12.7 uA against 3.1 uA settled).
+     - low
+     - Each state is read over its last 4 ns, 21 ns after its edge, and the idle study sets the bench's figure
+       beside a 2.5 us hold of each state. The bench reads 3.2 to 7.5 uA above the settled current and never
+       below, so its figure bounds the static current.
+     - ``python -m predriver.idle_study lidar_pulse`` (doc/lidar_pulse/idle_study.md). ``tests/test_power_benches.py``.
+   * - B9
+     - The startup bench powers the block down between its ramps. With HB - HS and VCC falling 5 V in 10 ns,
+       nodes that sit near the falling rail discharge through their junctions: forward bias up to 1.10 V on the
+       detector's diode pfet (tt_m40) and 1.05 V on the inner nodes of the 4 um stacks, against the project's
+       0.3 V. A 1 us fall leaves the stacks' nodes at 0.69 V, and 0.5 um devices at 0.24 V.
+     - low
+     - None. The charge is that of the nodes themselves, and the block is not operating while its supply falls.
+       The excesses stand on the open list for the startup bench alone, so a forward bias in another bench is
+       still judged.
+     - The device-voltage check. Open: ``unbuilt:cell:top_block`` with its entries ``in startup``.
+   * - B10
+     - The latch starts reset without its detector, so the startup bench passes with the detector tied off or a
+       sink device opened. A brownout shows the detector's work: with HO set and HI high, HB - HS dipped to 0.6 V
+       for 2 us leaves HO set at the five 125 C corners, and a dip to 1.0 V at the three ss corners at 125 C,
+       because below 1.0 to 1.2 V the detector's output stage can't drive UV high while the latch keeps its state.
+     - high
+     - None yet. The own rows high_side_brownout_reset (dip to 1.5 V, met at the nine corners, and failed by the
+       detector's faults) and high_side_deep_brownout_reset (dips to 0.6 and 1.0 V, missed) hold the case. A
+       mend needs a reset that holds its output at a lower supply than the latch keeps its state.
+     - benches/brownout.sp, doc/receiver.md (Brownout). Open: ``lidar_pulse:spec:high_side_*``.
    * - V1
      - The inner node of each accepting NOR's pfet stack floats while both pfets are off. At every pulse of the
        other side its blocking output rises by 5 V and kicks that node above HB through the off pfet's overlap,
@@ -468,10 +510,12 @@ medium where a figure or budget would be missed, and low for the way of working.
      - The proposal said the limiter's bias is about 1 uA. The prototype drew 2.3 to 5.8 uA more from HB, taking
        HB's idle current at ff_m40, HS = 5 V from 4.44 to 10.24 uA, half of the 20 uA row before VCC counts.
      - low
-     - The bias is three 0.42/20 um pfets in series and the diodes are 2 um wide, so the bias is 0.8 to 1.9 uA.
-       HB's idle current with HO low at HS = 5 V is now 2.9 to 6.4 uA over the eight corners.
-     - A receiver run with both pulses held off at every corner (outside CI). Open: ``lidar_pulse:spec:idle_current``
-       waits for the idle bench.
+     - The bias is three 0.42/20 um pfets in series (now fifteen 0.42/4 um, B6) and the diodes are 2 um wide, so
+       the bias is 0.8 to 1.9 uA. HB's idle current with HO low at HS = 5 V was then 2.9 to 6.4 uA over the eight
+       corners.
+     - The idle study (doc/lidar_pulse/idle_study.md): the whole block's settled current is 3.1 to 8.2 uA, HB's
+       part 2.3 to 6.3 uA. The row idle_current on the idle bench, at most 11.6 uA at the nine corners on the
+       schematic. Open for the layout: ``lidar_pulse:spec:idle_current``.
    * - L3
      - The proposal said the pair's body current falls at HS = 5 V. It rises: the pair's drain during a pulse sits
        at 5.1 to 5.8 V, where the clamp used to pull it to 3.7 to 5.2 V, and the peak body current rose from
@@ -488,5 +532,8 @@ medium where a figure or budget would be missed, and low for the way of working.
      - medium
      - C_REF goes from REF to HB, so REF starts near HB at power-up and the diodes pull it down at once. The same
        case then keeps D at HS or above and HB - D under 4.38 V at every corner and supply.
-     - A run of the receiver with the ramp and the late set at every corner and supply (outside CI). Open:
-       ``unbuilt:cell:rs_latch`` (the startup bench, which must hold this case).
+     - A run of the receiver with the ramp and the late set at every corner and supply (outside CI). The startup
+       bench holds the case on the whole block, at the nominal supply: the set is taken at the nine corners, and
+       the device-voltage check runs it at the eight corners of the configuration. Its largest forward figures in
+       the level shifter there come from the power-down before the case (B9), so they do not show the case
+       alone. Open: ``unbuilt:cell:rs_latch``, ``unbuilt:cell:top_block``.

@@ -8,7 +8,8 @@ import time
 
 from . import config as configuration
 from . import netlist, paths, predictions, simulate, spice
-from .facts import block as block_facts, buffer as buffer_facts, logic as logic_facts, receiver as receiver_facts
+from .facts import block as block_facts, buffer as buffer_facts, detector as detector_facts, logic as logic_facts
+from .facts import receiver as receiver_facts
 from .sizing import buffer, filter as pulse_filter, latch, level_shift, low_side, pulse, receiver
 
 STEPS = ("size", "netlist", "layout", "predict", "all")
@@ -30,6 +31,7 @@ def size(config, out):
     received = receiver_facts.facts(config, out.devices)
     shifter = level_shift.size(config, facts, received, receiver_facts.PAIR_LENGTHS_UM)
     latch_ = latch.size(config)
+    uv_predicted = latch.detector_predictions(config, detector_facts.facts(config, out.devices))
     filter_ = pulse_filter.size(config, latch_, facts, received)
     parts = (shifter, filter_, latch_, chain)
     by_supply = {"nominal": facts, "low": facts_low}
@@ -90,7 +92,7 @@ def size(config, out):
         "generated_by": "predriver size", "config": config.name, "cell": paths.cell_name(BUFFER, config.name),
         "l_um": config.l_um, "stages": [dataclasses.asdict(stage) for stage in chain], "predicted_s": predicted,
         "level_shift": dataclasses.asdict(shifter), "filter": dataclasses.asdict(filter_),
-        "latch": dataclasses.asdict(latch_), "receiver_predicted": receiver_predicted,
+        "latch": dataclasses.asdict(latch_), "uv_predicted": uv_predicted, "receiver_predicted": receiver_predicted,
         "pulse": dataclasses.asdict(generator), "pulse_predicted": pulse_predicted,
         "low_side": dataclasses.asdict(low), "low_predicted": low_predicted, "block_simulated_s": simulated,
         "centring_error_s": errors, "ground_budget_f": budget,
@@ -99,6 +101,10 @@ def size(config, out):
     print(f"  pair {shifter.pair_w_um:g}/{shifter.pair_l_um:g} um, R_L {shifter.res_l_um:g} um, "
           f"follower {shifter.follower_w_um:g} um, C_REF {shifter.ref_cap_side_um:g} um square, "
           f"R_f {filter_.res_l_um:g} um, C_f {filter_.cf_side_um:g} um square")
+    releases = [figures["release_v"] for figures in uv_predicted.values()]
+    hysteresis = [figures["hysteresis_v"] for figures in uv_predicted.values()]
+    print(f"  under-voltage release {min(releases):.3g} to {max(releases):.3g} V of HB - HS, hysteresis "
+          f"{min(hysteresis):.3g} to {max(hysteresis):.3g} V predicted")
     for supply in level_shift.SUPPLIES:
         prefix = level_shift.supply_prefix(supply) + "swing_"
         swings = [value for figures in receiver_predicted.values() for key, value in figures.items()
@@ -157,10 +163,10 @@ def write_netlist(config, out):
     for bench in ("receiver", "receiver_stages", "receiver_slew", "receiver_common_mode"):
         written.append(netlist.write(out.bench(bench), netlist.instance_deck(
             bench, config.name, f"XDUT SET RST HO HB HS 0 {cells['receiver']}")))
-    for bench in ("high_side", "high_side_stages", "slew_in_pulse", "slew_slow"):
+    for bench in ("high_side", "high_side_stages", "slew_in_pulse", "slew_slow", "brownout"):
         written.append(netlist.write(out.bench(bench), netlist.instance_deck(
             bench, config.name, f"XDUT HI HO VDD HB HS 0 {cells['high_side']}")))
-    for bench in ("switching", "slew"):
+    for bench in ("switching", "slew", "idle", "startup"):
         written.append(netlist.write(out.bench(bench), netlist.instance_deck(
             bench, config.name, f"XDUT HI LI HO LO VDD VCC HB HS 0 {cells['predriver']}")))
     print("  wrote " + ", ".join(map(str, written)))

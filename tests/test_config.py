@@ -43,7 +43,7 @@ def test_lidar_pulse_loads():
     r = c.receiver
     assert r.pair_w_um == 4.0
     assert (r.limiter_diode_w_um, r.limiter_diode_l_um) == (2.0, 0.5)
-    assert (r.limiter_bias_w_um, r.limiter_bias_l_um, r.limiter_bias_count) == (0.42, 20.0, 3)
+    assert (r.limiter_bias_w_um, r.limiter_bias_l_um, r.limiter_bias_count) == (0.42, 4.0, 15)
     assert (r.clamp_margin, r.ref_droop) == (pytest.approx(0.3), pytest.approx(0.15))
     assert c.pulse.wiring == pytest.approx(5e-15, rel=1e-12, abs=0)
 
@@ -126,7 +126,7 @@ NEW_KEYS = [
     ('limiter_diode_w = "2 um"', "receiver.limiter_diode_w", "limiter_diode_w_um", "um", 1e-4),
     ('limiter_diode_l = "0.5 um"', "receiver.limiter_diode_l", "limiter_diode_l_um", "um", 1e-4),
     ('limiter_bias_w = "0.42 um"', "receiver.limiter_bias_w", "limiter_bias_w_um", "um", 1e-4),
-    ('limiter_bias_l = "20 um"', "receiver.limiter_bias_l", "limiter_bias_l_um", "um", 1e-4),
+    ('limiter_bias_l = "4 um"', "receiver.limiter_bias_l", "limiter_bias_l_um", "um", 1e-4),
     ('clamp_margin = "0.3 V"', "receiver.clamp_margin", "clamp_margin", "V", 1e-6),
     ('ref_droop = "0.15 V"', "receiver.ref_droop", "ref_droop", "V", 1e-6),
     ('wiring = "5 fF"', "pulse.wiring", "wiring", "F", 1e-18),
@@ -164,7 +164,7 @@ def test_new_key_just_past_its_bound_loads(tmp_path, line, key, attribute, unit,
 
 
 # the limiter's bias pfets in series, a whole number
-BIAS_COUNT = "limiter_bias_count = 3"
+BIAS_COUNT = "limiter_bias_count = 15"
 
 
 def test_limiter_bias_count_missing_fails_naming_it(tmp_path):

@@ -90,7 +90,7 @@ def test_gate_source_of_a_g5v0d10v5_at_1_mv(value, fails):
     result = judged([one], (RUN_A, found))
     assert (("xdut.xmbsp", "gate-source") in past(result)) == fails
     if fails:
-        line = next(e for e in result.excesses if e.quantity == "gate-source").line(1)
+        line = next(e for e in result.excesses if e.quantity == "gate-source").line()
         assert f"gate-source {value:.3f} V, past its 5.5 V" in line
 
 
@@ -142,7 +142,7 @@ def test_forward_bias_of_a_g5v0d10v5_junction_is_held_to_0_3_v(model, quantity, 
     assert result.figures[("xdut.xm", quantity)].value == pytest.approx(value)
     assert past(result) == ({("xdut.xm", quantity)} if fails else set())
     if fails:
-        assert f"{quantity} {value:.3f} V, past its 0.3 V" in result.excesses[0].line(1)
+        assert f"{quantity} {value:.3f} V, past its 0.3 V" in result.excesses[0].line()
 
 
 def test_a_g5v0d10v5_within_every_rating_passes():
@@ -150,7 +150,7 @@ def test_a_g5v0d10v5_within_every_rating_passes():
     n = device("xdut.xmn", NFET, "out", "in", "hs", "hs")
     p = device("xdut.xmp", PFET, "out", "in", "hb", "hb")
     result = judged([n, p], (RUN_A, waves(out=[10.0, 10.0], hs=[5.0, 5.0], hb=[10.0, 10.0], **{"in": [5.0, 5.0]})))
-    assert result.passed, [e.line(1) for e in result.excesses]
+    assert result.passed, [e.line() for e in result.excesses]
 
 
 # the largest figure
@@ -177,10 +177,11 @@ def test_the_largest_figure_over_devices_runs_and_time_is_kept(swap):
 
 def test_runs_past_a_rating_are_counted():
     one = device("xdut.xm", NFET, "d", "g", "0", "0")
-    result = judged([one], (RUN_A, waves(d=[0, 0], g=[0, 5.6])), (RUN_B, waves(d=[0, 0], g=[0, 5.4])))
+    other = dv.Run("receiver", CORNERS["ss_m40"], 5.0)
+    result = judged([one], (RUN_A, waves(d=[0, 0], g=[0, 5.6])), (other, waves(d=[0, 0], g=[0, 5.4])))
     (excess,) = [e for e in result.excesses if e.quantity == "gate-source"]
     assert excess.runs_past == 1 and excess.figure.run == RUN_A
-    assert "(past in 1 of 2 runs)" in excess.line(2)
+    assert "(past in 1 of 2 receiver runs)" in excess.line()
 
 
 # the raw file
@@ -335,8 +336,8 @@ def test_a_clamps_drain_junction_under_hs_ramps_is_reported_and_not_judged():
     assert ("xdut.xpf.xmcls", "drain junction forward") not in result.figures
     assert result.passed
     text = dv.report(LIDAR, result, "test")
-    assert ("| nfet_g5v0d10v5 | drain junction forward under HS ramps (junction clamps) | 0.3, not judged | 0.700 | "
-            "xdut.xpf.xmcls | receiver_slew, tt_27, HS ramp | 1.000 |") in text
+    assert ("| nfet_g5v0d10v5 | drain junction forward under ramps of its rail (junction clamps) | 0.3, not judged | "
+            "0.700 | xdut.xpf.xmcls | receiver_slew, tt_27, HS ramp | 1.000 |") in text
     assert "| nfet_g5v0d10v5 | gate-source | 5.5 | 0.000 | xdut.xpf.xmcls | receiver_slew, tt_27, HS ramp |" in text
 
     # D 10.502 V above HS: its other figures are judged under ramps too
@@ -374,6 +375,97 @@ def test_only_gate_source_and_body_on_one_net_make_a_clamp(gate, source, body, c
     assert ("xdut.xm", "drain junction forward") in past(judged([one], (RUN_A, found)))
 
 
+RUN_START = dv.Run("startup", CORNERS["tt_27"], 0.0, ("hb", "vcc"))
+
+
+@pytest.mark.parametrize("model, rail, apart", [
+    (PFET, "hb", True),
+    (PFET, "vcc", True),
+    (NFET, "hs", False),  # HS stays at 0 V in the startup bench
+    (NFET, "0", False),  # a tied-off input on GND
+    ("sky130_fd_pr__pfet_01v8_hvt", "vdd", False),  # stepped, but not a ramped rail of the bench
+], ids=["hb", "vcc", "hs", "gnd", "vdd"])
+@pytest.mark.parametrize("value", [0.302, 0.7])
+def test_under_supply_ramps_only_clamps_on_a_ramped_rail_stand_apart(model, rail, apart, value):
+    one = device("xdut.xm", model, "d", rail, rail, rail)
+    assert one.clamp
+    # the drain forward by value: above a pfet's rail, below an nfet's
+    sign = 1.0 if dv.RATINGS[model].kind == "pfet" else -1.0
+    level = 0.0 if rail == "0" else 5.0
+    found = waves(d=[level, level + sign * value], **({} if rail == "0" else {rail: [level, level]}))
+    result = judged([one], (RUN_START, found))
+    assert (("xdut.xm", dv.RAMP_FORWARD) in result.figures) == apart
+    assert (("xdut.xm", "drain junction forward") in past(result)) == (not apart)
+    figure = result.figures[("xdut.xm", dv.RAMP_FORWARD if apart else "drain junction forward")]
+    assert figure.value == pytest.approx(value)
+    # the same figure at a fixed HS, with no ramps, is judged
+    assert ("xdut.xm", "drain junction forward") in past(judged([one], (RUN_A, found)))
+
+
+@pytest.mark.parametrize("value, fails", [(0.302, True), (0.301, True), (0.3004, False), (0.3, False)])
+def test_under_supply_ramps_a_node_above_a_falling_hb_is_judged_on_other_devices(value, fails):
+    # a D node over HB as HB falls: the clamp's junction stands apart, the level-shift pfet's is judged
+    clamp = device("xdut.xpf.xmchs", PFET, "xdut.ds", "hb", "hb", "hb")
+    other = device("xdut.xpf.xmbsp", PFET, "xdut.ds", "xdut.g", "hb", "hb")
+    found = waves(hb=[5.0, 0.0], **{"xdut.ds": [5.0, value], "xdut.g": [5.0, 0.0]})
+    result = judged([clamp, other], (RUN_START, found))
+    assert result.figures[("xdut.xpf.xmchs", dv.RAMP_FORWARD)].value == pytest.approx(value)
+    assert past(result) == ({("xdut.xpf.xmbsp", "drain junction forward")} if fails else set())
+    assert result.passed != fails
+
+
+def test_the_report_names_the_rails_under_which_clamps_stand_apart():
+    clamp = device("xdut.xpf.xmchs", PFET, "xdut.ds", "hb", "hb", "hb")
+    found = waves(hb=[5.0, 0.0], **{"xdut.ds": [5.0, 0.7]})
+    text = dv.report(LIDAR, judged([clamp], (RUN_SLEW, found), (RUN_START, found)), "test")
+    assert "(on HS and HB in the receiver_slew runs, on HB and VCC in the startup runs)" in text
+    assert "startup at HS = 0 V with its own HB and VCC ramps" in text
+    assert "Those forward figures are judged like any other" in text
+    assert ("| pfet_g5v0d10v5 | drain junction forward under ramps of its rail (junction clamps) | 0.3, not judged | "
+            "0.700 | xdut.xpf.xmchs | receiver_slew, tt_27, HS ramp | 1.000 |") in text
+    assert "Those forward figures" not in dv.report(LIDAR, judged([clamp], (RUN_SLEW, found)), "test")
+
+
+def test_the_rails_each_run_ramps():
+    assert RUN_A.ramped == () and RUN_SLEW.ramped == ("hs", "hb") and RUN_START.ramped == ("hb", "vcc")
+    assert dv.Run("slew", CORNERS["tt_27"], None, ("vcc",)).ramped == ("hs", "hb", "vcc")
+
+
+# each bench's own excesses
+
+RUN_SWITCH = dv.Run("switching", CORNERS["ss_m40"], 5.0)
+RUN_SWITCH_2 = dv.Run("switching", CORNERS["tt_27"], 0.0)
+
+
+@pytest.mark.parametrize("startup_first", [False, True], ids=["switching-first", "startup-first"])
+@pytest.mark.parametrize("switching, startup", [(0.69, 0.93), (0.93, 0.69)], ids=["startup-larger", "switching-larger"])
+def test_an_excess_is_kept_per_bench(startup_first, switching, startup):
+    # MUN1's drain below GND by the figure: one excess per bench, each with its own run
+    one = device("xdut.xli.xmun1", NFET, "xdut.xli.ub", "xdut.xli.el", "0", "0")
+    runs = [(RUN_SWITCH, waves(**{"xdut.xli.ub": [0.0, -switching], "xdut.xli.el": [0.0, 0.0]})),
+            (RUN_SWITCH_2, waves(**{"xdut.xli.ub": [0.0, -0.1], "xdut.xli.el": [0.0, 0.0]})),
+            (RUN_START, waves(**{"xdut.xli.ub": [0.0, -startup], "xdut.xli.el": [0.0, 0.0]}))]
+    result = judged([one], *(runs[::-1] if startup_first else runs))
+    found = {e.bench: e for e in result.excesses}
+    assert set(found) == {"switching", "startup"}
+    assert (found["switching"].figure.value, found["switching"].figure.run) == (pytest.approx(switching), RUN_SWITCH)
+    assert (found["startup"].figure.value, found["startup"].figure.run) == (pytest.approx(startup), RUN_START)
+    assert "(past in 1 of 2 switching runs)" in found["switching"].line()
+    assert "(past in 1 of 1 startup runs)" in found["startup"].line()
+    assert result.figures[("xdut.xli.xmun1", "drain junction forward")].value == pytest.approx(0.93)
+    assert [e.bench for e in result.excesses] == (["startup", "switching"] if startup_first
+                                                  else ["switching", "startup"])
+    text = dv.report(LIDAR, result, "test")
+    assert "## Excesses: 2" in text and "### switching: 1" in text and "### startup: 1" in text
+
+
+def test_a_bench_within_its_ratings_adds_no_excess():
+    one = device("xdut.xli.xmun1", NFET, "xdut.xli.ub", "xdut.xli.el", "0", "0")
+    result = judged([one], (RUN_SWITCH, waves(**{"xdut.xli.ub": [0.0, -0.3], "xdut.xli.el": [0.0, 0.0]})),
+                    (RUN_START, waves(**{"xdut.xli.ub": [0.0, -0.302], "xdut.xli.el": [0.0, 0.0]})))
+    assert [e.bench for e in result.excesses] == ["startup"]
+
+
 def test_the_resistors_body_is_reported_without_a_rating():
     res = device("xdut.xls.xrs", RES, "hb", "xdut.ds", "0")
     result = judged([res], (RUN_A, waves(hb=[10, 10], **{"xdut.ds": [10, 5.0]})))
@@ -405,15 +497,64 @@ def test_the_report_names_its_generator_and_every_excess():
                         "(python -m predriver.checks.device_voltages lidar_pulse --report) -->")
     assert "| nfet_g5v0d10v5 | gate-source | 5.5 | 5.600 | xdut.xm | high_side, ff_m40, HS = 5 V | 1.000 |" in lines
     assert ("- xdut.xm (sky130_fd_pr__nfet_g5v0d10v5) gate-source 5.600 V, past its 5.5 V, at high_side, ff_m40, "
-            "HS = 5 V, t = 1.000 ns (past in 1 of 1 runs)") in lines
+            "HS = 5 V, t = 1.000 ns (past in 1 of 1 high_side runs)") in lines
     assert "Result: FAIL (2 excesses not on signoff/pending)" in lines  # gate-source and gate-body
 
 
-def test_the_plan_covers_every_corner():
+PLAN = {
+    # bench: (parts, HS of its runs, rails it ramps itself)
+    "receiver": (dv.simulate.RECEIVER_PARTS, (0.0, 5.0), ()),
+    "receiver_slew": (dv.simulate.RECEIVER_PARTS, (None,), ("hs", "hb")),
+    "high_side": (dv.simulate.HIGH_SIDE_PARTS, (0.0, 5.0), ()),
+    "switching": (dv.simulate.BLOCK_PARTS, (0.0, 5.0), ()),
+    "slew": (dv.simulate.BLOCK_PARTS, (None,), ("hs", "hb")),
+    "idle": (dv.simulate.BLOCK_PARTS, (0.0, 5.0), ()),
+    "startup": (dv.simulate.BLOCK_PARTS, (0.0,), ("hb", "vcc")),
+}
+
+
+def test_the_plan_covers_every_bench_at_every_corner():
     runs = dv.plan(LIDAR)
-    assert len(runs) == 5 * len(LIDAR.corners)
-    assert {(run.bench, run.hs) for run in runs} == {("receiver", 0.0), ("receiver", 5.0), ("receiver_slew", None),
-                                                     ("high_side", 0.0), ("high_side", 5.0)}
+    assert len(runs) == 11 * len(LIDAR.corners) == 88
+    assert {bench.name: bench.parts for bench in dv.BENCHES} == {name: parts for name, (parts, *_) in PLAN.items()}
+    for name, (_, levels, ramped) in PLAN.items():
+        own = [run for run in runs if run.bench == name]
+        assert [(run.corner.name, run.hs) for run in own] == [(corner, hs) for corner in CORNERS for hs in levels]
+        assert {run.ramped for run in own} == {ramped}, name
+    assert dv.Run("startup", CORNERS["tt_27"], 0.0, ("hb", "vcc")).label == "startup, tt_27, HS = 0 V, HB and VCC ramps"
+    assert dv.Run("slew", CORNERS["tt_27"], None).label == "slew, tt_27, HS ramp"
+
+
+def test_a_bench_with_an_hs_level_the_plan_does_not_know_fails(monkeypatch):
+    monkeypatch.setattr(dv, "BENCHES", (dv.Bench("switching", dv.simulate.BLOCK_PARTS, "sometimes"),))
+    with pytest.raises(ValueError, match="HS level 'sometimes' is none of both, zero, own"):
+        dv.plan(LIDAR)
+
+
+def test_runs_of_a_bench_the_check_does_not_know_fail(tmp_path):
+    run = dv.Run("no_such_bench", CORNERS["tt_27"], 0.0)
+    result = dv.check(LIDAR, runs=[run], folder=tmp_path, pending=EMPTY_LIST)
+    assert result.errors == ["runs of bench no_such_bench, which is none of the check's benches (receiver, "
+                             "receiver_slew, high_side, switching, slew, idle, startup)"]
+    assert dv.verdict(result) == "FAIL (1 finding it could not judge)"
+
+
+def test_a_bench_without_its_deck_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(dv, "BENCHES", dv.BENCHES + (dv.Bench("no_deck", dv.simulate.BLOCK_PARTS, "zero"),))
+    result = dv.check(LIDAR, runs=[dv.Run("no_deck", CORNERS["tt_27"], 0.0)], folder=tmp_path, pending=EMPTY_LIST)
+    assert len(result.errors) == 1 and result.errors[0].startswith("no_deck: bench deck ")
+    assert result.errors[0].endswith("benches/lidar_pulse/no_deck.sp is missing")
+    assert not result.passed and not result.open
+
+
+def test_a_ramped_rail_that_is_no_net_of_the_bench_fails(tmp_path, monkeypatch):
+    # a misspelt rail would leave its clamps judged without a word; the bench's runs are then not started
+    monkeypatch.setattr(dv, "BENCHES", (dv.Bench("startup", dv.simulate.BLOCK_PARTS, "zero", ("hb", "vccc")),))
+    run = dv.Run("startup", CORNERS["tt_27"], 0.0, ("hb", "vccc"))
+    result = dv.check(LIDAR, runs=[run], folder=tmp_path, pending=EMPTY_LIST)
+    assert result.errors == ["startup: the ramped rail vccc is no net of the devices under XDUT"]
+    assert result.figures == {} and not result.passed
+    assert dv.unknown_rails([CLAMP], ("hs", "xdut.ds")) == []
 
 
 @pytest.mark.parametrize("argv", [[], ["lidar_pulse", "--jobs", "0"], ["lidar_pulse", "--bogus"]])
@@ -588,6 +729,48 @@ def test_a_missing_open_list_fails(tmp_path):
     assert dv.check(LIDAR, runs=[], pending=path).errors == [f"the open list {path} is missing", "no runs to judge"]
 
 
+def mun1_in_two_benches():
+    one = device("xdut.xli.xmun1", NFET, "xdut.xli.ub", "xdut.xli.el", "0", "0")
+    return judged([one], (RUN_SWITCH, waves(**{"xdut.xli.ub": [0.0, -0.69], "xdut.xli.el": [0.0, 0.0]})),
+                  (RUN_START, waves(**{"xdut.xli.ub": [0.0, -0.93], "xdut.xli.el": [0.0, 0.0]})))
+
+
+@pytest.mark.parametrize("bound, verdict", [
+    (0.93, "OPEN (2 excesses, each on signoff/pending)"),
+    (0.929, "FAIL (1 excess not on signoff/pending, 1 entry of signoff/pending under which nothing is past)"),
+])
+def test_an_entry_for_one_bench_covers_that_bench_alone(tmp_path, bound, verdict):
+    path = open_list(tmp_path, entry("xdut.xli.xmun1", "drain junction forward", 0.69),
+                     f"[device voltages open: xdut.xli.xmun? drain junction forward up to {bound} V in startup]")
+    entries, failures = dv.open_entries(path)
+    assert failures == [] and [e.bench for e in entries] == [None, "startup"]
+    assert entries[1].text == f"xdut.xli.xmun? drain junction forward up to {bound:g} V in startup (pending:2)"
+    result = with_list(mun1_in_two_benches(), path)
+    assert dv.verdict(result) == verdict
+    assert result.cover(next(e for e in result.excesses if e.bench == "switching")).bench is None
+
+
+@pytest.mark.parametrize("order", [0, 1], ids=["scoped-first", "unscoped-first"])
+def test_an_entry_for_one_bench_does_not_cover_another(tmp_path, order):
+    # the startup entry's bound is past the switching figure, but it names the other bench
+    reasons = ["[device voltages open: xdut.xli.xmun1 drain junction forward up to 0.93 V in startup]",
+               "[device voltages open: xdut.xli.xmun1 gate-source up to 5.6 V in switching]"]
+    path = open_list(tmp_path, *(reasons if order == 0 else reasons[::-1]))
+    result = with_list(mun1_in_two_benches(), path)
+    assert [(e.bench, e.quantity) for e in result.unlisted] == [("switching", "drain junction forward")]
+    assert [e.bench for e in result.stale] == ["switching"]
+
+
+@pytest.mark.parametrize("reason, message", [
+    ("[device voltages open: *.x gate-source up to 2 V in nowhere]", "'nowhere' is none of the check's benches"),
+    ("[device voltages open: *.x gate-source up to 2 V in]", "an entry of the form"),
+    ("[device voltages open: *.x gate-source up to 2 V startup]", "an entry of the form"),
+], ids=["unknown-bench", "no-bench", "no-in"])
+def test_an_entry_with_a_garbled_bench_fails(tmp_path, reason, message):
+    entries, failures = dv.open_entries(open_list(tmp_path, reason))
+    assert entries == [] and len(failures) == 1 and message in failures[0]
+
+
 @pytest.mark.parametrize("line", ["# [device voltages open: *.x gate-source 2 V]",
                                   "   # made_up:row:1  " + entry("xdut.xpf.xcf?", "c0-c1", 5.6)],
                          ids=["garbled", "indented"])
@@ -669,17 +852,61 @@ def test_the_pairs_drain_at_rest_sits_at_hb(before):
     assert result.figures[("xdut.xls.xms", "gate-source")].value == pytest.approx(CORNERS["ff_m40"].vdd, abs=0.001)
 
 
+@pytest.fixture(scope="module")
+def idle(tmp_path_factory):
+    """The idle bench at tt_27, HS = 5 V on the block: the one short run of the block's benches here. The whole
+    plan runs in make check-voltages."""
+    folder = tmp_path_factory.mktemp("idle")
+    (run,) = [run for run in dv.plan(LIDAR) if (run.bench, run.corner.name, run.hs) == ("idle", "tt_27", 5.0)]
+    result = dv.check(LIDAR, runs=[run], jobs=1, folder=folder, pending=EMPTY_LIST)
+    return result, folder / run.folder / dv.RAW
+
+
 @pytest.mark.spice
-def test_the_whole_check_on_the_committed_lidar_pulse(tmp_path):
-    """Every run of the check on cells/lidar_pulse, against today's signoff/pending."""
-    result = dv.check(LIDAR, jobs=3, folder=tmp_path)
-    print(dv.report(LIDAR, result, "tests/test_device_voltages.py"))
-    total = len(result.runs)
-    for excess in result.excesses:
-        entry = result.cover(excess)
-        print(f"open: {excess.line(total)}: {entry.text}" if entry else f"not listed: {excess.line(total)}")
+def test_the_block_runs_on_the_idle_bench(idle):
+    result, _ = idle
     assert result.errors == [], result.errors
-    assert total == 5 * len(LIDAR.corners)
-    assert result.passed or result.open, "; ".join(
-        [dv.verdict(result)] + [f"not listed: {e.line(total)}" for e in result.unlisted]
-        + [f"stale: {entry.text}" for entry in result.stale])
+    clamps = {name for name, device in result.devices.items() if device.clamp and device.terminals["s"] != "0"}
+    assert clamps == {"xdut.xhi.xrx.xpf.xmcls", "xdut.xhi.xrx.xpf.xmclr", "xdut.xhi.xrx.xpf.xmchs",
+                      "xdut.xhi.xrx.xpf.xmchr", "xdut.xli.xmdch", "xdut.xli.xer.x0"}
+    # at a fixed HS and supplies every clamp's forward figure is judged
+    assert not any(quantity == dv.RAMP_FORWARD for _, quantity in result.figures)
+    assert {excess.bench for excess in result.excesses} <= {"idle"}
+
+
+def settled_states(found, vdd, hold=20e-9):
+    """{inputs high: (start, stop)}: the last 4 ns of each stretch of at least hold in which HI and LI stay at
+    one rail, read from the run itself so that the bench's timeline can move."""
+    high = (found.voltage("hi") > vdd - 0.01) & (found.voltage("li") > vdd - 0.01)
+    low = (np.abs(found.voltage("hi")) < 0.01) & (np.abs(found.voltage("li")) < 0.01)
+    states = {}
+    for level, mask in ((True, high), (False, low)):
+        edges = np.flatnonzero(np.diff(mask.astype(int))) + 1
+        for begin, end in zip(np.r_[0, edges], np.r_[edges, len(mask)]):
+            if mask[begin] and found.time[end - 1] - found.time[begin] >= hold:
+                states[level] = (found.time[end - 1] - 4e-9, found.time[end - 1])
+    return states
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("inputs_high, blocking, conducting", [
+    (False, ("xdut.xhi.xrx.xho.xmp4", "xdut.xli.xlo.xmp4"), ("xdut.xhi.xrx.xho.xmn4", "xdut.xli.xlo.xmn4")),
+    (True, ("xdut.xhi.xrx.xho.xmn4", "xdut.xli.xlo.xmn4"), ("xdut.xhi.xrx.xho.xmp4", "xdut.xli.xlo.xmp4")),
+], ids=["inputs-low", "inputs-high"])
+def test_the_output_stages_block_the_whole_swing_at_rest(idle, inputs_high, blocking, conducting):
+    """By hand: HO swings vboot = 5 V over HS and LO swings VCC = 5 V, so the output device that is off holds
+    the whole swing across drain and source and across its drain junction, and the one that is on holds none."""
+    result, raw = idle
+    found = dv.read_raw(raw)
+    states = settled_states(found, CORNERS["tt_27"].vdd)
+    assert set(states) == {False, True}, "the idle bench holds the inputs low and high for 20 ns each"
+    start, stop = states[inputs_high]
+    window = (found.time >= start) & (found.time <= stop)
+    waves_in = dv.Waves(found.time[window], {node: v[window] for node, v in found.voltages.items()}, raw)
+    figures, missing = dv.measure([result.devices[name] for name in blocking + conducting], waves_in, result.runs[0])
+    assert missing == []
+    for name in blocking:
+        assert figures[(name, "drain-source")].value == pytest.approx(5.0, abs=0.010), name
+        assert figures[(name, "drain junction reverse")].value == pytest.approx(5.0, abs=0.010), name
+    for name in conducting:
+        assert figures[(name, "drain-source")].value < 0.010, name

@@ -205,9 +205,10 @@ def test_level_shifter_holds_the_pair_its_loads_and_the_limiter():
     assert ports_of(text) == {"ls": ["SET", "RST", "DS", "DR", "HB", "HS", "GND"]}
     sizes = LIDAR.receiver
     found = {words[0]: words for words in words_of(text)}
-    assert sizes.limiter_bias_count == 3
-    assert sorted(found) == ["XCREF", "XMFR", "XMFS", "XMLB0", "XMLB1", "XMLB2", "XMLD0", "XMLD1", "XMR", "XMS",
-                             "XRR", "XRS"]
+    assert sizes.limiter_bias_count == 15
+    bias_names = [f"XMLB{k}" for k in range(15)]
+    assert sorted(found) == sorted(["XCREF", "XMFR", "XMFS", *bias_names, "XMLD0", "XMLD1", "XMR", "XMS", "XRR",
+                                    "XRS"])
 
     def device(name):
         words = found[name]
@@ -222,11 +223,12 @@ def test_level_shifter_holds_the_pair_its_loads_and_the_limiter():
     # followers from HB, gate on REF, source on each D node, body on HS
     assert device("XMFS") == (["HB", "REF", "DS", "HS", netlist.NFET], 6.0, level_shift.FOLLOWER_L_UM)
     assert device("XMFR") == (["HB", "REF", "DR", "HS", netlist.NFET], 6.0, level_shift.FOLLOWER_L_UM)
-    # REF: three long pfets in series from HB, gates on HS and bodies on HB, into two diode nfets stacked on HS
+    # REF: fifteen long pfets in series from HB, gates on HS and bodies on HB, into two diode nfets stacked on HS
     bias = (sizes.limiter_bias_w_um, sizes.limiter_bias_l_um)
+    assert bias == (0.42, 4.0)
     assert device("XMLB0") == (["ref_b1", "HS", "HB", "HB", netlist.PFET], *bias)
     assert device("XMLB1") == (["ref_b2", "HS", "ref_b1", "HB", netlist.PFET], *bias)
-    assert device("XMLB2") == (["REF", "HS", "ref_b2", "HB", netlist.PFET], *bias)
+    assert device("XMLB14") == (["REF", "HS", "ref_b14", "HB", netlist.PFET], *bias)
     assert device("XMLD0") == (["ref_k1", "ref_k1", "HS", "HS", netlist.NFET], sizes.limiter_diode_w_um,
                                sizes.limiter_diode_l_um)
     assert device("XMLD1") == (["REF", "REF", "ref_k1", "HS", netlist.NFET], sizes.limiter_diode_w_um,

@@ -7,7 +7,8 @@ import sys
 import klayout.db as db
 
 from predriver import config, paths
-from predriver.facts import buffer as buffer_facts, logic as logic_facts, receiver as receiver_facts
+from predriver.facts import buffer as buffer_facts, detector as detector_facts, logic as logic_facts
+from predriver.facts import receiver as receiver_facts
 
 RECEIVER_CASES = paths.ROOT / "tests" / "cases" / "receiver_facts"
 LOGIC_CASES = paths.ROOT / "tests" / "cases" / "logic_facts"
@@ -26,7 +27,8 @@ def seed_facts(root, name):
         seeds = {buffer_facts.path(corner, loaded.vboot, loaded.l_um, devices): paths.DEVICE_CASES,
                  buffer_facts.path(corner, loaded.vboot_low, loaded.l_um, devices): LOW_CASES,
                  receiver_facts.path(corner, loaded, devices): RECEIVER_CASES,
-                 logic_facts.path(corner, loaded, devices, PAIR_L_UM): LOGIC_CASES}
+                 logic_facts.path(corner, loaded, devices, PAIR_L_UM): LOGIC_CASES,
+                 detector_facts.path(corner, loaded, devices): paths.ROOT / "tests" / "cases" / "uv"}
         for path, cases in seeds.items():
             path.parent.mkdir(parents=True, exist_ok=True)
             shutil.copy(cases / f"{corner.name}.json", path)

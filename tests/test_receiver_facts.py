@@ -965,7 +965,8 @@ def test_facts_deck_holds_the_configured_limiter_twice():
     # one limiter for the follower sweep, one for the gate charge, each with its own bias chain
     text = receiver_facts.deck(corner("tt_27"), LIDAR)
     names = [line.split()[0] for line in text.splitlines() if line.startswith("XLB")]
-    assert names == ["XLB0", "XLB1", "XLB2", "XLB0Q", "XLB1Q", "XLB2Q"]
+    count = LIDAR.receiver.limiter_bias_count
+    assert names == [f"XLB{k}" for k in range(count)] + [f"XLB{k}Q" for k in range(count)]
 
 
 def test_facts_deck_measures_the_resistors_at_the_configured_width():

@@ -12,7 +12,8 @@ import pytest
 
 from predriver import __main__ as command
 from predriver import config, paths, spice
-from predriver.facts import buffer as buffer_facts, logic as logic_facts, receiver as receiver_facts
+from predriver.facts import buffer as buffer_facts, detector as detector_facts, logic as logic_facts
+from predriver.facts import receiver as receiver_facts
 from predriver.sizing import buffer, latch, level_shift, pulse, receiver
 from predriver.sizing import filter as pulse_filter
 from predriver.sizing.buffer import SizingError
@@ -224,8 +225,8 @@ def test_corner_terms_at_the_committed_binding_point():
     # t_f, the reset side: R_f 47.449 kohm and the accepting NOR's pull-up 2.370 kohm (D settled 0.657 V over HS),
     # C_f 45.484 fF, NOR3 input 10.523 fF, half of 1.353 fF of body and 5 fF, so 49.820 kohm x 61.684 fF =
     # 3.07309 ns, and t_f 2.13010 ns
-    # recovery: R_L 17.640 kohm x C_D 33.844 fF = 0.59702 ns, from the larger swing 4.58289 V (HS = 5 V) to V_b
-    # 1.01696 V, x ln 4.50647 = 0.89883 ns
+    # recovery: R_L 17.640 kohm x C_D 33.844 fF = 0.59702 ns, from the larger swing 4.58034 V (HS = 5 V) to V_b
+    # 1.01696 V, x ln 4.50395 = 0.89849 ns
     name = "ff_125"
     terms = pulse.corner_terms(LIDAR, PARTS, FACTS[name], RECEIVED[name], PREDICTED[name], LINES[name], 1.8, "nominal")
     assert LINES[name]["set_edge"] > LINES[name]["rst_edge"]
@@ -235,7 +236,7 @@ def test_corner_terms_at_the_committed_binding_point():
     assert terms["t_latch"] == max(found["t_latch"], found["t_latch_reset"])
     assert terms["t_f"] == found["t_f_reset"] > found["t_f"]
     assert terms["t_f"] == pytest.approx(2.13010e-9, rel=1e-4, abs=0)
-    assert terms["recovery"] == pytest.approx(0.89883e-9, rel=1e-4, abs=0)
+    assert terms["recovery"] == pytest.approx(0.89849e-9, rel=1e-4, abs=0)
     assert terms["blank_rise"] == terms["blank_fall"] == 0.0
 
 
@@ -460,13 +461,13 @@ def test_committed_pulse_line_is_bound_by_ff_125():
 
 
 def test_committed_hold_line_is_bound_by_ff_125():
-    # ff_125's recovery: R_L 17.640 kohm x C_D 33.844 fF = 0.59702 ns, from its largest swing 4.58289 V (HS = 5 V)
-    # to V_b 1.01696 V, x ln 4.50647 = 0.89883 ns
-    # it needs Tp 9 x (0.31325 + 0.44827) = 6.85363 ns plus 2 x 0.89883 ns = 8.65129 ns
+    # ff_125's recovery: R_L 17.640 kohm x C_D 33.844 fF = 0.59702 ns, from its largest swing 4.58034 V (HS = 5 V)
+    # to V_b 1.01696 V, x ln 4.50395 = 0.89849 ns
+    # it needs Tp 9 x (0.31325 + 0.44827) = 6.85363 ns plus 2 x 0.89849 ns = 8.65061 ns
     # 23 stages give 12 x 0.31325 + 11 x 0.44827 = 8.68991 ns there, the least room of any point (0.039 ns)
     # 21 stages give 11 x 0.31325 + 10 x 0.44827 = 7.92839 ns, 0.72 ns short, the most of the eight points they miss
     _, terms = sized()
-    assert terms["ff_125"]["recovery"] == pytest.approx(0.89883e-9, rel=1e-4, abs=0)
+    assert terms["ff_125"]["recovery"] == pytest.approx(0.89849e-9, rel=1e-4, abs=0)
 
     def room(count, point):
         needed = pulse.line_delay(18, LINES[point]) + LIDAR.pulse.recovery_margin * terms[point]["recovery"]
@@ -498,7 +499,8 @@ def test_size_command_writes_the_committed_lines(tmp_path, monkeypatch, seed_blo
         seeds = {buffer_facts.path(corner, LIDAR.vboot, LIDAR.l_um, out.devices): CASES / "devices",
                  buffer_facts.path(corner, LIDAR.vboot_low, LIDAR.l_um, out.devices): CASES / "devices_low",
                  receiver_facts.path(corner, LIDAR, out.devices): CASES / "receiver_facts",
-                 logic_facts.path(corner, LIDAR, out.devices, SHIFTER.pair_l_um): CASES / "logic_facts"}
+                 logic_facts.path(corner, LIDAR, out.devices, SHIFTER.pair_l_um): CASES / "logic_facts",
+                 detector_facts.path(corner, LIDAR, out.devices): CASES / "uv"}
         for path, cases in seeds.items():
             path.parent.mkdir(parents=True, exist_ok=True)
             shutil.copy(cases / f"{corner.name}.json", path)
@@ -547,16 +549,16 @@ def test_committed_room_is_17_ns():
 @pytest.mark.parametrize("names", [NAMES, NAMES[::-1]], ids=["forward", "reversed"])
 def test_size_fails_when_tp_and_recovery_pass_the_room(names):
     # ss_125 at the low supply: Tp 9 x (0.73120 + 0.92619) + 0.22795 - 0.19921 = 14.94521 ns, and its recovery
-    # R_L 22.012 kohm x C_D 34.151 fF = 0.75174 ns, from its largest swing 3.93701 V (HS = 4.5 V) to V_b 1.05140 V,
-    # x ln 3.74454 = 0.99252 ns, 15.93773 ns in all, the most of any point (ss_m40's low point 13.97566 ns next)
+    # R_L 22.012 kohm x C_D 34.151 fF = 0.75174 ns, from its largest swing 3.93486 V (HS = 4.5 V) to V_b 1.05140 V,
+    # x ln 3.74250 = 0.99211 ns, 15.93732 ns in all, the most of any point (ss_m40's low point 13.97566 ns next)
     _, terms = sized(names=names)
-    assert terms[LOW_POINT]["recovery"] == pytest.approx(0.99252e-9, rel=1e-4, abs=0)
+    assert terms[LOW_POINT]["recovery"] == pytest.approx(0.99211e-9, rel=1e-4, abs=0)
     limit = pulse.set_width(18, LINES[LOW_POINT]) + terms[LOW_POINT]["recovery"]
-    assert limit == pytest.approx(15.93773e-9, rel=1e-5, abs=0)
+    assert limit == pytest.approx(15.93732e-9, rel=1e-5, abs=0)
     assert max(POINTS, key=lambda point: pulse.set_width(18, LINES[point]) + terms[point]["recovery"]) == LOW_POINT
     generator, _ = sized(with_room(limit * (1 + 1e-9)), names)
     assert (generator.pulse_stages, generator.hold_stages) == (18, 23)
-    with pytest.raises(SizingError, match=r"^at ss_125, low supply Tp 14.9 ns and the recovery 0.993 ns pass 15.9 "
+    with pytest.raises(SizingError, match=r"^at ss_125, low supply Tp 14.9 ns and the recovery 0.992 ns pass 15.9 "
                                           r"ns$"):
         sized(with_room(limit * (1 - 1e-9)), names)
 

@@ -557,9 +557,9 @@ def test_committed_load_is_the_largest_inside_the_window():
 
 
 def test_committed_reference_capacitor_is_the_least_that_keeps_the_droop():
-    # ss_m40 binds at the nominal supply: 8 um x 1.89628 fC/um = 15.170 fC, out of 88.597 fF at 7 um square
-    # (1.779892 fF/um2 x 49 um2 + 0.049355 fF/um x 28 um) 0.17123 V, past 0.15 V, and out of 179.963 fF at 10 um
-    # 0.08430 V
+    # ss_m40 binds at the nominal supply: 8 um x 1.89575 fC/um = 15.166 fC, out of 88.597 fF at 7 um square
+    # (1.779892 fF/um2 x 49 um2 + 0.049355 fF/um x 28 um) 0.17118 V, past 0.15 V, and out of 179.963 fF at 10 um
+    # 0.08427 V
     limit = LIDAR.receiver.ref_droop
     sides = level_shift.REF_CAP_SIDES_UM
     side = SHIFTER.ref_cap_side_um
@@ -575,8 +575,8 @@ def test_committed_reference_capacitor_is_the_least_that_keeps_the_droop():
     assert max(droops(side).values()) <= limit
     over = droops(narrower)
     assert max(over, key=over.get) == ("ss_m40", "nominal")
-    assert over[("ss_m40", "nominal")] == pytest.approx(0.17123, rel=1e-4)
-    assert droops(side)[("ss_m40", "nominal")] == pytest.approx(0.08430, rel=1e-4)
+    assert over[("ss_m40", "nominal")] == pytest.approx(0.17118, rel=1e-4)
+    assert droops(side)[("ss_m40", "nominal")] == pytest.approx(0.08427, rel=1e-4)
     assert level_shift.reference_capacitor_side(SHIFTER.follower_w_um, RECEIVED, limit) == side
 
 
@@ -604,10 +604,10 @@ def test_committed_follower_is_the_least_that_keeps_the_upper_bound():
             lower, upper = misses_at(narrower, length)
             assert lower or upper, (narrower, length)
         assert [length for length in LENGTHS if not misses_at(narrower, length)[0]] == [0.5, 0.6], narrower
-    # at 0.6 um the 6 um follower (R_L 18 um, C_REF 7 um) lets ff_125 reach 4.728 V drooped at HS = 5 V, past 4.7 V
+    # at 0.6 um the 6 um follower (R_L 18 um, C_REF 7 um) lets ff_125 reach 4.726 V drooped at HS = 5 V, past 4.7 V
     _, upper = misses_at(widths[2], 0.6)
     assert [(name, supply, hs) for name, supply, hs, *_ in upper] == [("ff_125", "nominal", 5.0)]
-    assert upper[0][4] == pytest.approx(4.728, abs=1e-3)
+    assert upper[0][4] == pytest.approx(4.726, abs=1e-3)
 
 
 def test_committed_pair_length_is_the_longest_that_keeps_dv_min():

@@ -84,20 +84,39 @@ RATING_TABLE = (
 )
 
 NO_RATING_NOTE = "no rating in the documentation: the terminal sits under field oxide, not a junction"
-CLAMP_NOTE = "junction clamp, conducts by design under HS ramps"
-# a clamp's drain junction in a run that ramps HS, where it conducts by design
-RAMP_FORWARD = "drain junction forward under HS ramps"
-# an open excess in a reason of signoff/pending: [device voltages open: GLOB QUANTITY up to X V]
+CLAMP_NOTE = "junction clamp, conducts by design while the bench ramps its rail"
+# a clamp's drain junction in a run whose bench ramps the clamp's rail, where it conducts by design
+RAMP_FORWARD = "drain junction forward under ramps of its rail"
+# an open excess in a reason of signoff/pending: [device voltages open: GLOB QUANTITY up to X V], or with
+# " in BENCH" after the V for one bench's excesses alone
 OPEN_MARK = "device voltages open"
-OPEN_ENTRY = re.compile(r"\[device voltages open: (\S+) ([a-z][a-z0-9 -]*?) up to (\d+(?:\.\d+)?) V\]")
+OPEN_ENTRY = re.compile(r"\[device voltages open: (\S+) ([a-z][a-z0-9 -]*?) up to (\d+(?:\.\d+)?) V(?: in (\S+))?\]")
 RAW = "voltages.raw"
-DEFAULT_JOBS = 3
+# the 88 runs of lidar_pulse take about 700 s of ngspice in all, so about 2 min at 6 jobs on 8 idle cores
+DEFAULT_JOBS = 6
 CHECK_MODULE = "predriver.checks.device_voltages"
-# each bench, the parts its netlist joins, and whether it runs at HS = 0 and vboot (else once: it ramps HS)
-BENCHES = (("receiver", simulate.RECEIVER_PARTS, True),
-           ("receiver_slew", simulate.RECEIVER_PARTS, False),
-           ("high_side", simulate.HIGH_SIDE_PARTS, True))
 ROOT = "xdut"
+HS_LEVELS = ("both", "zero", "own")
+
+
+@dataclass(frozen=True)
+class Bench:
+    name: str
+    parts: tuple  # the cells its netlist joins
+    hs: str  # both: HS = 0 and vboot; zero: HS = 0 only; own: the bench ramps HS itself
+    supplies: tuple = ()  # supply rails the bench ramps itself, as nets of its top level
+
+
+# HS and HB move together under the slew benches' HS ramps. The startup bench drops VDD as well, but its
+# ramped supplies are HB - HS and VCC, and the only devices on VDD with gate, source and body on one net are
+# tied-off inputs of the kit's logic cells, so VDD is not listed and those stay judged.
+BENCHES = (Bench("receiver", simulate.RECEIVER_PARTS, "both"),
+           Bench("receiver_slew", simulate.RECEIVER_PARTS, "own"),
+           Bench("high_side", simulate.HIGH_SIDE_PARTS, "both"),
+           Bench("switching", simulate.BLOCK_PARTS, "both"),
+           Bench("slew", simulate.BLOCK_PARTS, "own"),
+           Bench("idle", simulate.BLOCK_PARTS, "both"),
+           Bench("startup", simulate.BLOCK_PARTS, "zero", ("hb", "vcc")))
 
 
 @dataclass(frozen=True)
@@ -450,22 +469,38 @@ class Run:
     bench: str
     corner: configuration.Corner
     hs: float | None  # None: the bench ramps HS itself
+    supplies: tuple = ()  # supply rails the bench ramps itself
+
+    @property
+    def ramped(self) -> tuple:
+        """The rails the bench moves after power-up: HS with HB riding on it, and its own supply ramps."""
+        return tuple(dict.fromkeys((("hs", "hb") if self.hs is None else ()) + tuple(self.supplies)))
 
     @property
     def label(self) -> str:
-        return f"{self.bench}, {self.corner.name}, " + ("HS ramp" if self.hs is None else f"HS = {self.hs:g} V")
+        text = f"{self.bench}, {self.corner.name}, " + ("HS ramp" if self.hs is None else f"HS = {self.hs:g} V")
+        return text + (f", {_rails(self.supplies)} ramps" if self.supplies else "")
 
     @property
     def folder(self) -> str:
         return f"{self.bench}_{self.corner.name}" + ("" if self.hs is None else f"_hs{self.hs:g}")
 
 
+def _rails(nets) -> str:
+    names = [net.upper() for net in nets]
+    return " and ".join(names) if len(names) < 3 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
 def plan(config) -> list[Run]:
-    """Every run of the check: receiver and high_side at HS = 0 and vboot, receiver_slew once, at every corner."""
+    """Every run of the check at every corner: each bench at HS = 0 and vboot, at HS = 0, or once with its own
+    HS ramps."""
     runs = []
-    for bench, _, at_hs in BENCHES:
+    for bench in BENCHES:
+        levels = {"both": (0.0, config.vboot), "zero": (0.0,), "own": (None,)}.get(bench.hs)
+        if levels is None:
+            raise ValueError(f"bench {bench.name}: HS level {bench.hs!r} is none of {', '.join(HS_LEVELS)}")
         for corner in config.corners:
-            runs += [Run(bench, corner, hs) for hs in (0.0, config.vboot)] if at_hs else [Run(bench, corner, None)]
+            runs += [Run(bench.name, corner, hs, bench.supplies) for hs in levels]
     return runs
 
 
@@ -518,7 +553,7 @@ def measure(devices, waves: Waves, run: Run) -> tuple[dict, list[str]]:
             if magnitude:
                 values = np.abs(values)
             at = int(np.argmax(values))
-            if device.clamp and quantity == "drain junction forward" and run.hs is None:
+            if device.clamp and quantity == "drain junction forward" and nets["s"] in run.ramped:
                 quantity = RAMP_FORWARD
             figures[(device.name, quantity)] = Figure(float(values[at]), float(waves.time[at]), run)
     return figures, missing
@@ -546,14 +581,17 @@ class OpenEntry:
     quantity: str
     bound: float  # V, the largest figure the entry lets stand
     where: str  # the pending row's file:line
+    bench: str | None = None  # None: every bench
 
     def covers(self, excess) -> bool:
         return (fnmatch.fnmatchcase(excess.device.name, self.pattern) and excess.quantity == self.quantity
-                and millivolts(excess.figure.value) <= millivolts(self.bound))
+                and millivolts(excess.figure.value) <= millivolts(self.bound)
+                and self.bench in (None, excess.bench))
 
     @property
     def text(self) -> str:
-        return f"{self.pattern} {self.quantity} up to {self.bound:g} V ({self.where})"
+        scope = "" if self.bench is None else f" in {self.bench}"
+        return f"{self.pattern} {self.quantity} up to {self.bound:g} V{scope} ({self.where})"
 
 
 def open_entries(path) -> tuple[list[OpenEntry], list[str]]:
@@ -566,6 +604,7 @@ def open_entries(path) -> tuple[list[OpenEntry], list[str]]:
     except (OSError, UnicodeDecodeError) as error:
         return [], [f"the open list {path} can't be read as text: {error}"]
     known = {name for kind in QUANTITIES.values() for name, *_ in kind}
+    benches = [bench.name for bench in BENCHES]
     entries, failures = [], []
     for number, line in enumerate(text.splitlines(), 1):
         if OPEN_MARK not in line or line.lstrip().startswith("#"):
@@ -579,7 +618,10 @@ def open_entries(path) -> tuple[list[OpenEntry], list[str]]:
             if match[2] not in known:
                 failures.append(f"{where}: {match[2]!r} is no quantity of the check")
                 continue
-            entries.append(OpenEntry(match[1], match[2], float(match[3]), where))
+            if match[4] is not None and match[4] not in benches:
+                failures.append(f"{where}: {match[4]!r} is none of the check's benches ({', '.join(benches)})")
+                continue
+            entries.append(OpenEntry(match[1], match[2], float(match[3]), where, match[4]))
     return entries, failures
 
 
@@ -587,19 +629,26 @@ def open_entries(path) -> tuple[list[OpenEntry], list[str]]:
 
 @dataclass
 class Excess:
+    """A device's figure past its rating: the largest over the runs of one bench."""
+
     device: Device
     quantity: str
     figure: Figure
     runs_past: int
+    bench_runs: int  # runs of its bench
 
     @property
     def limit(self) -> float:
         return self.device.rating.limit(self.quantity)
 
-    def line(self, total_runs: int) -> str:
+    @property
+    def bench(self) -> str:
+        return self.figure.run.bench
+
+    def line(self) -> str:
         return (f"{self.device.name} ({self.device.model}) {self.quantity} {self.figure.value:.3f} V, past its "
                 f"{self.limit:g} V, at {self.figure.run.label}, t = {self.figure.time * 1e9:.3f} ns "
-                f"(past in {self.runs_past} of {total_runs} runs)")
+                f"(past in {self.runs_past} of {self.bench_runs} {self.bench} runs)")
 
 
 @dataclass
@@ -609,21 +658,25 @@ class Result:
     runs: list = field(default_factory=list)
     devices: dict = field(default_factory=dict)  # name -> Device
     figures: dict = field(default_factory=dict)  # (device name, quantity) -> largest Figure over the runs
-    past: Counter = field(default_factory=Counter)  # (device name, quantity) -> runs in which it is past
+    # each bench's own largest figures, so that one bench's excess does not hide a smaller one of another
+    by_bench: dict = field(default_factory=dict)  # (device name, quantity, bench) -> largest Figure of its runs
+    past: Counter = field(default_factory=Counter)  # (device name, quantity, bench) -> runs in which it is past
     errors: list = field(default_factory=list)
     entries: list = field(default_factory=list)  # OpenEntry of signoff/pending
 
     def add(self, devices, figures: dict) -> None:
-        """Merges one run's figures: the largest of each device's quantity stays."""
+        """Merges one run's figures: the largest of each device's quantity stays, overall and per bench."""
         for device in devices:
             self.devices.setdefault(device.name, device)
-        for key, figure in figures.items():
-            device = self.devices[key[0]]
-            if device.note(key[1]) is None and exceeds(figure.value, device.rating.limit(key[1])):
+        for (name, quantity), figure in figures.items():
+            device = self.devices[name]
+            key = (name, quantity, figure.run.bench)
+            if device.note(quantity) is None and exceeds(figure.value, device.rating.limit(quantity)):
                 self.past[key] += 1
-            known = self.figures.get(key)
-            if known is None or figure.value > known.value:
-                self.figures[key] = figure
+            for table, at in ((self.figures, (name, quantity)), (self.by_bench, key)):
+                known = table.get(at)
+                if known is None or figure.value > known.value:
+                    table[at] = figure
 
     def error(self, message: str) -> None:
         if message not in self.errors:
@@ -631,15 +684,18 @@ class Result:
 
     @property
     def excesses(self) -> list[Excess]:
+        """Every device quantity past its rating, once per bench, benches in the order of the runs."""
+        counts = Counter(run.bench for run in self.runs)
         found = []
-        for (name, quantity), figure in self.figures.items():
+        for (name, quantity, bench), figure in self.by_bench.items():
             device = self.devices[name]
             if device.note(quantity) is None and exceeds(figure.value, device.rating.limit(quantity)):
-                found.append(Excess(device, quantity, figure, self.past[(name, quantity)]))
+                found.append(Excess(device, quantity, figure, self.past[(name, quantity, bench)], counts[bench]))
+        benches = {bench: k for k, bench in enumerate(dict.fromkeys(run.bench for run in self.runs))}
         order = {model: k for k, (model, *_) in enumerate(RATING_TABLE)}
         quantity_order = _quantity_order()
-        return sorted(found, key=lambda e: (order[e.device.model], quantity_order[e.quantity], -e.figure.value,
-                                            e.device.name))
+        return sorted(found, key=lambda e: (benches.get(e.bench, len(benches)), e.bench, order[e.device.model],
+                                            quantity_order[e.quantity], -e.figure.value, e.device.name))
 
     def cover(self, excess) -> OpenEntry | None:
         return next((entry for entry in self.entries if entry.covers(excess)), None)
@@ -692,27 +748,34 @@ def check(config, cells=None, runs=None, jobs: int = DEFAULT_JOBS, folder=None, 
         result.error("no runs to judge")
         return result
 
+    known = {bench.name: bench for bench in BENCHES}
+    for name in dict.fromkeys(run.bench for run in runs if run.bench not in known):
+        result.error(f"runs of bench {name}, which is none of the check's benches ({', '.join(known)})")
     benches = {}  # bench -> (bench path, netlist path, devices)
-    for bench, parts, _ in BENCHES:
-        if not any(run.bench == bench for run in runs):
+    for bench in BENCHES:
+        if not any(run.bench == bench.name for run in runs):
             continue
         try:
-            joined = simulate.joined_netlist(source, folder / f"{bench}_cells.spice", parts)
-            bench_path = out.bench(bench)
+            joined = simulate.joined_netlist(source, folder / f"{bench.name}_cells.spice", bench.parts)
+            bench_path = out.bench(bench.name)
             devices, failures = flatten(joined, root_line(bench_path), f"{bench_path} ({ROOT.upper()})")
         except (CheckError, OSError, RuntimeError, ValueError) as error:
-            result.error(f"{bench}: {error}")
+            result.error(f"{bench.name}: {error}")
             continue
         for failure in failures:
             result.error(failure)
         if not devices:
-            result.error(f"{bench}: no kit devices found under {ROOT.upper()}")
+            result.error(f"{bench.name}: no kit devices found under {ROOT.upper()}")
             continue
-        benches[bench] = (bench_path, joined, devices)
+        unknown = unknown_rails(devices, {rail for run in runs if run.bench == bench.name for rail in run.ramped})
+        for message in unknown:
+            result.error(f"{bench.name}: {message}")
+        if not unknown:
+            benches[bench.name] = (bench_path, joined, devices)
 
     def one(run: Run):
         if run.bench not in benches:
-            return run, [], {}, []
+            return run, [], {}, []  # its failure is told above
         bench_path, joined, devices = benches[run.bench]
         where = folder / run.folder
         raw = where / RAW
@@ -735,6 +798,13 @@ def check(config, cells=None, runs=None, jobs: int = DEFAULT_JOBS, folder=None, 
                 result.error(message)
             result.add(devices, figures)
     return result
+
+
+def unknown_rails(devices, rails) -> list[str]:
+    """Failures of the ramped rails that no device's terminal is on, as a misspelt rail would be."""
+    nets = {net for device in devices for net in device.nets}
+    return [f"the ramped rail {rail} is no net of the devices under {ROOT.upper()}" for rail in sorted(rails)
+            if rail not in nets]
 
 
 # the report
@@ -760,13 +830,27 @@ def _plan_text(runs) -> str:
     """What the runs cover, such as 'receiver at HS = 0 and 5 V, receiver_slew with its own HS ramps'."""
     parts = []
     for bench in dict.fromkeys(run.bench for run in runs):
-        levels = list(dict.fromkeys(run.hs for run in runs if run.bench == bench))
+        own = [run for run in runs if run.bench == bench]
+        levels = list(dict.fromkeys(run.hs for run in own))
         if levels == [None]:
-            parts.append(f"{bench} with its own HS ramps")
+            text = f"{bench} with its own HS ramps"
         else:
             values = [f"{hs:g}" for hs in levels if hs is not None]
-            parts.append(f"{bench} at HS = {' and '.join(values)} V")
+            text = f"{bench} at HS = {' and '.join(values)} V"
+            text += " and with its own HS ramps" if None in levels else ""
+        supplies = list(dict.fromkeys(rail for run in own for rail in run.supplies))
+        parts.append(text + (f" with its own {_rails(supplies)} ramps" if supplies else ""))
     return ", ".join(parts)
+
+
+def _clamp_text(runs) -> str:
+    """Which runs hold clamps' forward figures apart, such as 'on HS and HB in the receiver_slew runs'."""
+    grouped = {}
+    for bench in dict.fromkeys(run.bench for run in runs):
+        rails = list(dict.fromkeys(rail for run in runs if run.bench == bench for rail in run.ramped))
+        if rails:
+            grouped.setdefault(_rails(rails), []).append(bench)
+    return ", ".join(f"on {rails} in the {' and '.join(benches)} runs" for rails, benches in grouped.items())
 
 
 def _relative(path) -> str:
@@ -794,15 +878,28 @@ def report(config, result: Result, command: str) -> str:
              "",
              f"Reported and not judged: the res_high_po's third terminal sits under field oxide, not a junction, and "
              f"the documentation gives it no rating, so its largest voltage to each end stands without one. A MOS "
-             f"device whose gate, source and body are one net is a junction clamp. Its drain junction conducts by "
-             f"design while HS ramps, so its forward figure in the receiver_slew runs stands apart. In the other "
-             f"runs it is judged, as is every other figure of it.",
-             "",
-             f"An excess that an entry [{OPEN_MARK}: GLOB QUANTITY up to X V] of signoff/pending names stands open up "
-             f"to X. An entry under which nothing is past fails the check.",
-             "",
-             "| device kind | quantity | rating (V) | largest (V) | device | run | t (ns) |",
-             "|---|---|---|---|---|---|---|"]
+             f"device whose gate, source and body are one net is a junction clamp, and its drain junction conducts by "
+             f"design while that net (its rail) ramps. Its forward figure therefore stands apart in the runs whose "
+             f"bench ramps its rail" + (f" ({_clamp_text(runs)})" if _clamp_text(runs) else "") + ", and it is judged "
+             f"in every other run. The clamps' other figures and every junction of the other devices are judged in "
+             f"every run.",
+             ""]
+    if any(run.supplies for run in runs):
+        lines += [f"A bench that ramps its own supplies also powers the block down, and the nodes that sit at a "
+                  f"falling rail then discharge through their junctions into the well. Those forward figures are "
+                  f"judged like any other, because only the clamps conduct by design."
+                  + (" The startup bench steps VDD as well, but VDD is not taken as a ramped rail, because the only "
+                     "devices on VDD with gate, source and body on one net are tied-off inputs of the kit's logic "
+                     "cells." if any(run.bench == "startup" for run in runs) else ""),
+                  ""]
+    lines += [f"Each excess is listed once per bench, with the run of its largest figure, so that a large figure "
+              f"of one bench does not hide a smaller excess of the same device in another. An excess that an entry "
+              f"[{OPEN_MARK}: GLOB QUANTITY up to X V] of signoff/pending names stands open up to X in every "
+              f"bench, and one that ends in \"V in BENCH]\" in that bench alone. An entry under which nothing is "
+              f"past fails the check.",
+              "",
+              "| device kind | quantity | rating (V) | largest (V) | device | run | t (ns) |",
+              "|---|---|---|---|---|---|---|"]
     for model, quantity, note, figure, device in _rows(result):
         limit = RATINGS[model].limit(quantity)
         if note == CLAMP_NOTE:
@@ -814,12 +911,17 @@ def report(config, result: Result, command: str) -> str:
         lines.append(f"| {_short(model)} | {what} | {rating} | {figure.value:.3f} | {device.name} | "
                      f"{figure.run.label} | {figure.time * 1e9:.3f} |")
     excesses = result.excesses
-    lines += ["", f"## Excesses: {len(excesses)}", ""]
+    lines += ["", f"## Excesses: {len(excesses)}"]
+    bench = None
     for excess in excesses:
+        if excess.bench != bench:
+            bench = excess.bench
+            count = sum(1 for other in excesses if other.bench == bench)
+            lines += ["", f"### {bench}: {count}", ""]
         entry = result.cover(excess)
-        lines.append(f"- {excess.line(len(runs))}" + (f", open on signoff/pending: {entry.text}" if entry else ""))
+        lines.append(f"- {excess.line()}" + (f", open on signoff/pending: {entry.text}" if entry else ""))
     if not excesses:
-        lines.append("None.")
+        lines += ["", "None."]
     if result.stale:
         lines += ["", f"## Entries of signoff/pending under which nothing is past: {len(result.stale)}", ""]
         lines += [f"- {entry.text}" for entry in result.stale]

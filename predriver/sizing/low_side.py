@@ -21,7 +21,7 @@ DRIVER_WN_UM = 1.0  # inverter into the R_L copy
 DRIVER_WP_UM = 2.5
 # absent-VDD detector: an nfet on VDD against series long pfets from VCC, and the hold nfet on the output
 DETECT_N = (0.42, 0.5)
-DETECT_LOAD = (0.42, 20.0, 3)
+DETECT_LOAD = (0.42, 4.0, 15)  # five 4 um devices for each 20 um of channel, as the latch's UV_LOAD
 HOLD_N = (0.42, 0.5)
 
 

@@ -48,8 +48,8 @@ hs_share = "1 ns"
 limiter_diode_w = "2 um"
 limiter_diode_l = "0.5 um"
 limiter_bias_w = "0.42 um"
-limiter_bias_l = "20 um"
-limiter_bias_count = 3  # in series, about 1.5 uA from HB
+limiter_bias_l = "4 um"
+limiter_bias_count = 15  # in series, about 1.5 uA from HB
 clamp_margin = "0.3 V"
 ref_droop = "0.15 V"
 

@@ -16,8 +16,9 @@ Today the configuration lidar_pulse has the whole block on the schematic. The HO
 signed off. The level shifter with its swing limiter, the pulse filter and the RS latch (doc/receiver.md), the
 input stage and pulse generator of sky130_fd_sc_hd cells (doc/high_side.md) and the low side with its delay
 line and LO buffer (doc/low_side.md) are sized and netlisted. The block predriver_lidar_pulse meets its
-switching and prediction rows on the schematic. Its layout, its slew, idle and startup benches, the
-configurations motor_predriver and bias_switch and every row that waits for them stand on `signoff/pending`.
+switching, slew, idle, startup and prediction rows on the schematic (doc/block.md for idle and power-up). Its
+layout, the configurations motor_predriver and bias_switch and every row that waits for them stand on
+`signoff/pending`.
 
 ## Tools
 
@@ -41,7 +42,7 @@ configurations motor_predriver and bias_switch and every row that waits for them
 | `make netlist-NAME` | sizes and netlists again from the device facts in `build/NAME/` |
 | `make layout-NAME` | redraws the layout from the sizing in `build/NAME/` |
 | `make check-guard-NAME` | the guard-ring check on every GDS in `build/NAME/` |
-| `make check-voltages-NAME` | the device-voltage check (`python -m predriver.checks.device_voltages NAME [--jobs N] [--report]`): the receiver, receiver_slew and high_side benches at every corner on the schematic, every device's largest gate, drain-source and junction voltages against its SKY130 rating; prints its report, and `--report`, run outside CI, writes it to `doc/NAME/device_voltages.md` |
+| `make check-voltages-NAME` | the device-voltage check (`python -m predriver.checks.device_voltages NAME [--jobs N] [--report]`): the receiver, receiver_slew, high_side, switching, slew, idle and startup benches at every corner on the schematic, every device's largest gate, drain-source and junction voltages against its SKY130 rating; prints its report, and `--report`, run outside CI, writes it to `doc/NAME/device_voltages.md` |
 | `make extract-NAME` | `signoff extract` of the HO buffer into `build/NAME/extracted/` |
 | `make predict-NAME` | extracts, then writes predictions beside simulations of the HO buffer, and of the receiver's and high side's stages and delays at both supplies, to `build/NAME/predictions.csv` and `doc/NAME/` |
 | `make signoff-NAME` | `signoff run signoff/NAME.toml`, whole |
@@ -51,6 +52,7 @@ configurations motor_predriver and bias_switch and every row that waits for them
 | `make mc CONFIG=NAME` | the switching bench over 300 mismatch samples at tt_27 through `signoff sim`, with its report in `doc/NAME/monte_carlo.md` (outside CI) |
 | `make predict-bench-NAME` | the predict bench, which signoff runs at each corner as the command of its bench predict |
 | `python -m predriver.slew_study NAME` | the receiver's slew bench with and without C_f at every corner, into `doc/NAME/slew_study.md` |
+| `python -m predriver.idle_study NAME` | the idle bench beside a 2.5 us hold of each state (benches/idle_settled.sp) at every corner and both HS values, into `doc/NAME/idle_study.md` |
 | `python -m predriver.swing_study NAME` | the level shifter's swing (HB - D and D - HS) at every corner, at the nominal and the low supply and at both HS values, beside the sizing's prediction, into `doc/NAME/swing_study.md` |
 
 `make check-guard`, `make check-voltages`, `make predict` and `make signoff` run over every configuration.

@@ -142,7 +142,12 @@ high, so its gate powered from DEL has the same logic, and only its rise is slow
 side alone. With the fault in a copy of the cells, the block's switching bench at ff_125, ff_m40 and
 ss_125_low_supply (`signoff sim signoff/lidar_pulse.toml switching --schematic`, outside CI) gives a worst skew
 of 0.67 ns against 0.50 ns without it, at ss_125_low_supply and HS = 0, so delay_mismatch bounds it at 3 ns and
-the draw row is closed.
+the draw row is closed. The same copy passes the idle and startup benches at the nine corners (idle_ua 9.18 to
+12.45 uA, HO after power-up 5.3 uV at most). The idle row reads VCC and HB alone, so no fault on VDD reaches it,
+and the latch starts reset without RST. Two side effects remain that no row bounds: the front end's own reset
+pulse at power-up peaks at 0.81 to 1.01 V instead of 1.63 to 1.81 V, and while a set is high RST has no supply,
+so a 5 V/ns HS ramp 0.5 ns after the edge lifts it to 0.56 V (0.01 V without the fault). slew_in_pulse and slew
+still pass.
 
 ## Crossings
 

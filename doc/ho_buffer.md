@@ -145,6 +145,23 @@ The rails, the output risers and the drain buses are sized for a peak current of
 
 The generator stops with a message naming the stage and key when the sizing cannot be drawn. Finger widths must lie from 0.42 um (difftap.2) to 10 um on the 0.005 um grid, which keeps every diffusion within the 15 um tap reach of LU.2.1 and LU.3. Finger counts must be whole and the gate length at least 0.5 um (poly.13). The stages must chain from IN to OUT through inner nets that are not ports.
 
+## Faults of the draw
+
+Two kinds of fault from a random draw on the schematic pass every buffer row. Each was run in a copy of the cells
+through the block's idle, startup and switching benches (`signoff sim signoff/lidar_pulse.toml BENCH
+--schematic` at the nine corners, outside CI), once in the HO buffer alone and once in the ho_buffer cell that
+the LO buffer shares.
+
+| fault | effect, HO buffer alone | caught by |
+|---|---|---|
+| a stage-1 or stage-2 nfet or pfet tied gate to drain | 374 to 2725 uA from HB in one input state | idle_current at every corner and HS value |
+| the stage-1 pfet at a quarter of its width | HO's turn-off 0.36 ns later, 7.88 ns at ss_125_low_supply, edges unchanged | harmless: ho_pulse 1.22 ns and delay_mismatch 0.85 ns against 3 ns |
+
+A diode-connected device is a load that the other device of its stage drives in one input state, so the stage
+still switches and only the current shows. The stage-1 pfet charges stage 2's gates alone, and stage 4 sets the
+edges, so a narrow one delays the turn-off and leaves the edges as they were. With the narrow pfet in the shared
+cell LO's turn-off moves by the same 0.38 ns, and the mismatch stays at 0.47 ns.
+
 ## Guard-ring check
 
 Parasitic extraction gives R and C only, so nothing in signoff notices a missing guard ring. The guard-ring check reads a GDS layout and passes only when every deep n-well of the flattened top cell is ringed as follows.

@@ -15,7 +15,7 @@ LI passes through an input_stage_NAME equal to the high side's, so a short LI pu
 a short HI pulse is. Two and2b_1 cells wired as a buffer (A_N at GND) and an inverter (B at VDD) give EL and
 ELB with the edge gates' delay and load. The level-up is a cross-coupled pair of g5v0d10v5 pfets on VCC over two
 pull-down nfets of the level-shift pair's size, driven by EL and ELB. An nfet holds its output U low while VDD
-is absent: its gate is pulled to VCC by three 0.42/20 um pfets in series and to GND by an nfet whose gate is
+is absent: its gate is pulled to VCC by fifteen 0.42/4 um pfets in series and to GND by an nfet whose gate is
 VDD.
 
 U drives an inverter on VCC into a res_high_po of R_L's length, whose far end DL carries copies of every device

@@ -40,14 +40,73 @@ the n-well at HB conducts when D rises above HB. The kit's diode sky130_fd_pr__d
 and left out because ngspice could not find a transient operating point with it at zero bias (timestep too
 small at the first point).
 
-The under-voltage detector sets a node G one diode-connected pfet below HB against eight series nfets
-(0.42/20 um each) gated by HB. G drives a sensing nfet against three series pfets (0.42/20 um) and, once UV is
-low, a second sensing nfet in parallel, which gives hysteresis. Two inverters give UV, which is an input of the
-NOR3 that drives Q, so UV holds Q low. While it was sized, the detector alone was ramped from 0 to 6 V and back
-in 20 us at tt_27, ss and ff at -40 and 125 C, sf_27 and fs_27. It released at 1.6 to 2.9 V of HB - HS, with
-0.2 to 0.3 V of hysteresis at the cold and typical corners (at 125 C the measured hysteresis was not clean). An
-operating point of the committed rs_latch cell at 5 V with S and R low drew 4.4 uA at ff_m40 and 2.9 uA at
-tt_27. These runs are not repeated by any bench or test, and the startup bench is not built yet.
+The under-voltage detector sets a node G one diode-connected pfet (0.42/4 um) below HB against forty series nfets
+(0.42/4 um each) gated by HB. G drives a sensing nfet (0.42/10 um) against fifteen series pfets (0.42/4 um) gated
+by HS and, once UV is low, a second sensing nfet in series with an nfet on uv_b, which gives hysteresis. Two
+inverters give UV, which is an input of the NOR3 that drives Q, so UV holds Q low. The stacks are drawn of 4 um
+devices, because the kit's model drove the inner nodes of 20 um stacks to tens of volts under fast supply ramps
+(design review B6).
+
+The sizing predicts the release, where the sensing nfet at V_G = V - V_SG,D(I_sink) takes the load's current with
+its drain at the first inverter's switching threshold, and the fall, where both sensing paths together take it
+(predriver/sizing/latch.py on the device facts of predriver/facts/detector.py, written to sizing.json under
+`uv_predicted`). The study `.venv/bin/python -m predriver.uv_study lidar_pulse`, run outside CI, ramps the committed
+cell alone with S and R at HS from 0 to vboot + 1 V and back at 3 V/ms, at the nine corners of signoff's run
+(doc/lidar_pulse/uv_detector.md):
+
+| figure | predicted | simulated | largest difference |
+|---|---|---|---|
+| release, HB - HS rising | 1.85 to 2.87 V | 1.85 to 2.87 V | 2 mV |
+| fall, HB - HS falling | 1.69 to 2.66 V | 1.68 to 2.65 V | 9 mV |
+| hysteresis | 0.16 to 0.21 V | 0.17 to 0.22 V | 11 mV (ss_125) |
+| current from HB at vboot = 5 V | 1.92 to 4.37 uA | 1.92 to 4.37 uA | 0.3 % |
+
+The highest release is 2.87 V (ss_m40), well under 4.0 V. The lowest margin of the fall over the working voltage
+V_TN + |V_TP| of the latch's devices (at 100 nA per square) is 0.38 V (ss_125). Q is low at the top of every
+ramp, and at ss_125_low_supply (vboot = 4.5 V) the current is 1.53 uA. A second ramp at 1.5 V/ms moves no
+threshold by more than 2 mV. tests/test_uv_detector.py holds the prediction against a ramp of the cell at tt_27
+within 30 mV. An operating point of the cell alone at 5 V is no measure of the current at 125 C, because it lands
+on the latch's metastable state (Q at 2.76 V and QB at 3.00 V) and draws 0.47 mA, in a single run at tt_125
+outside the study.
+
+Inside the block the detector holds the latch reset through the startup bench's 10 ns and 10 us ramps at the nine
+corners, and its current counts in the idle bench (doc/block.md). Not run: mismatch, extraction, and the
+thresholds under ramps faster than 3 V/ms. The working voltage is a device criterion, and no run sets or resets
+the latch at the fall voltage.
+
+### Brownout
+
+The latch starts reset without the detector, because QB's pull-up (two pfets in series) is stronger than Q's
+(three in series, with the buffer's input and three drains on Q). The startup bench therefore can't show that the
+detector works. benches/brownout.sp can: on the high side, HI rises at 20 ns and stays high, HB - HS dips from
+vboot to `dip` in 10 ns at 100 ns and comes back at 2.1 us, and HO - HS is read at 2.5 us. The detector must
+have reset the latch, so HO is low although HI is high, and a fresh HI edge at 2.8 us must set it again. A set
+that is missing before the dip or after the fresh edge prints vboot. The transient is 3.3 us at a 2 ns maximum
+step and takes about 4 s of one core at ss_125_low_supply.
+
+| row | dip | limit | worst | where |
+|---|---|---|---|---|
+| high_side_brownout_reset | 1.5 V | 0.5 V | 0.19 uV | ff_125 |
+| high_side_deep_brownout_reset | 0.6 and 1.0 V | 0.5 V | 5 V, missed at 8 of 18 points | the 125 C corners |
+
+At 125 C the detector releases at 1.85 to 2.04 V, but below 1.0 to 1.2 V its own output stage has too little
+supply to drive UV high, while the latch keeps its state down to 0.6 V. After a dip to 0.6 V HO comes back set at
+tt_125, ss_125, ff_125, ss_125_low and ss_125_low_supply, and after 1.0 V at the three ss corners at 125 C
+(`signoff sim signoff/lidar_pulse.toml brownout --schematic`). Had HI fallen during the dip, its reset pulse
+would have been lost with the receiver unpowered, and HO would come back high against a low HI. This is not
+mended yet (design review B10).
+
+Faults of a random draw in the latch and detector, each in a copy of the cells through the idle, startup,
+switching and brownout benches at the nine corners (outside CI):
+
+| fault | effect | caught by |
+|---|---|---|
+| the detector's output tied off (UV at HS) | the latch is never reset by the detector | high_side_brownout_reset at every corner |
+| a sink nfet (MUS0 or MUS20) opened | the same | high_side_brownout_reset at every corner |
+| a sink nfet tied gate to drain | lower release, UV never asserted at 125 C on a slow ramp | high_side_brownout_reset at the 125 C corners |
+| a sink nfet shorted | release 10 mV higher | harmless |
+| the NOR3's UV pfet tied gate to drain | Q settles 0.35 to 0.65 V below HB, turn-off up to 1.63 ns shorter | harmless: delay_mismatch 1.40 ns, ho_pulse 1.12 ns against 3 ns |
+| the same pfet at a quarter width | turn-on 0.15 ns longer, turn-off 0.53 ns shorter | harmless: every row far inside its limit |
 
 ## Swing control
 
@@ -61,7 +120,7 @@ pulse (design review D1). Each D node therefore has a follower from HB:
 |---|---|---|
 | MFS, MFR | nfet_g5v0d10v5, drain HB, gate REF, source D, body HS | sources the pair's excess current once D reaches REF less one V_GS |
 | MLD0, MLD1 | two diode-connected nfet_g5v0d10v5 stacked from HS | set REF about two V_GS above HS |
-| MLB0 to MLB2 | three pfet_g5v0d10v5 0.42/20 um in series, from HB, gates at HS | bias the diodes (0.8 to 1.9 uA from HB) |
+| MLB0 to MLB14 | fifteen pfet_g5v0d10v5 0.42/4 um in series, from HB, gates at HS | bias the diodes (0.8 to 1.9 uA from HB) |
 | XCREF | cap_mim_m3_1 from REF to HB | holds REF while a follower turns on |
 
 At rest D sits at HB and the followers are off (their gates sit about 3 V below their drains and sources). A
@@ -176,7 +235,7 @@ have the [pulse] wiring allowance on every floating net and SET's edge from the 
 | pair W / L | 4 / 0.6 um |
 | R_L | res_high_po 0.35 x 18 um (18.9 kOhm at tt_27) |
 | follower W / L | 8 / 0.5 um |
-| diodes, bias | 2 / 0.5 um each, three pfets 0.42 / 20 um in series |
+| diodes, bias | 2 / 0.5 um each, fifteen pfets 0.42 / 4 um in series |
 | C_REF | MIM 10 x 10 um, REF's droop 0.06 to 0.08 V |
 | REF - HS | 1.39 V (ff_125) to 2.11 V (ss_m40) at the nominal supply |
 | R_f, C_f | res_high_po 0.35 x 50 um (50.7 kOhm), MIM 5 x 5 um (53 fF) at tt_27 |
@@ -291,8 +350,12 @@ layout yet, so signoff judges the schematic in each row's item ROW/schematic, an
 signoff/pending under the locked row lidar_pulse:spec:receiver_* until the receiver is laid out.
 
 The device-voltage check (predriver/checks/device_voltages.py, `make check-voltages-lidar_pulse`) runs the
-receiver, receiver_slew and high_side benches on the schematic at every corner and holds every device's largest
-gate, drain and junction voltages against the kit's ratings. It runs in `make test`.
+receiver, receiver_slew and high_side benches and the block's switching, slew, idle and startup benches on the
+schematic at the eight corners of the configuration, and holds every device's largest gate, drain and junction
+voltages against the kit's ratings. A clamp's forward figure is reported apart, not judged, in the runs whose
+bench ramps the clamp's own rail (HS and HB in the slew benches, HB and VCC in the startup bench). An entry of
+signoff/pending may end in "in BENCH" to let an excess stand for one bench alone. It runs in `make test`
+(88 runs, doc/lidar_pulse/device_voltages.md).
 
 ## Predictions
 

@@ -1,6 +1,6 @@
 # Receiver facts
 
-The JSON files here are generated and can hold no comment, so this note says so. They were written by `predriver.facts.receiver.facts(config, cache)`, the function that `python -m predriver size lidar_pulse` calls to fill build/lidar_pulse/devices/receiver/, with ngspice-45 and sky130A under $PDK_ROOT. Each file is a copy of the tool's cache file `CORNER-KEY.json` renamed to `CORNER.json`, with its content unchanged. The sizes in that run are those of configs/lidar_pulse.toml (pair_w = 4 um, 2 um limiter diodes and three 0.42/20 um bias pfets in series from the top rail into REF, the accepting NOR at 1/6 um and the latch's NOR2 at 1/4 um).
+The JSON files here are generated and can hold no comment, so this note says so. They were written by `predriver.facts.receiver.facts(config, cache)`, the function that `python -m predriver size lidar_pulse` calls to fill build/lidar_pulse/devices/receiver/, with ngspice-45 and sky130A under $PDK_ROOT. Each file is a copy of the tool's cache file `CORNER-KEY.json` renamed to `CORNER.json`, with its content unchanged. The sizes in that run are those of configs/lidar_pulse.toml (pair_w = 4 um, 2 um limiter diodes and fifteen 0.42/4 um bias pfets in series from the top rail into REF, the accepting NOR at 1/6 um and the latch's NOR2 at 1/4 um).
 
 There is one file for each corner of configs/lidar_pulse.toml: the seven of signoff/lidar_pulse.limits.toml and the project's own ss_125_low. Each corner is measured at two supplies with the gate, limiter and resistor sizes of the configuration's [receiver] section.
 
@@ -28,4 +28,4 @@ Under the key `low` sit the facts that move with the supply, measured again at t
 
 The tool keys its cache file on both decks, every model file that they reach, the run's .spiceinit and the ngspice program (predriver/facts/cache.py). Tests that need a filled cache copy these files to the names that `receiver.path()` gives.
 
-The set was replaced when the stage tables were added and the pair was measured at its configured width. The files were copied unchanged from build/lidar_pulse/devices/receiver/ after `python -m predriver size lidar_pulse`, and each was compared again with cmp against the cache file that `receiver.path(corner, config, "build/lidar_pulse/devices")` names and found the same. tests/test_receiver_facts.py reruns tt_27 at both supplies and compares every fact, the stage tables included, within 1e-6 relative, and holds three points of the gate tables and one of the pair's gate table against operating points of gates drawn by predriver.netlist (marker spice).
+The set was replaced when the stage tables were added and the pair was measured at its configured width, and again when the bias stack became fifteen 4 um pfets. The files were copied unchanged from build/lidar_pulse/devices/receiver/ after `python -m predriver size lidar_pulse`, and each was compared again with cmp against the cache file that `receiver.path(corner, config, "build/lidar_pulse/devices")` names and found the same. tests/test_receiver_facts.py reruns tt_27 at both supplies and compares every fact, the stage tables included, within 1e-6 relative, and holds three points of the gate tables and one of the pair's gate table against operating points of gates drawn by predriver.netlist (marker spice).
