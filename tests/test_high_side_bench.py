@@ -6,13 +6,13 @@ from pathlib import Path
 
 import pytest
 
-from predriver import config, netlist, paths, predictions, simulate, spice
+from predriver import config, paths, predictions, simulate
 from predriver.facts import logic as logic_facts
 from predriver.sizing import pulse
 from predriver.spice import SpiceError
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from cases import joined  # noqa: E402
+from cases import joined, stand_ins  # noqa: E402
 
 pytestmark = pytest.mark.spice
 
@@ -90,9 +90,7 @@ def cells(tmp_path_factory):
 def stand_in(bench, dut, params, folder, figures):
     """A run of the bench around a stand-in made of ideal sources, which needs no kit models."""
     values = simulate.bench_params(LIDAR, CORNER, 0.0) | params
-    deck = "\n".join([f"* {bench} bench on {dut.name}", f".include {dut}", netlist.bench_body(OUT.bench(bench)),
-                      *(f".param {name}={value:g}" for name, value in values.items()), ".end", ""])
-    return spice.measures(spice.run(deck, folder), figures)
+    return stand_ins.measured(OUT, bench, dut, values, folder, figures)
 
 
 def switching(tmp_path, **params):

@@ -1,9 +1,15 @@
-"""Tests of benches/idle.sp and startup.sp on stand-ins and on the committed cells."""
+"""Tests of benches/idle.sp, idle_settled.sp, startup.sp and brownout.sp on stand-ins and on the committed cells."""
+
+import sys
+from pathlib import Path
 
 import pytest
 
 from predriver import config, idle_study, netlist, paths, simulate, spice
 from predriver.spice import SpiceError
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from cases import stand_ins  # noqa: E402
 
 pytestmark = pytest.mark.spice
 
@@ -29,9 +35,7 @@ STARTUP_READS_US = (4.9, 9.9, 29.9, 39.9)
 
 def stand_in(bench, dut, params, folder, figures):
     values = simulate.bench_params(LIDAR, CORNERS["tt_27"], 0.0) | params
-    deck = "\n".join([f"* {bench} bench on {dut.name}", f".include {dut}", netlist.bench_body(OUT.bench(bench)),
-                      *(f".param {name}={value:g}" for name, value in values.items()), ".end", ""])
-    return spice.measures(spice.run(deck, folder), figures)
+    return stand_ins.measured(OUT, bench, dut, values, folder, figures)
 
 
 def idle(tmp_path, **params):

@@ -1,9 +1,15 @@
 """Tests of benches/receiver.sp and benches/receiver_slew.sp on the committed receiver, broken copies and stand-ins."""
 
+import sys
+from pathlib import Path
+
 import pytest
 
-from predriver import config, netlist, paths, simulate, spice
+from predriver import config, paths, simulate
 from predriver.spice import SpiceError
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from cases import stand_ins  # noqa: E402
 
 pytestmark = pytest.mark.spice
 
@@ -42,9 +48,7 @@ def run(bench, netlist_path, folder, figures, corner=CORNER):
 def stand_in(bench, dut, params, folder, figures):
     """A run of the bench around a stand-in made of ideal sources, which needs no kit models."""
     values = simulate.bench_params(LIDAR, CORNER, 0.0) | params
-    deck = "\n".join([f"* {bench} bench on {dut.name}", f".include {dut}", netlist.bench_body(OUT.bench(bench)),
-                      *(f".param {name}={value:g}" for name, value in values.items()), ".end", ""])
-    return spice.measures(spice.run(deck, folder), figures)
+    return stand_ins.measured(OUT, bench, dut, values, folder, figures)
 
 
 # committed receiver

@@ -6,11 +6,11 @@ from pathlib import Path
 
 import pytest
 
-from predriver import config, netlist, paths, simulate, spice
+from predriver import config, paths, simulate
 from predriver.spice import SpiceError
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from cases import joined  # noqa: E402
+from cases import joined, stand_ins  # noqa: E402
 
 pytestmark = pytest.mark.spice
 
@@ -40,9 +40,7 @@ SLEW_WINDOWS_NS = (34.0, 54.0, 75.0)
 
 def stand_in(bench, params, folder, figures, dut=CASES / "stand_in.spice"):
     values = simulate.bench_params(LIDAR, CORNERS["tt_27"], 0.0) | HEALTHY | params
-    deck = "\n".join([f"* {bench} bench on {dut.name}", f".include {dut}", netlist.bench_body(OUT.bench(bench)),
-                      *(f".param {name}={value:g}" for name, value in values.items()), ".end", ""])
-    return spice.measures(spice.run(deck, folder), figures)
+    return stand_ins.measured(OUT, bench, dut, values, folder, figures)
 
 
 def flipped_at(read_ns):
