@@ -4,11 +4,9 @@ doc/NAME/idle_study.md."""
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from . import netlist, paths, simulate
+from . import netlist, paths, predict_bench, simulate
 
 BENCH_FIGURES = ("idle_ua", "high_ua", "low_ua", "wrong_states")
-# signoff's ss_125_low_supply: ss_125 at the low supply
-LOW_SUPPLY_CORNER = "ss_125"
 SETTLED_FIGURES = ("high_ua", "low_ua", "vcc_high_ua", "hb_high_ua", "vcc_low_ua", "hb_low_ua")
 
 
@@ -17,14 +15,13 @@ def run(config, out, jobs=4):
     cells = simulate.joined_netlist(out, folder / "block_cells.spice", simulate.BLOCK_PARTS)
     settled = netlist.write(folder / "idle_settled.sp", netlist.instance_deck(
         "idle_settled", config.name, f"XDUT HI LI HO LO VDD VCC HB HS 0 {paths.cell_name('predriver', config.name)}"))
-    points = [(corner, hs, "nominal") for corner in config.corners for hs in (0.0, config.vboot)]
-    points += [(corner, hs, "low") for corner in config.corners if corner.name == LOW_SUPPLY_CORNER
-               for hs in (0.0, config.vboot_low)]
+    vboot = {"nominal": config.vboot, "low": config.vboot_low}
+    points = [(name, corner, supply, hs) for name, corner, supply in predict_bench.signoff_points(config)
+              for hs in (0.0, vboot[supply])]
 
     def one(point):
-        corner, hs, supply = point
+        name, corner, supply, hs = point
         params = simulate.bench_params(config, corner, hs, supply)
-        name = corner.name + ("" if supply == "nominal" else "_low_supply")
         where = folder / f"{name}_hs{hs:g}"
         return (name, hs,
                 simulate.run_bench(out.bench("idle"), cells, corner, params, where / "idle", BENCH_FIGURES),

@@ -5,6 +5,7 @@ import json
 import math
 import os
 import sys
+import tomllib
 from pathlib import Path
 
 from . import config as configuration
@@ -45,6 +46,24 @@ def supply_of(config, corner_name, vdd, vboot, process=None, temp=None, res=None
     if differ:
         raise BenchError(f"signoff's {corner_name} differs from the sizing's {corner.name} in {', '.join(differ)}")
     return corner, supply
+
+
+def signoff_points(config):
+    """[(name, corner, supply)] of signoff's run: every corner of the configuration at the nominal supply and signoff's
+    own corners at the low one."""
+    signoff = paths.ROOT / "signoff" / f"{config.name}.toml"
+    if not signoff.is_file():
+        raise FileNotFoundError(f"{signoff} is missing, so signoff's corners are not known")
+    found = [(corner.name, corner, "nominal") for corner in config.corners]
+    for entry in tomllib.loads(signoff.read_text()).get("corner", []):
+        if any(entry["name"] == name for name, _, _ in found):
+            continue
+        params = entry.get("params", {})
+        corner, supply = supply_of(config, entry["name"], float(entry["vdd"]), float(params.get("vboot", math.nan)),
+                                   entry.get("process"), float(entry["temp"]), entry.get("res", "typ"),
+                                   entry.get("cap", "typ"))
+        found.append((entry["name"], corner, supply))
+    return found
 
 
 def predicted(table, point, hs):

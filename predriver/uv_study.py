@@ -5,15 +5,13 @@ import json
 import math
 import sys
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from . import paths, simulate, spice
+from . import paths, predict_bench, simulate, spice
 from .facts import detector
-from .predict_bench import supply_of
 
 RATE = 3e3  # V/s, HB - HS up and down
 CHECK_RATE = RATE / 2  # a second, slower ramp, which must give the same thresholds
@@ -33,24 +31,6 @@ FIGURES = ("release_v", "fall_v", "hysteresis_v")
 
 class StudyError(Exception):
     """A run whose output can't be read, or a point that the sizing does not cover."""
-
-
-def points(config):
-    """[(name, corner, supply)] of signoff's run: every corner of the configuration at the nominal supply and signoff's
-    own corners at the low one."""
-    signoff = paths.ROOT / "signoff" / f"{config.name}.toml"
-    if not signoff.is_file():
-        raise FileNotFoundError(f"{signoff} is missing, so signoff's corners are not known")
-    found = [(corner.name, corner, "nominal") for corner in config.corners]
-    for entry in tomllib.loads(signoff.read_text()).get("corner", []):
-        if any(entry["name"] == name for name, _, _ in found):
-            continue
-        params = entry.get("params", {})
-        corner, supply = supply_of(config, entry["name"], float(entry["vdd"]), float(params.get("vboot", math.nan)),
-                                   entry.get("process"), float(entry["temp"]), entry.get("res", "typ"),
-                                   entry.get("cap", "typ"))
-        found.append((entry["name"], corner, supply))
-    return found
 
 
 def supply_vboot(config, supply):
@@ -166,7 +146,7 @@ def run(config, out, jobs=JOBS):
     if not cell_path.is_file():
         raise FileNotFoundError(f"{cell_path} is missing: run make {config.name} first")
     folder = out.build / "uv_study"
-    chosen = points(config)
+    chosen = predict_bench.signoff_points(config)
     runs = [(name, corner, supply, rate) for name, corner, supply in chosen for rate in (RATE, CHECK_RATE)]
 
     def one(item):

@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from predriver import config, netlist, paths, spice, uv_study
+from predriver import config, netlist, paths, predict_bench, spice, uv_study
 from predriver.facts import detector
 from predriver.facts.detector import FactError
 from predriver.sizing import latch
@@ -339,7 +339,7 @@ def test_findings_just_past_each_limit(case, found):
 
 
 def test_the_study_runs_signoffs_nine_corners():
-    chosen = uv_study.points(LIDAR)
+    chosen = predict_bench.signoff_points(LIDAR)
     assert [name for name, _, _ in chosen] == [*CORNERS, "ss_125_low_supply"]
     name, corner, supply = chosen[-1]
     assert (corner.name, supply) == ("ss_125", "low")
