@@ -55,4 +55,21 @@ echo "delay_on_ns = $&delay_on_ns"
 echo "delay_off_ns = $&delay_off_ns"
 echo "rise_ns = $&rise_ns"
 echo "fall_ns = $&fall_ns"
+
+* level-shift swing of each D node over the whole run
+let swing_set_v = vecmax(v(hb) - v(xdut.ds))
+let swing_reset_v = vecmax(v(hb) - v(xdut.dr))
+let swing_v = swing_set_v
+if swing_reset_v gt swing_v
+  let swing_v = swing_reset_v
+end
+let d_above_hs_v = vecmin(v(xdut.ds) - v(hs))
+let above_reset = vecmin(v(xdut.dr) - v(hs))
+if above_reset lt d_above_hs_v
+  let d_above_hs_v = above_reset
+end
+echo "swing_set_v = $&swing_set_v"
+echo "swing_reset_v = $&swing_reset_v"
+echo "swing_v = $&swing_v"
+echo "d_above_hs_v = $&d_above_hs_v"
 .endc

@@ -34,19 +34,4 @@ let t_latch_reset_ns = (t_qr - t_r) * 1e9
 echo "t_accept_reset_ns = $&t_accept_reset_ns"
 echo "t_filter_reset_ns = $&t_filter_reset_ns"
 echo "t_latch_reset_ns = $&t_latch_reset_ns"
-
-* level-shift swing, both sides, over the whole run
-let swing_v = vecmax(v(hb) - v(xdut.ds))
-let swing_r = vecmax(v(hb) - v(xdut.dr))
-if swing_r gt swing_v
-  let swing_v = swing_r
-end
-let d_above_hs_v = vecmin(v(xdut.ds) - v(hs))
-let above_r = vecmin(v(xdut.dr) - v(hs))
-if above_r lt d_above_hs_v
-  let d_above_hs_v = above_r
-end
-echo "swing_v = $&swing_v"
-echo "d_above_hs_v = $&d_above_hs_v"
-
 .endc

@@ -117,6 +117,31 @@ def test_the_receiver_bench_reads_known_edges(tmp_path, delay_ns, edge_ns):
     assert found["fall_ns"] == pytest.approx(edge_ns, abs=0.01)
 
 
+SWING_FIGURES = ("swing_set_v", "swing_reset_v", "swing_v", "d_above_hs_v")
+
+
+@pytest.mark.parametrize("d_set_v, d_reset_v", [(0.7, 0.9), (0.9, 0.7), (-0.2, 1.1), (0.29, 0.31)])
+def test_the_receiver_bench_reads_the_swing_of_each_d_node(tmp_path, d_set_v, d_reset_v):
+    # HB - D of each node, the larger of the two, and the lower D - HS, with the D nodes' levels in both orders
+    given = SWITCHING[2] | {"d_set_v": d_set_v, "d_reset_v": d_reset_v}
+    found = stand_in("receiver", CASES / "switching_stand_in.spice", given, tmp_path, FIGURES + SWING_FIGURES)
+    vboot = LIDAR.vboot
+    assert found["swing_set_v"] == pytest.approx(vboot - d_set_v, abs=1e-3)
+    assert found["swing_reset_v"] == pytest.approx(vboot - d_reset_v, abs=1e-3)
+    assert found["swing_v"] == pytest.approx(vboot - min(d_set_v, d_reset_v), abs=1e-3)
+    assert found["d_above_hs_v"] == pytest.approx(min(d_set_v, d_reset_v), abs=1e-3)
+    # the swing lines leave the bench's timing figures as they were
+    assert found["delay_on_ns"] == pytest.approx(5.0, abs=0.01)
+    assert found["fall_ns"] == pytest.approx(2.0, abs=0.01)
+
+
+def test_the_stage_bench_prints_the_swing_of_the_receiver_bench(tmp_path):
+    # the stage stand-in holds D_set 0.5 V and D_rst 0.6 V above HS
+    found = stand_in("receiver_stages", CASES / "stages_stand_in.spice", STAGE_TIMES, tmp_path, SWING_FIGURES)
+    assert found["swing_v"] == pytest.approx(LIDAR.vboot - 0.5, abs=1e-3)
+    assert found["d_above_hs_v"] == pytest.approx(0.5, abs=1e-3)
+
+
 @pytest.mark.parametrize("params, toggles, glitch_v", [
     ({}, 0, 0.0),
     ({"glitch_v": -2.6}, 1, 2.6),  # past mid-rail while held high

@@ -4,7 +4,7 @@ These files stand in for the floating receiver in tests/test_receiver_bench.py. 
 
 | file | case |
 |---|---|
-| switching_stand_in.spice | HO - HS as a fixed waveform with the delays and 10 to 90 % edges given by the test |
+| switching_stand_in.spice | HO - HS as a fixed waveform with the delays and 10 to 90 % edges given by the test, and D_set and D_rst dropping to given levels above HS through their pulses |
 | slew_stand_in.spice | HO - HS following the slew bench's pulses after a given delay, scaled, offset, and with one triangular glitch |
 | stages_stand_in.spice | the stage bench's inner nodes (OK, S and Q on the set path, OK, R and Q on the reset path) stepping at the stage times given by the test, with HO - HS following Q |
 | common_mode_stand_in.spice | HO - HS stepping to given states at 30, 45 and 80 ns, around the common-mode bench's reads at 39.9, 59.9 and 89.9 ns |
