@@ -20,20 +20,35 @@ class StudyError(Exception):
     """Sample runs that are missing, garbled or fewer than asked for."""
 
 
-def samples(folder, point, count):
-    """{sample: {figure: ns}} of every run folder POINT_sample_N under folder; each of 1 to count must be there."""
+def run_figures(log, figures):
+    """The figures of one run's log. An ngspice error, or a line of a figure that does not parse as a number, fails
+    the run, even where another line of the same figure does."""
+    log = Path(log)
+    if not log.is_file():
+        raise StudyError(f"{log} is missing")
+    text = log.read_text()
+    for line in text.splitlines():
+        if spice.ERROR.search(line) and not spice.FAILED_MEASURE.match(line):
+            raise StudyError(f"{log}: ngspice failed: {line.strip()}")
+    try:
+        found = spice.measures(text, figures, str(log))
+    except spice.SpiceError as error:
+        raise StudyError(str(error)) from None
+    names = {figure.lower() for figure in figures}
+    for line in text.splitlines():
+        if "=" in line and line.split("=", 1)[0].strip().lower() in names and not spice.VALUE.fullmatch(line):
+            raise StudyError(f"{log}: unparsed line {line.strip()!r}")
+    return found
+
+
+def samples(folder, point, count, figures=FIGURES):
+    """{sample: {figure: value}} of every run folder POINT_sample_N under folder; each of 1 to count must be there."""
     found = {}
     for path in sorted(Path(folder).glob(f"{point}_sample_*")):
         match = SAMPLE_FOLDER.match(path.name)
         if not match or match["point"] != point:
             continue
-        log = path / "run.log"
-        if not log.is_file():
-            raise StudyError(f"{log} is missing")
-        try:
-            found[int(match["sample"])] = spice.measures(log.read_text(), FIGURES, str(log))
-        except spice.SpiceError as error:
-            raise StudyError(str(error)) from None
+        found[int(match["sample"])] = run_figures(path / "run.log", figures)
     missing = sorted(set(range(1, count + 1)) - set(found))
     if missing:
         raise StudyError(f"{len(missing)} of {count} samples at {point} have no run under {folder} "

@@ -1,14 +1,26 @@
 """The level shifter's swing on the receiver's stage bench at every corner, supply and HS, beside the sizing's
-prediction, into doc/NAME/swing_study.md."""
+prediction, and on signoff's mismatch samples of the receiver bench at the points where it comes nearest its bounds,
+into doc/NAME/swing_study.md."""
 
+import dataclasses
 import json
+import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 
-from . import simulate
+from . import config as configuration
+from . import monte_carlo, paths, simulate
+from .facts import receiver as receiver_facts
+from .monte_carlo import StudyError
 from .sizing import level_shift
 
 FIGURES = ("swing_v", "d_above_hs_v", "delay_on_ns", "delay_off_ns")
+SWING_FIGURES = ("swing_set_v", "swing_reset_v", "swing_v", "d_above_hs_v")
+BENCH = "receiver"
+SAMPLES = 30
+JOBS = 3
+REPORT = "swing_study.md"
 
 
 def run(config, out, jobs=3):
@@ -74,8 +86,250 @@ def report(config, found):
     return "\n".join(lines)
 
 
+# mismatch at the points nearest the bounds
+
+@dataclasses.dataclass
+class Point:
+    reason: str
+    corner: str
+    supply: str
+    hs: float
+    depth: float  # V, accepting depth at the corner and supply
+    nominal: dict  # figures of signoff's run without mismatch
+    samples: dict  # {sample: figures}
+    command: str
+
+
+def at_values(config, supply, hs):
+    """signoff's --at values of a supply and HS. The receiver bench has no VCC, and signoff refuses a value that the
+    deck never reads, so VCC is not set."""
+    if supply == "nominal":
+        return {"hs": float(hs)}
+    if supply == "low":
+        return {"vdd": float(config.vdd_low), "vboot": float(config.vboot_low), "hs": float(hs)}
+    raise StudyError(f"no supply {supply!r}: the study runs at the nominal and the low supply")
+
+
+def run_name(corner, at):
+    """The folder of signoff's run at a corner: the corner, then each --at value by name."""
+    return corner + "".join(f"_{name}_{value!r}" for name, value in sorted(at.items()))
+
+
+def shown(path):
+    """A path from the project's root where it lies under it."""
+    return path.relative_to(paths.ROOT) if path.is_relative_to(paths.ROOT) else path
+
+
+def sim_command(config, folder, corners, at, samples, jobs=JOBS):
+    command = ["signoff", "sim", f"signoff/{config.name}.toml", BENCH, "--schematic", "--samples", str(samples),
+               "--corner", ",".join(corners), "-j", str(jobs), "--out", str(shown(folder))]
+    for name, value in at.items():
+        command += ["--at", f"{name}={value!r}"]
+    return command
+
+
+def signoff_sim(command, folder):
+    """Runs signoff sim from the project's root; a run that can't start or that exits non-zero fails."""
+    try:
+        done = subprocess.run(command, cwd=paths.ROOT, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise StudyError("signoff is not on PATH") from None
+    if done.returncode != 0:
+        tail = (done.stdout + done.stderr).strip().splitlines()[-3:]
+        raise StudyError(f"{' '.join(command)} exited {done.returncode}: " + " / ".join(tail))
+    (folder / "sim.txt").write_text(done.stdout + done.stderr)
+
+
+def depth_swing(figures):
+    """HB - D of the shallower node, the one that must still pass the accepting depth."""
+    return min(figures["swing_set_v"], figures["swing_reset_v"])
+
+
+def least(found, value):
+    """The sample with the least value; the lower number of two equal ones."""
+    return min(found, key=lambda sample: (value(found[sample]), sample))
+
+
+def greatest(found, value):
+    """The sample with the greatest value; the lower number of two equal ones."""
+    return min(found, key=lambda sample: (-value(found[sample]), sample))
+
+
+def accepting_depth(config, out, corner, supply):
+    """The accepting depth below HB at a corner and supply, from the cached receiver facts of the sizing."""
+    path = receiver_facts.path(corner, config, out.devices)
+    facts = receiver_facts.read(path, config.vboot, config.vboot_low)
+    return receiver_facts.at_supply(facts, supply)["v_accept"]
+
+
+def mismatch_run(config, out, samples=SAMPLES, jobs=JOBS):
+    folder = out.build / "swing_mismatch"
+    corners = {corner.name: corner for corner in config.corners}
+    depths = {supply: {name: accepting_depth(config, out, corner, supply) for name, corner in corners.items()}
+              for supply in level_shift.SUPPLIES}
+    start = time.monotonic()
+
+    # every corner without mismatch, to find the points
+    sweeps = {}
+    for supply, hs in (("nominal", level_shift.supply_swing(config, "nominal")), ("low", 0.0)):
+        at = at_values(config, supply, hs)
+        where = folder / f"corners_{supply}_hs{hs:g}"
+        signoff_sim(sim_command(config, where, list(corners), at, 0, jobs), where)
+        sweeps[supply] = hs, {name: monte_carlo.run_figures(where / "spec" / BENCH / run_name(name, at) / "run.log",
+                                                            SWING_FIGURES) for name in corners}
+
+    (high_hs, high_runs), (low_hs, low_runs) = sweeps["nominal"], sweeps["low"]
+    chosen = [("least D - HS", min(high_runs, key=lambda name: high_runs[name]["d_above_hs_v"]), "nominal", high_hs),
+              ("least HB - D", min(low_runs, key=lambda name: depth_swing(low_runs[name])), "low", low_hs),
+              ("deepest accepting depth", max(depths["low"], key=lambda name: depths["low"][name]), "low", low_hs)]
+    points, seen = [], set()
+    for reason, corner, supply, hs in chosen:
+        if (corner, supply, hs) in seen:
+            continue
+        seen.add((corner, supply, hs))
+        at = at_values(config, supply, hs)
+        where = folder / f"{corner}_{supply}_hs{hs:g}"
+        command = sim_command(config, where, [corner], at, samples, jobs)
+        signoff_sim(command, where)
+        runs = where / "spec" / BENCH
+        points.append(Point(reason, corner, supply, hs, depths[supply][corner],
+                            monte_carlo.run_figures(runs / run_name(corner, at) / "run.log", SWING_FIGURES),
+                            monte_carlo.samples(runs, run_name(corner, at), samples, SWING_FIGURES),
+                            " ".join(command)))
+    table = json.loads(out.sizing.read_text())
+    return {"bounds": table["level_shift"]["swing_bounds"], "sweeps": sweeps, "depths": depths, "points": points,
+            "seconds": time.monotonic() - start}
+
+
+def misses(config, bounds, point):
+    """Every sample of a point past one of the bounds, with its figure."""
+    clamp = config.receiver.clamp_margin
+    least_swing, largest_swing = bounds[point.supply]
+    where = f"{point.corner}, {point.supply} supply, HS = {point.hs:g} V, sample"
+    found = []
+    for sample, figures in point.samples.items():
+        if figures["d_above_hs_v"] < clamp:
+            found.append(f"{where} {sample}: D - HS {figures['d_above_hs_v']:.3f} V under {clamp:.3f} V")
+        if depth_swing(figures) < least_swing:
+            found.append(f"{where} {sample}: HB - D {depth_swing(figures):.3f} V under dV_min {least_swing:.3f} V")
+        if depth_swing(figures) / point.depth < config.receiver.swing_margin:
+            found.append(f"{where} {sample}: HB - D {depth_swing(figures) / point.depth:.3f} times the accepting "
+                         f"depth, under {config.receiver.swing_margin:g}")
+        if figures["swing_v"] > largest_swing:
+            found.append(f"{where} {sample}: HB - D {figures['swing_v']:.3f} V over {largest_swing:.3f} V")
+    return found
+
+
+def mismatch_report(config, found):
+    bounds, points = found["bounds"], found["points"]
+    clamp, margin = config.receiver.clamp_margin, config.receiver.swing_margin
+    count = len(points[0].samples)
+    (high_hs, high_runs), (low_hs, low_runs) = found["sweeps"]["nominal"], found["sweeps"]["low"]
+    lines = [marker(config.name),
+             "## Swing under mismatch",
+             "",
+             f"The receiver bench (benches/{config.name}/receiver.sp) ran on the schematic through signoff sim with "
+             f"{count} mismatch samples of its fixed seeds at each point below. The runs of this section took "
+             f"{found['seconds']:.0f} s of wall time in all. HB - D is the largest over the run on each D node, and "
+             "D - HS the least on either node. The shallower node's HB - D must reach dV_min, because each node has "
+             f"to pass the accepting depth, and its ratio to the corner's own accepting depth must reach {margin:g}. "
+             "The deeper node's HB - D must stay under HB - HS less the clamp margin "
+             f"({clamp:g} V), which is also the least D - HS allowed. The accepting depths come from the receiver "
+             "facts of the sizing.",
+             "",
+             "The points were taken from signoff's runs without mismatch at every corner:",
+             "",
+             f"| corner | D - HS least, nominal supply, HS = {high_hs:g} V (V) | HB - D of the shallower node, "
+             f"low supply, HS = {low_hs:g} V (V) | accepting depth, low supply (V) |",
+             "|---|---|---|---|"]
+    for name in high_runs:
+        lines.append(f"| {name} | {high_runs[name]['d_above_hs_v']:.3f} | {depth_swing(low_runs[name]):.3f} "
+                     f"| {found['depths']['low'][name]:.3f} |")
+    lines += ["",
+              "| point | chosen for | supply | VDD (V) | HB - HS (V) | HS (V) | accepting depth (V) | dV_min (V) "
+              "| largest HB - D allowed (V) |",
+              "|---|---|---|---|---|---|---|---|---|"]
+    supplies = {"nominal": (config.vdd, config.vboot), "low": (config.vdd_low, config.vboot_low)}
+    for point in points:
+        vdd, vboot = supplies[point.supply]
+        lines.append(f"| {point.corner} | {point.reason} | {point.supply} | {vdd:g} | {vboot:g} | {point.hs:g} "
+                     f"| {point.depth:.3f} | {bounds[point.supply][0]:.3f} | {bounds[point.supply][1]:.3f} |")
+    lines += ["",
+              f"| point | figure | bound | without mismatch | mean | sigma | worst of {count} | sample |",
+              "|---|---|---|---|---|---|---|---|"]
+    for point in points:
+        rows = [("D - HS (V)", f"at least {clamp:.3f}", lambda one: one["d_above_hs_v"], least),
+                ("HB - D, shallower node (V)", f"at least {bounds[point.supply][0]:.3f}", depth_swing, least),
+                ("HB - D over the accepting depth", f"at least {margin:.3f}",
+                 lambda one: depth_swing(one) / point.depth, least),
+                ("HB - D, deeper node (V)", f"at most {bounds[point.supply][1]:.3f}", lambda one: one["swing_v"],
+                 greatest)]
+        name = f"{point.corner}, {point.supply}, HS = {point.hs:g} V"
+        for figure, bound, value, pick in rows:
+            values = [value(one) for one in point.samples.values()]
+            worst = pick(point.samples, value)
+            lines.append(f"| {name} | {figure} | {bound} | {value(point.nominal):.3f} | {monte_carlo.mean(values):.3f} "
+                         f"| {monte_carlo.sigma(values):.4f} | {value(point.samples[worst]):.3f} | {worst} |")
+    listed = [miss for point in points for miss in misses(config, bounds, point)]
+    lines += ["", "Samples past a bound: " + ("; ".join(listed) if listed else "none") + ".", "",
+              "The runs were made with these commands, each point's in its own folder:", ""]
+    lines += [f"    {point.command}" for point in points]
+    lines.append("")
+    return "\n".join(lines)
+
+
+# the report file holds the corner study, then the mismatch section
+
+def marker(name):
+    return f"<!-- generated by predriver.swing_study (python -m predriver.swing_study {name} --mismatch) -->"
+
+
+def split_report(text, name):
+    """(corner study, mismatch section) of the report's text; either can be empty."""
+    at = text.find(marker(name))
+    if at < 0:
+        return text, ""
+    return text[:at], text[at:]
+
+
+def with_mismatch(name, corner_study, path):
+    """The corner study's new text, with the mismatch section of the file at path kept."""
+    kept = split_report(path.read_text(), name)[1] if path.is_file() else ""
+    return corner_study.rstrip("\n") + "\n\n" + kept if kept else corner_study
+
+
+def with_corner_study(name, section, path):
+    """The mismatch section's new text, after the corner study of the file at path."""
+    kept = split_report(path.read_text(), name)[0] if path.is_file() else ""
+    return kept.rstrip("\n") + "\n\n" + section if kept.strip() else section
+
+
+def mismatch_main(name):
+    try:
+        config = configuration.load(paths.config_file(name))
+        out = paths.Outputs(config.name)
+        section = mismatch_report(config, mismatch_run(config, out))
+    except (StudyError, receiver_facts.FactError, configuration.ConfigError, OSError, KeyError) as error:
+        print(f"swing study under mismatch: FAILED: {error}", file=sys.stderr)
+        return 1
+    path = out.doc / REPORT
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(with_corner_study(config.name, section, path))
+    print(section)
+    return 0
+
+
 def main(argv=None):
-    return simulate.study_main(sys.argv[1:] if argv is None else argv, "swing_study", run, report, "swing_study.md")
+    args = sys.argv[1:] if argv is None else argv
+    if len(args) == 2 and args[1] == "--mismatch":
+        return mismatch_main(args[0])
+    if len(args) != 1:
+        print("usage: python -m predriver.swing_study CONFIG [--mismatch]", file=sys.stderr)
+        return 2
+    def kept(config, found):
+        return with_mismatch(config.name, report(config, found), paths.Outputs(config.name).doc / REPORT)
+
+    return simulate.study_main(args, "swing_study", run, kept, REPORT)
 
 
 if __name__ == "__main__":

@@ -1,10 +1,13 @@
 """Tests of predriver.swing_study's parameters and report, and one run of the swing against its prediction."""
 
+import dataclasses
+import json
+import sys
 from pathlib import Path
 
 import pytest
 
-from predriver import config, netlist, paths, simulate, swing_study
+from predriver import config, monte_carlo, netlist, paths, simulate, swing_study
 from predriver.facts import buffer as buffer_facts, receiver as receiver_facts
 from predriver.sizing import level_shift
 
@@ -145,3 +148,260 @@ def test_simulated_swing_at_tt_27_and_hs_5_matches_the_prediction(tmp_path):
     assert found["d_above_hs_v"] == pytest.approx(LIDAR.vboot - found["swing_v"], abs=0.1)
     least, largest = shifter.swing_bounds["nominal"]
     assert least <= found["swing_v"] <= largest
+
+
+# the study under mismatch
+
+SWING = ("swing_set_v", "swing_reset_v", "swing_v", "d_above_hs_v")
+POINT = "ff_125_hs_5.0"
+
+
+def swing_log(set_v=4.6, reset_v=4.62, above_v=0.38, extra=""):
+    return (f"swing_set_v = {set_v}\nswing_reset_v = {reset_v}\nswing_v = {max(set_v, reset_v)}\n"
+            f"d_above_hs_v = {above_v}\n{extra}")
+
+
+def write_runs(folder, logs, point=POINT):
+    """Run folders as signoff sim leaves them: {sample: log text}, sample None for the run without mismatch."""
+    for sample, text in logs.items():
+        run = folder / (point if sample is None else f"{point}_sample_{sample}")
+        run.mkdir(parents=True)
+        (run / "run.log").write_text(text)
+
+
+def test_sample_folders_are_read_in_order_and_by_point(tmp_path):
+    write_runs(tmp_path, {2: swing_log(above_v=0.36), 1: swing_log(above_v=0.37), 3: swing_log(above_v=0.35)})
+    write_runs(tmp_path, {1: swing_log(above_v=9.0)}, point="ff_125_hs_0.0")
+    found = monte_carlo.samples(tmp_path, POINT, 3, SWING)
+    assert list(found) == [1, 2, 3]
+    assert [found[sample]["d_above_hs_v"] for sample in found] == [0.37, 0.36, 0.35]
+
+
+def test_a_missing_sample_fails(tmp_path):
+    write_runs(tmp_path, {1: swing_log(), 2: swing_log()})
+    with pytest.raises(monte_carlo.StudyError, match="1 of 3 samples"):
+        monte_carlo.samples(tmp_path, POINT, 3, SWING)
+
+
+def test_a_sample_without_its_log_fails(tmp_path):
+    write_runs(tmp_path, {1: swing_log()})
+    (tmp_path / f"{POINT}_sample_2").mkdir()
+    with pytest.raises(monte_carlo.StudyError, match="run.log is missing"):
+        monte_carlo.samples(tmp_path, POINT, 2, SWING)
+
+
+@pytest.mark.parametrize("text, message", [
+    (swing_log().replace("d_above_hs_v = 0.38\n", ""), "no value for d_above_hs_v"),  # cut short
+    ("\x00\x13garbled", "no value"),
+    (swing_log(extra="Error: no such vector xdut.ds\n"), "ngspice failed"),
+    (swing_log(extra="swing_v = 4.6.1\n"), "unparsed line"),  # the good line before it does not save it
+    (swing_log(extra="d_above_hs_v = nan\n"), "unparsed line"),
+    (swing_log().replace("swing_reset_v = 4.62", "swing_reset_v = 4,62"), "no value for swing_reset_v"),
+])
+def test_a_garbled_log_fails(tmp_path, text, message):
+    write_runs(tmp_path, {1: swing_log(), 2: text})
+    with pytest.raises(monte_carlo.StudyError, match=message):
+        monte_carlo.samples(tmp_path, POINT, 2, SWING)
+
+
+def test_a_failed_measure_of_a_timing_figure_is_let_through(tmp_path):
+    # the bench lists its timing measures in may_fail, and their defaults print a failing figure instead
+    write_runs(tmp_path, {1: swing_log(extra="Error: measure  t_on  when: out of interval\n")})
+    assert monte_carlo.samples(tmp_path, POINT, 1, SWING)[1]["swing_v"] == 4.62
+
+
+@pytest.mark.parametrize("order", ["forward", "reversed"])
+def test_the_least_and_greatest_sample_in_both_orders(order):
+    values = [(1, 0.40), (2, 0.35), (3, 0.45), (4, 0.38)]
+    found = {sample: {"d_above_hs_v": value} for sample, value in (values if order == "forward" else values[::-1])}
+    value = lambda one: one["d_above_hs_v"]  # noqa: E731
+    assert swing_study.least(found, value) == 2
+    assert swing_study.greatest(found, value) == 3
+
+
+def test_of_equal_values_the_lower_sample_is_named():
+    found = {3: {"swing_v": 4.6}, 1: {"swing_v": 4.6}, 2: {"swing_v": 4.5}}
+    assert swing_study.greatest(found, lambda one: one["swing_v"]) == 1
+    assert swing_study.least({2: {"swing_v": 4.5}, 1: {"swing_v": 4.5}}, lambda one: one["swing_v"]) == 1
+
+
+@pytest.mark.parametrize("set_v, reset_v", [(3.2, 3.1), (3.1, 3.2)])
+def test_the_depth_swing_is_the_shallower_node_in_both_orders(set_v, reset_v):
+    assert swing_study.depth_swing({"swing_set_v": set_v, "swing_reset_v": reset_v}) == 3.1
+
+
+def swings(set_v=4.6, reset_v=4.62, above_v=0.38):
+    return {"swing_set_v": set_v, "swing_reset_v": reset_v, "swing_v": max(set_v, reset_v), "d_above_hs_v": above_v}
+
+
+def point(samples, corner="ff_125", supply="nominal", hs=5.0, depth=2.0, nominal=None):
+    return swing_study.Point("least D - HS", corner, supply, hs, depth, nominal or swings(), samples,
+                             "signoff sim signoff/lidar_pulse.toml receiver")
+
+
+@pytest.mark.parametrize("figures, supply, depth, listed", [
+    (swings(above_v=0.3 * 0.9999), "nominal", 2.0, "D - HS 0.300 V under 0.300 V"),  # just under the clamp margin
+    (swings(above_v=0.3), "nominal", 2.0, None),
+    (swings(set_v=3.0 * 0.9999, reset_v=3.5), "nominal", 2.0, "HB - D 3.000 V under dV_min 3.000 V"),
+    (swings(set_v=3.5, reset_v=3.0), "nominal", 2.0, None),
+    # the corner's own depth times the margin, above dV_min here, so that its check alone is seen
+    (swings(set_v=2.5 * 1.4 * 0.9999, reset_v=3.6), "nominal", 2.5, "1.400 times the accepting depth, under 1.4"),
+    (swings(set_v=2.5 * 1.4 * 1.0001, reset_v=3.6), "nominal", 2.5, None),
+    (swings(set_v=4.7, reset_v=4.8 * 1.0001), "nominal", 2.0, "HB - D 4.800 V over 4.800 V"),
+    (swings(set_v=4.7, reset_v=4.8), "nominal", 2.0, None),
+    (swings(set_v=4.0, reset_v=4.3 * 1.0001), "low", 2.0, "HB - D 4.300 V over 4.300 V"),  # the low supply's own
+    (swings(set_v=4.0, reset_v=4.3), "low", 2.0, None),
+])
+def test_a_sample_just_past_a_bound_is_a_miss(figures, supply, depth, listed):
+    inside = swings(set_v=3.6, reset_v=3.7, above_v=0.5)
+    found = swing_study.misses(LIDAR, BOUNDS, point({1: inside, 2: figures, 3: inside}, supply=supply, depth=depth))
+    if listed:
+        assert len(found) == 1 and found[0].startswith(f"ff_125, {supply} supply, HS = 5 V, sample 2: ")
+        assert found[0].endswith(listed)
+    else:
+        assert found == []
+
+
+def mismatch_found(points, seconds=125.4):
+    corners = {name: swings() for name in ("tt_27", "ff_125")}
+    return {"bounds": BOUNDS, "points": points, "seconds": seconds,
+            "sweeps": {"nominal": (5.0, corners), "low": (0.0, corners)},
+            "depths": {"nominal": {"tt_27": 2.2, "ff_125": 2.1}, "low": {"tt_27": 2.0, "ff_125": 1.9}}}
+
+
+def test_the_mismatch_report_by_hand():
+    # shallower nodes 3.1 and 3.3 V over a depth of 2.0 V: ratios 1.55 and 1.65, mean 1.600, sigma 0.05 * sqrt(2)
+    samples = {1: swings(set_v=3.2, reset_v=3.1, above_v=0.5), 2: swings(set_v=3.3, reset_v=3.4, above_v=0.45)}
+    found = point(samples, nominal=swings(set_v=3.25, reset_v=3.25, above_v=0.47))
+    text = swing_study.mismatch_report(LIDAR, mismatch_found([found]))
+    lines = text.splitlines()
+    assert lines[0] == ("<!-- generated by predriver.swing_study (python -m predriver.swing_study lidar_pulse "
+                        "--mismatch) -->")
+    assert "| ff_125, nominal, HS = 5 V | HB - D over the accepting depth | at least 1.400 | 1.625 | 1.600 | 0.0707 " \
+           "| 1.550 | 1 |" in lines
+    assert "| ff_125, nominal, HS = 5 V | D - HS (V) | at least 0.300 | 0.470 | 0.475 | 0.0354 | 0.450 | 2 |" in lines
+    assert "| ff_125, nominal, HS = 5 V | HB - D, deeper node (V) | at most 4.800 | 3.250 | 3.300 | 0.1414 | 3.400 " \
+           "| 2 |" in lines
+    assert "| ff_125 | least D - HS | nominal | 1.8 | 5 | 5 | 2.000 | 3.000 | 4.800 |" in lines
+    assert "took 125 s of wall time" in text
+    assert "Samples past a bound: none." in lines
+
+
+def test_the_mismatch_report_lists_every_miss():
+    samples = {1: swings(above_v=0.29), 2: swings(set_v=2.9, reset_v=4.0), 3: swings()}
+    text = swing_study.mismatch_report(LIDAR, mismatch_found([point(samples)]))
+    assert ("Samples past a bound: ff_125, nominal supply, HS = 5 V, sample 1: D - HS 0.290 V under 0.300 V; "
+            "ff_125, nominal supply, HS = 5 V, sample 2: HB - D 2.900 V under dV_min 3.000 V") in text
+
+
+def test_signoffs_folder_names_and_command():
+    low = swing_study.at_values(LIDAR, "low", 0.0)
+    assert swing_study.run_name("ss_m40", low) == "ss_m40_hs_0.0_vboot_4.5_vdd_1.62"
+    assert swing_study.run_name("ff_125", swing_study.at_values(LIDAR, "nominal", 5.0)) == "ff_125_hs_5.0"
+    command = swing_study.sim_command(LIDAR, OUT.build / "swing_mismatch" / "one", ["ss_m40"], low, 30)
+    assert " ".join(command) == ("signoff sim signoff/lidar_pulse.toml receiver --schematic --samples 30 --corner "
+                                 "ss_m40 -j 3 --out build/lidar_pulse/swing_mismatch/one --at vdd=1.62 "
+                                 "--at vboot=4.5 --at hs=0.0")
+    with pytest.raises(swing_study.StudyError, match="no supply"):
+        swing_study.at_values(LIDAR, "high", 0.0)
+
+
+def test_a_signoff_run_that_fails_or_cannot_start_fails_the_study(tmp_path):
+    with pytest.raises(swing_study.StudyError, match="exited 3"):
+        swing_study.signoff_sim([sys.executable, "-c", "import sys; print('SIGNOFF ERROR'); sys.exit(3)"], tmp_path)
+    with pytest.raises(swing_study.StudyError, match="not on PATH"):
+        swing_study.signoff_sim(["nokit"], tmp_path)
+
+
+# D - HS at the nominal supply and HS = 5 V, the shallower HB - D at the low supply and HS = 0, by corner
+SWEEPS = {"tt_27": (0.55, 3.75), "ss_m40": (0.75, 3.49), "ff_125": (0.38, 3.75), "ss_125_low": (0.56, 3.14)}
+
+
+def fake_signoff(table, samples):
+    """A stand-in for signoff sim that leaves run folders with the swing figures of table by corner."""
+    calls = []
+
+    def sim(command, folder):
+        calls.append(command)
+        corners = command[command.index("--corner") + 1].split(",")
+        count = int(command[command.index("--samples") + 1])
+        at = dict(word.split("=") for word in command[command.index("--at") + 1::2])
+        at = {name: float(value) for name, value in at.items()}
+        low = "vdd" in at
+        for corner in corners:
+            above, depth = table[corner]
+            figures = swings(above_v=above) if not low else swings(set_v=depth, reset_v=depth + 0.01, above_v=1.0)
+            logs = {None: swing_log(figures["swing_set_v"], figures["swing_reset_v"], figures["d_above_hs_v"])}
+            for sample in range(1, count + 1):
+                logs[sample] = swing_log(figures["swing_set_v"] - 0.001 * sample, figures["swing_reset_v"],
+                                         figures["d_above_hs_v"] - 0.001 * sample)
+            write_runs(folder / "spec" / "receiver", logs, swing_study.run_name(corner, at))
+
+    return sim, calls
+
+
+@pytest.mark.parametrize("table, expected", [
+    (SWEEPS, [("least D - HS", "ff_125", "nominal", 5.0), ("least HB - D", "ss_125_low", "low", 0.0),
+              ("deepest accepting depth", "ss_m40", "low", 0.0)]),
+    # the least of each now at the other end of the corners, and the deepest corner also the shallowest swing
+    ({"tt_27": (0.37, 3.75), "ss_m40": (0.75, 3.10), "ff_125": (0.38, 3.75), "ss_125_low": (0.56, 3.14)},
+     [("least D - HS", "tt_27", "nominal", 5.0), ("least HB - D", "ss_m40", "low", 0.0)]),
+])
+def test_the_points_are_the_corners_nearest_the_bounds(tmp_path, monkeypatch, table, expected):
+    corners = [corner for corner in LIDAR.corners if corner.name in SWEEPS]
+    study = dataclasses.replace(LIDAR, corners=corners)
+    depths = {"tt_27": 2.04, "ss_m40": 2.07, "ff_125": 1.97, "ss_125_low": 1.97}
+    out = paths.Outputs("lidar_pulse", root=tmp_path)
+    out.build.mkdir(parents=True)
+    out.sizing.write_text(json.dumps(TABLE))
+    sim, calls = fake_signoff(table, 4)
+    monkeypatch.setattr(swing_study, "signoff_sim", sim)
+    monkeypatch.setattr(swing_study, "accepting_depth", lambda config, out, corner, supply: depths[corner.name])
+    found = swing_study.mismatch_run(study, out, samples=4)
+    assert [(one.reason, one.corner, one.supply, one.hs) for one in found["points"]] == expected
+    assert len(calls) == 2 + len(expected)
+    first = found["points"][0]
+    assert list(first.samples) == [1, 2, 3, 4] and first.samples[4]["d_above_hs_v"] == pytest.approx(
+        table[first.corner][0] - 0.004)
+    assert first.depth == depths[first.corner]
+
+
+# the report file: the corner study, then the mismatch section
+
+def test_each_part_of_the_report_file_keeps_the_other(tmp_path):
+    path = tmp_path / "swing_study.md"
+    corner_study = report(INSIDE)
+    section = swing_study.mismatch_report(LIDAR, mismatch_found([point({1: swings(), 2: swings()})]))
+    path.write_text(swing_study.with_corner_study("lidar_pulse", section, path))
+    assert path.read_text() == section
+    path.write_text(swing_study.with_mismatch("lidar_pulse", corner_study, path))
+    both = path.read_text()
+    assert both.startswith(corner_study.rstrip("\n") + "\n\n") and both.endswith(section)
+    # a new run of either part replaces only its own
+    newer = section.replace("took 125 s", "took 130 s")
+    path.write_text(swing_study.with_corner_study("lidar_pulse", newer, path))
+    assert path.read_text() == corner_study.rstrip("\n") + "\n\n" + newer
+    path.write_text(swing_study.with_mismatch("lidar_pulse", corner_study, path))
+    assert path.read_text() == corner_study.rstrip("\n") + "\n\n" + newer
+
+
+def test_without_a_file_the_corner_study_stands_alone(tmp_path):
+    assert swing_study.with_mismatch("lidar_pulse", report(INSIDE), tmp_path / "none.md") == report(INSIDE)
+
+
+# a second simulation of the receiver bench's swing
+
+@pytest.mark.spice
+def test_the_receiver_bench_swing_of_each_node_matches_the_prediction(tmp_path):
+    """The receiver bench's HB - D of each D node at tt_27, nominal supply and HS = 5 V against the sizing's drooped
+    swing, and its least D - HS against HB - HS less the swing."""
+    table = json.loads(OUT.sizing.read_text())
+    expected = table["receiver_predicted"]["tt_27"]["swing_drooped_hs5"]
+    cells = simulate.joined_netlist(OUT, tmp_path / "receiver_cells.spice")
+    found = simulate.run_bench(OUT.bench("receiver"), cells, TT, simulate.bench_params(LIDAR, TT, LIDAR.vboot),
+                               tmp_path / "run", SWING)
+    print(f"tt_27, nominal supply, HS = 5 V: {found}, {expected:.4f} V predicted")
+    for figure in ("swing_set_v", "swing_reset_v"):
+        assert found[figure] == pytest.approx(expected, rel=0.03, abs=0), figure
+    assert found["swing_v"] == max(found["swing_set_v"], found["swing_reset_v"])
+    assert found["d_above_hs_v"] == pytest.approx(LIDAR.vboot - found["swing_v"], abs=0.1)

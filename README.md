@@ -54,6 +54,7 @@ layout, the configurations motor_predriver and bias_switch and every row that wa
 | `python -m predriver.slew_study NAME` | the receiver's slew bench with and without C_f at every corner, into `doc/NAME/slew_study.md` |
 | `python -m predriver.idle_study NAME` | the idle bench beside a 2.5 us hold of each state (benches/idle_settled.sp) at every corner and both HS values, into `doc/NAME/idle_study.md` |
 | `python -m predriver.swing_study NAME` | the level shifter's swing (HB - D and D - HS) at every corner, at the nominal and the low supply and at both HS values, beside the sizing's prediction, into `doc/NAME/swing_study.md` |
+| `python -m predriver.swing_study NAME --mismatch` | the receiver bench through `signoff sim` with 30 mismatch samples at the corners where D - HS and HB - D come nearest their bounds, into its own section of `doc/NAME/swing_study.md` (outside CI) |
 
 `make check-guard`, `make check-voltages`, `make predict` and `make signoff` run over every configuration.
 

@@ -152,14 +152,29 @@ because it needs no bias beyond the 0.8 to 1.9 uA of its diodes. An HB-reference
 dV_min at the nominal supply (3.13 V) and 4.2 V at the low supply, about 15 % either side of its centre for
 process, temperature and the knee's own current. doc/lidar_pulse/swing_study.md
 (`python -m predriver.swing_study lidar_pulse`) gives HB - D and D - HS at every corner, supply and HS beside the
-sizing's prediction. In that run HB - D runs from 3.97 to 4.63 V at the nominal supply and from 3.14 to 4.07 V at
-the low supply, and D stays at least 0.37 V above HS (ff_125, HS = 5 V). The drooped prediction agrees with the
-simulation within 0.04 V at every point but one. At ss_m40, low supply, HS = 0, where the pair alone sets the
-swing, it predicts 3.33 V against 3.50 V, short on the safe side.
+sizing's prediction. In that run HB - D runs from 3.97 to 4.62 V at the nominal supply and from 3.14 to 4.06 V at
+the low supply, and D stays at least 0.38 V above HS (ff_125, HS = 5 V). The drooped prediction agrees with the
+simulation within 0.04 V at every point.
 
 In the review's runs of the prototype (a 20 um follower) the knee moved with a sigma of 7 mV over 30 mismatch
 samples at tt, and a 5 V/ns ramp during a pulse lowered it by about 20 mV. The clamp margin was raised from 0.2 to
-0.3 V for these, and no such run was repeated on the committed sizes.
+0.3 V for these. The ramp was not repeated on the committed sizes.
+
+On the committed sizes, `python -m predriver.swing_study lidar_pulse --mismatch` runs the receiver bench through
+signoff sim with 30 mismatch samples at the points nearest the bounds, chosen from signoff's runs of every corner
+without mismatch (doc/lidar_pulse/swing_study.md, section Swing under mismatch):
+
+| point | figure | without mismatch | sigma | worst of 30 | bound |
+|---|---|---|---|---|---|
+| ff_125, nominal supply, HS = 5 V | least D - HS | 0.376 V | 11.5 mV | 0.352 V (sample 1) | at least 0.3 V |
+| ff_125, nominal supply, HS = 5 V | largest HB - D | 4.624 V | 11.5 mV | 4.648 V (sample 1) | at most 4.70 V |
+| ss_125_low, low supply, HS = 0 | HB - D of the shallower node | 3.135 V | 29.2 mV | 3.039 V (sample 23) | at least 2.898 V |
+| ss_m40, low supply, HS = 0 | HB - D of the shallower node | 3.492 V | 24.5 mV | 3.400 V (sample 23) | at least 2.898 V |
+
+HB - D is least at ss_125_low, where the weak pair into the low R_L sets the swing and the follower stays off, so
+its worst sample is 1.54 times that corner's accepting depth. ss_m40 has the deepest accepting depth, the one that
+sets dV_min, and its worst sample is 1.64 times it. No sample passes a bound. The HS ramps and extraction were not
+run under mismatch.
 
 ## Sizing
 
@@ -328,8 +343,10 @@ than the schematic.
 
 benches/receiver.sp drives a set pulse at 10 ns and a reset pulse half a period later, each 8 ns wide with
 0.2 ns edges, and holds RST high through the operating point, because the latch has no power-up reset in a
-bench that starts with HB - HS applied. It prints delay_on_ns, delay_off_ns, rise_ns and fall_ns.
-benches/receiver_stages.sp, the tool's own, adds the stage times t_accept_ns, t_filter_ns and t_latch_ns of
+bench that starts with HB - HS applied. It prints delay_on_ns, delay_off_ns, rise_ns and fall_ns, and the
+level shifter's swing over the whole run: HB - D of each D node (swing_set_v, swing_reset_v), the larger of the two
+(swing_v) and the least D - HS of either node (d_above_hs_v). No row reads the swing yet.
+benches/receiver_stages.sp, the tool's own, includes it and adds the stage times t_accept_ns, t_filter_ns and t_latch_ns of
 the set path and the same three of the reset path (t_accept_reset_ns and so on). benches/receiver_slew.sp ramps HS at {slew} V/ns with HO
 held high and held low, and starts a rising ramp 0.5 ns into a set pulse and a falling ramp 0.5 ns into a
 reset pulse. It prints false_toggles and ho_glitch_v. Every measure prints a failing figure when its edge never

@@ -10,41 +10,88 @@ The bench benches/lidar_pulse/receiver_stages.sp runs on the schematic with one 
 
 | corner | supply | HS (V) | HB - D predicted (V) | drooped (V) | HB - D simulated (V) | D - HS least (V) | delay_on (ns) | delay_off (ns) |
 |---|---|---|---|---|---|---|---|---|
-| tt_27 | nominal | 0 | 4.274 | 4.332 | 4.308 | 0.692 | 4.495 | 4.966 |
-| tt_27 | nominal | 5 | 4.411 | 4.474 | 4.450 | 0.550 | 4.274 | 4.746 |
-| tt_27 | low | 0 | 3.736 | 3.786 | 3.762 | 0.738 | 4.706 | 5.121 |
-| tt_27 | low | 4.5 | 3.853 | 3.912 | 3.883 | 0.617 | 4.445 | 4.861 |
-| tt_m40 | nominal | 0 | 4.200 | 4.266 | 4.238 | 0.762 | 4.193 | 4.646 |
-| tt_m40 | nominal | 5 | 4.315 | 4.381 | 4.356 | 0.644 | 4.000 | 4.455 |
-| tt_m40 | low | 0 | 3.668 | 3.729 | 3.700 | 0.800 | 4.360 | 4.761 |
+| tt_27 | nominal | 0 | 4.273 | 4.332 | 4.307 | 0.693 | 4.495 | 4.966 |
+| tt_27 | nominal | 5 | 4.410 | 4.474 | 4.450 | 0.550 | 4.274 | 4.746 |
+| tt_27 | low | 0 | 3.735 | 3.785 | 3.761 | 0.739 | 4.706 | 5.121 |
+| tt_27 | low | 4.5 | 3.852 | 3.911 | 3.882 | 0.618 | 4.445 | 4.861 |
+| tt_m40 | nominal | 0 | 4.201 | 4.267 | 4.238 | 0.762 | 4.193 | 4.646 |
+| tt_m40 | nominal | 5 | 4.316 | 4.382 | 4.357 | 0.643 | 4.000 | 4.455 |
+| tt_m40 | low | 0 | 3.669 | 3.729 | 3.700 | 0.800 | 4.360 | 4.761 |
 | tt_m40 | low | 4.5 | 3.752 | 3.814 | 3.785 | 0.715 | 4.132 | 4.535 |
-| tt_125 | nominal | 0 | 4.336 | 4.372 | 4.358 | 0.642 | 5.032 | 5.602 |
-| tt_125 | nominal | 5 | 4.544 | 4.602 | 4.578 | 0.422 | 4.768 | 5.339 |
-| tt_125 | low | 0 | 3.753 | 3.765 | 3.762 | 0.738 | 5.296 | 5.809 |
-| tt_125 | low | 4.5 | 3.991 | 4.043 | 4.015 | 0.485 | 4.986 | 5.499 |
-| ss_m40 | nominal | 0 | 4.085 | 4.157 | 4.124 | 0.876 | 3.708 | 4.055 |
-| ss_m40 | nominal | 5 | 4.212 | 4.286 | 4.255 | 0.745 | 3.466 | 3.814 |
-| ss_m40 | low | 0 | 3.484 | 3.506 | 3.497 | 1.003 | 3.970 | 4.266 |
-| ss_m40 | low | 4.5 | 3.639 | 3.707 | 3.674 | 0.826 | 3.634 | 3.931 |
-| ss_125 | nominal | 0 | 4.307 | 4.341 | 4.326 | 0.674 | 5.874 | 6.485 |
-| ss_125 | nominal | 5 | 4.495 | 4.546 | 4.523 | 0.477 | 5.583 | 6.196 |
-| ss_125 | low | 0 | 3.715 | 3.730 | 3.725 | 0.775 | 6.178 | 6.726 |
-| ss_125 | low | 4.5 | 3.937 | 3.983 | 3.956 | 0.544 | 5.827 | 6.375 |
-| ff_m40 | nominal | 0 | 4.290 | 4.348 | 4.325 | 0.675 | 4.825 | 5.404 |
-| ff_m40 | nominal | 5 | 4.405 | 4.465 | 4.445 | 0.555 | 4.661 | 5.243 |
-| ff_m40 | low | 0 | 3.767 | 3.822 | 3.796 | 0.704 | 4.941 | 5.465 |
-| ff_m40 | low | 4.5 | 3.846 | 3.902 | 3.877 | 0.623 | 4.761 | 5.288 |
-| ff_125 | nominal | 0 | 4.343 | 4.370 | 4.363 | 0.637 | 4.276 | 4.819 |
-| ff_125 | nominal | 5 | 4.583 | 4.651 | 4.626 | 0.374 | 4.028 | 4.572 |
-| ff_125 | low | 0 | 3.742 | 3.746 | 3.749 | 0.751 | 4.512 | 5.002 |
-| ff_125 | low | 4.5 | 4.033 | 4.094 | 4.065 | 0.435 | 4.226 | 4.714 |
+| tt_125 | nominal | 0 | 4.335 | 4.371 | 4.357 | 0.643 | 5.032 | 5.602 |
+| tt_125 | nominal | 5 | 4.542 | 4.600 | 4.577 | 0.423 | 4.768 | 5.339 |
+| tt_125 | low | 0 | 3.752 | 3.765 | 3.761 | 0.739 | 5.296 | 5.809 |
+| tt_125 | low | 4.5 | 3.988 | 4.041 | 4.013 | 0.487 | 4.987 | 5.499 |
+| ss_m40 | nominal | 0 | 4.086 | 4.158 | 4.125 | 0.875 | 3.708 | 4.055 |
+| ss_m40 | nominal | 5 | 4.213 | 4.286 | 4.255 | 0.745 | 3.466 | 3.814 |
+| ss_m40 | low | 0 | 3.485 | 3.507 | 3.497 | 1.003 | 3.970 | 4.266 |
+| ss_m40 | low | 4.5 | 3.640 | 3.708 | 3.675 | 0.825 | 3.634 | 3.931 |
+| ss_125 | nominal | 0 | 4.306 | 4.341 | 4.325 | 0.675 | 5.874 | 6.485 |
+| ss_125 | nominal | 5 | 4.494 | 4.545 | 4.522 | 0.478 | 5.583 | 6.196 |
+| ss_125 | low | 0 | 3.715 | 3.729 | 3.724 | 0.776 | 6.178 | 6.726 |
+| ss_125 | low | 4.5 | 3.935 | 3.981 | 3.954 | 0.546 | 5.827 | 6.375 |
+| ff_m40 | nominal | 0 | 4.291 | 4.349 | 4.326 | 0.674 | 4.825 | 5.404 |
+| ff_m40 | nominal | 5 | 4.406 | 4.465 | 4.445 | 0.555 | 4.661 | 5.243 |
+| ff_m40 | low | 0 | 3.768 | 3.822 | 3.797 | 0.703 | 4.941 | 5.465 |
+| ff_m40 | low | 4.5 | 3.847 | 3.903 | 3.878 | 0.622 | 4.761 | 5.288 |
+| ff_125 | nominal | 0 | 4.342 | 4.370 | 4.362 | 0.638 | 4.276 | 4.819 |
+| ff_125 | nominal | 5 | 4.580 | 4.648 | 4.624 | 0.376 | 4.028 | 4.572 |
+| ff_125 | low | 0 | 3.741 | 3.746 | 3.748 | 0.752 | 4.512 | 5.002 |
+| ff_125 | low | 4.5 | 4.030 | 4.091 | 4.062 | 0.438 | 4.226 | 4.714 |
 | ss_125_low | nominal | 0 | 3.963 | 3.963 | 3.966 | 1.034 | 4.590 | 5.053 |
-| ss_125_low | nominal | 5 | 4.408 | 4.470 | 4.441 | 0.559 | 4.216 | 4.674 |
+| ss_125_low | nominal | 5 | 4.407 | 4.469 | 4.440 | 0.560 | 4.216 | 4.674 |
 | ss_125_low | low | 0 | 3.132 | 3.132 | 3.135 | 1.365 | 5.004 | 5.421 |
-| ss_125_low | low | 4.5 | 3.802 | 3.841 | 3.818 | 0.682 | 4.478 | 4.877 |
+| ss_125_low | low | 4.5 | 3.800 | 3.840 | 3.817 | 0.683 | 4.478 | 4.877 |
 
-At the nominal supply HB - D runs from 3.966 V (ss_125_low, HS = 0 V) to 4.626 V (ff_125, HS = 5 V), and D stays at least 0.374 V above HS (ff_125, HS = 5 V).
+At the nominal supply HB - D runs from 3.966 V (ss_125_low, HS = 0 V) to 4.624 V (ff_125, HS = 5 V), and D stays at least 0.376 V above HS (ff_125, HS = 5 V).
 
-At the low supply HB - D runs from 3.135 V (ss_125_low, HS = 0 V) to 4.065 V (ff_125, HS = 4.5 V), and D stays at least 0.435 V above HS (ff_125, HS = 4.5 V).
+At the low supply HB - D runs from 3.135 V (ss_125_low, HS = 0 V) to 4.062 V (ff_125, HS = 4.5 V), and D stays at least 0.438 V above HS (ff_125, HS = 4.5 V).
 
 Swings outside their bounds: none.
+
+<!-- generated by predriver.swing_study (python -m predriver.swing_study lidar_pulse --mismatch) -->
+## Swing under mismatch
+
+The receiver bench (benches/lidar_pulse/receiver.sp) ran on the schematic through signoff sim with 30 mismatch samples of its fixed seeds at each point below. The runs of this section took 203 s of wall time in all. HB - D is the largest over the run on each D node, and D - HS the least on either node. The shallower node's HB - D must reach dV_min, because each node has to pass the accepting depth, and its ratio to the corner's own accepting depth must reach 1.4. The deeper node's HB - D must stay under HB - HS less the clamp margin (0.3 V), which is also the least D - HS allowed. The accepting depths come from the receiver facts of the sizing.
+
+The points were taken from signoff's runs without mismatch at every corner:
+
+| corner | D - HS least, nominal supply, HS = 5 V (V) | HB - D of the shallower node, low supply, HS = 0 V (V) | accepting depth, low supply (V) |
+|---|---|---|---|
+| tt_27 | 0.550 | 3.745 | 2.041 |
+| tt_m40 | 0.643 | 3.684 | 2.062 |
+| tt_125 | 0.423 | 3.757 | 1.973 |
+| ss_m40 | 0.745 | 3.492 | 2.070 |
+| ss_125 | 0.478 | 3.720 | 1.973 |
+| ff_m40 | 0.555 | 3.780 | 2.052 |
+| ff_125 | 0.376 | 3.747 | 1.971 |
+| ss_125_low | 0.560 | 3.135 | 1.973 |
+
+| point | chosen for | supply | VDD (V) | HB - HS (V) | HS (V) | accepting depth (V) | dV_min (V) | largest HB - D allowed (V) |
+|---|---|---|---|---|---|---|---|---|
+| ff_125 | least D - HS | nominal | 1.8 | 5 | 5 | 2.144 | 3.129 | 4.700 |
+| ss_125_low | least HB - D | low | 1.62 | 4.5 | 0 | 1.973 | 2.898 | 4.200 |
+| ss_m40 | deepest accepting depth | low | 1.62 | 4.5 | 0 | 2.070 | 2.898 | 4.200 |
+
+| point | figure | bound | without mismatch | mean | sigma | worst of 30 | sample |
+|---|---|---|---|---|---|---|---|
+| ff_125, nominal, HS = 5 V | D - HS (V) | at least 0.300 | 0.376 | 0.375 | 0.0115 | 0.352 | 1 |
+| ff_125, nominal, HS = 5 V | HB - D, shallower node (V) | at least 3.129 | 4.597 | 4.597 | 0.0100 | 4.578 | 7 |
+| ff_125, nominal, HS = 5 V | HB - D over the accepting depth | at least 1.400 | 2.144 | 2.144 | 0.0047 | 2.136 | 7 |
+| ff_125, nominal, HS = 5 V | HB - D, deeper node (V) | at most 4.700 | 4.624 | 4.625 | 0.0115 | 4.648 | 1 |
+| ss_125_low, low, HS = 0 V | D - HS (V) | at least 0.300 | 1.365 | 1.340 | 0.0266 | 1.290 | 5 |
+| ss_125_low, low, HS = 0 V | HB - D, shallower node (V) | at least 2.898 | 3.135 | 3.122 | 0.0292 | 3.039 | 23 |
+| ss_125_low, low, HS = 0 V | HB - D over the accepting depth | at least 1.400 | 1.589 | 1.582 | 0.0148 | 1.540 | 23 |
+| ss_125_low, low, HS = 0 V | HB - D, deeper node (V) | at most 4.200 | 3.135 | 3.160 | 0.0266 | 3.210 | 5 |
+| ss_m40, low, HS = 0 V | D - HS (V) | at least 0.300 | 1.003 | 0.988 | 0.0199 | 0.948 | 5 |
+| ss_m40, low, HS = 0 V | HB - D, shallower node (V) | at least 2.898 | 3.492 | 3.482 | 0.0245 | 3.400 | 23 |
+| ss_m40, low, HS = 0 V | HB - D over the accepting depth | at least 1.400 | 1.687 | 1.682 | 0.0119 | 1.643 | 23 |
+| ss_m40, low, HS = 0 V | HB - D, deeper node (V) | at most 4.200 | 3.497 | 3.512 | 0.0199 | 3.552 | 5 |
+
+Samples past a bound: none.
+
+The runs were made with these commands, each point's in its own folder:
+
+    signoff sim signoff/lidar_pulse.toml receiver --schematic --samples 30 --corner ff_125 -j 3 --out build/lidar_pulse/swing_mismatch/ff_125_nominal_hs5 --at hs=5.0
+    signoff sim signoff/lidar_pulse.toml receiver --schematic --samples 30 --corner ss_125_low -j 3 --out build/lidar_pulse/swing_mismatch/ss_125_low_low_hs0 --at vdd=1.62 --at vboot=4.5 --at hs=0.0
+    signoff sim signoff/lidar_pulse.toml receiver --schematic --samples 30 --corner ss_m40 -j 3 --out build/lidar_pulse/swing_mismatch/ss_m40_low_hs0 --at vdd=1.62 --at vboot=4.5 --at hs=0.0
