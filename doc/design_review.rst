@@ -257,8 +257,10 @@ medium where a figure or budget would be missed, and low for the way of working.
        the schematic (0.017 V and 0.008 V at worst). Open until the layout: ``lidar_pulse:spec:ho_short_pulse_state``,
        whose reason names the single read.
    * - M2
-     - Behind the edge gates, t_LS at HS = 5 V is predicted 17 to 21 % short (ff_125, ff_m40, tt_27 and ss_125 at
-       the low supply; 0.101 against 0.123 ns at ff_m40), and 10 % short at HS = 0. The logic facts time SET's edge
+     - Behind the edge gates, t_LS at HS = 5 V was predicted 17 to 21 % short (ff_125, ff_m40, tt_27 and ss_125 at
+       the low supply; 0.101 against 0.123 ns at ff_m40), and 10 % short at HS = 0. Since the hold MIM on the
+       accepting NOR's inner node (V1) OK rises faster, and the shortfall is 6.5 to 17.6 % (11.8 % at ff_m40,
+       17.6 % at tt_27). The logic facts time SET's edge
        with the pair's drain held at a DC source, so they miss the load of D's fall through the pair's gate-drain
        capacitance: in the high side at ff_125, HS = 5 V, SET's edge is 146 ps against the fact's 110 ps, with a
        long tail. On the receiver bench's ideal ramp the same model is within 6.1 %.
@@ -266,8 +268,8 @@ medium where a figure or budget would be missed, and low for the way of working.
      - Not mended. Tp takes t_LS at HS = 0, so the shortfall is 0.04 to 0.06 ns of 3 to 5 ns of stage time, and
        the high side's delays are predicted within 4.3 %. The edge facts should be measured with the pair's drain on
        its load and D's capacitance, at both drain biases.
-     - ``tests/test_sizing_pulse.py`` lists the shortfall as a miss (a probe of t_LS inside the high side at ff_m40,
-       HS = 5 V).
+     - ``tests/test_sizing_pulse.py``: a probe of t_LS inside the high side at HS = 5 V, within 15 % at ff_m40 and
+       listed as a miss at tt_27.
    * - M3
      - Two wiring figures stand for the same floating nets: the stage times that Tp covers take 5 fF on each net
        ([pulse] wiring), the level shifter's window, the recovery and the blanking take D's own 2 fF (wire_c). With
@@ -468,19 +470,23 @@ medium where a figure or budget would be missed, and low for the way of working.
        until the node's p+ junction conducts into the n-well: up to 0.60 V (receiver_slew at ff_m40), 0.58 V
        (receiver, tt_m40, HS = 5 V) and 0.60 V (high_side, tt_m40, HS = 5 V) against the project's 0.3 V.
      - medium
-     - None yet, and no remedy was simulated. By reasoning, reordering the stack would leave the node between
-       two off pfets, and a keeper would have to source tens of uA for about 0.1 ns to hold it. A changed
-       accepting gate waits for the filter's layout, where the node's junction and wiring capacitance are known.
-     - The device-voltage check. Open: ``unbuilt:cell:pulse_filter`` with its entries for MASP0, MARP0, MASP1
-       and MARP1.
+     - A MIM from each inner node to HB (XCHS, XCHR, 6.1 um square) takes the upper pfet's charge, sized from
+       half its gate charge over vboot against the 0.3 V limit at every corner and supply. The largest forward
+       bias of the filter's pfets is now 0.17 to 0.20 V over the eight corners, against 0.47 to 0.60 V before. Reordering the stack was simulated and rejected: the
+       inner node then pulls the other side's weak blocking output 0.92 V below HS at the end of every accepted
+       pulse. doc/receiver.md weighs the alternatives.
+     - The device-voltage check (no open entry for the filter). ``tests/test_sizing_receiver.py`` (the hold
+       capacitor's equations and bounds), ``tests/test_netlist.py`` (the hold MIM in the cell).
    * - V2
      - C_f is a cap_mim_m3_1, rated 5.0 V, between the latch input and HS, so it sits at its rating whenever the
        latch input is high at vboot = 5 V. The receiver bench's release of its start-up reset lifts it to
        5.003 V.
      - low
-     - None yet. A MOS capacitor of the 5 V devices (rated 5.5 V on the gate) or two MIM capacitors in series
-       would leave margin. Either changes the filter's t_f model, so it waits for the filter's layout.
-     - The device-voltage check. Open: ``unbuilt:cell:pulse_filter`` with its entry for XCFS and XCFR.
+     - C_f is two 7.1 um square MIMs in series (52.6 fF at tt_27, against 53.0 fF of one 5 um square), so each
+       holds half of the swing, at most 2.50 V. The low side's copy is drawn the same way. The sizing stops if
+       either capacitor would see more than 80 % of its rating.
+     - The device-voltage check (no open entry for C_f or its copy). ``tests/test_sizing_receiver.py``
+       (filter_capacitance, the rating bound), ``tests/test_netlist.py`` (the series MIMs).
    * - V3
      - The kit's netlists of maj3_1 (input stage) and and2b_1 (edge gates) give their devices no diffusion
        areas, so on the schematic no junction holds their inner nodes. Those nodes swing past the rails when
@@ -503,9 +509,11 @@ medium where a figure or budget would be missed, and low for the way of working.
        which predicts the simulated minimum within 0.02 V, and the clamp margin is 0.3 V instead of 0.2 V to
        leave room for mismatch and ramps. The sized follower is 8 um with a 10 um square C_REF, and D stays at
        least 0.37 V above HS.
-     - The swing study (doc/lidar_pulse/swing_study.md). ``tests/test_sizing_receiver.py`` (the follower is the
-       least that meets the drooped bound). Not repeated on the committed sizes: the 30 mismatch samples and the
-       ramp during a pulse.
+     - The swing study (doc/lidar_pulse/swing_study.md), with signoff's 30 mismatch samples of the receiver bench
+       on the committed sizes: D - HS at least 0.352 V at ff_125, HS = 5 V, and HB - D at least 3.039 V, 1.54
+       times the accepting depth, at ss_125_low at the low supply. ``tests/test_sizing_receiver.py`` (the
+       follower is the least that meets the drooped bound). Not repeated on the committed sizes: the ramp during
+       a pulse.
    * - L2
      - The proposal said the limiter's bias is about 1 uA. The prototype drew 2.3 to 5.8 uA more from HB, taking
        HB's idle current at ff_m40, HS = 5 V from 4.44 to 10.24 uA, half of the 20 uA row before VCC counts.

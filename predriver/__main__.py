@@ -100,7 +100,8 @@ def size(config, out):
     print(f"  {len(chain)} stages; final nfet {chain[-1].wn_um:g} um, pfet {chain[-1].wp_um:g} um")
     print(f"  pair {shifter.pair_w_um:g}/{shifter.pair_l_um:g} um, R_L {shifter.res_l_um:g} um, "
           f"follower {shifter.follower_w_um:g} um, C_REF {shifter.ref_cap_side_um:g} um square, "
-          f"R_f {filter_.res_l_um:g} um, C_f {filter_.cf_side_um:g} um square")
+          f"R_f {filter_.res_l_um:g} um, C_f {pulse_filter.FILTER_CAP_COUNT} squares of {filter_.cf_side_um:g} um in "
+          f"series, hold capacitor {filter_.hold_side_um:g} um square")
     releases = [figures["release_v"] for figures in uv_predicted.values()]
     hysteresis = [figures["hysteresis_v"] for figures in uv_predicted.values()]
     print(f"  under-voltage release {min(releases):.3g} to {max(releases):.3g} V of HB - HS, hysteresis "

@@ -43,7 +43,7 @@ class Receiver:
     accept_wp_um: float
     latch_wn_um: float
     latch_wp_um: float
-    cf_side_um: float  # square MIM filter capacitor
+    cf_side_um: float  # side of each MIM square of C_f, in series
     wire_c: float  # F, routing on each D node
     slew: float  # V/s, fastest HS ramp
     swing_margin: float

@@ -5,7 +5,7 @@ from pathlib import Path
 
 from . import paths, spice
 from .facts import buffer as buffer_facts, logic as logic_facts
-from .sizing import level_shift as level_shift_sizing
+from .sizing import filter as filter_sizing, level_shift as level_shift_sizing
 
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
@@ -153,6 +153,20 @@ def nor(name, inputs, output, hb, hs, wn, wp, l_um=0.5):
     return lines
 
 
+def filter_capacitor(name, node, rail, side_um):
+    """C_f as equal MIM squares in series from node to rail, each at its share of the swing."""
+    count = filter_sizing.FILTER_CAP_COUNT
+    nodes = [node] + [f"{name.lower()}_m{k}" for k in range(1, count)] + [rail]
+    return [f"{name}{k} {nodes[k]} {nodes[k + 1]} {MIM} w={side_um:g} l={side_um:g}" for k in range(count)]
+
+
+def accepting_nor(name, node, blocking, output, hb, hs, sizes, hold_side_um):
+    """The filter's accepting NOR, with a MIM from its inner node to HB that holds the node when the blocking input
+    turns the upper pfet off while the D node keeps the lower one off."""
+    return [*nor(name, [node, blocking], output, hb, hs, sizes.accept_wn_um, sizes.accept_wp_um),
+            f"XCH{name[2:]} {name.lower()}_p0 {hb} {MIM} w={hold_side_um:g} l={hold_side_um:g}"]
+
+
 def inverter(name, source, output, hb, hs, wn, wp, ln_um=0.5, lp_um=0.5):
     return [mos(f"{name}N", NFET, output, source, hs, hs, wn, ln_um),
             mos(f"{name}P", PFET, output, source, hb, hb, wp, lp_um)]
@@ -168,9 +182,9 @@ def pulse_filter_netlist(config, filter_, cell):
                  mos(f"MCH{side}", PFET, node, "HB", "HB", "HB", sizes.clamp_w_um, 0.5),
                  *inverter(f"MB{side}", node, f"B{side}", "HB", "HS", sizes.block_wn_um, sizes.block_wp_um,
                            ln_um=sizes.block_ln_um),
-                 *nor(f"MA{side}", [node, other_block], f"OK{side}", "HB", "HS", sizes.accept_wn_um, sizes.accept_wp_um),
+                 *accepting_nor(f"MA{side}", node, other_block, f"OK{side}", "HB", "HS", sizes, filter_.hold_side_um),
                  f"XRF{side} OK{side} {side} HS {RES} w={sizes.res_w_um:g} l={filter_.res_l_um:g}",
-                 f"XCF{side} {side} HS {MIM} w={filter_.cf_side_um:g} l={filter_.cf_side_um:g}"]
+                 *filter_capacitor(f"XCF{side}", side, "HS", filter_.cf_side_um)]
     return "\n".join(cell_lines(cell, "DS DR S R HB HS", body, config.name))
 
 
@@ -287,7 +301,7 @@ def low_side_netlist(config, shifter, low, cells):
     # accepting gate, filter and latch gates
     body += [*nor("MA", ["DL", "GND"], "OKL", "VCC", "GND", sizes.accept_wn_um, sizes.accept_wp_um),
              f"XRF OKL FL GND {RES} {res_w} l={low.filter_res_l_um:g}",
-             f"XCF FL GND {MIM} w={low.cf_side_um:g} l={low.cf_side_um:g}",
+             *filter_capacitor("XCF", "FL", "GND", low.cf_side_um),
              *nor("ML2", ["FL", "GND"], "QBL", "VCC", "GND", low.latch_wn_um, low.latch_wp_um),
              *nor("ML3", ["GND", "GND", "QBL"], "QL", "VCC", "GND", low.latch_wn_um,
                   latch_sizing.nor3_pfet_width(low.latch_wp_um)),

@@ -169,7 +169,8 @@ def receiver_report(config, table, rows_):
         "",
         f"The level-shift pair is {shifter['pair_w_um']:g} um wide and {shifter['pair_l_um']:g} um long, its loads are "
         f"res_high_po {config.receiver.res_w_um:g} um wide and {shifter['res_l_um']:g} um long, and the filter has "
-        f"R_f {filter_['res_l_um']:g} um long into a {filter_['cf_side_um']:g} um square cap_mim_m3_1. The follower "
+        f"R_f {filter_['res_l_um']:g} um long into two {filter_['cf_side_um']:g} um square cap_mim_m3_1 in series. "
+        f"The follower "
         f"on each D node, {shifter['follower_w_um']:g} um wide, holds HB - D between "
         f"{shifter['swing_bounds']['nominal'][0]:.3g} and {shifter['swing_bounds']['nominal'][1]:.3g} V (nominal supply) "
         f"and {shifter['swing_bounds']['low'][0]:.3g} and {shifter['swing_bounds']['low'][1]:.3g} V (low supply). "

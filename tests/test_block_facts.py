@@ -48,7 +48,7 @@ def test_committed_facts_are_one_file_per_corner_and_pass():
 
 
 def test_committed_passes_differ_in_the_line():
-    # the second pass ran with 12.5 um off R_f's copy: LO is at least 0.4 ns earlier, HO moves by at most 25 ps
+    # the second pass ran with 13 um off R_f's copy: LO is at least 0.4 ns earlier, HO moves by at most 25 ps
     for corner in CORNERS:
         first, second = table(f"pass1/{corner}.json"), table(f"pass2/{corner}.json")
         for run in RUNS:
@@ -137,7 +137,7 @@ def test_read_gives_floats_of_every_figure(tmp_path):
     path.write_text(json.dumps(found))
     read = block.read(path)
     assert list(read) == RUNS
-    assert read["nominal_hs0"]["lo_on"] == 5.43957e-09
+    assert read["nominal_hs0"]["lo_on"] == 5.41986e-09
     assert all(type(value) is float for figures in read.values() for value in figures.values())
 
 

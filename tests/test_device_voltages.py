@@ -577,13 +577,13 @@ def entry(glob, quantity, bound):
 def open_list(tmp_path, *reasons):
     """A made-up signoff/pending with one row per reason."""
     path = tmp_path / "pending"
-    path.write_text("".join(f"made_up:row:{k}  made up: {reason}\n" for k, reason in enumerate(reasons, 1)))
+    path.write_text("".join(f"unbuilt:made_up:{k}  made up: {reason}\n" for k, reason in enumerate(reasons, 1)))
     return path
 
 
 def with_list(result, path):
     """The result with the entries of an open list, read as the check reads them."""
-    result.entries, failures = dv.open_entries(path)
+    result.entries, failures = dv.open_entries(path, "lidar_pulse")
     for failure in failures:
         result.error(failure)
     return result
@@ -679,11 +679,11 @@ def test_of_two_globs_on_one_excess_the_one_below_it_is_stale(tmp_path, reverse)
 
 
 def test_the_made_up_open_list_is_read():
-    entries, failures = dv.open_entries(MADE_UP_LIST)
+    entries, failures = dv.open_entries(MADE_UP_LIST, "lidar_pulse")
     assert failures == []
     assert entries == [dv.OpenEntry("*.xpf.xma?p0", "drain junction forward", 0.61, "pending_made_up:4"),
                        dv.OpenEntry("xdut.xpf.xcf?", "c0-c1", 5.01, "pending_made_up:4")]
-    assert dv.open_entries(EMPTY_LIST) == ([], [])
+    assert dv.open_entries(EMPTY_LIST, "lidar_pulse") == ([], [])
 
     # the filter's floating node 0.60 V over HB and C_f at 5.003 V stand open
     pfet = device("xdut.xpf.xmasp0", PFET, "xdut.xpf.as", "xdut.ds", "hb", "hb")
@@ -712,7 +712,7 @@ def test_the_projects_open_list_is_read_by_default():
 def test_an_entry_that_cannot_be_read_fails(tmp_path, reason, message):
     # beside an entry that covers the one excess, which alone would stand open
     path = open_list(tmp_path, entry("xdut.xpf.xcf?", "c0-c1", 5.6) + " " + reason)
-    entries, failures = dv.open_entries(path)
+    entries, failures = dv.open_entries(path, "lidar_pulse")
     assert [e.pattern for e in entries] == ["xdut.xpf.xcf?"]
     assert len(failures) == 1 and failures[0].startswith(message)
     result = with_list(across_caps(xpf=5.6), path)
@@ -723,7 +723,7 @@ def test_an_entry_that_cannot_be_read_fails(tmp_path, reason, message):
 
 def test_a_missing_open_list_fails(tmp_path):
     path = tmp_path / "pending"
-    assert dv.open_entries(path) == ([], [f"the open list {path} is missing"])
+    assert dv.open_entries(path, "lidar_pulse") == ([], [f"the open list {path} is missing"])
     result = with_list(across_caps(xpf=5.0), path)
     assert dv.verdict(result) == "FAIL (1 finding it could not judge)"
     assert dv.check(LIDAR, runs=[], pending=path).errors == [f"the open list {path} is missing", "no runs to judge"]
@@ -742,7 +742,7 @@ def mun1_in_two_benches():
 def test_an_entry_for_one_bench_covers_that_bench_alone(tmp_path, bound, verdict):
     path = open_list(tmp_path, entry("xdut.xli.xmun1", "drain junction forward", 0.69),
                      f"[device voltages open: xdut.xli.xmun? drain junction forward up to {bound} V in startup]")
-    entries, failures = dv.open_entries(path)
+    entries, failures = dv.open_entries(path, "lidar_pulse")
     assert failures == [] and [e.bench for e in entries] == [None, "startup"]
     assert entries[1].text == f"xdut.xli.xmun? drain junction forward up to {bound:g} V in startup (pending:2)"
     result = with_list(mun1_in_two_benches(), path)
@@ -767,24 +767,24 @@ def test_an_entry_for_one_bench_does_not_cover_another(tmp_path, order):
     ("[device voltages open: *.x gate-source up to 2 V startup]", "an entry of the form"),
 ], ids=["unknown-bench", "no-bench", "no-in"])
 def test_an_entry_with_a_garbled_bench_fails(tmp_path, reason, message):
-    entries, failures = dv.open_entries(open_list(tmp_path, reason))
+    entries, failures = dv.open_entries(open_list(tmp_path, reason), "lidar_pulse")
     assert entries == [] and len(failures) == 1 and message in failures[0]
 
 
 @pytest.mark.parametrize("line", ["# [device voltages open: *.x gate-source 2 V]",
-                                  "   # made_up:row:1  " + entry("xdut.xpf.xcf?", "c0-c1", 5.6)],
+                                  "   # unbuilt:made_up:1  " + entry("xdut.xpf.xcf?", "c0-c1", 5.6)],
                          ids=["garbled", "indented"])
 def test_a_commented_line_that_mentions_the_mark_is_not_read(tmp_path, line):
     path = tmp_path / "pending"
     path.write_text(line + "\n")
-    assert dv.open_entries(path) == ([], [])
+    assert dv.open_entries(path, "lidar_pulse") == ([], [])
     assert dv.verdict(with_list(across_caps(xpf=5.0), path)) == "PASS"
 
 
 def test_an_entry_cannot_hold_a_clamps_figure_under_ramps(tmp_path):
     # that figure is never judged, so an entry naming its quantity is not read and one on the judged name is stale
     result = judged([CLAMP], (RUN_SLEW, waves(**{"xdut.ds": [0.0, -0.7], "hs": [0.0, 0.0]})))
-    assert dv.open_entries(open_list(tmp_path, entry("*.xmcl?", dv.RAMP_FORWARD, 0.7)))[1]
+    assert dv.open_entries(open_list(tmp_path, entry("*.xmcl?", dv.RAMP_FORWARD, 0.7)), "lidar_pulse")[1]
     path = open_list(tmp_path, entry("*.xmcl?", "drain junction forward", 0.7))
     assert dv.verdict(with_list(result, path)) == "FAIL (1 entry of signoff/pending under which nothing is past)"
 
@@ -793,13 +793,13 @@ def test_an_entry_cannot_hold_a_clamps_figure_under_ramps(tmp_path):
                                     "device voltages open: *.x gate-source up to 2 V"],
                          ids=["space-after-bracket", "no-brackets"])
 def test_a_row_that_mentions_the_mark_outside_the_entry_form_fails(tmp_path, reason):
-    assert dv.open_entries(open_list(tmp_path, reason))[1]
+    assert dv.open_entries(open_list(tmp_path, reason), "lidar_pulse")[1]
 
 
 def test_an_open_list_that_is_not_text_fails_as_a_finding(tmp_path):
     path = tmp_path / "pending"
     path.write_bytes(b"made_up:row:1  \xff\xfe [device voltages open: *.x gate-source up to 2 V]\n")
-    assert dv.open_entries(path)[1]
+    assert dv.open_entries(path, "lidar_pulse")[1]
 
 
 # ngspice: the receiver before swing control, and the committed design
@@ -910,3 +910,42 @@ def test_the_output_stages_block_the_whole_swing_at_rest(idle, inputs_high, bloc
         assert figures[(name, "drain junction reverse")].value == pytest.approx(5.0, abs=0.010), name
     for name in conducting:
         assert figures[(name, "drain-source")].value < 0.010, name
+
+
+# an entry covers the configuration of its row
+
+def rows_list(tmp_path, *keys):
+    """A made-up open list with one C_f entry under each row key."""
+    path = tmp_path / "pending"
+    path.write_text("".join(f"{key}  made up: {entry('xdut.xpf.xcf?', 'c0-c1', 5.6)}\n" for key in keys))
+    return path
+
+
+@pytest.mark.parametrize("key, read", [("lidar_pulse:spec:idle_current", True), ("lidar_*:spec:x", True),
+                                       ("unbuilt:cell:pulse_filter", True), ("motor_predriver:spec:x", False),
+                                       ("lidar_pulse_2:spec:x", False), ("lidar:spec:x", False)],
+                         ids=["own", "glob", "project", "other", "longer-name", "shorter-name"])
+def test_an_entry_under_a_row_of_one_configuration_covers_that_one_alone(tmp_path, key, read):
+    path = rows_list(tmp_path, key)
+    entries, failures = dv.open_entries(path, "lidar_pulse")
+    assert failures == [] and len(entries) == (1 if read else 0)
+    result = with_list(across_caps(xpf=5.6), path)
+    assert dv.verdict(result) == ("OPEN (1 excess, each on signoff/pending)" if read
+                                  else "FAIL (1 excess not on signoff/pending)")
+
+
+@pytest.mark.parametrize("order", [0, 1], ids=["other-first", "own-first"])
+def test_an_entry_of_another_configuration_is_neither_cover_nor_stale(tmp_path, order):
+    keys = ["motor_predriver:spec:x", "lidar_pulse:spec:y"]
+    path = rows_list(tmp_path, *(keys if order == 0 else keys[::-1]))
+    entries, failures = dv.open_entries(path, "lidar_pulse")
+    assert failures == [] and [e.where for e in entries] == [f"pending:{2 - order}"]
+    result = with_list(across_caps(xpf=5.0), path)
+    assert dv.verdict(result) == "FAIL (1 entry of signoff/pending under which nothing is past)"
+    assert [e.where for e in result.stale] == [f"pending:{2 - order}"]
+
+
+@pytest.mark.parametrize("key", ["nokey", ":spec:x"], ids=["no-colon", "empty-name"])
+def test_an_entry_under_no_row_key_fails(tmp_path, key):
+    entries, failures = dv.open_entries(rows_list(tmp_path, key), "lidar_pulse")
+    assert entries == [] and len(failures) == 1 and "an entry stands under no row" in failures[0]

@@ -272,6 +272,29 @@ def test_nor_stacks_its_pfets_from_hb_to_the_output():
     assert [(n[1], n[2], n[3]) for n in nfets] == [("Y", "A", "HS"), ("Y", "B", "HS"), ("Y", "C", "HS")]
 
 
+def test_pulse_filter_holds_two_series_mims_and_a_hold_mim_on_each_inner_node():
+    from predriver.sizing import filter as pulse_filter
+
+    # R_f 60 um, C_f two 7 um squares and the hold MIM 6 um square
+    text = netlist.pulse_filter_netlist(LIDAR, pulse_filter.Filter(7.0, 60.0, 1.5e-9, 6.0), "pf")
+    assert ports_of(text) == {"pf": ["DS", "DR", "S", "R", "HB", "HS"]}
+    found = {words[0]: words for words in words_of(text)}
+    assert sorted(name for name, words in found.items() if netlist.MIM in words) == ["XCFR0", "XCFR1", "XCFS0",
+                                                                                      "XCFS1", "XCHR", "XCHS"]
+    for side, blocking in (("S", "BR"), ("R", "BS")):
+        middle, inner = f"xcf{side.lower()}_m1", f"ma{side.lower()}_p0"
+        assert found[f"XRF{side}"] == [f"XRF{side}", f"OK{side}", side, "HS", netlist.RES, "w=0.35", "l=60"]
+        assert found[f"XCF{side}0"] == [f"XCF{side}0", side, middle, netlist.MIM, "w=7", "l=7"]
+        assert found[f"XCF{side}1"] == [f"XCF{side}1", middle, "HS", netlist.MIM, "w=7", "l=7"]
+        assert [name for name, words in found.items() if middle in words] == [f"XCF{side}0", f"XCF{side}1"]
+        # the inner node lies between the blocking input's pfet on HB and the D node's pfet on OK
+        assert found[f"XMA{side}P0"][1:4] == [inner, blocking, "HB"]
+        assert found[f"XMA{side}P1"][1:4] == [f"OK{side}", f"D{side}", inner]
+        assert found[f"XCH{side}"] == [f"XCH{side}", inner, "HB", netlist.MIM, "w=6", "l=6"]
+        assert [name for name, words in found.items() if inner in words] == [f"XMA{side}P0", f"XMA{side}P1",
+                                                                             f"XCH{side}"]
+
+
 # input stage and pulse generator
 
 KIT_SUPPLIES = ["VGND", "VNB", "VPB", "VPWR"]
@@ -424,7 +447,7 @@ def hand_low_side(trim_um):
     from predriver.sizing import filter as pulse_filter, latch, low_side
 
     # R_f 60 um, C_f 7 um square and the latch gates 1.5/3.5 um, beside the level shifter of hand_shifter()
-    untrimmed = low_side.size(LIDAR, hand_shifter(), pulse_filter.Filter(7.0, 60.0, 1.5e-9), latch.Latch(1.5, 3.5),
+    untrimmed = low_side.size(LIDAR, hand_shifter(), pulse_filter.Filter(7.0, 60.0, 1.5e-9, 6.0), latch.Latch(1.5, 3.5),
                               [(1.25e-4, 1e-4)])
     return low_side.centred(untrimmed, trim_um)
 
@@ -483,12 +506,14 @@ def test_low_side_instances_of_own_cells_carry_no_m():
 
 
 def test_low_side_copies_take_the_high_sides_sizes():
-    # R_L 24 um and the pair 3/0.6 um of hand_shifter(), R_f 60 um less a 12.5 um trim, C_f 7 um square
+    # R_L 24 um and the pair 3/0.6 um of hand_shifter(), R_f 60 um less a 12.5 um trim, C_f two 7 um squares in
+    # series
     found = {words[0]: words for words in words_of(netlist.low_side_netlist(LIDAR, hand_shifter(), hand_low_side(12.5),
                                                                              LOW_CELLS))}
     assert found["XRL"] == ["XRL", "DRV", "DL", "GND", netlist.RES, "w=0.35", "l=24"]
     assert found["XRF"] == ["XRF", "OKL", "FL", "GND", netlist.RES, "w=0.35", "l=47.5"]
-    assert found["XCF"] == ["XCF", "FL", "GND", netlist.MIM, "w=7", "l=7"]
+    assert found["XCF0"] == ["XCF0", "FL", "xcf_m1", netlist.MIM, "w=7", "l=7"]
+    assert found["XCF1"] == ["XCF1", "xcf_m1", "GND", netlist.MIM, "w=7", "l=7"]
 
     def size(name):
         params = dict(word.split("=") for word in found[name][6:])
@@ -499,10 +524,20 @@ def test_low_side_copies_take_the_high_sides_sizes():
     assert size("XML2N0") == (1.5, 0.5) and size("XML2P0") == (3.5, 0.5)
 
 
+def test_low_side_copy_of_the_filter_holds_two_series_mims_and_no_hold_mim():
+    # the copy's accepting gate has GND on its blocking input, which never steps
+    found = {words[0]: words for words in words_of(netlist.low_side_netlist(LIDAR, hand_shifter(), hand_low_side(12.5),
+                                                                             LOW_CELLS))}
+    assert sorted(name for name, words in found.items() if netlist.MIM in words) == ["XCF0", "XCF1"]
+    assert [name for name, words in found.items() if "xcf_m1" in words] == ["XCF0", "XCF1"]
+    assert found["XMAP0"][1:4] == ["ma_p0", "GND", "VCC"]
+    assert [name for name, words in found.items() if "ma_p0" in words] == ["XMAP0", "XMAP1"]
+
+
 def test_committed_low_side_cells_are_what_the_committed_facts_give():
-    # the 2026-12-23 sizing: 11 um off the 50 um R_f copy and 0.7 um pull-ups
+    # the 2026-12-23 sizing: 11.5 um off the 50 um R_f copy and 0.7 um pull-ups
     shifter, low = committed_low_side()
-    assert (low.trim_um, low.filter_res_l_um, low.pull_up_l_um) == (11.0, 39.0, 0.7)
+    assert (low.trim_um, low.filter_res_l_um, low.pull_up_l_um) == (11.5, 38.5, 0.7)
     texts = {"low_side": netlist.low_side_netlist(LIDAR, shifter, low, LOW_CELLS),
              "predriver": netlist.predriver_netlist(LIDAR, LOW_CELLS)}
     for part, text in texts.items():

@@ -100,7 +100,7 @@ def test_a_receiver_without_its_reset_device_fails_its_off_delay(tmp_path):
 
 
 def test_a_receiver_without_filter_capacitors_is_reported(tmp_path):
-    found = run("receiver_slew", receiver(tmp_path, "XCF", 2), tmp_path / "run", SLEW_FIGURES)
+    found = run("receiver_slew", receiver(tmp_path, "XCF", 4), tmp_path / "run", SLEW_FIGURES)
     # printed only; doc/lidar_pulse/slew_study.md records this case at every corner
     print(f"receiver without C_f at {CORNER.name}: {found}")
 

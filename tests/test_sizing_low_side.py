@@ -32,7 +32,7 @@ MOST_UM = low_side.TRIM_SHARE_MAX * FILTER.res_l_um
 # made-up sizes, each its own value so that a swapped one shows
 HAND_SHIFTER = level_shift.LevelShift(3.0, 0.6, 24.0, 6.0, 10.0, {"nominal": [3.1, 4.8], "low": [2.9, 4.3]},
                                       (0.0, 1.0), 0.0, 0.0, False)
-HAND_FILTER = pulse_filter.Filter(7.0, 60.0, 1.5e-9)
+HAND_FILTER = pulse_filter.Filter(7.0, 60.0, 1.5e-9, 6.0)
 HAND_LATCH = latch.Latch(1.5, 3.5)
 HAND_LOW = low_side.LowSide(4.0, 0.6, 0.42, 0.7, 1.0, 2.5, 24.0, 60.0, 0.0, 7.0, 1.5, 3.5)
 # fF and uA scale device facts; 0.5 V steps of the pair's current per um at L = 0.6 um, to 5 V
@@ -186,8 +186,8 @@ def test_centring_points_by_hand_at_tt_27():
     found = {(one["corner"], one["supply"], one["edge"]): one for one in points}
     # tests/cases/block_facts/pass1/tt_27.json: LO at HS = 0 against HO at both HS values
     on, off = found["tt_27", "nominal", "on"], found["tt_27", "low", "off"]
-    assert on["line"] == 5.43957e-09 and on["centre"] == pytest.approx(0.5 * (4.82534e-09 + 4.59144e-09), rel=1e-12)
-    assert off["line"] == 6.07781e-09 and off["centre"] == pytest.approx(0.5 * (5.74967e-09 + 5.48017e-09), rel=1e-12)
+    assert on["line"] == 5.41986e-09 and on["centre"] == pytest.approx(0.5 * (4.80274e-09 + 4.56942e-09), rel=1e-12)
+    assert off["line"] == 6.05629e-09 and off["centre"] == pytest.approx(0.5 * (5.72524e-09 + 5.45674e-09), rel=1e-12)
     c_filter = pulse_filter.filter_node_capacitance(LIDAR, FILTER, LATCH, FACTS["tt_27"], RECEIVED["tt_27"])
     assert on["trim_per_um"] == pytest.approx(math.log(2) * RECEIVED["tt_27"]["rsh_per_um"] * c_filter, rel=1e-12)
     assert on["trim_um"] == 0.0
@@ -202,7 +202,7 @@ def test_centring_points_of_a_run_missing_a_point_fail():
 
 
 def test_committed_passes_reach_the_sized_trim():
-    # build/lidar_pulse/sizing.json of the 2026-12-23 run: 11 um off the 50 um R_f copy, after 12.5 um in pass 1
+    # build/lidar_pulse/sizing.json of the 2026-12-23 run: 11.5 um off the 50 um R_f copy, after 13 um in pass 1
     low = low_side.size(LIDAR, SHIFTER, FILTER, LATCH, contention())
     trims = []
     for pass_name in ("pass1", "pass2"):
@@ -210,10 +210,10 @@ def test_committed_passes_reach_the_sized_trim():
         assert {one["trim_um"] for one in points} == {low.trim_um}
         trims.append(low_side.trim_length(points, MOST_UM))
         low = low_side.centred(low, trims[-1])
-    assert trims == [12.5, 11.0]
-    assert (low.filter_res_l_um, low.trim_um, low.pull_up_l_um) == (39.0, 11.0, 0.7)
-    assert low_side.largest_error(points, 11.0) < low_side.largest_error(points, 10.5)
-    assert low_side.largest_error(points, 11.0) < low_side.largest_error(points, 11.5)
+    assert trims == [13.0, 11.5]
+    assert (low.filter_res_l_um, low.trim_um, low.pull_up_l_um) == (38.5, 11.5, 0.7)
+    assert low_side.largest_error(points, 11.5) < low_side.largest_error(points, 11.0)
+    assert low_side.largest_error(points, 11.5) < low_side.largest_error(points, 12.0)
 
 
 # the level-up

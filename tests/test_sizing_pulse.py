@@ -222,9 +222,9 @@ def test_corner_terms_of_a_fast_ramp_by_hand(monkeypatch):
 
 def test_corner_terms_at_the_committed_binding_point():
     # ff_125 at the nominal supply, behind and2b_1 edges of 0.11009 ns (SET) and 0.10879 ns (RST), 5 fF of wiring
-    # t_f, the reset side: R_f 47.449 kohm and the accepting NOR's pull-up 2.370 kohm (D settled 0.657 V over HS),
-    # C_f 45.484 fF, NOR3 input 10.523 fF, half of 1.353 fF of body and 5 fF, so 49.820 kohm x 61.684 fF =
-    # 3.07309 ns, and t_f 2.13010 ns
+    # t_f, the reset side: R_f 47.449 kohm and the accepting NOR's pull-up 2.371 kohm (D settled 0.658 V over HS),
+    # C_f 45.563 fF (two 91.126 fF squares in series), NOR3 input 10.523 fF, half of 1.353 fF of body and 5 fF, so
+    # 49.820 kohm x 61.763 fF = 3.07705 ns, and t_f 2.13285 ns
     # recovery: R_L 17.640 kohm x C_D 33.844 fF = 0.59702 ns, from the larger swing 4.58034 V (HS = 5 V) to V_b
     # 1.01696 V, x ln 4.50395 = 0.89849 ns
     name = "ff_125"
@@ -235,7 +235,7 @@ def test_corner_terms_at_the_committed_binding_point():
     assert terms["t_ls"] == max(found["t_ls_hs0"], found["t_ls_hs5"])
     assert terms["t_latch"] == max(found["t_latch"], found["t_latch_reset"])
     assert terms["t_f"] == found["t_f_reset"] > found["t_f"]
-    assert terms["t_f"] == pytest.approx(2.13010e-9, rel=1e-4, abs=0)
+    assert terms["t_f"] == pytest.approx(2.13285e-9, rel=1e-4, abs=0)
     assert terms["recovery"] == pytest.approx(0.89849e-9, rel=1e-4, abs=0)
     assert terms["blank_rise"] == terms["blank_fall"] == 0.0
 
@@ -442,18 +442,18 @@ def needed_tp(terms):
 
 
 def test_committed_pulse_line_is_bound_by_ff_125():
-    # ff_125 needs 2 x (0.43569 + 2.13010 + 0.65490) = 6.44139 ns, and 16 stages give 8 x (0.44827 + 0.31325) =
-    # 6.09212 ns, 18 stages 6.85363 ns, the least room at 18 (0.412 ns)
-    # tt_125 needs 2 x (0.47800 + 2.69917 + 0.79183) = 7.93800 ns against 8 x (0.53891 + 0.42486) = 7.71014 ns, and
-    # ff_m40 2 x (0.32443 + 3.20791 + 0.67609) = 8.41686 ns against 8 x (0.62847 + 0.38838) = 8.13480 ns; every low
+    # ff_125 needs 2 x (0.43569 + 2.13285 + 0.65515) = 6.44738 ns, and 16 stages give 8 x (0.44827 + 0.31325) =
+    # 6.09212 ns, 18 stages 6.85363 ns, the least room at 18 (0.406 ns)
+    # tt_125 needs 2 x (0.47800 + 2.68050 + 0.78950) = 7.89600 ns against 8 x (0.53891 + 0.42486) = 7.71014 ns, and
+    # ff_m40 2 x (0.32443 + 3.15890 + 0.67110) = 8.30886 ns against 8 x (0.62847 + 0.38838) = 8.13480 ns; every low
     # supply point is met at 16 stages, because the low VDD slows the line more than the receiver
     _, terms = sized()
     needed = needed_tp(terms)
-    assert needed["ff_125"] == pytest.approx(6.44139e-9, rel=1e-4, abs=0)
+    assert needed["ff_125"] == pytest.approx(6.44738e-9, rel=1e-4, abs=0)
     assert pulse.line_delay(16, LINES["ff_125"]) == pytest.approx(6.09212e-9, rel=1e-5, abs=0)
     assert pulse.line_delay(18, LINES["ff_125"]) == pytest.approx(6.85363e-9, rel=1e-5, abs=0)
-    assert needed["tt_125"] == pytest.approx(7.93800e-9, rel=1e-4, abs=0)
-    assert needed["ff_m40"] == pytest.approx(8.41686e-9, rel=1e-4, abs=0)
+    assert needed["tt_125"] == pytest.approx(7.89600e-9, rel=1e-4, abs=0)
+    assert needed["ff_m40"] == pytest.approx(8.30886e-9, rel=1e-4, abs=0)
     short = [point for point in POINTS if pulse.line_delay(16, LINES[point]) < needed[point]]
     assert short == ["tt_125", "ff_m40", "ff_125"]
     assert all(pulse.line_delay(18, LINES[point]) >= needed[point] for point in POINTS)
@@ -514,8 +514,9 @@ def test_size_command_writes_the_committed_lines(tmp_path, monkeypatch, seed_blo
     command.size(LIDAR, out)
     table = json.loads(out.sizing.read_text())
     assert table["pulse"] == {"pulse_stages": 18, "hold_stages": 23, "cap_side_um": 5.0}
-    assert table["filter"]["res_l_um"] == 50.0
-    assert (table["low_side"]["trim_um"], table["low_side"]["filter_res_l_um"]) == (11.0, 39.0)
+    built = table["filter"]
+    assert (built["res_l_um"], built["cf_side_um"], built["hold_side_um"]) == (50.0, 7.1, 6.1)
+    assert (table["low_side"]["trim_um"], table["low_side"]["filter_res_l_um"]) == (11.5, 38.5)
     generator, terms = sized()
     for corner in LIDAR.corners:
         for supply in level_shift.SUPPLIES:
@@ -647,19 +648,14 @@ def test_hold_stages_hold_a_low_level_as_long_as_a_high_one(rise, fall):
 
 # t_LS behind the edge gates
 
-@pytest.mark.spice
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="the logic facts time SET's edge with the pair's drain held at a DC source, so the edge "
-                          "lacks the load of D's fall through the pair's gate-drain capacitance; at HS = 5 V the "
-                          "design's SET is slower, with a long tail, and t_LS behind the edge gates comes out about "
-                          "20 % short (design review M2)")
-def test_t_ls_behind_the_edge_gates_is_predicted_within_15_percent_at_hs_5(tmp_path):
+def t_ls_behind_the_edge_gates(tmp_path, name):
+    """(predicted, simulated) t_LS in ns at HS = 5 V, with SET's edge from the logic facts."""
     from predriver import netlist, simulate
 
-    corner = next(one for one in LIDAR.corners if one.name == "ff_m40")
-    lines = logic_facts.at_supply(LOGIC["ff_m40"], "nominal")
+    corner = next(one for one in LIDAR.corners if one.name == name)
+    lines = logic_facts.at_supply(LOGIC[name], "nominal")
     edge = max(lines["set_edge"], lines["rst_edge"])
-    predicted = receiver.figures(LIDAR, PARTS, FACTS["ff_m40"], RECEIVED["ff_m40"], "nominal", corner.vdd, edge,
+    predicted = receiver.figures(LIDAR, PARTS, FACTS[name], RECEIVED[name], "nominal", corner.vdd, edge,
                                  0.0)["t_ls_hs5"]
     cells = simulate.joined_netlist(paths.Outputs("lidar_pulse"), tmp_path / "cells.spice", simulate.HIGH_SIDE_PARTS)
     bench = tmp_path / "probe.sp"
@@ -668,4 +664,22 @@ def test_t_ls_behind_the_edge_gates_is_predicted_within_15_percent_at_hs_5(tmp_p
     found = simulate.run_bench(bench, cells, corner, simulate.bench_params(LIDAR, corner, 5.0), tmp_path / "run",
                                ("t_ls_ns",))
     assert found["t_ls_ns"] < 50, "the probe found no set"
-    assert predicted * 1e9 == pytest.approx(found["t_ls_ns"], rel=0.15, abs=0)
+    return predicted * 1e9, found["t_ls_ns"]
+
+
+@pytest.mark.spice
+def test_t_ls_behind_the_edge_gates_is_predicted_within_15_percent_at_hs_5_at_ff_m40(tmp_path):
+    # 11.8 % short since the hold MIM on the accepting NOR's inner node, 17.3 % before
+    predicted, simulated = t_ls_behind_the_edge_gates(tmp_path, "ff_m40")
+    assert predicted == pytest.approx(simulated, rel=0.15, abs=0)
+
+
+@pytest.mark.spice
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="the logic facts time SET's edge with the pair's drain held at a DC source, so the edge "
+                          "lacks the load of D's fall through the pair's gate-drain capacitance; at HS = 5 V the "
+                          "design's SET is slower, with a long tail, and t_LS behind the edge gates comes out about "
+                          "18 % short at tt_27 (design review M2)")
+def test_t_ls_behind_the_edge_gates_is_predicted_within_15_percent_at_hs_5_at_tt_27(tmp_path):
+    predicted, simulated = t_ls_behind_the_edge_gates(tmp_path, "tt_27")
+    assert predicted == pytest.approx(simulated, rel=0.15, abs=0)

@@ -148,7 +148,8 @@ def test_mim_capacitance_by_hand():
     # 2 fF/um2 x 25 um2 + 0.1 fF/um x 20 um = 52 fF; 7 um: 98 + 2.8 = 100.8 fF
     assert level_shift.mim_capacitance(5.0, made_up()) == pytest.approx(52e-15, rel=1e-12, abs=0)
     assert level_shift.mim_capacitance(7.0, made_up()) == pytest.approx(100.8e-15, rel=1e-12, abs=0)
-    assert pulse_filter.filter_capacitance(7.0, made_up()) == level_shift.mim_capacitance(7.0, made_up())
+    # C_f is two such squares in series: 50.4 fF
+    assert pulse_filter.filter_capacitance(7.0, made_up()) == pytest.approx(50.4e-15, rel=1e-12, abs=0)
 
 
 def test_ground_and_drain_capacitance_by_hand():
@@ -460,8 +461,9 @@ def test_size_at_a_pair_length_without_facts_fails():
 # filter, one equation each
 
 def test_filter_parts_by_hand():
-    # 2 fF/um2 x 25 um2 + 0.1 fF/um x 20 um = 52 fF; 1000 ohm + 58 um x 1000 ohm/um = 59 kohm
-    assert pulse_filter.filter_capacitance(5.0, made_up()) == pytest.approx(52e-15, rel=1e-12, abs=0)
+    # two squares of 2 fF/um2 x 25 um2 + 0.1 fF/um x 20 um = 52 fF in series, 26 fF; 1000 ohm + 58 um x 1000 ohm/um
+    # = 59 kohm
+    assert pulse_filter.filter_capacitance(5.0, made_up()) == pytest.approx(26e-15, rel=1e-12, abs=0)
     assert pulse_filter.filter_resistance(58.0, made_up()) == pytest.approx(59e3, rel=1e-12)
     # 5 V / 5 V/ns = 1 ns, times 1.5 = 1.5 ns; gap 2.2 - 1.2 = 1.0 V
     assert pulse_filter.glitch_duration(5.0, 5e9) == pytest.approx(1e-9, rel=1e-12, abs=0)
@@ -474,28 +476,32 @@ HAND_LATCH = latch.size(HAND)  # NOR2 1 / 4 um, set input 1 x 1.6 + 4 x 1.4 = 7.
 
 def set_side_delay(length, one, configuration=HAND, latch_=HAND_LATCH, mos=MOS):
     """t_f of the set side as filter.size() weighs it: no pull-up and no wiring."""
-    trial = pulse_filter.Filter(configuration.receiver.cf_side_um, length, 0.0)
+    trial = pulse_filter.Filter(configuration.receiver.cf_side_um, length, 0.0, 6.0)
     tau = pulse_filter.side_time_constants(configuration, trial, latch_, mos, one, 0.0, 0.0)[0]
     return pulse_filter.filter_delay(tau)
 
 
 @pytest.mark.parametrize("binding", ["a", "b"])
 def test_filter_size_by_hand_in_both_orders(binding):
-    # target 1.5 ns, so tau_f >= 1.5 ns / ln 2 = 2.16404 ns; C = 52 fF C_f + 7.2 fF + half of 0.03 fF/um x L
-    # 1000 ohm/um: 36.5 kohm x 59.7325 fF = 2.18024 ns at 35.5 um, 36.0 kohm x 59.725 fF = 2.15010 ns at 35 um
-    # 800 ohm/um: 36.2 kohm x 59.86 fF = 2.16693 ns at 44 um, 35.8 kohm x 59.8525 fF = 2.14272 ns at 43.5 um
-    # the lower sheet resistance binds at 44 um
+    # target 1.5 ns, so tau_f >= 1.5 ns / ln 2 = 2.16404 ns; C = 26 fF C_f (two 52 fF squares in series) + 7.2 fF
+    # + half of 0.03 fF/um x L
+    # 1000 ohm/um: 63.5 kohm x 34.1375 fF = 2.16773 ns at 62.5 um, 63.0 kohm x 34.13 fF = 2.15019 ns at 62 um
+    # 800 ohm/um: 63.0 kohm x 34.3625 fF = 2.16484 ns at 77.5 um, 62.6 kohm x 34.355 fF = 2.15062 ns at 77 um
+    # the lower sheet resistance binds at 77.5 um
+    # hold capacitor: 21 fC / 0.3 V - 6 fF = 64 fF, which 5.6 um holds (62.72 + 2.24 = 64.96 fF) and 5.5 um not
+    # (60.5 + 2.2 = 62.7 fF)
     long, short = made_up(rsh_per_um=800.0), made_up()
     corners = {"a": long, "b": short} if binding == "a" else {"a": short, "b": long}
     for order in both_orders(corners):
         sized = pulse_filter.size(HAND, HAND_LATCH, {"a": MOS, "b": MOS}, order)
-        assert sized.res_l_um == 44.0
+        assert sized.res_l_um == 77.5
         assert sized.cf_side_um == 5.0
         assert sized.t_f_min == pytest.approx(1.5e-9, rel=1e-12, abs=0)
-    assert set_side_delay(44.0, long) == pytest.approx(2.16693e-9 * math.log(2), rel=1e-5, abs=0)
-    assert set_side_delay(44.0, long) >= 1.5e-9 > set_side_delay(43.5, long)
-    assert set_side_delay(35.5, short) >= 1.5e-9 > set_side_delay(35.0, short)
-    assert pulse_filter.size(HAND, HAND_LATCH, {"b": MOS}, {"b": short}).res_l_um == 35.5
+        assert sized.hold_side_um == 5.6
+    assert set_side_delay(77.5, long) == pytest.approx(2.16484e-9 * math.log(2), rel=1e-5, abs=0)
+    assert set_side_delay(77.5, long) >= 1.5e-9 > set_side_delay(77.0, long)
+    assert set_side_delay(62.5, short) >= 1.5e-9 > set_side_delay(62.0, short)
+    assert pulse_filter.size(HAND, HAND_LATCH, {"b": MOS}, {"b": short}).res_l_um == 62.5
 
 
 def test_filter_size_with_the_blocking_threshold_not_shallower_fails():
@@ -509,6 +515,115 @@ def test_filter_size_without_a_long_enough_resistor_fails():
     slow = dataclasses.replace(HAND, receiver=dataclasses.replace(RECEIVER, slew=5e7))
     with pytest.raises(SizingError, match="no filter resistor up to 400 um gives t_f of 150 ns"):
         pulse_filter.size(slow, HAND_LATCH, {"a": MOS}, {"a": made_up()})
+
+
+def test_filter_capacitor_voltage_by_hand():
+    # two equal capacitors in series split the top rail: 5 V / 2 = 2.5 V, 4.5 V / 2 = 2.25 V
+    assert pulse_filter.FILTER_CAP_COUNT == 2
+    assert pulse_filter.filter_capacitor_voltage(5.0) == pytest.approx(2.5, rel=1e-12)
+    assert pulse_filter.filter_capacitor_voltage(4.5) == pytest.approx(2.25, rel=1e-12)
+
+
+@pytest.mark.parametrize("supply", ["vboot", "vboot_low"])
+def test_filter_size_fails_when_vboot_puts_each_capacitor_past_its_share_of_the_rating(supply):
+    # 0.8 x 5.0 V = 4 V on each capacitor, so 8 V across the two; the other supply stays where it is
+    def at(vboot):
+        return dataclasses.replace(HAND, **{supply: vboot})
+
+    with pytest.raises(SizingError, match=r"^each filter capacitor sees 4 V at vboot 8 V, more than 0.8 of its 5 V "
+                                          r"rating$"):
+        pulse_filter.size(at(8.0 * (1 + 1e-9)), HAND_LATCH, {"a": MOS}, {"a": made_up()})
+    for vboot in (8.0, 8.0 * (1 - 1e-9)):
+        assert pulse_filter.size(at(vboot), HAND_LATCH, {"a": MOS}, {"a": made_up()}).cf_side_um == 5.0
+
+
+# hold capacitor
+
+def test_gate_step_charge_by_hand():
+    # half of 6 um x 1.4 fF/um x 5 V = 21 fC; 4.5 V gives 18.9 fC
+    assert pulse_filter.gate_step_charge(6.0, MOS, 5.0) == pytest.approx(21e-15, rel=1e-12, abs=0)
+    assert pulse_filter.gate_step_charge(6.0, MOS, 4.5) == pytest.approx(18.9e-15, rel=1e-12, abs=0)
+
+
+def test_inner_node_capacitance_by_hand():
+    # a drain and a source of 6 um pfets at 0.5 fF/um: 6 fF
+    assert pulse_filter.inner_node_capacitance(6.0, MOS) == pytest.approx(6e-15, rel=1e-12, abs=0)
+
+
+def test_hold_capacitance_by_hand():
+    # 21 fC / 0.3 V = 70 fF less the node's own 6 fF: 64 fF; 0.6 V asks 35 - 6 = 29 fF
+    assert pulse_filter.FORWARD_LIMIT_V == 0.3
+    assert pulse_filter.hold_capacitance(21e-15, 6e-15, 0.3) == pytest.approx(64e-15, rel=1e-12, abs=0)
+    assert pulse_filter.hold_capacitance(21e-15, 6e-15, 0.6) == pytest.approx(29e-15, rel=1e-12, abs=0)
+
+
+def hold_facts(need):
+    """Made-up device facts whose 6 um pfets at 5 V ask a hold capacitance of need: 50 um x cg_p - 6 fF."""
+    return MOS | {"cg_p": (need + 6e-15) / 50.0}
+
+
+# heavy: 30 fC / 0.3 V - 6 fF = 94 fF (cg_p 2 fF/um) on 2 fF/um2, so 6.8 um (92.48 + 2.72 = 95.2 fF), not 6.7 um
+# (89.78 + 2.68 = 92.46 fF); light: 64 fF on 1.6 fF/um2, so 6.3 um (63.504 + 2.52 = 66.024 fF), not 6.2 um
+# (61.504 + 2.48 = 63.984 fF); the heavy pfets over the thinner MIM would ask 7.6 um (92.416 + 3.04 = 95.456 fF)
+HEAVY = (hold_facts(94e-15), made_up())
+LIGHT = (MOS, made_up(c_mim_area=1.6e-15))
+
+
+def hold_side(corners, configuration=HAND):
+    return pulse_filter.hold_capacitor_side(configuration, {name: pair[0] for name, pair in corners.items()},
+                                            {name: pair[1] for name, pair in corners.items()})
+
+
+@pytest.mark.parametrize("binding", ["a", "b"])
+def test_hold_capacitor_side_takes_the_binding_corner_in_both_orders(binding):
+    corners = {"a": HEAVY, "b": LIGHT} if binding == "a" else {"a": LIGHT, "b": HEAVY}
+    for order in both_orders(corners):
+        assert hold_side(order) == 6.8
+    assert hold_side({"b": LIGHT}) == 6.3
+    assert hold_side({"b": (HEAVY[0], LIGHT[1])}) == 7.6
+
+
+def test_hold_capacitor_side_one_step_under_misses_the_limit():
+    facts, received = HEAVY
+    side = hold_side({"a": HEAVY})
+    need = pulse_filter.hold_capacitance(pulse_filter.gate_step_charge(6.0, facts, 5.0),
+                                         pulse_filter.inner_node_capacitance(6.0, facts), pulse_filter.FORWARD_LIMIT_V)
+    assert need == pytest.approx(94e-15, rel=1e-12, abs=0)
+    shorter = side - pulse_filter.MIM_STEP_UM
+    assert level_shift.mim_capacitance(side, received) >= need > level_shift.mim_capacitance(shorter, received)
+
+
+@pytest.mark.parametrize("scale, side", [(1 - 1e-9, 6.8), (1 + 1e-9, 6.9)])
+def test_hold_capacitor_side_either_side_of_a_square(scale, side):
+    # 6.8 um gives 95.2 fF: a hair less is held there, a hair more asks the next square
+    assert hold_side({"a": (hold_facts(95.2e-15 * scale), made_up())}) == side
+
+
+def test_hold_capacitor_side_takes_the_supply_that_asks_more():
+    # the gate steps by HB - HS, so 5 V binds over 4.5 V, and a made-up low supply of 5.5 V over the nominal one:
+    # 0.5 x 6 um x 1.4 fF/um x 5.5 V = 23.1 fC, 77 - 6 = 71 fF, so 5.9 um (69.62 + 2.36 = 71.98 fF), not 5.8 um
+    # (67.28 + 2.32 = 69.6 fF)
+    assert hold_side({"a": (MOS, made_up())}) == 5.6
+    assert hold_side({"a": (MOS, made_up())}, dataclasses.replace(HAND, vboot_low=5.5)) == 5.9
+
+
+def test_hold_capacitor_side_past_the_largest_square_fails():
+    # 30 um square: 2 fF/um2 x 900 um2 + 0.1 fF/um x 120 um = 1812 fF
+    with pytest.raises(SizingError, match=r"^no MIM up to 30 um square holds the accepting NOR's inner node within "
+                                          r"0.3 V of HB$"):
+        hold_side({"a": LIGHT, "b": (hold_facts(1812e-15 * (1 + 1e-9)), made_up())})
+
+
+def test_hold_capacitor_side_takes_the_largest_square():
+    # a hair under 1812 fF: only 30 um holds it, 29.9 um gives 1788.02 + 11.96 = 1799.98 fF
+    assert hold_side({"a": (hold_facts(1812e-15 * (1 - 1e-9)), made_up())}) == 30.0
+
+
+def test_hold_capacitor_side_without_a_gate_figure_fails():
+    bare = dict(MOS)
+    del bare["cg_p"]
+    with pytest.raises(KeyError, match="cg_p"):
+        hold_side({"a": LIGHT, "b": (bare, made_up())})
 
 
 # sized design from the committed facts
@@ -525,7 +640,7 @@ def test_committed_facts_give_the_built_design():
     shifter, filter_ = SHIFTER, pulse_filter.size(LIDAR, LATCH, FACTS, RECEIVED)
     assert (shifter.pair_w_um, shifter.pair_l_um, shifter.res_l_um) == (4.0, 0.6, 18.0)
     assert (shifter.follower_w_um, shifter.ref_cap_side_um) == (8.0, 10.0)
-    assert (filter_.cf_side_um, filter_.res_l_um) == (5.0, 50.0)
+    assert (filter_.cf_side_um, filter_.res_l_um, filter_.hold_side_um) == (7.1, 50.0, 6.1)
 
     # the deepest accepting threshold is ss_m40's at both supplies: 2.235018 V x 1.4 = 3.12903 V nominal and
     # 2.070098 V x 1.4 = 2.89814 V low; the largest swings are 5 - 0.3 = 4.7 V and 4.5 - 0.3 = 4.2 V
@@ -640,9 +755,10 @@ def test_committed_predictions_keep_every_swing_inside_its_bounds():
 
 
 def test_committed_filter_meets_its_target_and_one_step_shorter_misses():
-    # ss_m40 binds, with the least C_f: at 50 um R_f 40.658 kohm into 45.484 fF C_f, 7.168 fF of NOR2 input and
-    # half of 1.447 fF of body, 53.376 fF, so tau_f 2.17013 ns and t_f 1.50422 ns; at 49.5 um 40.259 kohm x
-    # 53.368 fF = 2.14857 ns and t_f 1.48927 ns, under 1.5 ns
+    # ss_m40 binds, with the least C_f: at 50 um R_f 40.658 kohm into 45.563 fF C_f (two squares of 1.779892 fF/um2 x
+    # 50.41 um2 + 0.049355 fF/um x 28.4 um = 91.126 fF in series), 7.168 fF of NOR2 input and half of 1.447 fF of
+    # body, 53.454 fF, so tau_f 2.17333 ns and t_f 1.50643 ns; at 49.5 um 40.259 kohm x 53.447 fF = 2.15173 ns and
+    # t_f 1.49147 ns, under 1.5 ns
     filter_ = pulse_filter.size(LIDAR, LATCH, FACTS, RECEIVED)
 
     def delay(length, name):
@@ -651,10 +767,35 @@ def test_committed_filter_meets_its_target_and_one_step_shorter_misses():
     assert filter_.t_f_min == pytest.approx(1.5e-9, rel=1e-12, abs=0)
     assert all(delay(filter_.res_l_um, name) >= filter_.t_f_min for name in RECEIVED)
     assert min(RECEIVED, key=lambda name: delay(filter_.res_l_um, name)) == "ss_m40"
-    assert delay(50.0, "ss_m40") == pytest.approx(1.50422e-9, rel=1e-5, abs=0)
+    assert delay(50.0, "ss_m40") == pytest.approx(1.50643e-9, rel=1e-5, abs=0)
     shorter = filter_.res_l_um - pulse_filter.LENGTH_STEP_UM
     assert [name for name in RECEIVED if delay(shorter, name) < filter_.t_f_min] == ["ss_m40"]
-    assert delay(shorter, "ss_m40") == pytest.approx(1.48927e-9, rel=1e-5, abs=0)
+    assert delay(shorter, "ss_m40") == pytest.approx(1.49147e-9, rel=1e-5, abs=0)
+
+
+def test_committed_hold_capacitor_is_the_least_that_holds_the_inner_node():
+    # ff_125 at 5 V binds: half of 6 um x 1.474182 fF/um x 5 V = 22.113 fC, over 0.3 V 73.709 fF, less the node's
+    # 12 um x 0.534798 fF/um = 6.418 fF, so 67.292 fF; 6.1 um gives 1.779892 fF/um2 x 37.21 um2 + 0.049355 fF/um x
+    # 24.4 um = 67.434 fF there, and 6.0 um 65.261 fF, which no other corner passes
+    width = LIDAR.receiver.accept_wp_um
+    assert width == 6.0
+
+    def need(name, vboot):
+        return pulse_filter.hold_capacitance(pulse_filter.gate_step_charge(width, FACTS[name], vboot),
+                                             pulse_filter.inner_node_capacitance(width, FACTS[name]),
+                                             pulse_filter.FORWARD_LIMIT_V)
+
+    def short_at(side):
+        return [(name, vboot) for name in RECEIVED for vboot in (LIDAR.vboot, LIDAR.vboot_low)
+                if level_shift.mim_capacitance(side, RECEIVED[name]) < need(name, vboot)]
+
+    side = pulse_filter.size(LIDAR, LATCH, FACTS, RECEIVED).hold_side_um
+    assert side == 6.1
+    assert short_at(side) == []
+    assert short_at(side - pulse_filter.MIM_STEP_UM) == [("ff_125", 5.0)]
+    assert need("ff_125", 5.0) == pytest.approx(67.292e-15, rel=1e-4, abs=0)
+    assert level_shift.mim_capacitance(6.1, RECEIVED["ff_125"]) == pytest.approx(67.434e-15, rel=1e-4, abs=0)
+    assert level_shift.mim_capacitance(6.0, RECEIVED["ff_125"]) == pytest.approx(65.261e-15, rel=1e-4, abs=0)
 
 
 @pytest.mark.xfail(strict=True, reason="the R_L C window is empty (design review P1): R_L C_g is 0.076 to 0.117 ns "

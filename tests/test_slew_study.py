@@ -31,9 +31,11 @@ def subckt_body(text, cell):
 # netlist edits
 
 def test_without_filter_capacitors_takes_out_exactly_the_mim_lines():
+    # C_f is two MIMs in series on each side; the accepting NORs' hold MIMs stay
     bare = slew_study.without_filter_capacitors(FILTER)
-    assert "cap_mim_m3_1" not in bare
-    assert len(FILTER.splitlines()) - len(bare.splitlines()) == 2
+    assert not [line for line in bare.splitlines() if line.startswith("XCF")]
+    assert len(FILTER.splitlines()) - len(bare.splitlines()) == 4
+    assert [line.split()[0] for line in bare.splitlines() if "cap_mim_m3_1" in line] == ["XCHS", "XCHR"]
     assert "XRFS OKS S HS" in bare
 
 

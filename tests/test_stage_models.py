@@ -247,15 +247,16 @@ def test_filter_delay_by_hand():
 
 def test_side_time_constants_by_hand():
     # R_f 1000 + 50 um x 1000 ohm/um = 51 kohm, with a 5 kohm pull-up 56 kohm
-    # C_f 2 fF/um2 x 25 um2 + 0.1 fF/um x 20 um = 52 fF, half of 1.5 fF of body, 1 fF of wiring
-    # set side into the NOR2: 1 x 1.6 + 4 x 1.4 = 7.2 fF, 56 kohm x 60.95 fF = 3.4132 ns
-    # reset side into the NOR3 (pfets 6 um): 1 x 1.6 + 6 x 1.4 = 10 fF, 56 kohm x 63.75 fF = 3.57 ns, the heavier
+    # C_f two squares of 2 fF/um2 x 25 um2 + 0.1 fF/um x 20 um = 52 fF in series, 26 fF, half of 1.5 fF of body,
+    # 1 fF of wiring
+    # set side into the NOR2: 1 x 1.6 + 4 x 1.4 = 7.2 fF, 56 kohm x 34.95 fF = 1.9572 ns
+    # reset side into the NOR3 (pfets 6 um): 1 x 1.6 + 6 x 1.4 = 10 fF, 56 kohm x 37.75 fF = 2.114 ns, the heavier
     one = {"rsh_per_um": 1000.0, "r_heads": 1000.0, "c_res_per_um": 3e-17, "c_mim_area": 2e-15,
            "c_mim_perimeter": 1e-16}
-    set_side, reset_side = pulse_filter.side_time_constants(HAND, pulse_filter.Filter(5.0, 50.0, 1.5e-9), HAND_LATCH,
-                                                            MOS, one, 5e3, 1e-15)
-    assert set_side == pytest.approx(3.4132e-9, rel=1e-9, abs=0)
-    assert reset_side == pytest.approx(3.57e-9, rel=1e-9, abs=0)
+    set_side, reset_side = pulse_filter.side_time_constants(HAND, pulse_filter.Filter(5.0, 50.0, 1.5e-9, 6.0),
+                                                            HAND_LATCH, MOS, one, 5e3, 1e-15)
+    assert set_side == pytest.approx(1.9572e-9, rel=1e-9, abs=0)
+    assert reset_side == pytest.approx(2.114e-9, rel=1e-9, abs=0)
     assert reset_side > set_side
 
 
@@ -265,17 +266,18 @@ def filter_facts(rsh_per_um):
 
 
 def set_side_delay(length, one):
-    trial = pulse_filter.Filter(5.0, length, 0.0)
+    trial = pulse_filter.Filter(5.0, length, 0.0, 6.0)
     return pulse_filter.filter_delay(pulse_filter.side_time_constants(HAND, trial, HAND_LATCH, MOS, one, 0.0, 0.0)[0])
 
 
 @pytest.mark.parametrize("binding", ["a", "b"])
 def test_filter_size_at_the_exact_boundary_in_both_orders(binding):
-    # the target is set, through the filter margin, to exactly t_f of the 800 ohm/um corner at 44 um,
-    # 36.2 kohm x 59.86 fF x ln 2 = 1.50200 ns; 1000 ohm/um meets it from 36 um
+    # the target is set, through the filter margin, to exactly t_f of the 800 ohm/um corner at 77.5 um,
+    # 63.0 kohm x (26 + 7.2 + 1.1625) fF x ln 2 = 63.0 kohm x 34.3625 fF x ln 2 = 1.50055 ns; 1000 ohm/um meets it
+    # from 62.5 um (63.5 kohm x 34.1375 fF x ln 2 = 1.50256 ns)
     long, short = filter_facts(800.0), filter_facts(1000.0)
-    boundary = set_side_delay(44.0, long)
-    assert boundary == pytest.approx(1.50200e-9, rel=1e-5, abs=0)
+    boundary = set_side_delay(77.5, long)
+    assert boundary == pytest.approx(1.50055e-9, rel=1e-5, abs=0)
     glitch = pulse_filter.glitch_duration(HAND.vboot, HAND.receiver.slew)
     margin = boundary / glitch
     while pulse_filter.filter_delay_min(margin, glitch) < boundary:
@@ -289,10 +291,10 @@ def test_filter_size_at_the_exact_boundary_in_both_orders(binding):
     corners = {"a": long, "b": short} if binding == "a" else {"a": short, "b": long}
     for order in (corners, dict(reversed(corners.items()))):
         mos = {name: MOS for name in order}
-        assert pulse_filter.size(exact, HAND_LATCH, mos, order).res_l_um == 44.0
-        assert pulse_filter.size(past, HAND_LATCH, mos, order).res_l_um == 44.5
+        assert pulse_filter.size(exact, HAND_LATCH, mos, order).res_l_um == 77.5
+        assert pulse_filter.size(past, HAND_LATCH, mos, order).res_l_um == 78.0
     # one step under misses
-    assert set_side_delay(43.5, long) < boundary
+    assert set_side_delay(77.0, long) < boundary
 
 
 # latch nodes
@@ -374,7 +376,7 @@ def receiver_facts_one():
 HAND_SHIFTER = level_shift.LevelShift(4.0, 0.5, 19.0, 0.0, 5.0, {"nominal": [3.08, 4.8], "low": [2.8, 4.3]},
                                       (0.0, 1.0), 0.0, 0.0, False)
 CHAIN = [FIRST, Stage("s2", "n1", "OUT", 10.0, 20.0, 10.0, 1, 20.0, 1)]
-PARTS = (HAND_SHIFTER, pulse_filter.Filter(5.0, 50.0, 1.5e-9), HAND_LATCH, CHAIN)
+PARTS = (HAND_SHIFTER, pulse_filter.Filter(5.0, 50.0, 1.5e-9, 6.0), HAND_LATCH, CHAIN)
 
 
 def test_receiver_figures_by_hand():
@@ -382,19 +384,20 @@ def test_receiver_figures_by_hand():
     # C_D = 4 x 0.6 + 19 x 0.03 = 2.97 fF to GND and 23.42 fF floating without a follower, 26.39 fF, so
     # tau 0.52780 ns; the bench's 0.2 ns ramp gives 0.52780 x ln(4 / 1.8) + 0.52780 x ln((exp(0.2 / 0.52780) - 1)
     # x 0.52780 / 0.2) - 0.1 = 0.42145 + 0.10315 - 0.1 = 0.42461 ns at both HS
-    # pull-up at D 1 V over HS and OK at 4.5 V: 1 A x 0.1 = 0.1 A, 5 ohm; R_f 51 kohm and C_f 52 fF
-    # set side: 51.005 kohm x (52 + 7.2 + 0.75) fF = 3.05775 ns, t_f 2.11947 ns
-    # reset side: 51.005 kohm x (52 + 10 + 0.75) fF = 3.20056 ns, t_f 2.21846 ns
+    # pull-up at D 1 V over HS and OK at 4.5 V: 1 A x 0.1 = 0.1 A, 5 ohm; R_f 51 kohm and C_f 26 fF (two 52 fF
+    # squares in series)
+    # set side: 51.005 kohm x (26 + 7.2 + 0.75) fF = 1.73162 ns, t_f 1.20027 ns
+    # reset side: 51.005 kohm x (26 + 10 + 0.75) fF = 1.87443 ns, t_f 1.29926 ns
     one = receiver_facts_one()
     found = receiver.figures(HAND, PARTS, MOS, one, "nominal", 1.8, receiver.BENCH_EDGE, 0.0)
     for hs in ("0", "5"):
         assert found[f"t_ls_hs{hs}"] == pytest.approx(0.42461e-9, abs=4 * STEP)
-    assert found["t_f"] == pytest.approx(2.11947e-9, rel=1e-5, abs=0)
-    assert found["t_f_reset"] == pytest.approx(2.21846e-9, rel=1e-5, abs=0)
+    assert found["t_f"] == pytest.approx(1.20027e-9, rel=1e-5, abs=0)
+    assert found["t_f_reset"] == pytest.approx(1.29926e-9, rel=1e-5, abs=0)
 
     # the latch against the filter's ramps, into QB 15.2 fF and Q 28.666 fF rising, 19.666 fF falling
-    t_latch, rising = latch.set_delay(one, 5.0, 3.05775e-9, 15.2e-15, 28.666e-15)
-    t_latch_reset, falling = latch.reset_delay(one, 5.0, 3.20056e-9, 19.666e-15)
+    t_latch, rising = latch.set_delay(one, 5.0, 1.73162e-9, 15.2e-15, 28.666e-15)
+    t_latch_reset, falling = latch.reset_delay(one, 5.0, 1.87443e-9, 19.666e-15)
     assert found["t_latch"] == pytest.approx(t_latch, abs=2 * latch.STEP)
     assert found["t_latch_reset"] == pytest.approx(t_latch_reset, abs=2 * latch.STEP)
     assert found["q_rise"] == pytest.approx(0.8 * 5.0 / rising, rel=1e-3, abs=0)
@@ -414,11 +417,11 @@ def test_receiver_figures_by_hand():
 
 
 def test_receiver_figures_count_the_wiring_on_every_floating_net():
-    # 5 fF more on D (tau 0.62780 ns), on OK and on each filter node: the set side 51.005 kohm x 64.95 fF =
-    # 3.31277 ns, t_f 2.29623 ns; t_LS 0.62780 x (ln(4 / 1.8) + ln((exp(0.2 / 0.62780) - 1) x 0.62780 / 0.2))
+    # 5 fF more on D (tau 0.62780 ns), on OK and on each filter node: the set side 51.005 kohm x 38.95 fF =
+    # 1.98664 ns, t_f 1.37704 ns; t_LS 0.62780 x (ln(4 / 1.8) + ln((exp(0.2 / 0.62780) - 1) x 0.62780 / 0.2))
     # - 0.1 = 0.50131 + 0.10275 - 0.1 = 0.50406 ns
     found = receiver.figures(HAND, PARTS, MOS, receiver_facts_one(), "nominal", 1.8, receiver.BENCH_EDGE, 5e-15)
-    assert found["t_f"] == pytest.approx(2.29623e-9, rel=1e-5, abs=0)
+    assert found["t_f"] == pytest.approx(1.37704e-9, rel=1e-5, abs=0)
     assert found["t_ls_hs0"] == pytest.approx(0.50406e-9, abs=4 * STEP)
 
 

@@ -90,6 +90,7 @@ RAMP_FORWARD = "drain junction forward under ramps of its rail"
 # an open excess in a reason of signoff/pending: [device voltages open: GLOB QUANTITY up to X V], or with
 # " in BENCH" after the V for one bench's excesses alone
 OPEN_MARK = "device voltages open"
+PROJECT_ROWS = "unbuilt"  # first field of the project's own rows of signoff/pending
 OPEN_ENTRY = re.compile(r"\[device voltages open: (\S+) ([a-z][a-z0-9 -]*?) up to (\d+(?:\.\d+)?) V(?: in (\S+))?\]")
 RAW = "voltages.raw"
 # the 88 runs of lidar_pulse take about 700 s of ngspice in all, so about 2 min at 6 jobs on 8 idle cores
@@ -594,8 +595,18 @@ class OpenEntry:
         return f"{self.pattern} {self.quantity} up to {self.bound:g} V{scope} ({self.where})"
 
 
-def open_entries(path) -> tuple[list[OpenEntry], list[str]]:
-    """The entries of signoff/pending that let a listed excess stand open, and the failures of ones not read."""
+def row_configuration(key: str) -> str | None:
+    """The configuration pattern of a row of signoff/pending (NAME of NAME:CHECK:ITEM), or None for the project's own
+    rows (unbuilt:...), which hold for every configuration."""
+    head, colon, _ = key.partition(":")
+    if not colon or not head:
+        raise ValueError(f"{key!r} is no row key of the form NAME:CHECK")
+    return None if head == PROJECT_ROWS else head
+
+
+def open_entries(path, name: str) -> tuple[list[OpenEntry], list[str]]:
+    """The entries of signoff/pending that let a listed excess of configuration name stand open, and the failures of
+    ones not read. An entry under a row of another configuration is not this one's."""
     path = Path(path)
     if not path.is_file():
         return [], [f"the open list {path} is missing"]
@@ -610,6 +621,13 @@ def open_entries(path) -> tuple[list[OpenEntry], list[str]]:
         if OPEN_MARK not in line or line.lstrip().startswith("#"):
             continue
         where = f"{path.name}:{number}"
+        try:
+            owner = row_configuration(line.split()[0])
+        except ValueError as error:
+            failures.append(f"{where}: an entry stands under no row: {error}")
+            continue
+        if owner is not None and not fnmatch.fnmatchcase(name, owner):
+            continue
         found = list(OPEN_ENTRY.finditer(line))
         if len(found) != line.count(OPEN_MARK):
             failures.append(f"{where}: an entry of the form [{OPEN_MARK}: GLOB QUANTITY up to X V] is not read: "
@@ -741,7 +759,8 @@ def check(config, cells=None, runs=None, jobs: int = DEFAULT_JOBS, folder=None, 
     folder = Path(folder) if folder is not None else out.build / "device_voltages"
     runs = plan(config) if runs is None else list(runs)
     result = Result(config.name, source.folder, runs)
-    result.entries, failures = open_entries(paths.ROOT / "signoff" / "pending" if pending is None else pending)
+    result.entries, failures = open_entries(paths.ROOT / "signoff" / "pending" if pending is None else pending,
+                                            config.name)
     for failure in failures:
         result.error(failure)
     if not runs:

@@ -18,6 +18,10 @@ MAX_RES_L_UM = 400.0
 FOLLOWER_WIDTHS_UM = (2.0, 4.0, 6.0, 8.0, 10.0, 15.0, 20.0, 30.0, 40.0)
 REF_CAP_SIDES_UM = (5.0, 7.0, 10.0, 14.0, 20.0)
 SUPPLIES = ("nominal", "low")
+# the limiter's bias: at least the diodes' threshold current, the project's 100 nA per square, so that REF stands two
+# V_GS above HS as the swing model takes it, and at most the 5 uA that the detector may draw, its share of the idle row
+BIAS_PER_SQUARE_MIN = 100e-9  # A
+BIAS_MAX = 5e-6  # A
 
 
 @dataclasses.dataclass(frozen=True)
@@ -266,6 +270,24 @@ def limiter_fit(config, facts, receiver_facts, lengths, bounds, high):
                       f"{drooped:.3g} V with REF drooped at {name}, {supply} supply, HS = {hs:g} V")
 
 
+def bias_current_bounds(config):
+    """(least, largest) current of the limiter's bias stack."""
+    sizes = config.receiver
+    return BIAS_PER_SQUARE_MIN * sizes.limiter_diode_w_um / sizes.limiter_diode_l_um, BIAS_MAX
+
+
+def bias_misses(config, receiver_facts):
+    """Each corner and supply where limiter_bias_count puts the bias current outside its bounds."""
+    least, largest = bias_current_bounds(config)
+    misses = []
+    for name, one in receiver_facts.items():
+        for supply in SUPPLIES:
+            current = at_supply(one, supply)["i_bias"]
+            if not least <= current <= largest:
+                misses.append(f"{current * 1e6:.3g} uA at {name}, {supply} supply")
+    return misses
+
+
 def size(config, facts, receiver_facts, lengths):
     """The pair, its loads and the limiter from the switching depth, the R_L C window and the swing bounds at every
     corner, supply and HS."""
@@ -279,6 +301,11 @@ def size(config, facts, receiver_facts, lengths):
                               f"{largest:.3g} V")
     if not lengths:
         raise SizingError("no pair lengths to choose from")
+    misses = bias_misses(config, receiver_facts)
+    if misses:
+        least, largest = bias_current_bounds(config)
+        raise SizingError(f"receiver.limiter_bias_count = {sizes.limiter_bias_count} biases the limiter outside "
+                          f"{least * 1e6:.3g} to {largest * 1e6:.3g} uA: {'; '.join(misses)}")
     low = time_constant_min(blocking_depth(receiver_facts), sizes.slew, sizes.window_margin)
     high = min(time_constant_max(sizes.hs_share, bounds[supply][0], switching_depth(receiver_facts, supply))
                for supply in SUPPLIES)

@@ -35,7 +35,7 @@ accept_wn = "1 um"
 accept_wp = "6 um"
 latch_wn = "1 um"
 latch_wp = "4 um"
-cf_side = "5 um"
+cf_side = "7.1 um"  # each of the two MIM squares of C_f in series
 wire_c = "2 fF"
 slew_v_per_ns = 5
 swing_margin = 1.4

@@ -29,7 +29,7 @@ Q's load, drive an ho_buffer_NAME on VCC and GND.
 | front | hold gate, edge gate | hold gate, edge gate copy |
 | level-up | none | cross-coupled pfets, pair-sized pull-downs |
 | D node | pair current into R_L and C_D | inverter through R_L's copy into C_D's copy |
-| filter | accepting NOR, R_f, C_f | the same gate and elements, R_f's copy trimmed |
+| filter | accepting NOR with its hold MIM, R_f, C_f as two MIMs in series | the same gate without the hold MIM (its upper pfet is always on), the same elements, R_f's copy trimmed |
 | latch | NOR2 and NOR3 on a set, NOR3 alone on a reset | NOR2 and NOR3 on both edges |
 | buffer | HO buffer on HB and HS | HO buffer on VCC and GND |
 
@@ -58,10 +58,11 @@ least. t_LO and t_HO come from the whole block simulated on the schematic (predr
 time with the first pass's trim. A block run in which an edge never comes (a planted fault can do this) is left
 out of the centring with a note, and the netlist is still written so that sign-off can judge it.
 
-For lidar_pulse the R_f copy is 39 um of the filter's 50 um (11 um trimmed), from `python -m predriver size
-lidar_pulse` of 2026-12-23. The untrimmed line stood up to 0.94 ns from the centre. After the trim the model
-predicts at most 0.34 ns and the switching bench shows at most 0.35 ns late on a rising edge and 0.30 ns early
-on a falling one. One trim can't centre both edges, because the filter's copy is pulled down by the accepting
+For lidar_pulse the R_f copy is 38.5 um of the filter's 50 um (11.5 um trimmed), from `python -m predriver size
+lidar_pulse` after the accepting NOR's hold MIM and the series C_f came in (design review V1, V2). The untrimmed
+line stood up to 0.95 ns from the centre, and after the trim the model predicts at most 0.33 ns. On the switching
+bench at the nine corners (`signoff sim signoff/lidar_pulse.toml switching --schematic`) HO - LO runs from -0.53
+to 0.01 ns on rising edges and from -0.14 to 0.51 ns on falling ones. One trim can't centre both edges, because the filter's copy is pulled down by the accepting
 gate's nfet on the falling edge and the latch's copy passes two gates there where a reset passes one.
 
 ## Prediction

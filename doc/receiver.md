@@ -34,6 +34,56 @@ crosses its threshold t_f later, so a differential glitch shorter than t_f can't
 During a pulse the limiter stops D a few hundred mV above HS (see Swing control below), so the accepting input
 always sees a full swing and no gate on D sees more than HB - HS.
 
+### Accepting NOR and C_f inside their ratings
+
+Each accepting NOR has the blocking input's pfet at HB and D's pfet next to OK. When the other side's blocking
+output rises while D is high, both pfets turn off, and the upper pfet's channel and overlap charge lands on the
+inner node between them (mas_p0, mar_p0). With nothing else on that node it rose 0.47 to 0.60 V past HB, where
+its p+ junction conducts into the n-well (design review V1). A MIM from the inner node to HB (XCHS, XCHR) now
+takes the charge:
+
+    q = W_p cg_p vboot / 2                                   (the drain's half of the gate charge on a fast edge)
+    C_hold >= q / 0.3 V - 2 W_p cd_p                         (0.3 V, the device-voltage check's forward limit)
+
+The sizing takes the least square on a 0.1 um grid that meets this at every corner and both supplies
+(predriver/sizing/filter.py, hold_capacitor_side): 6.1 um, 67 to 90 fF, for q of 20.9 to 22.1 fC, bound at
+ff_125, where the MIM is thinnest. The hold MIM sits at HB on both plates while the upper pfet conducts, so it adds
+nothing to t_LS, and the low side's copy has none, because its upper pfet's gate is at GND and its inner node never
+floats.
+
+C_f is two equal MIM squares in series (XCFS0 and XCFS1, and R), so each holds half of the filter node's swing,
+2.5 V at vboot = 5 V against the 5.0 V rating of cap_mim_m3_1 (SKY130 PDK documentation, "Device Details", MiM
+capacitors). One 5 um square sat at its rating at every pulse and reached 5.003 V as the receiver bench releases
+its reset (design review V2). Two 7.1 um squares give 52.6 fF at tt_27 against 53.0 fF, so R_f stays 50 um. The
+middle node has no DC path. At rest both ends sit at HS and the MIMs' leakage holds it there, and ngspice solves
+its operating point. The sizing stops if either capacitor would see more than 80 % of its rating.
+
+The device-voltage check's runs over every bench of the block at the configuration's eight corners, per corner with
+the filter's pfets (their clamps apart) and C_f picked out, on the cells before and after these mends:
+
+| corner | filter pfets' junction forward, before (V) | after (V) | across C_f, before (V) | across each C_f MIM, after (V) |
+|---|---|---|---|---|
+| tt_27 | 0.560 | 0.180 | 5.001 | 2.501 |
+| tt_m40 | 0.595 | 0.176 | 5.001 | 2.501 |
+| tt_125 | 0.482 | 0.185 | 5.002 | 2.501 |
+| ss_m40 | 0.588 | 0.190 | 5.001 | 2.501 |
+| ss_125 | 0.505 | 0.166 | 5.002 | 2.501 |
+| ff_m40 | 0.597 | 0.166 | 5.001 | 2.501 |
+| ff_125 | 0.465 | 0.202 | 5.002 | 2.501 |
+| ss_125_low | 0.499 | 0.198 | 5.002 | 2.501 |
+
+With the 6.1 um MIM the equation gives a rise of 0.22 to 0.30 V over the corners, above the simulated 0.17 to
+0.20 V, so the half-charge estimate errs on the safe side.
+
+Other mends were weighed before the hold capacitor was chosen:
+
+| mend | result |
+|---|---|
+| D's pfet at HB and the blocking input's next to OK | simulated at every corner: the inner node stays within 0.16 V of HB, but at the end of each accepted pulse it discharges through the lower pfet, whose channel pulls the other side's blocking output 0.91 to 0.92 V below HS, because the blocking inverter's 0.42/5 um nfet can't hold it; the nfet's drain junction then conducts and the NOR's lower pfet sees 5.92 V gate to body |
+| a keeper pfet from the inner node to HB | not simulated: it would have to take about 20 fC in 0.1 ns, and a keeper that strong passes current into OK against the blocking nfet when both D nodes fall together |
+| hold MIM of 5 and 7.1 um square | simulated on the receiver bench at ss_m40 and ff_m40: 0.236 and 0.153 V past HB at ss_m40, HS = 5 V |
+| a 5 V MOS capacitor for C_f (gate rated 5.5 V) | not simulated: its capacitance collapses over the first volt of the filter node's rise, so t_f's model would need its C(V), and its margin is 10 % |
+
 The clamps are off 5 V devices whose drain junctions hold the D nodes near the floating rails under HS ramps. An nfet in the
 p-well at HS (gate and source at HS) conducts when D falls more than a junction drop below HS, and a pfet in
 the n-well at HB conducts when D rises above HB. The kit's diode sky130_fd_pr__diode_pd2nw_05v5 was tried first
@@ -211,7 +261,7 @@ smallest square MIM that keeps REF's droop under its limit.
 
     t_f = (R_f + R_up) (C_f + C_in + C_body / 2 + wiring) ln 2 >= filter_margin * vboot / SR
 
-C_f is a 5 um square MIM capacitor, and R_f is the shortest res_high_po for which the set side's t_f, with no
+C_f is two 7.1 um square MIM capacitors in series, and R_f is the shortest res_high_po for which the set side's t_f, with no
 pull-up resistance R_up and no wiring, meets 1.5 ns at every corner. C_in is the latch input that the side
 drives (the NOR2 on S, the NOR3 on R), and C_body the body of R_f.
 
@@ -253,7 +303,8 @@ have the [pulse] wiring allowance on every floating net and SET's edge from the 
 | diodes, bias | 2 / 0.5 um each, fifteen pfets 0.42 / 4 um in series |
 | C_REF | MIM 10 x 10 um, REF's droop 0.06 to 0.08 V |
 | REF - HS | 1.39 V (ff_125) to 2.11 V (ss_m40) at the nominal supply |
-| R_f, C_f | res_high_po 0.35 x 50 um (50.7 kOhm), MIM 5 x 5 um (53 fF) at tt_27 |
+| R_f, C_f | res_high_po 0.35 x 50 um (50.7 kOhm), two MIMs 7.1 x 7.1 um in series (52.6 fF) at tt_27 |
+| hold MIM on each accepting NOR's inner node | 6.1 x 6.1 um to HB (78 fF at tt_27) |
 | R_L C_D, R_L C_g at tt_27 | 0.64 ns, 0.09 ns |
 | HB - D predicted, settled to drooped | 3.96 to 4.65 V (nominal supply), 3.13 to 4.09 V (low supply) |
 
