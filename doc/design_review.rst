@@ -545,3 +545,14 @@ medium where a figure or budget would be missed, and low for the way of working.
        the device-voltage check runs it at the eight corners of the configuration. Its largest forward figures in
        the level shifter there come from the power-down before the case (B9), so they do not show the case
        alone. Open: ``unbuilt:cell:rs_latch``, ``unbuilt:cell:top_block``.
+   * - L5
+     - No bench put a set close behind a reset. With the reset side's load at a quarter width (a survivor of a
+       random fault draw) D_rst recovers in up to 7.3 ns, and a set that follows its reset by T_min less Tp
+       (2.1 to 4.4 ns) is lost at ff_125, so HO stays low with HI high, while every row passed.
+     - medium
+     - The own bench benches/short_low.sp holds HI high with low pulses of 1 to 5 ns, and the row
+       high_side_short_low_pulse_state holds HO high after each. It fails under the fault at ff_125 (5 V) and is
+       met by the design (2 uV at most). Two other survivors (a bias pfet tied gate to drain, a follower's gate
+       opened) meet every row on the schematic and wait for LVS (doc/receiver.md, Faults of the draw).
+     - ``tests/test_high_side_bench.py`` (the row catches the fault at ff_125). Open:
+       ``unbuilt:draw:limiter_bias_diode``, ``unbuilt:draw:follower_gate_open``.

@@ -164,7 +164,7 @@ def write_netlist(config, out):
     for bench in ("receiver", "receiver_stages", "receiver_slew", "receiver_common_mode"):
         written.append(netlist.write(out.bench(bench), netlist.instance_deck(
             bench, config.name, f"XDUT SET RST HO HB HS 0 {cells['receiver']}")))
-    for bench in ("high_side", "high_side_stages", "slew_in_pulse", "slew_slow", "brownout"):
+    for bench in ("high_side", "high_side_stages", "slew_in_pulse", "slew_slow", "brownout", "short_low"):
         written.append(netlist.write(out.bench(bench), netlist.instance_deck(
             bench, config.name, f"XDUT HI HO VDD HB HS 0 {cells['high_side']}")))
     for bench in ("switching", "slew", "idle", "startup"):

@@ -55,6 +55,10 @@ RST_GATE = "XR IN DEL GND GND VDD VDD RST sky130_fd_sc_hd__and2b_1"
 HOLD_GATE = "XG IN HOLD OUT GND GND VDD VDD OUT sky130_fd_sc_hd__maj3_1"
 BYPASS = "XG IN GND GND VDD VDD OUT sky130_fd_sc_hd__buf_1"
 BYPASS_CORNERS = ("tt_27", "ss_125", "ff_m40")
+# the reset side's load at a quarter width, a survivor of a random fault draw
+RESET_LOAD = "XRR HB DR GND sky130_fd_pr__res_high_po w=0.35 l=18"
+NARROW_RESET_LOAD = "XRR HB DR GND sky130_fd_pr__res_high_po w=0.0875 l=18"
+DROP_V = 0.5
 
 CELL_RUNS = {
     "committed": ("high_side", "tt_27", None, None, FIGURES),
@@ -63,6 +67,8 @@ CELL_RUNS = {
     "rst_cut": ("high_side", "tt_27", RST_GATE, "VCUT RST GND 0", FIGURES),
     "hold_gate": (CASES / "hold_gate.sp", "tt_27", None, None, HOLD_FIGURES),
     **{f"bypass_{name}": ("high_side", name, HOLD_GATE, BYPASS, FIGURES) for name in BYPASS_CORNERS},
+    "short_low": ("short_low", "ff_125", None, None, ("drop_v",)),
+    "reset_load_narrow": ("short_low", "ff_125", RESET_LOAD, NARROW_RESET_LOAD, ("drop_v",)),
 }
 
 
@@ -187,6 +193,16 @@ def test_the_short_pulse_row_catches_a_bypassed_hold_gate(cells):
     assert max(left.values()) > AFTER_SHORT_V, left
 
 
+def test_a_set_t_min_after_its_reset_is_taken(cells):
+    assert cells("short_low")["drop_v"] < DROP_V
+
+
+def test_the_short_low_row_catches_a_narrow_reset_load(cells):
+    # the load is 5.8 to 8.8 times R_L in the kit's model, so D_rst is still blocking when the set comes at ff_125
+    # and HO stays low with HI high (5 V in the run made with this change)
+    assert cells("reset_load_narrow")["drop_v"] > DROP_V
+
+
 # switching stand-in
 
 @pytest.mark.parametrize("on_ns, off_ns, edge_ns, freq", [
@@ -258,6 +274,32 @@ def test_after_short_v_is_the_greatest_read(tmp_path, levels, greatest):
     found = switching(tmp_path, **{f"left{k}": level for k, level in enumerate(levels, 1)})
     assert found["after_short_v"] == pytest.approx(greatest, abs=0.01)
     assert found["pulse_error_ns"] == pytest.approx(0.0, abs=0.01)
+
+
+# short-low stand-in
+
+def short_low(tmp_path, levels):
+    values = {f"level{k}": level for k, level in enumerate(levels)}
+    return stand_in("short_low", CASES / "short_low_stand_in.spice", values, tmp_path, ("drop_v",))
+
+
+@pytest.mark.parametrize("levels, least", [
+    ((2.0, 5.0, 5.0, 5.0, 5.0), 2.0),  # HO never set before the first low pulse
+    ((5.0, 2.0, 5.0, 5.0, 5.0), 2.0),
+    ((5.0, 5.0, 5.0, 2.0, 5.0), 2.0),
+    ((5.0, 5.0, 5.0, 5.0, 2.0), 2.0),  # at the end only
+    ((5.0, 1.0, 5.0, 3.0, 5.0), 1.0),
+    ((5.0, 3.0, 5.0, 1.0, 5.0), 1.0),
+    ((5.0, 5.0, 4.51, 5.0, 5.0), 4.51),
+    ((5.0, 5.0, 4.49, 5.0, 5.0), 4.49),
+])
+def test_drop_v_is_the_swing_less_the_least_read(tmp_path, levels, least):
+    assert short_low(tmp_path, levels)["drop_v"] == pytest.approx(5.0 - least, abs=0.01)
+
+
+def test_a_short_low_stand_in_without_its_levels_voids_the_run(tmp_path):
+    with pytest.raises(SpiceError):
+        stand_in("short_low", CASES / "short_low_stand_in.spice", {}, tmp_path, ("drop_v",))
 
 
 # stage stand-in

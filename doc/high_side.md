@@ -120,6 +120,16 @@ specification, the project's ss_125_low and ss_125_low_supply) and HS = 0 and 5 
 | high_side_pulse | 3 ns | 0.82 ns | ss_125, HS = 0 |
 | high_side_short_pulse_state | 0.5 V | 0.9 uV | tt_m40, HS = 5 V |
 
+benches/short_low.sp is the mirror of the short pulses: HI is held high from 22 ns and falls for 1, 2, 3 and 5 ns
+at 62, 102, 142 and 182 ns. Each low pulse is stretched to T_min, so its set follows the reset by T_min less Tp
+(2.1 to 4.4 ns) and comes while the reset side's D node is still recovering. drop_v is HB - HS less the least of
+HO - HS at 61.5, 101.5, 141.5, 181.5 and 225.5 ns. The transient is 226 ns at a 100 ps maximum step, and the nine
+corners at both HS took 37 s of wall time at three runs at a time.
+
+| row | limit | worst | where |
+|---|---|---|---|
+| high_side_short_low_pulse_state | 0.5 V | 2 uV | ss_125_low_supply, HS = 0 |
+
 The high side is not laid out yet, so each row's item ROW/schematic holds the schematic, and the item ROW stands
 on signoff/pending under the locked row lidar_pulse:spec:high_side_* until the layout exists.
 

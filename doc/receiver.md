@@ -226,6 +226,25 @@ its worst sample is 1.54 times that corner's accepting depth. ss_m40 has the dee
 sets dV_min, and its worst sample is 1.64 times it. No sample passes a bound. The HS ramps and extraction were not
 run under mismatch.
 
+### Faults of the draw
+
+A random draw of faults in the level shifter (seed 20261228, the high_side bench at ss_125 and ff_m40 and the
+device-voltage check) left three that nothing caught. Each was run again in a copy of the cells, through the
+high_side bench at ss_125 and ff_m40, the device-voltage check, and the benches named below at the nine corners.
+
+| fault | what it does on the schematic | caught by |
+|---|---|---|
+| the reset side's load XRR at a quarter width | the kit's model gives 87 to 189 kOhm, 5.8 to 8.8 times R_L, so D_rst takes 3.0 to 7.3 ns to come back above the blocking depth against 0.5 to 1.0 ns, and a set that follows its reset by T_min less Tp (2.1 to 4.4 ns) is still blocked; at ff_125 it is lost and HO stays low with HI high | high_side_short_low_pulse_state on benches/short_low.sp (5 V at ff_125 at both HS, against 2 uV unfaulted), tests/test_high_side_bench.py |
+| the middle bias pfet MLB7 tied gate to drain | the bias falls to 0.32 to 0.73 uA (0.30 to 0.47 of its value), REF by 0.10 to 0.14 V; every row is met, idle_current is 0.4 to 0.8 uA lower, and the swing study stays inside its bounds by 1 mV (HB - D 4.699 V, D - HS 0.301 V at ff_125, HS = 5 V) | nothing on the schematic; listed for LVS of the drawn level shifter |
+| the set side's follower gate opened | ngspice solves the floating gate at about two thirds of HB - HS, so the follower still clamps, late: D - HS falls to 0.10 V at ff_m40, HS = 5 V, and HB - D reaches 4.90 V; every row is met. Tied to HS the gate lets D fall 0.77 V below HS (58 excesses of the device-voltage check), and tied to HB the swing stays short of the accepting depth (the receiver's rows fail) | nothing on the schematic; listed for LVS of the drawn level shifter |
+
+The same narrow load on the set side fails high_side_short_pulse_state at ff_125, the mirror of the first case.
+The device-voltage check failed in each copy, but only on figures of the low side and the kit's logic cells that
+moved by up to 79 mV with the shared time steps of the block's transient, on entries that stood at their bounds.
+A copy with one bias pfet 0.43 um wide in place of 0.42 um moved the high side's input stage by 12 mV the same
+way, so these are not catches. These runs used the cells before the filter's hold capacitor and series C_f came
+in (commit f38a1fd), except the short-low bench, which ran on the current cells.
+
 ## Sizing
 
 The functions are in predriver/sizing/level_shift.py, filter.py, latch.py and receiver.py, and the device facts
@@ -405,8 +424,8 @@ comes.
 
 | row | figure | limit | worst on the schematic (signoff sim, --schematic) |
 |---|---|---|---|
-| receiver_delay_on | receiver.delay_on_ns | 8 ns | 6.18 ns at ss_125_low_supply, HS = 0 V |
-| receiver_delay_off | receiver.delay_off_ns | 8 ns | 6.73 ns at ss_125_low_supply, HS = 0 V |
+| receiver_delay_on | receiver.delay_on_ns | 8 ns | 6.11 ns at ss_125_low_supply, HS = 0 V |
+| receiver_delay_off | receiver.delay_off_ns | 8 ns | 6.66 ns at ss_125_low_supply, HS = 0 V |
 | receiver_rise | receiver.rise_ns | 4 ns | 2.81 ns at ss_125_low_supply, HS = 0 V |
 | receiver_fall | receiver.fall_ns | 4 ns | 2.79 ns at ss_125_low_supply, HS = 0 V |
 | receiver_slew_immunity | receiver_slew.false_toggles | 0 | 0 at every corner |
@@ -422,7 +441,9 @@ receiver, receiver_slew and high_side benches and the block's switching, slew, i
 schematic at the eight corners of the configuration, and holds every device's largest gate, drain and junction
 voltages against the kit's ratings. A clamp's forward figure is reported apart, not judged, in the runs whose
 bench ramps the clamp's own rail (HS and HB in the slew benches, HB and VCC in the startup bench). An entry of
-signoff/pending may end in "in BENCH" to let an excess stand for one bench alone. It runs in `make test`
+signoff/pending may end in "in BENCH" to let an excess stand for one bench alone. An entry under a row of one
+configuration (NAME:CHECK:ITEM, NAME a glob) covers that configuration alone, and one under the project's own rows
+(unbuilt:...) covers every configuration. It runs in `make test`
 (88 runs, doc/lidar_pulse/device_voltages.md).
 
 ## Predictions
