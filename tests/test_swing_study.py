@@ -123,10 +123,9 @@ def test_report_without_a_prediction_for_a_run_fails():
 
 # a second simulation of the swing
 
-@pytest.mark.spice
-def test_simulated_swing_at_tt_27_and_hs_5_matches_the_prediction(tmp_path):
-    """The bench's HB - D at tt_27, nominal supply and HS = 5 V against the sizing's drooped swing: the prediction
-    must be neither off by a factor of 2 nor in the wrong sense."""
+def committed_swing_prediction():
+    """The level shifter sized from the committed facts, and its drooped HB - D at tt_27, nominal supply and
+    HS = 5 V."""
     names = [corner.name for corner in LIDAR.corners]
     facts = {name: buffer_facts.read(CASES / "devices" / f"{name}.json") for name in names}
     received = {name: receiver_facts.read(CASES / "receiver_facts" / f"{name}.json", LIDAR.vboot, LIDAR.vboot_low)
@@ -135,7 +134,14 @@ def test_simulated_swing_at_tt_27_and_hs_5_matches_the_prediction(tmp_path):
     # the committed cell is the sizing of the committed facts, so the run and the prediction see one design
     assert OUT.schematic("level_shifter").read_text() == netlist.level_shifter_netlist(
         LIDAR, shifter, "level_shifter_lidar_pulse")
-    expected = level_shift.predict(LIDAR, shifter, facts["tt_27"], received["tt_27"])["swing_drooped_hs5"]
+    return shifter, level_shift.predict(LIDAR, shifter, facts["tt_27"], received["tt_27"])["swing_drooped_hs5"]
+
+
+@pytest.mark.spice
+def test_simulated_swing_at_tt_27_and_hs_5_matches_the_prediction(tmp_path):
+    """The bench's HB - D at tt_27, nominal supply and HS = 5 V against the sizing's drooped swing: the prediction
+    must be neither off by a factor of 2 nor in the wrong sense."""
+    shifter, expected = committed_swing_prediction()
 
     cells = simulate.joined_netlist(OUT, tmp_path / "receiver_cells.spice")
     found = simulate.run_bench(OUT.bench("receiver_stages"), cells, TT,
@@ -395,8 +401,7 @@ def test_without_a_file_the_corner_study_stands_alone(tmp_path):
 def test_the_receiver_bench_swing_of_each_node_matches_the_prediction(tmp_path):
     """The receiver bench's HB - D of each D node at tt_27, nominal supply and HS = 5 V against the sizing's drooped
     swing, and its least D - HS against HB - HS less the swing."""
-    table = json.loads(OUT.sizing.read_text())
-    expected = table["receiver_predicted"]["tt_27"]["swing_drooped_hs5"]
+    _, expected = committed_swing_prediction()
     cells = simulate.joined_netlist(OUT, tmp_path / "receiver_cells.spice")
     found = simulate.run_bench(OUT.bench("receiver"), cells, TT, simulate.bench_params(LIDAR, TT, LIDAR.vboot),
                                tmp_path / "run", SWING)
