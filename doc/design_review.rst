@@ -484,7 +484,9 @@ medium where a figure or budget would be missed, and low for the way of working.
      - low
      - C_f is two 7.1 um square MIMs in series (52.6 fF at tt_27, against 53.0 fF of one 5 um square), so each
        holds half of the swing, at most 2.50 V. The low side's copy is drawn the same way. The sizing stops if
-       either capacitor would see more than 80 % of its rating.
+       either capacitor would see more than 80 % of its rating. The middle node has no DC path, so every bench
+       with the filter now starts from ngspice's transient operating point (signoff notes it); a bias for the
+       node, or a capacitor type rated with margin, would remove the note and is not built.
      - The device-voltage check (no open entry for C_f or its copy). ``tests/test_sizing_receiver.py``
        (filter_capacitance, the rating bound), ``tests/test_netlist.py`` (the series MIMs).
    * - V3

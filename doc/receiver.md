@@ -55,8 +55,12 @@ C_f is two equal MIM squares in series (XCFS0 and XCFS1, and R), so each holds h
 2.5 V at vboot = 5 V against the 5.0 V rating of cap_mim_m3_1 (SKY130 PDK documentation, "Device Details", MiM
 capacitors). One 5 um square sat at its rating at every pulse and reached 5.003 V as the receiver bench releases
 its reset (design review V2). Two 7.1 um squares give 52.6 fF at tt_27 against 53.0 fF, so R_f stays 50 um. The
-middle node has no DC path. At rest both ends sit at HS and the MIMs' leakage holds it there, and ngspice solves
-its operating point. The sizing stops if either capacitor would see more than 80 % of its rating.
+middle node has no DC path. In silicon the whole floating domain starts discharged and both ends of C_f sit at HS
+at rest, so the node starts at HS and follows its capacitors. ngspice can't solve an operating point with it: gmin
+and source stepping fail, and every bench that holds the filter starts from ngspice's transient operating point,
+which ramps the sources from zero as the silicon does. signoff notes this for each such bench ("an operating point
+converged only by ngspice's transient fallback"). In a stand-alone deck of two MIMs behind a resistor ngspice did
+solve it. The sizing stops if either capacitor would see more than 80 % of its rating.
 
 The device-voltage check's runs over every bench of the block at the configuration's eight corners, per corner with
 the filter's pfets (their clamps apart) and C_f picked out, on the cells before and after these mends:
