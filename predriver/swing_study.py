@@ -326,6 +326,7 @@ def main(argv=None):
     if len(args) != 1:
         print("usage: python -m predriver.swing_study CONFIG [--mismatch]", file=sys.stderr)
         return 2
+
     def kept(config, found):
         return with_mismatch(config.name, report(config, found), paths.Outputs(config.name).doc / REPORT)
 

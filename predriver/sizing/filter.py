@@ -3,6 +3,7 @@
 import dataclasses
 import math
 
+from ..facts import ratings
 from .buffer import SizingError
 from .gate import gate_current
 from .latch import reset_input_capacitance, set_input_capacitance
@@ -13,10 +14,10 @@ MAX_RES_L_UM = 400.0
 PULL_UP_PROBE_V = 0.5  # below the top rail, where the accepting NOR's output resistance is read
 # C_f is this many MIM squares in series, because one square at vboot = 5 V would sit at its 5.0 V rating
 FILTER_CAP_COUNT = 2
-MIM_RATING_V = 5.0  # SKY130 PDK documentation, "Device Details", MiM capacitors
+MIM_RATING_V = ratings.MIM_RATING_V
 FILTER_CAP_SHARE = 0.8  # of the rating, at most, at the top rail
 # the forward bias that the device-voltage check allows a junction of the 5 V devices, the project's figure
-FORWARD_LIMIT_V = 0.3
+FORWARD_LIMIT_V = ratings.G5_FORWARD_V
 MIM_STEP_UM = 0.1
 MAX_HOLD_SIDE_UM = 30.0
 
