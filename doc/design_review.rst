@@ -166,11 +166,13 @@ medium where a figure or budget would be missed, and low for the way of working.
      - A low side that copies the receiver's latch has no reset of its own, so LO can start high after VCC
        comes up with LI low.
      - high
-     - The low side is a delay line that holds no state, and the level-up holds its output low while VDD is
-       absent. A row of the project's own holds LO low after a VCC ramp.
-     - The row low_side_startup_state on the startup bench (VCC up in 10 ns with VDD up, and in 10 us with VDD
-       absent), met at the nine corners on the schematic, LO at 0.19 uV at most (doc/block.md). Open for the
-       layout: ``lidar_pulse:spec:low_side_*``.
+     - The low side is a delay line that holds no state, and the level-up's hold keeps its output low once VCC
+       has settled without VDD. From a cold start with VCC ahead of VDD or together with it, the hold is slower
+       than the ramp and LO rises during it; no row binds that case.
+     - The row low_side_startup_state on the startup bench reads LO only once it has settled (VCC up in 10 ns
+       with VDD up, and in 10 us with VDD absent after the earlier phases, not from a cold start), met at the
+       nine corners on the schematic, LO at 0.19 uV at most (doc/block.md). Open for the layout:
+       ``lidar_pulse:spec:low_side_*``.
    * - S3
      - A slower ramp (0.7 V/ns) can hold both D nodes longer than t_f between the blocking and the accepting
        threshold, so both set and reset pass.
