@@ -5,8 +5,8 @@ VHS HS 0 {hs}
 * VDD is up from the start, so the front end's own reset pulse at power-up (4 to 9 ns) has ended before HB - HS
 * rises at 100 ns and the latch starts reset through its under-voltage detector alone. The second 10 ns ramp comes
 * after 1 us with both supplies at 0, and HI rises 2 ns after it ends (design review L4) and falls at 6.5 us. VDD
-* drops with the others at 10 us and stays away through the 10 us ramps; the level-up's nodes still hold their
-* state from the earlier phases, so this is not a cold start. VDD returns at 30 us.
+* drops with the others at 10 us and stays away through the 10 us ramps. The level-up's nodes still hold their
+* state from the earlier phases, and this is not a cold start. VDD returns at 30 us.
 VDD VDD 0 pwl(0 0 1n {vdd} 10u {vdd} 10.01u 0 30u 0 30.01u {vdd})
 VCC VCC 0 pwl(0 0 100n 0 110n {vcc} 5u {vcc} 5.01u 0 6u 0 6.01u {vcc} 10u {vcc} 10.01u 0 12u 0 22u {vcc})
 VHB HB HS pwl(0 0 100n 0 110n {vboot} 5u {vboot} 5.01u 0 6u 0 6.01u {vboot} 10u {vboot} 10.01u 0 12u 0 22u {vboot})

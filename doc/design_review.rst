@@ -168,7 +168,7 @@ medium where a figure or budget would be missed, and low for the way of working.
      - high
      - The low side is a delay line that holds no state, and the level-up's hold keeps its output low once VCC
        has settled without VDD. From a cold start with VCC ahead of VDD or together with it, the hold is slower
-       than the ramp and LO rises during it; no row binds that case.
+       than the ramp and LO rises during it. No row binds that case.
      - The row low_side_startup_state on the startup bench reads LO only once it has settled (VCC up in 10 ns
        with VDD up, and in 10 us with VDD absent after the earlier phases, not from a cold start), met at the
        nine corners on the schematic, LO at 0.19 uV at most (doc/block.md). Open for the layout:

@@ -1,7 +1,7 @@
 # Whole block at rest and at power-up
 
 predriver_NAME joins the high side (doc/high_side.md) and the low side (doc/low_side.md). At rest only the bias
-and detector stacks draw current. At power-up the under-voltage detector on HB - HS holds the latch reset, so HO
+and detector stacks draw current. At power-up the under-voltage detector on HB - HS holds the latch reset, and HO
 starts low. LO starts low when VDD is up before VCC rises. When VCC rises before VDD or together with it, the
 level-up's hold is slower than the ramp, and LO rises toward VCC during the ramp before it settles low.
 
@@ -68,16 +68,16 @@ benches/startup.sp holds HS at 0 and ramps HB - HS and VCC together, with HI and
 | 30 to 40 us | up in 10 ns at 30 us | up | low | 39.9 us |
 
 VDD comes up first, so the front end's own reset pulse at power-up (design review B7) has ended before HB - HS
-rises, and the latch starts reset through its detector alone. The detector releases at 1.85 to 2.87 V of
-HB - HS with 0.17 to 0.22 V of hysteresis, within 11 mV of the sizing's prediction at the nine corners
-(doc/receiver.md, doc/lidar_pulse/uv_detector.md). In the third phase VDD is absent while VCC ramps. The
-level-up's nodes still hold their state from the earlier phases, so this phase is not a cold start, and LO is read
-only once it has settled. ho_settled_v and lo_settled_v are the highest of the four reads of HO - HS and of LO.
-ho_late_set_v is HO - HS just before HI falls, after a set that comes 2 ns after a 10 ns ramp of HB - HS (design
-review L4). The transient is 40 us at a 10 ns maximum step. A source that drives nothing puts time points 0.5 ns
-apart over each fast edge and the 30 ns after it, because the latch takes its state during the edge: with the
-detector tied off, the 10 ns step alone gave a set HO at tt_125 and a 1 ns step at four corners, where 0.25 ns
-steps and these time points give none. A run takes 12 s of one core at ss_125_low_supply.
+rises, and the latch starts reset through its detector alone. The detector releases at 1.85 to 2.87 V of HB - HS
+with 0.17 to 0.22 V of hysteresis, within 11 mV of the sizing's prediction at the nine corners (doc/receiver.md,
+doc/lidar_pulse/uv_detector.md). In the third phase VDD is absent while VCC ramps. The level-up's nodes still hold
+their state from the earlier phases, and this phase is therefore not a cold start. LO is read only once it has
+settled. ho_settled_v and lo_settled_v are the highest of the four reads of HO - HS and of LO. ho_late_set_v is
+HO - HS just before HI falls, after a set that comes 2 ns after a 10 ns ramp of HB - HS (design review L4). The
+transient is 40 us at a 10 ns maximum step. A source that drives nothing puts time points 0.5 ns apart over each
+fast edge and the 30 ns after it, because the latch takes its state during the edge: with the detector tied off,
+the 10 ns step alone gave a set HO at tt_125 and a 1 ns step at four corners, where 0.25 ns steps and these time
+points give none. A run takes 12 s of one core at ss_125_low_supply.
 
 `signoff sim signoff/lidar_pulse.toml startup --schematic` at the nine corners:
 

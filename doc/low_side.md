@@ -16,8 +16,8 @@ a short HI pulse is. Two and2b_1 cells wired as a buffer (A_N at GND) and an inv
 ELB with the edge gates' delay and load. The level-up is a cross-coupled pair of g5v0d10v5 pfets on VCC over two
 pull-down nfets of the level-shift pair's size, driven by EL and ELB. An nfet holds its output U low while VDD
 is absent: its gate is pulled to VCC by fifteen 0.42/4 um pfets in series and to GND by an nfet whose gate is
-VDD. The stack lifts that gate far more slowly than a VCC ramp, so from a cold start LO follows VCC up until VDD
-or the hold takes over.
+VDD. The stack lifts that gate far more slowly than a VCC ramp. From a cold start LO therefore follows VCC up
+until VDD or the hold takes over.
 
 U drives an inverter on VCC into a res_high_po of R_L's length, whose far end DL carries copies of every device
 on a D node of the level shifter, each held off (the pair's drain, the limiter's follower, both clamps and the
